@@ -1,0 +1,38 @@
+* tsense kick bench: discharged 2 pF sampler joins the settled bus
+.include ../circuits/tsense.sp
+.include harness.inc
+
+.param ton   = 1u
+.param tkick = 10u
+.csparam tkick = {tkick}
+
+* host enable, 20 ns edge through 1 kOhm
+ven    enh   0    pwl(0 0 {ton} 0 {ton+20n} {vdd})
+ren    enh   en   1k
+
+* bus wire
+cwire  vout  0    10p
+
+* sampler: 2 pF MIM behind a transmission gate, discharged
+xcs    samp  0    cap_cmim w=36.5u l=36.5u
+xsn    vout  sgn  samp 0   sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xsp    vout  sgp  samp vdd sg13_hv_pmos w=40u l=0.4u  as=13.6p ad=13.6p ps=80.7u pd=80.7u
+vsgn   sgn   0    pwl(0 0 {tkick} 0 {tkick+2n} {vdd})
+vsgp   sgp   0    pwl(0 {vdd} {tkick} {vdd} {tkick+2n} 0)
+.ic v(samp) = 0
+
+.save v(vout) v(tdie)
+.control
+tran 2n 14u 0 5n
+let last    = length(time) - 1
+let vfinal  = v(vout)[last]
+let line    = 4m * (v(tdie)[0] + 273.15)
+let late    = time * (abs(v(vout) - vfinal) gt 1m)
+let recover_us = (vecmax(late) - tkick) * 1e6
+if abs(vfinal - line) gt 0.1 * line
+  let recover_us = 1000
+end
+print vfinal line
+print recover_us
+.endc
+.end

@@ -1,0 +1,59 @@
+* tsense loop bench: buffer loop gain broken at the feedback wire
+.param cbus = 12p
+.param code = 32
+
+* supply, en held high
+vsup   vsrc  0    {vdd}
+rsup   vsrc  vdd  1
+ren    vsrc  en   1k
+
+* static trim pins at code 32
+vtrim  trh   0    {vdd}
+vtrl   trl   0    0
+rt5    trh   trim5 1k
+rt4    trl   trim4 1k
+rt3    trl   trim3 1k
+rt2    trl   trim2 1k
+rt1    trl   trim1 1k
+rt0    trl   trim0 1k
+
+* the blocks as wired in tsense, with its wire load estimates
+xbias   vdd 0 en en_i enb_i vbp vbpc ibp ibn                   bias
+xcore   vdd 0 en_i enb_i vbp vbpc iout                         ptat_core
+xstring vdd 0 iout trim5 trim4 trim3 trim2 trim1 trim0 vtap    trim_string
+xbuf    vdd 0 vtap inn vout en_i enb_i ibp ibn                 buffer
+cw_vtap vtap 0 30f
+cw_vout vout 0 80f
+cw_en   en_i 0 40f
+cw_enb  enb_i 0 40f
+
+* voltage injection in the feedback wire: inn is a gate, vout is low impedance
+vinj   inn   vout dc 0 ac 1
+
+* bus
+cbus   vout  0    {cbus}
+
+* die temperature as a node, for the core check
+btemp  tdie  0    v = temper
+
+.control
+op
+let across = v(xcore.ra) - v(xcore.q8)
+let kelvin = v(tdie) + 273.15
+let wanted = 1.018 * (1 + 1.5e-4 * (v(tdie) - 27)) * 8.617333e-5 * kelvin * ln(8)
+print across wanted
+if abs(across / wanted - 1) gt 0.2
+  echo "Error: the core is not at its PTAT operating point"
+end
+ac dec 40 1k 1g
+let gain = -v(vout) / v(inn)
+let loop_db = db(gain)
+let loop_deg = cph(gain) * 180 / pi
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_deg at=ugf
+let phase_margin_deg = 180 + phase_at_ugf
+let ugf_mhz = ugf / 1e6
+print ugf_mhz
+print phase_margin_deg
+.endc
+.end

@@ -1,0 +1,49 @@
+* tsense startup bench: supply ramps with en held high
+.include ../circuits/tsense.sp
+.include harness.inc
+
+.param ramp  = 1
+.param tramp = 1u
+.csparam tramp = {tramp}
+
+* en tied to the host supply through 1 kOhm
+ren    vsrc  en   1k
+
+* bus: wire and sampler
+cwire  vout  0    10p
+csamp  vout  0    2p
+
+.save v(vout) v(tdie)
+.control
+tran 5n 11u 0 20n
+let last    = length(time) - 1
+let vfinal  = v(vout)[last]
+let line    = 4m * (v(tdie)[0] + 273.15)
+let late    = time * (abs(v(vout) - vfinal) gt 2m)
+let fast_us = (vecmax(late) - tramp) * 1e6
+let fast_us = fast_us * (fast_us gt 0)
+if abs(vfinal - line) gt 0.1 * line
+  let fast_us = 1000
+end
+print vfinal line fast_us
+set fast_keep = "$&fast_us"
+set line_keep = "$&line"
+
+alterparam tramp = 100u
+reset
+tran 20n 110u 0 50n
+let fast_us = $fast_keep
+let line    = $line_keep
+let last    = length(time) - 1
+let vfinal  = v(vout)[last]
+let late    = time * (abs(v(vout) - vfinal) gt 2m)
+let slow_us = (vecmax(late) - 100u) * 1e6
+let slow_us = slow_us * (slow_us gt 0)
+if abs(vfinal - line) gt 0.1 * line
+  let slow_us = 1000
+end
+print vfinal slow_us
+let settle_us = fast_us * (fast_us ge slow_us) + slow_us * (slow_us gt fast_us)
+print settle_us
+.endc
+.end

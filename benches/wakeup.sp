@@ -1,0 +1,32 @@
+* tsense wakeup bench: en edge to output within 0.5 degC, bus at 0 V
+.include ../circuits/tsense.sp
+.include harness.inc
+
+.param ton   = 1u
+.param tstop = 12u
+.csparam ton = {ton}
+
+* host enable, 20 ns edge through 1 kOhm
+ven    enh   0    pwl(0 0 {ton} 0 {ton+20n} {vdd})
+ren    enh   en   1k
+
+* bus: wire and sampler, discharged
+cwire  vout  0    10p
+csamp  vout  0    2p
+.ic v(vout) = 0
+
+.save v(vout) v(tdie)
+.control
+tran 5n 12u 0 10n
+let last    = length(time) - 1
+let vfinal  = v(vout)[last]
+let line    = 4m * (v(tdie)[0] + 273.15)
+let late    = time * (abs(v(vout) - vfinal) gt 2m)
+let settle_us = (vecmax(late) - ton) * 1e6
+if abs(vfinal - line) gt 0.1 * line
+  let settle_us = 1000
+end
+print vfinal line
+print settle_us
+.endc
+.end

@@ -1,0 +1,142 @@
+* ---------------------------------------------------------------------------
+* ptat_core.sp: 8:64 npn PTAT core with cascode mirror
+* ---------------------------------------------------------------------------
+.subckt ptat_core vdd vss en enb vbp vbpc iout
+
+* ---------------------------------------------------------------------------
+* Bipolar pair and R1
+* ---------------------------------------------------------------------------
+* Q1, 1.46 uA a unit at 27 C
+xq1_1  q1    q1    vss   vss   npn13G2
+xq1_2  q1    q1    vss   vss   npn13G2
+xq1_3  q1    q1    vss   vss   npn13G2
+xq1_4  q1    q1    vss   vss   npn13G2
+xq1_5  q1    q1    vss   vss   npn13G2
+xq1_6  q1    q1    vss   vss   npn13G2
+xq1_7  q1    q1    vss   vss   npn13G2
+xq1_8  q1    q1    vss   vss   npn13G2
+
+* Q8, 0.18 uA a unit at 27 C
+xq8_1  q8    q8    vss   vss   npn13G2
+xq8_2  q8    q8    vss   vss   npn13G2
+xq8_3  q8    q8    vss   vss   npn13G2
+xq8_4  q8    q8    vss   vss   npn13G2
+xq8_5  q8    q8    vss   vss   npn13G2
+xq8_6  q8    q8    vss   vss   npn13G2
+xq8_7  q8    q8    vss   vss   npn13G2
+xq8_8  q8    q8    vss   vss   npn13G2
+xq8_9  q8    q8    vss   vss   npn13G2
+xq8_10 q8    q8    vss   vss   npn13G2
+xq8_11 q8    q8    vss   vss   npn13G2
+xq8_12 q8    q8    vss   vss   npn13G2
+xq8_13 q8    q8    vss   vss   npn13G2
+xq8_14 q8    q8    vss   vss   npn13G2
+xq8_15 q8    q8    vss   vss   npn13G2
+xq8_16 q8    q8    vss   vss   npn13G2
+xq8_17 q8    q8    vss   vss   npn13G2
+xq8_18 q8    q8    vss   vss   npn13G2
+xq8_19 q8    q8    vss   vss   npn13G2
+xq8_20 q8    q8    vss   vss   npn13G2
+xq8_21 q8    q8    vss   vss   npn13G2
+xq8_22 q8    q8    vss   vss   npn13G2
+xq8_23 q8    q8    vss   vss   npn13G2
+xq8_24 q8    q8    vss   vss   npn13G2
+xq8_25 q8    q8    vss   vss   npn13G2
+xq8_26 q8    q8    vss   vss   npn13G2
+xq8_27 q8    q8    vss   vss   npn13G2
+xq8_28 q8    q8    vss   vss   npn13G2
+xq8_29 q8    q8    vss   vss   npn13G2
+xq8_30 q8    q8    vss   vss   npn13G2
+xq8_31 q8    q8    vss   vss   npn13G2
+xq8_32 q8    q8    vss   vss   npn13G2
+xq8_33 q8    q8    vss   vss   npn13G2
+xq8_34 q8    q8    vss   vss   npn13G2
+xq8_35 q8    q8    vss   vss   npn13G2
+xq8_36 q8    q8    vss   vss   npn13G2
+xq8_37 q8    q8    vss   vss   npn13G2
+xq8_38 q8    q8    vss   vss   npn13G2
+xq8_39 q8    q8    vss   vss   npn13G2
+xq8_40 q8    q8    vss   vss   npn13G2
+xq8_41 q8    q8    vss   vss   npn13G2
+xq8_42 q8    q8    vss   vss   npn13G2
+xq8_43 q8    q8    vss   vss   npn13G2
+xq8_44 q8    q8    vss   vss   npn13G2
+xq8_45 q8    q8    vss   vss   npn13G2
+xq8_46 q8    q8    vss   vss   npn13G2
+xq8_47 q8    q8    vss   vss   npn13G2
+xq8_48 q8    q8    vss   vss   npn13G2
+xq8_49 q8    q8    vss   vss   npn13G2
+xq8_50 q8    q8    vss   vss   npn13G2
+xq8_51 q8    q8    vss   vss   npn13G2
+xq8_52 q8    q8    vss   vss   npn13G2
+xq8_53 q8    q8    vss   vss   npn13G2
+xq8_54 q8    q8    vss   vss   npn13G2
+xq8_55 q8    q8    vss   vss   npn13G2
+xq8_56 q8    q8    vss   vss   npn13G2
+xq8_57 q8    q8    vss   vss   npn13G2
+xq8_58 q8    q8    vss   vss   npn13G2
+xq8_59 q8    q8    vss   vss   npn13G2
+xq8_60 q8    q8    vss   vss   npn13G2
+xq8_61 q8    q8    vss   vss   npn13G2
+xq8_62 q8    q8    vss   vss   npn13G2
+xq8_63 q8    q8    vss   vss   npn13G2
+xq8_64 q8    q8    vss   vss   npn13G2
+
+xr1    ra    q8    vss   rppd         w=2u   l=36u                                                  $ 4.7 kOhm, long unit keeps head fraction near 1 %
+
+* ---------------------------------------------------------------------------
+* NMOS cascode pair
+* ---------------------------------------------------------------------------
+xmna   da    x     q1    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ 2000 um2 for 0.2 mV at the sources, gm/ID 20
+xmnb   db    x     ra    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ matches xmna
+xmnca  x     vbnc  da    vss   sg13_hv_nmos w=24u  l=2u  ng=2  as=8.16p ad=4.08p ps=49.4u  pd=24.7u  $ gm/ID 12, 0.45 uA/um
+xmncb  vbp   vbnc  db    vss   sg13_hv_nmos w=24u  l=2u  ng=2  as=8.16p ad=4.08p ps=49.4u  pd=24.7u  $ matches xmnca, equal drains da and db
+
+* ---------------------------------------------------------------------------
+* PMOS cascode mirror and output branch
+* ---------------------------------------------------------------------------
+xmpa   pa    vbp   vdd   vdd   sg13_hv_pmos w=28u  l=8u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ gm/ID 4 at 0.41 uA/um, 0.12 % sigma
+xmpca  x     vbpc  pa    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ gm/ID 8, low-voltage cascode
+xmpb   pb    vbp   vdd   vdd   sg13_hv_pmos w=28u  l=8u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ matches xmpa
+xmpcb  vbp   vbpc  pb    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ matches xmpca
+
+xmpo   po    vbp   vdd   vdd   sg13_hv_pmos w=28u  l=8u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ 1:1 copy into the string
+xmpco  iout  vbpc  po    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ matches xmpca
+
+* ---------------------------------------------------------------------------
+* Cascode bias
+* ---------------------------------------------------------------------------
+xmpn   vbnc  vbp   vdd   vdd   sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.7u  pd=12.7u  $ 2.5 uA, 6/28 of a unit
+xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4u   l=8u  ng=1  as=1.36p ad=1.36p ps=8.7u   pd=8.7u   $ gm/ID 6, sets da 0.25 V above q1
+xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4u   l=8u  ng=1  as=1.36p ad=1.36p ps=8.7u   pd=8.7u   $ copies xmnd, 2.5 uA
+xmpv   vbpc  vbpc  vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ strong inversion, 0.5 V across the mirror
+xqb    nbe   nbe   vss   vss   npn13G2                                                               $ Vbe tracks q1
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+xmsu1  su    enb   vdd   vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu2
+xmsu2  s     enb   su    vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu1
+xmsd   s     x     ns    vss   sg13_hv_nmos w=200u l=5u  ng=10 as=37.4p ad=34p   ps=223.7u pd=203.4u $ replica of xmna, sinks 6 uA at the operating point
+xqs    ns    ns    vss   vss   npn13G2                                                               $ replica of one Q1 unit
+xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ over 50 uA into x at slow_cold
+xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates
+
+* ---------------------------------------------------------------------------
+* Power-down switches
+* ---------------------------------------------------------------------------
+xmdp   vbp   en    vdd   vdd   sg13_hv_pmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+xmdc   vbpc  en    vdd   vdd   sg13_hv_pmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+xmdx   x     enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+xmdn   vbnc  enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+xmds   s     enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+
+* ---------------------------------------------------------------------------
+* Wire load estimates
+* ---------------------------------------------------------------------------
+cwvbp  vbp   vss   50f                                                                                $ wire load estimate, route to bias
+cwvbpc vbpc  vss   50f                                                                                $ wire load estimate, route to bias
+cwiout iout  vss   20f                                                                                $ wire load estimate, route to string
+cwx    x     vss   10f                                                                                $ wire load estimate
+
+.ends ptat_core
