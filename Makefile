@@ -1,11 +1,56 @@
 # ---------------------------------------------------------------------------
-# Makefile: tsense build, tests and design runs
+# Makefile: tsense set-up, tests and design runs
 # ---------------------------------------------------------------------------
-PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIG  := signoff/tsense.toml
+SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR   ?= /tmp
 
-.PHONY: all gmid test signoff
+.PHONY: all setup main test unit signoff gmid strings dr1 dr8 sweep
 
-all: gmid
+all: test
 
-gmid:
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+$(VENV)/ready:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest numpy
+	touch $@
+
+setup: $(VENV)/ready
+
+# ---------------------------------------------------------------------------
+# Main job and tests
+# ---------------------------------------------------------------------------
+main: setup
+	$(SIM) trim --corner tt
+	$(PYTHON) scripts/show_sweep.py build/signoff/tsense.sim.trim/spec/trim/tt/trim_sweep.csv
+
+test: unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Generated sources
+# ---------------------------------------------------------------------------
+gmid: setup
 	$(PYTHON) scripts/gmid.py build/gmid --markdown doc/gmid_tables.md
+
+strings: setup
+	$(PYTHON) scripts/gen_trim_string.py
+
+# ---------------------------------------------------------------------------
+# Design runs, recorded in doc/design_runs.md
+# ---------------------------------------------------------------------------
+dr1: setup
+	$(SIM) core_state --corner tt --at temp=-40,60,125
+
+dr8: setup
+	$(SIM) core_state --corner tt,slow_cold,fast_hot --at temp=-40,60,125 --at vdd=3.0,3.6

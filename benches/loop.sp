@@ -37,6 +37,9 @@ cbus   vout  0    {cbus}
 btemp  tdie  0    v = temper
 
 .control
+* Newton iteration from zero does not find the enabled operating point, since
+* the core has a zero-current state. Take it from a pseudo-transient start-up.
+optran 0 0 0 20n 15u 0
 op
 let across = v(xcore.ra) - v(xcore.q8)
 let kelvin = v(tdie) + 273.15

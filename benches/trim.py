@@ -6,7 +6,12 @@
 trims it with the production trim module, and measures the trimmed output
 from -40 to 125 degC in the same ngspice session, so one mismatch draw holds
 throughout. Also measures at the ends of the supply range with the chosen
-code, since a part is trimmed at one supply and used at another."""
+code, since a part is trimmed at one supply and used at another.
+
+Each temperature point is one transient that starts the macro with en and
+then steps the trim pins and the supply, because the enabled macro has no
+operating point that ngspice finds directly: its core has a zero-current
+state, and Newton iteration from zero does not converge."""
 
 import csv
 import math
@@ -23,9 +28,12 @@ from tsense.session import Session, SimulationError  # noqa: E402
 TRIM_TEMP_C    = 60.0
 TEMPS_C        = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 SUPPLIES_V     = [3.0, 3.6]
-START_US       = 12.0
 TON_US         = 1.0
+START_US       = 6.0
+STEP_US        = 2.5
+SETTLE_US      = 0.5
 SETTLED_MV     = 0.2
+EDGE_US        = 0.2
 CORE_WINDOW    = 0.20
 BOLTZMANN_Q    = 8.617333e-5
 NPN_NF         = 1.018
@@ -43,11 +51,10 @@ def deck(header, netlist, vdd):
         f".include {ROOT}/circuits/tsense.sp",
         f".include {ROOT}/benches/harness.inc",
         f".param vdd = {vdd}",
-        f"ven enh 0 dc {vdd} pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
+        f"ven enh 0 pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
         "ren enh en 1k",
         "cwire vout 0 10p",
         "csamp vout 0 2p",
-        ".options method=gear",
         ".save " + " ".join(PROBES),
         ".end",
     ])
@@ -60,26 +67,55 @@ def expected_r1_volts(temp_c):
     return emission * BOLTZMANN_Q * kelvin * math.log(AREA_RATIO)
 
 
-def check_core(session, temp_c, where):
-    """The core must run near its PTAT current: the voltage across R1 against dVbe."""
-    across = session.last("v(xdut.xcore.ra)") - session.last("v(xdut.xcore.q8)")
+def at(times, values, time):
+    """Linear interpolation of a waveform."""
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise SimulationError(f"the run ended before {time * 1e6:.2f} us")
+
+
+def settled(session, time_us, temp_c, where):
+    """The output at the end of a window, after checking that it has settled and the core runs near its PTAT current."""
+    times = session.vector("time")
+    output = session.vector("v(vout)")
+    late, early = at(times, output, time_us * 1e-6), at(times, output, (time_us - SETTLE_US) * 1e-6)
+    if abs(late - early) > SETTLED_MV * 1e-3:
+        raise SimulationError(f"{where}: the output moved {abs(late - early) * 1e3:.3f} mV in the last {SETTLE_US} us")
+    across = at(times, session.vector("v(xdut.xcore.ra)"), time_us * 1e-6) - at(times, session.vector("v(xdut.xcore.q8)"), time_us * 1e-6)
     wanted = expected_r1_volts(temp_c)
     if abs(across / wanted - 1) > CORE_WINDOW:
         raise SimulationError(f"{where}: {across * 1e3:.2f} mV across R1, expected {wanted * 1e3:.2f} mV "
                               f"within {CORE_WINDOW:.0%}, so the core is not at its PTAT operating point")
-    return across
+    return late, across
 
 
-def set_code(session, code, vdd):
+def pwl(levels, vdd):
+    """A source that starts at the first level and steps to each next one, STEP_US apart after START_US."""
+    points = [f"0 {levels[0]}"]
+    for index, level in enumerate(levels[1:]):
+        time = START_US + index * STEP_US
+        points += [f"{time}u {levels[index]}", f"{time + EDGE_US}u {level}"]
+    return "[ " + " ".join(points) + " ]"
+
+
+def windows(session, temp_c, vdd, code):
+    """One transient at a temperature: code 32, then the chosen code, then the other supplies."""
+    supplies = [supply for supply in SUPPLIES_V if abs(supply - vdd) > 1e-6]
+    steps = 2 + len(supplies)
     for bit, name in enumerate(BITS):
-        level = vdd if code >> (5 - bit) & 1 else 0.0
-        session.command(f"alter {name} dc = {level}")
-
-
-def operating_point(session, temp_c, where):
+        levels = [vdd * (trim.NOMINAL_CODE >> (5 - bit) & 1)] + [vdd * (code >> (5 - bit) & 1)] * (steps - 1)
+        session.command(f"alter @{name}[pwl] = {pwl(levels, vdd)}")
+    session.command(f"alter @vsup[pwl] = {pwl([vdd, vdd] + supplies, vdd)}")
     session.command(f"option temp={temp_c:g}")
-    session.command("op")
-    return session.last("v(vout)"), check_core(session, temp_c, where)
+    session.command(f"tran 10n {START_US + (steps - 1) * STEP_US}u 0 20n")
+    ends = [START_US + index * STEP_US for index in range(steps)]
+    plain = settled(session, ends[0], temp_c, f"code {trim.NOMINAL_CODE} at {temp_c:g} degC")
+    trimmed = settled(session, ends[1], temp_c, f"code {code} at {temp_c:g} degC")
+    shifted = [(supply, *settled(session, end, temp_c, f"code {code} at {temp_c:g} degC, {supply:g} V"))
+               for supply, end in zip(supplies, ends[2:])]
+    return plain, trimmed, shifted
 
 
 def main():
@@ -89,15 +125,10 @@ def main():
     session = Session(log=lambda line: print(line, flush=True))
     session.load(deck(header, netlist, vdd))
 
-    # start-up at the trim temperature
+    # start-up at the trim temperature, nominal code
     session.command(f"option temp={TRIM_TEMP_C:g}")
-    session.command(f"tran 10n {START_US}u")
-    times, output = session.vector("time"), session.vector("v(vout)")
-    late = [volts for time, volts in zip(times, output) if time >= (START_US - 1.0) * 1e-6]
-    if not late or max(late) - min(late) > SETTLED_MV * 1e-3:
-        raise SimulationError(f"the output has not settled to {SETTLED_MV} mV by {START_US} us")
-    measured = output[-1]
-    check_core(session, TRIM_TEMP_C, "start-up at 60 degC")
+    session.command(f"tran 10n {START_US}u 0 20n")
+    measured, _ = settled(session, START_US, TRIM_TEMP_C, "start-up at 60 degC")
 
     # production trim
     chosen = trim.code_for(measured, TRIM_TEMP_C, trim.NOMINAL_CODE)
@@ -106,23 +137,15 @@ def main():
     # sweep
     rows, worst, untrimmed, supply_shift = [], 0.0, 0.0, 0.0
     for temp_c in TEMPS_C:
-        set_code(session, trim.NOMINAL_CODE, vdd)
-        plain, _ = operating_point(session, temp_c, f"code {trim.NOMINAL_CODE} at {temp_c:g} degC")
-        set_code(session, chosen.code, vdd)
-        trimmed, across = operating_point(session, temp_c, f"code {chosen.code} at {temp_c:g} degC")
+        (plain, _), (trimmed, across), shifted = windows(session, temp_c, vdd, chosen.code)
         error = trim.error_c(trimmed, temp_c)
         untrimmed = max(untrimmed, abs(trim.error_c(plain, temp_c)))
         worst = max(worst, abs(error))
         rows.append([temp_c, vdd, chosen.code, trimmed, error, trim.error_c(plain, temp_c), across])
-        for supply in SUPPLIES_V:
-            if abs(supply - vdd) < 1e-6:
-                continue
-            session.command(f"alter vsup dc = {supply}")
-            shifted, across = operating_point(session, temp_c, f"code {chosen.code} at {temp_c:g} degC, {supply:g} V")
-            worst = max(worst, abs(trim.error_c(shifted, temp_c)))
-            supply_shift = max(supply_shift, abs(shifted - trimmed) / 4.0e-3)
-            rows.append([temp_c, supply, chosen.code, shifted, trim.error_c(shifted, temp_c), math.nan, across])
-            session.command(f"alter vsup dc = {vdd}")
+        for supply, volts, across in shifted:
+            worst = max(worst, abs(trim.error_c(volts, temp_c)))
+            supply_shift = max(supply_shift, abs(volts - trimmed) / trim.SLOPE_V_PER_K)
+            rows.append([temp_c, supply, chosen.code, volts, trim.error_c(volts, temp_c), math.nan, across])
 
     with open(folder / "trim_sweep.csv", "w", newline="") as stream:
         table = csv.writer(stream)

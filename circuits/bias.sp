@@ -1,39 +1,36 @@
 * ---------------------------------------------------------------------------
 * bias.sp: enable buffer and PTAT buffer bias
 * ---------------------------------------------------------------------------
-
-* ---------------------------------------------------------------------------
-* bias
-* ---------------------------------------------------------------------------
 .subckt bias vdd vss en en_i enb_i vbp vbpc ibp ibn
 
 * enable buffer
-xinputn first  en     vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ light load on the host pin
-xinputp first  en     vdd vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ light load on the host pin
-xsecondn enable first  vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ taper, drives two stages
-xsecondp enable first  vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ taper, drives two stages
-xdriven enb_i  enable vss vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1 pF in under 20 ns, longer channel for leakage
-xdrivep enb_i  enable vdd vdd sg13_hv_pmos w=7u l=0.6u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 1 pF in under 20 ns, longer channel for leakage
-xthirdn second enable vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ taper
-xthirdp second enable vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u   $ taper
-xdrivebn en_i   second vss vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1 pF in under 20 ns, longer channel for leakage
-xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u l=0.6u as=2.38p ad=2.38p ps=14.68u pd=14.68u   $ 1 pF in under 20 ns, longer channel for leakage
-* ibp source, 5 uA
-xmp1 p1 vbp  vdd vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
-xmc1 p2 vbpc p1  vdd sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core cascode scaled 12/28
-xms1 ibp enb_i p2 vdd sg13_hv_pmos w=2u  l=1u as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ power switch, 10 mV drop at 5 uA
+xinputn  first  en     vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ light load on the host pin
+xinputp  first  en     vdd vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ light load on the host pin
+xsecondn enable first  vss vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ taper, drives two stages
+xsecondp enable first  vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u    $ taper, drives two stages
+xdriven  enb_i  enable vss vss sg13_hv_nmos w=3u   l=0.6u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ 1 pF edge under 20 ns, long channel for leakage
+xdrivep  enb_i  enable vdd vdd sg13_hv_pmos w=7u   l=0.6u as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ 1 pF edge under 20 ns, long channel for leakage
+xthirdn  second enable vss vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ taper
+xthirdp  second enable vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u    $ taper
+xdrivebn en_i   second vss vss sg13_hv_nmos w=3u   l=0.6u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ 1 pF edge under 20 ns, long channel for leakage
+xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=0.6u as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ 1 pF edge under 20 ns, long channel for leakage
 
-* ibn sink, 5 uA
-xmp2 p3 vbp  vdd vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
-xmc2 p4 vbpc p3  vdd sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core cascode scaled 12/28
-xms2 nd enb_i p4 vdd sg13_hv_pmos w=2u  l=1u as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ power switch, 10 mV drop at 5 uA
-xmn1 nd nd    vss vss sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ gm/ID 6 at 1.24 uA/um, small gate for wake-up
-xmn2 ibn nd   vss vss sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ matches xmn1, 1:1
-xmnoff nd enb_i vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u    $ holds the sink gate at vss when off
+* ibp source
+xunitp   sourcep   vbp   vdd       vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
+xcascp   cascp     vbpc  sourcep   vdd sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core cascode scaled 12/28, same density
+xswitchp ibp       enb_i cascp     vdd sg13_hv_pmos w=2u  l=1u as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ power switch, long channel for leakage
+
+* ibn sink
+xunitn   sourcen   vbp   vdd       vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
+xcascn   cascn     vbpc  sourcen   vdd sg13_hv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core cascode scaled 12/28, same density
+xswitchn sinkgate  enb_i cascn     vdd sg13_hv_pmos w=2u  l=1u as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ power switch, long channel for leakage
+xdiode   sinkgate  sinkgate vss    vss sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ gm/ID 6 at 1.24 uA/um, small gate for wake-up
+xsink    ibn       sinkgate vss    vss sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ 1:1 with xdiode
+xclamp   sinkgate  enb_i vss       vss sg13_hv_nmos w=1u  l=1u as=0.34p ad=0.34p ps=2.68u  pd=2.68u    $ holds the sink off, minimum load when on
 
 * wire load estimates
-cwen  en_i  vss 30f   $ wire load estimate, enable lines to every block
-cwenb enb_i vss 30f   $ wire load estimate, enable lines to every block
-cwibp ibp   vss 20f   $ wire load estimate, about 200 um to the buffer
-cwibn ibn   vss 20f   $ wire load estimate, about 200 um to the buffer
+cwen     en_i      vss   30f   $ wire load estimate, enable line to every block
+cwenb    enb_i     vss   30f   $ wire load estimate, enable line to every block
+cwibp    ibp       vss   20f   $ wire load estimate, about 200 um to the buffer
+cwibn    ibn       vss   20f   $ wire load estimate, about 200 um to the buffer
 .ends bias

@@ -8,91 +8,94 @@
 * ---------------------------------------------------------------------------
 
 * reference diodes
-xnref  ibp    ibp    vss    vss    sg13_hv_nmos w=11u   l=8u   ng=1 as=3.74p  ad=3.74p  ps=22.68u pd=22.68u  $ 5 uA unit, gm/ID 7 at L=8
-xpref  ibn    ibn    vdd    vdd    sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ 5 uA unit, gm/ID 10 at L=2
+xnref  ibp     ibp     vss     vss     sg13_hv_nmos w=5u    l=8u   ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  $ 5 uA unit, gm/ID 5 at L=8
+xpref  ibn     ibn     vdd     vdd     sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ 5 uA unit, gm/ID 10 at L=2
 
 * NMOS cascode gate
-xpnc   vnc    ibn    vdd    vdd    sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ one PMOS unit, 5 uA
-xnc    vnc    vnc    vss    vss    sg13_hv_nmos w=2u    l=8u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ Vgs of cascode plus 0.4 V fold
+xpnc   vnc     ibn     vdd     vdd     sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ one PMOS unit, 5 uA
+xnc    vnc     vnc     vss     vss     sg13_hv_nmos w=1.6u  l=8u   ng=1 as=0.544p ad=0.544p ps=3.88u  pd=3.88u   $ Vgs of cascode plus 0.5 V fold
 
 * PMOS cascode gate
-xpc    vpc    vpc    vdd    vdd    sg13_hv_pmos w=6u    l=8u   ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u  $ Vsg of cascode plus 0.3 V on mirror
-xnpc   vpc    ibp    vss    vss    sg13_hv_nmos w=11u   l=8u   ng=1 as=3.74p  ad=3.74p  ps=22.68u pd=22.68u  $ one NMOS unit, 5 uA
+xpc    vpc     vpc     vdd     vdd     sg13_hv_pmos w=6u    l=8u   ng=1 as=2.04p  ad=2.04p  ps=12.68u pd=12.68u  $ Vsg of cascode plus 0.3 V on mirror
+xnpc   vpc     ibp     vss     vss     sg13_hv_nmos w=5u    l=8u   ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  $ one NMOS unit, 5 uA
 
 * ---------------------------------------------------------------------------
 * Input pair
 * ---------------------------------------------------------------------------
 
-xtail  tail   ibn    vdd    vdd    sg13_hv_pmos w=88u   l=2u   ng=8 as=18.7p  ad=14.96p ps=113.4u pd=90.72u  $ four PMOS units, 20 uA tail
-xinn   fold_l inn    tail   tail   sg13_hv_pmos w=56u   l=0.5u ng=8 as=11.9p  ad=9.52p  ps=73.4u  pd=58.72u  $ W*L 28 um2 for 1.2 mV sigma
-xinp   fold_r inp    tail   tail   sg13_hv_pmos w=56u   l=0.5u ng=8 as=11.9p  ad=9.52p  ps=73.4u  pd=58.72u  $ W*L 28 um2 for 1.2 mV sigma
+xtail  tail    ibn     vdd     vdd     sg13_hv_pmos w=88u   l=2u   ng=8 as=18.7p  ad=14.96p ps=113.4u pd=90.72u  $ four PMOS units, 20 uA tail
+xinn   fold_l  inn     tail    tail    sg13_hv_pmos w=56u   l=0.5u ng=8 as=11.9p  ad=9.52p  ps=73.4u  pd=58.72u  $ W*L 28 um2 for 1.2 mV sigma
+xinp   fold_r  inp     tail    tail    sg13_hv_pmos w=56u   l=0.5u ng=8 as=11.9p  ad=9.52p  ps=73.4u  pd=58.72u  $ W*L 28 um2 for 1.2 mV sigma
 
 * ---------------------------------------------------------------------------
 * Folded summing circuit
 * ---------------------------------------------------------------------------
 
 * sinks
-xsinkl fold_l ibp    vss    vss    sg13_hv_nmos w=44u   l=8u   ng=4 as=11.22p ad=7.48p  ps=68.04u pd=45.36u  $ four NMOS units, 20 uA, 0.5 mV offset share
-xsinkr fold_r ibp    vss    vss    sg13_hv_nmos w=44u   l=8u   ng=4 as=11.22p ad=7.48p  ps=68.04u pd=45.36u  $ four NMOS units, 20 uA, 0.5 mV offset share
+xsinkl fold_l  ibp     vss     vss     sg13_hv_nmos w=20u   l=8u   ng=4 as=5.1p   ad=3.4p   ps=32.04u pd=21.36u  $ four NMOS units, 20 uA, 0.5 mV offset share
+xsinkr fold_r  ibp     vss     vss     sg13_hv_nmos w=20u   l=8u   ng=4 as=5.1p   ad=3.4p   ps=32.04u pd=21.36u  $ four NMOS units, 20 uA, 0.5 mV offset share
 
 * NMOS cascodes
-xcasnl float_l vnc   fold_l vss    sg13_hv_nmos w=16u   l=1u   ng=2 as=5.44p  ad=2.72p  ps=33.36u pd=16.68u  $ gm/ID 14 at 10 uA for low Vds
-xcasnr gate_n  vnc   fold_r vss    sg13_hv_nmos w=16u   l=1u   ng=2 as=5.44p  ad=2.72p  ps=33.36u pd=16.68u  $ gm/ID 14 at 10 uA for low Vds
+xcasnl float_l vnc     fold_l  vss     sg13_hv_nmos w=16u   l=1u   ng=2 as=5.44p  ad=2.72p  ps=33.36u pd=16.68u  $ gm/ID 14 at 10 uA for low Vds
+xcasnr gate_n  vnc     fold_r  vss     sg13_hv_nmos w=16u   l=1u   ng=2 as=5.44p  ad=2.72p  ps=33.36u pd=16.68u  $ gm/ID 14 at 10 uA for low Vds
 
 * PMOS mirror
-xtopl  casp_l mirror vdd    vdd    sg13_hv_pmos w=44u   l=2u   ng=4 as=11.22p ad=7.48p  ps=68.04u pd=45.36u  $ gm/ID 10 at 10 uA, 0.45 mV offset share
-xtopr  casp_r mirror vdd    vdd    sg13_hv_pmos w=44u   l=2u   ng=4 as=11.22p ad=7.48p  ps=68.04u pd=45.36u  $ gm/ID 10 at 10 uA, 0.45 mV offset share
+xtopl  casp_l  mirror  vdd     vdd     sg13_hv_pmos w=44u   l=2u   ng=4 as=11.22p ad=7.48p  ps=68.04u pd=45.36u  $ gm/ID 10 at 10 uA, 0.45 mV offset share
+xtopr  casp_r  mirror  vdd     vdd     sg13_hv_pmos w=44u   l=2u   ng=4 as=11.22p ad=7.48p  ps=68.04u pd=45.36u  $ gm/ID 10 at 10 uA, 0.45 mV offset share
 
 * PMOS cascodes
-xcaspl mirror vpc    casp_l vdd    sg13_hv_pmos w=40u   l=1u   ng=4 as=10.2p  ad=6.8p   ps=62.04u pd=41.36u  $ gm/ID 13 at 10 uA for low Vsd
-xcaspr gate_p vpc    casp_r vdd    sg13_hv_pmos w=40u   l=1u   ng=4 as=10.2p  ad=6.8p   ps=62.04u pd=41.36u  $ gm/ID 13 at 10 uA for low Vsd
+xcaspl mirror  vpc     casp_l  vdd     sg13_hv_pmos w=40u   l=1u   ng=4 as=10.2p  ad=6.8p   ps=62.04u pd=41.36u  $ gm/ID 13 at 10 uA for low Vsd
+xcaspr gate_p  vpc     casp_r  vdd     sg13_hv_pmos w=40u   l=1u   ng=4 as=10.2p  ad=6.8p   ps=62.04u pd=41.36u  $ gm/ID 13 at 10 uA for low Vsd
 
 * ---------------------------------------------------------------------------
 * Class-AB control
 * ---------------------------------------------------------------------------
 
 * translinear stacks
-xd1p   stack_p stack_p vdd  vdd    sg13_hv_pmos w=11.5u l=1u   ng=1 as=3.91p  ad=3.91p  ps=23.68u pd=23.68u  $ one output PMOS finger, 1:7
-xd2p   vab_p  vab_p  stack_p stack_p sg13_hv_pmos w=10u l=1u   ng=2 as=3.4p   ad=1.7p   ps=21.36u pd=10.68u  $ matches floating PMOS
-xsabp  vab_p  ibp    vss    vss    sg13_hv_nmos w=11u   l=8u   ng=1 as=3.74p  ad=3.74p  ps=22.68u pd=22.68u  $ one NMOS unit, 5 uA
-xsabn  vab_n  ibn    vdd    vdd    sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ one PMOS unit, 5 uA
-xd2n   vab_n  vab_n  stack_n vss   sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ matches floating NMOS
-xd1n   stack_n stack_n vss  vss    sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ one output NMOS finger, 1:7
+xd1p   stack_p stack_p vdd     vdd     sg13_hv_pmos w=11.5u l=1u   ng=1 as=3.91p  ad=3.91p  ps=23.68u pd=23.68u  $ one output PMOS finger, 1:7
+xd2p   vab_p   vab_p   stack_p stack_p sg13_hv_pmos w=10u   l=1u   ng=2 as=3.4p   ad=1.7p   ps=21.36u pd=10.68u  $ 5:4 to floating PMOS, sets 35 uA
+xsabp  vab_p   ibp     vss     vss     sg13_hv_nmos w=5u    l=8u   ng=1 as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  $ one NMOS unit, 5 uA
+xsabn  vab_n   ibn     vdd     vdd     sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ one PMOS unit, 5 uA
+xd2n   vab_n   vab_n   stack_n vss     sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ matches floating NMOS
+xd1n   stack_n stack_n vss     vss     sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ one output NMOS finger, 1:7
 
 * floating source
-xabp   gate_n vab_p  gate_p gate_p sg13_hv_pmos w=10u   l=1u   ng=2 as=3.4p   ad=1.7p   ps=21.36u pd=10.68u  $ 5 uA, gm/ID 10
-xabn   gate_p vab_n  gate_n vss    sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 5 uA, gm/ID 10
+xabp   gate_n  vab_p   gate_p  gate_p  sg13_hv_pmos w=8u    l=1u   ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u   $ about 5 uA, gm/ID 10
+xabn   gate_p  vab_n   gate_n  vss     sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 5 uA, gm/ID 10
 
 * replica in the mirror branch
-xrabp  float_l vab_p mirror mirror sg13_hv_pmos w=10u   l=1u   ng=2 as=3.4p   ad=1.7p   ps=21.36u pd=10.68u  $ copy of floating PMOS
-xrabn  mirror vab_n  float_l vss   sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ copy of floating NMOS
+xrabp  float_l vab_p   mirror  mirror  sg13_hv_pmos w=8u    l=1u   ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u   $ copy of floating PMOS
+xrabn  mirror  vab_n   float_l vss     sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ copy of floating NMOS
 
 * ---------------------------------------------------------------------------
 * Output stage
 * ---------------------------------------------------------------------------
 
-xoutp  out    gate_p vdd    vdd    sg13_hv_pmos w=80.5u l=1u   ng=7 as=15.64p ad=15.64p ps=94.72u pd=94.72u  $ 35 uA, gm/ID 10, L=1 for leakage
-xoutn  out    gate_n vss    vss    sg13_hv_nmos w=28u   l=1u   ng=7 as=5.44p  ad=5.44p  ps=34.72u pd=34.72u  $ 35 uA, gm/ID 10, L=1 for leakage
+xoutp  out     gate_p  vdd     vdd     sg13_hv_pmos w=80.5u l=1u   ng=7 as=15.64p ad=15.64p ps=94.72u pd=94.72u  $ 35 uA, gm/ID 10, 4 nA off at 125 C
+xoutn  out     gate_n  vss     vss     sg13_hv_nmos w=28u   l=1u   ng=7 as=5.44p  ad=5.44p  ps=34.72u pd=34.72u  $ 35 uA, gm/ID 10, 4 nA off at 125 C
 
 * Miller compensation
-xccp   out    zero_p cap_cmim w=58u l=58u                                                                         $ sets 2.2 MHz with gm of input pair
-xrzp   zero_p gate_p vss rppd w=2u l=20u                                                                         $ about 1/gm of output PMOS
-xccn   out    zero_n cap_cmim w=58u l=58u                                                                         $ sets 2.2 MHz with gm of input pair
-xrzn   zero_n gate_n vss rppd w=2u l=20u                                                                         $ about 1/gm of output NMOS
+xccp   out     zero_p  cap_cmim w=60u l=60u                                                                      $ 5.4 pF, 2.3 MHz with 170 uS pair
+xrzp   zero_p  gate_p  vss     rppd     w=2u  l=32u                                                              $ 4.2 kOhm, 1.5/gm of output device, LHP zero
+xccn   out     zero_n  cap_cmim w=60u l=60u                                                                      $ 5.4 pF, 2.3 MHz with 170 uS pair
+xrzn   zero_n  gate_n  vss     rppd     w=2u  l=32u                                                              $ 4.2 kOhm, 1.5/gm of output device, LHP zero
 
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
 
-xoffgp gate_p en     vdd    vdd    sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffgn gate_n enb    vss    vss    sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffbp ibn    en     vdd    vdd    sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffbn ibp    enb    vss    vss    sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffm  mirror en     vdd    vdd    sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffcp vpc    en     vdd    vdd    sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffcn vnc    enb    vss    vss    sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffap vab_p  en     vdd    vdd    sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffan vab_n  enb    vss    vss    sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+* The output gates park at the rails, so the Miller capacitors hold the
+* supply while disabled. The first stage recharges them in about 0.3 us.
+
+xoffgp gate_p  en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffgn gate_n  enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffbp ibn     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffbn ibp     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffm  mirror  en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffcp vpc     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffcn vnc     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffap vab_p   en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffan vab_n   enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 
 * ---------------------------------------------------------------------------
 * Wire load estimates

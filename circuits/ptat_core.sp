@@ -107,20 +107,26 @@ xmpco  iout  vbpc  po    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p
 * Cascode bias
 * ---------------------------------------------------------------------------
 xmpn   vbnc  vbp   vdd   vdd   sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.7u  pd=12.7u  $ 2.5 uA, 6/28 of a unit
-xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4u   l=8u  ng=1  as=1.36p ad=1.36p ps=8.7u   pd=8.7u   $ gm/ID 6, sets da 0.25 V above q1
-xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4u   l=8u  ng=1  as=1.36p ad=1.36p ps=8.7u   pd=8.7u   $ copies xmnd, 2.5 uA
-xmpv   vbpc  vbpc  vdd   vdd   sg13_hv_pmos w=2u   l=8u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ strong inversion, 0.5 V across the mirror
+xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=3.5u l=8u  ng=1  as=1.19p ad=1.19p ps=7.7u   pd=7.7u   $ sets da 0.18 to 0.28 V above q1
+xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=3.5u l=8u  ng=1  as=1.19p ad=1.19p ps=7.7u   pd=7.7u   $ copies xmnd into the vbpc stack
+xmpv1  pv    vbp   vdd   vdd   sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ mirror replica at 6/7 of its saturation current, sets the mirror's Vds
+xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ cascode replica at six times the density, adds mirror margin
 xqb    nbe   nbe   vss   vss   npn13G2                                                               $ Vbe tracks q1
 
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
+* xmsp and xmsv return to ns, not vss, so that their gate-source voltage
+* is near zero once xmsd holds s down; their residual stays in the fA range.
 xmsu1  su    enb   vdd   vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu2
 xmsu2  s     enb   su    vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu1
-xmsd   s     x     ns    vss   sg13_hv_nmos w=200u l=5u  ng=10 as=37.4p ad=34p   ps=223.7u pd=203.4u $ replica of xmna, sinks 6 uA at the operating point
+xmsd   s     x     ns    vss   sg13_hv_nmos w=40u  l=1u  ng=2  as=20.4p ad=13.6p ps=82.0u  pd=40.7u  $ 4x xmna's W/L per npn unit, trips below the operating point
 xqs    ns    ns    vss   vss   npn13G2                                                               $ replica of one Q1 unit
+xck    s     en    cap_cmim     w=7u   l=7u                                                  $ about 75 fF, kick lifts s at the enable edge
 xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ over 50 uA into x at slow_cold
 xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates
+xmsp   vbp   s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the mirror on
+xmsv   vbpc  s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the PMOS cascodes on
 
 * ---------------------------------------------------------------------------
 * Power-down switches

@@ -54,19 +54,19 @@ def lines():
         "* transmission gate",
         RULE,
         ".subckt trim_gate a b on off vdd vss",
-        f"xn a on  b vss sg13_hv_nmos w=1u l=0.45u {diffusion(1)}   "
-        "$ no DC current, 1 um keeps junction leakage low",
-        f"xp a off b vdd sg13_hv_pmos w=1u l=0.45u {diffusion(1)}   "
-        "$ conducts at the top taps where the NMOS fades",
+        f"xn a on  b vss sg13_hv_nmos w=1u   l=0.45u {diffusion(1)}   "
+        "$ no DC current, small for junction leakage",
+        f"xp a off b vdd sg13_hv_pmos w=1u   l=0.45u {diffusion(1)}   "
+        "$ carries the top taps where the NMOS fades",
         ".ends trim_gate",
         "",
         RULE,
         "* trim input inverter",
         RULE,
         ".subckt trim_inverter in out vdd vss",
-        f"xn out in vss vss sg13_hv_nmos w=0.5u l=1u {diffusion(0.5)}   "
+        f"xn out in vss vss sg13_hv_nmos w=0.5u l=1u    {diffusion(0.5)}   "
         "$ static input, long channel for off leakage",
-        f"xp out in vdd vdd sg13_hv_pmos w=1u   l=1u {diffusion(1)}   "
+        f"xp out in vdd vdd sg13_hv_pmos w=1u   l=1u    {diffusion(1)}   "
         "$ static input, long channel for off leakage",
         ".ends trim_inverter",
         "",
@@ -78,13 +78,14 @@ def lines():
         "* trim bit decode",
     ]
     for bit in range(BITS):
-        out.append(f"xinv{bit}n trim{bit}  bit{bit}_n vdd vss trim_inverter")
-        out.append(f"xinv{bit}  bit{bit}_n bit{bit}   vdd vss trim_inverter")
+        out.append(f"{'xinv%dn' % bit:<7} {'trim%d' % bit:<6} {'bit%d_n' % bit:<6} vdd vss trim_inverter")
+        out.append(f"{'xinv%d' % bit:<7} {'bit%d_n' % bit:<6} {'bit%d' % bit:<6} vdd vss trim_inverter")
 
-    out += ["", "* unit string, vss to tap 63 (iin)",
-            f"* {N0 + TAPS - 1} units of w=2u l=1.5u, head fraction near 15 % for the string-to-R1 ratio"]
+    out += ["", "* unit string, vss to tap 63 (iin)"]
     for unit in range(1, N0 + TAPS):
-        out.append(f"xr{unit} {string_node(unit)} {string_node(unit - 1)} vss rppd w=2u l=1.5u")
+        name = f"xr{unit}"
+        out.append(f"{name:<7} {string_node(unit):<5} {string_node(unit - 1):<5} vss rppd w=2u l=1.5u"
+                   "   $ head fraction 15 %, ratio to R1 falls 160 ppm/K")
 
     for level in range(1, BITS + 1):
         bit = level - 1
@@ -95,15 +96,16 @@ def lines():
             else:
                 low, high = level_node(level - 1, 2 * index), level_node(level - 1, 2 * index + 1)
             node = level_node(level, index)
-            out.append(f"xg{level}_{2 * index}  {low} {node} bit{bit}_n bit{bit}   vdd vss trim_gate")
-            out.append(f"xg{level}_{2 * index + 1}  {high} {node} bit{bit}   bit{bit}_n vdd vss trim_gate")
+            for name, tap, on, off in ((f"xg{level}_{2 * index}", low, f"bit{bit}_n", f"bit{bit}"),
+                                       (f"xg{level}_{2 * index + 1}", high, f"bit{bit}", f"bit{bit}_n")):
+                out.append(f"{name:<7} {tap:<6} {node:<6} {on:<6} {off:<6} vdd vss trim_gate")
 
     out += ["", "* wire load estimates"]
     for bit in range(BITS):
         load = max(5, 40 >> bit)
-        out.append(f"cw{bit}   bit{bit}   vss {load}f   $ wire load estimate, bit line across {TAPS >> bit} gates")
-        out.append(f"cw{bit}n  bit{bit}_n vss {load}f   $ wire load estimate, bit line across {TAPS >> bit} gates")
-    out.append("cwtap vtap vss 20f   $ wire load estimate, about 200 um to the buffer")
+        for name, net in ((f"cw{bit}", f"bit{bit}"), (f"cw{bit}n", f"bit{bit}_n")):
+            out.append(f"{name:<7} {net:<6} vss {load:>3}f   $ wire load estimate, bit line across {TAPS >> bit} gates")
+    out.append(f"{'cwtap':<7} {'vtap':<6} vss  20f   $ wire load estimate, about 200 um to the buffer")
     out += [".ends trim_string"]
     return out
 

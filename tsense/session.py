@@ -5,7 +5,9 @@
 sources and temperature, and keep one mismatch draw throughout."""
 
 import ctypes
+import os
 import re
+from pathlib import Path
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|singular matrix|"
@@ -40,6 +42,17 @@ class Session:
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._callbacks = (_SEND_CHAR(self._char), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
         self._lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        self._start_up_file()
+
+    def _start_up_file(self):
+        """The shared library reads no .spiceinit from SPICE_USERINIT_DIR, so its commands are run here."""
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        path = Path(folder, ".spiceinit") if folder else None
+        if path is None or not path.is_file():
+            return
+        for line in path.read_text().split("\n"):
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
 
     def _char(self, text, ident, user):
         line = text.decode(errors="replace")

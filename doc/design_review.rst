@@ -1,0 +1,139 @@
+=====================================
+tsense Design Review Findings
+=====================================
+
+1 Findings of the Plan Review
+=============================
+
+The plan was reviewed by working concrete cases through it at the worst
+corner, with real loads. Each finding is listed below with the case that
+fails, its severity, the fix taken into the design, and the test or run that
+covers it. "Row" names a row of signoff/tsense.toml, "run" a make target whose
+result is recorded in doc/design_runs.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The npn13G2 emission coefficient rises with temperature, so dVbe/T
+       rises 2.6 % from -40 to 125 degC. A constant gain trimmed at 60 degC
+       leaves the output 3.6 degC low at -40 degC and 4.2 degC high at
+       125 degC.
+     - serious
+     - The string is built of short rppd units (head fraction near 15 %) and
+       R1 of one long unit (near 0.7 %), so the string-to-R1 ratio falls by
+       about 160 ppm/K.
+     - run ``make dr1`` (dVbe/T at -40, 60 and 125 degC in the macro), rows
+       function_typical, function_corners and temperature_error
+   * - DR2
+     - One npn unit against eight gives a 5.1 % gain sigma against a code
+       range of -7.2 to +7.0 %, so about one sample in five pins the code.
+     - serious
+     - Q1 is 8 and Q8 is 64 separate instances with Nx = 1.
+     - row temperature_error (20 seeds a corner), trim.code printed
+   * - DR3
+     - A core that never starts passes a settling bench, because an output
+       stuck near 0 V is within 2 mV of its own final value.
+     - serious
+     - The final value must lie within 10 % of the nominal line, otherwise
+       the bench prints 1000 us. Startup is timed from the end of a 1 us and
+       a 100 us ramp.
+     - rows wakeup and startup, and the planted fault that removes the
+       start-up branch
+   * - DR4
+     - The NMOS pair sized for exactly 0.3 mV fails core_offset_sigma about
+       half the time, since a sigma from 30 samples spreads by about 13 %.
+     - serious
+     - About 2000 um\ :sup:`2` per pair device, for 0.2 mV at the sources.
+     - row core_offset_sigma
+   * - DR5
+     - The mirror error times T is constant, so trim does not remove it. A
+       10 x 10 um mirror at gm/ID 8 gives 6 mV sigma at the output.
+     - serious
+     - Mirrors at gm/ID near 4 with large area.
+     - row temperature_error
+   * - DR6
+     - The right-half-plane zero of plain Miller capacitors leaves about 48
+       degrees at 20 pF.
+     - serious
+     - Nulling resistors in series with the Miller capacitors.
+     - row phase_margin at 10 and 20 pF, row kick_recovery
+   * - DR7
+     - The core's positive loop gain doubles its settling, and the Miller
+       capacitors must be recharged after power-down. The core alone took
+       4.5 us at slow_cold.
+     - serious
+     - A start-up branch that brings the core to 90 % on its own, a fast
+       mirror gate node, and the gate recharge in the wake-up budget.
+     - row wakeup at every corner
+   * - DR8
+     - The NMOS pair drains differ by up to 0.7 V, so drain-induced shifts
+       add an offset that changes with T.
+     - moderate
+     - NMOS cascodes over the pair hold both drains at one voltage.
+     - run ``make dr8`` (drains and source difference at -40, 60 and
+       125 degC, 3.0 and 3.6 V)
+   * - DR9
+     - The line value at 27 degC is 1.2006 V, and the gain needed at
+       60 degC is 21.63, so code 32 was not nominal.
+     - moderate
+     - Numbers corrected, the string centred from a simulated dVbe.
+     - unit tests of the trim module, trim.code printed at every corner
+   * - DR10
+     - An AC analysis can start in the core's zero-current state.
+     - moderate
+     - The loop bench checks the voltage across R1 at its operating point
+       and fails the run when it lies more than 20 % from dVbe. The trim
+       bench does the same at every operating point.
+     - rows phase_margin and function_typical
+   * - DR11
+     - A trim run of fourteen transients takes CI far past 30 minutes.
+     - moderate
+     - One ngspice session a trim run, one start-up transient and eight
+       temperature points.
+     - CI run time, recorded in the README
+
+2 Findings of the Second Review
+===============================
+
+A second reading of the plan gave the cases below. Each was checked with the
+shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - A part trimmed at 3.3 V is used at 3.6 V. The R1-side drain of the
+       plan's core follows the supply, and its Vgs shift appears across R1.
+     - moderate
+     - The NMOS pair is cascoded, so both drains follow the cascode gate,
+       not the supply. The trim bench keeps the chosen code and measures at
+       3.0 and 3.6 V as well.
+     - rows function_typical, function_corners and temperature_error (worst
+       of all supplies), trim.supply_shift_c printed
+   * - R2.2
+     - The core offset read only at the NMOS sources misses the mirror
+       error that reaches dVbe through the diodes.
+     - moderate
+     - The bench prints (V(ra) - V(q1)) + (kT/q) ln(I_Q1/I_R1), with both
+       branch currents from the same run.
+     - row core_offset_sigma
+   * - R2.3
+     - The power-down current read with the bus at 1.2 V misses the output
+       PMOS leakage with 3.6 V across it.
+     - moderate
+     - The supply bench holds the bus at 0 V while it reads the power-down
+       current.
+     - row powerdown_current

@@ -1,0 +1,88 @@
+# Bias
+
+## 1 Design
+
+The bias block buffers the enable pin and copies the core's PTAT current into the two bias lines of the buffer.
+
+The enable buffer is a chain of five static inverters. The input stage presents 1.7 µm of gate to the host pin. Two taper stages drive two output inverters (3 µm / 0.6 µm NMOS, 7 µm / 0.6 µm PMOS), which give enb_i after three stages and en_i after four. The longer channel of the output stages cuts their leakage at 125 °C, and they still switch 1 pF in under 5 ns.
+
+Each bias line starts from a copy of the core's cascoded mirror unit, with both lengths kept (8 µm and 2 µm) and the width scaled from 28 µm to 12 µm, so each copy carries 12/28 of I_PTAT (5.0 µA at 27 °C). The copy for ibp sources its current straight into the buffer's diode-connected NMOS. The copy for ibn feeds a 1:1 NMOS mirror (4 µm / 4 µm, gm/ID about 6), whose output sinks ibn out of the buffer's diode-connected PMOS.
+
+In power-down a PMOS power switch (2 µm / 1 µm) in the drain of each copy is held off with its gate at vdd by enb_i, and an NMOS clamp pulls the sink gate to vss. Every path from vdd is then cut by an off device with its gate at a rail. The switches sit in the drain rather than the source, so the copies see the same source voltage as the core's unit.
+
+## 2 Ports
+
+The ports are listed below.
+
+| Port      | Direction | Function                                                  |
+|-----------|-----------|-----------------------------------------------------------|
+| vdd, vss  | supply    | supply                                                    |
+| en        | input     | enable from the host, 0 / vdd                             |
+| en_i      | output    | buffered enable, high when active                         |
+| enb_i     | output    | buffered enable, low when active                          |
+| vbp, vbpc | input     | gate and cascode-gate voltages of the core's PMOS mirror  |
+| ibp       | output    | about 5 µA PTAT sourced into the buffer                   |
+| ibn       | output    | about 5 µA PTAT sunk out of the buffer                    |
+
+## 3 Results
+
+The figures below come from schematic design runs (bench_bias.py and bench_bias_off.py, not part of CI). The core is stood in for by a diode-connected 28 µm / 8 µm unit under its 28 µm / 2 µm cascode, fed by an ideal 11.7 µA scaled with absolute temperature, and by a diode-connected PMOS on an ideal 5 µA for vbpc. The loads are diode-connected devices like the buffer's (NMOS 2 µm / 2 µm on ibp, PMOS 7 µm / 2 µm on ibn), 1 pF on each enable output and a 1 kΩ host source with 20 ns edges.
+
+| Figure                                   | tt, 3.3 V, 27 °C | slow_cold, 3.0 V, −40 °C | fast_hot, 3.6 V, 125 °C |
+|------------------------------------------|------------------|--------------------------|-------------------------|
+| en to en_i delay, rise / fall            | 2.4 / 3.2 ns     | 2.5 / 3.5 ns             | 2.6 / 3.2 ns            |
+| en to enb_i delay, fall / rise           | 1.9 / 3.5 ns     | 1.8 / 3.9 ns             | 2.2 / 3.3 ns            |
+| en_i rise, 10 to 90 %                    | 3.56 ns          | 3.99 ns                  | 3.51 ns                 |
+| enb_i fall, 90 to 10 %                   | 2.60 ns          | 2.48 ns                  | 2.95 ns                 |
+| ibp into the diode load                  | 5.034 µA at 0.920 V | 3.913 µA at 0.953 V   | 6.673 µA at 0.895 V     |
+| ibn out of the diode load                | 5.135 µA at vdd − 0.966 V | 3.983 µA at vdd − 1.019 V | 6.808 µA at vdd − 0.904 V |
+| ibp and ibn to 90 % after en             | 1.9 / 3.8 ns     | 2.0 / 3.9 ns             | 2.0 / 4.1 ns            |
+| Bias block supply, enabled               | 10.07 µA         | 7.83 µA                  | 13.35 µA                |
+| Bias block supply, en low                | 0.003 nA         | 0.008 nA (transient)     | 1.18 nA (core off), 1.23 nA (core on) |
+| Buffer load current through ibn, en low  | 0.000 nA         | not run                  | 0.041 nA                |
+
+The enabled supply does not include ibn itself, which flows from vdd through the buffer's PMOS. Counting it, the bias distribution draws 15.2 µA at typical.
+
+The run was repeated with the diode sizes of the buffer netlist (NMOS 5 µm / 8 µm, PMOS 22 µm / 2 µm in two fingers) in bench_bias_bufload.py, with the results below.
+
+| Corner    | ibp                  | ibn                        | Bias block supply, en low |
+|-----------|----------------------|----------------------------|---------------------------|
+| tt        | 5.034 µA at 1.002 V  | 5.145 µA at vdd − 0.814 V  | 0.013 nA                  |
+| slow_cold | 3.913 µA at 1.028 V  | 3.989 µA at vdd − 0.899 V  | 0.008 nA                  |
+| fast_hot  | 6.673 µA at 0.996 V  | 6.827 µA at vdd − 0.699 V  | 1.24 nA                   |
+
+The currents held at the limits of the buffer's diode voltages are given below for each corner over temperature, at 0.7 and 1.2 V above vss for ibp and below vdd for ibn.
+
+| Corner    | T (°C) | ibp at 0.7 / 1.2 V (µA) | ibn at 0.7 / 1.2 V (µA) |
+|-----------|--------|-------------------------|-------------------------|
+| tt        | −40    | 3.913 / 3.913           | 4.026 / 3.996           |
+| tt        | 27     | 5.034 / 5.034           | 5.152 / 5.121           |
+| tt        | 125    | 6.672 / 6.672           | 6.791 / 6.760           |
+| slow_cold | −40    | 3.913 / 3.913           | 4.000 / 3.972           |
+| slow_cold | 125    | 6.672 / 6.672           | 6.764 / 6.734           |
+| fast_hot  | −40    | 3.914 / 3.914           | 4.060 / 4.022           |
+| fast_hot  | 125    | 6.673 / 6.673           | 6.827 / 6.787           |
+
+The smallest source-drain voltage of the ibp cascode is 0.553 V (slow_cold, 125 °C, ibp at 1.2 V), so it stays in saturation.
+
+## 4 Notes
+
+### 4.1 Parameterised inverter cell
+
+A first netlist used one inverter subcircuit with a channel-length parameter named ln. ngspice reads ln as its logarithm function, and every instance failed to elaborate. The inverters are now written out as plain instances.
+
+### 4.2 Power switch of ibp runs saturated
+
+The ibp switch has its gate at vss and its drain at the buffer's diode voltage, so it is not in triode and takes about 0.5 V as a second cascode. The stack still leaves the cascode at least 0.55 V, because the core's cascode sets the current.
+
+### 4.3 ibn runs 2 % above ibp
+
+The sink's drain sits 1.6 V above its diode, and channel-length modulation of the 4 µm devices adds about 2.3 % to ibn at typical. A cascode on the sink would remove it if the buffer needs closer matching.
+
+### 4.4 Load on the core's gate lines
+
+The copies add 192 µm² of gate to vbp and 48 µm² to vbpc, about 30 % of the core's own mirror gate area on vbp. The core's gate node time constant must count it.
+
+### 4.5 Not yet run
+
+The block has not been run with the real core and buffer, with mismatch samples, at the crossings of corner and supply, or with the core powered down at slow_cold.

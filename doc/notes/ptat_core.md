@@ -1,0 +1,90 @@
+# PTAT Core Design Notes
+
+## 1 Design
+
+The core forces the tops of Q1 (8 npn13G2 units) and of R1 over Q8 (64 units) to the same voltage through the NMOS pair xmna and xmnb, whose gates are tied at node x. The pair runs at gm/ID 20 with 2000 µm² a device. NMOS cascodes xmnca and xmncb share one gate (vbnc), so the pair drains da and db sit at the same voltage. A cascoded PMOS mirror (W = 28 µm, L = 8 µm units at gm/ID 4 with W = 28 µm, L = 2 µm cascodes) closes the loop. Its diode-connected side faces xmncb on the R1 side, and the diode-connected NMOS side on Q1 faces the high-impedance PMOS side. A third mirror unit with its cascode sources I_PTAT out of iout.
+
+The cascode bias draws about 5 µA from two copies of the mirror. Node vbnc is one npn13G2 Vbe plus one NMOS diode, so it tracks q1 over temperature. Node vbpc comes from a stack of a mirror replica (xmpv1) and a cascode replica (xmpv2). The replica runs in triode at 6/7 of its saturation current, so the mirror's Vds follows its own overdrive across corners.
+
+The main sizes and operating currents are listed below (schematic, tt, 3.3 V, 27 °C, bench build/core/table.py).
+
+| Device          | Size (W/L, µm)      | Current  | Role                       |
+|-----------------|---------------------|----------|----------------------------|
+| xmna, xmnb      | 400/5, 20 fingers   | 11.75 µA | pair, gm/ID 20             |
+| xmnca, xmncb    | 24/2                | 11.75 µA | NMOS cascodes              |
+| mirror units    | 28/8                | 11.75 µA | gm/ID 4                    |
+| PMOS cascodes   | 28/2                | 11.75 µA | low-voltage cascode        |
+| xmpn, xmnd, xmnv | 6/8, 3.5/8, 3.5/8  | 2.5 µA each | cascode bias            |
+| xr1             | rppd 2/36           | 11.75 µA | R1                         |
+
+## 2 Start-up
+
+Node s is pulled up by two W = 1 µm, L = 40 µm PMOS devices (about 1 µA) and lifted by a 7 × 7 µm cap_cmim from en at the enable edge. While s is high, xmsx sources current into x, xmsc lifts vbnc, and xmsp and xmsv pull vbp and vbpc down. The detector xmsd, a replica of xmna on its own npn13G2 unit, pulls s down to ns once x nears its operating value. Then xmsx and xmsc see a negative gate-source voltage, and xmsp and xmsv, which return to ns, see almost none. In power-down, s is held at vss and the pull-up is off.
+
+## 3 Results
+
+All figures below come from the schematic, started with en through 1 kΩ and 20 ns edges at 1 µs, with iout loaded by 109 kΩ and one mirror unit with cascode on vbp and vbpc standing in for the bias block. The benches are build/core/table.py and build/core/extra.py. Settling times are counted from the enable edge to the last point outside the band around the value at 12 µs.
+
+The currents and offset at tt and 3.3 V are listed below. The offset is (V(ra) − V(q1)) + (kT/q)·ln(I_Q1/I_R1), with I_Q1 and I_R1 taken as the drain currents of xmna and xmnb in the same run.
+
+| T (°C) | I(R1) (µA) | I(iout) (µA) | Offset (µV) | Settle to 10 % (µs) | Settle to 0.1 % (µs) |
+|--------|------------|--------------|-------------|---------------------|----------------------|
+| −40    | 9.11       | 9.11         | 11          | 1.02                | 2.24                 |
+| 27     | 11.75      | 11.75        | 11          | 1.08                | 1.74                 |
+| 60     | 13.04      | 13.04        | 12          | 1.10                | 1.85                 |
+| 125    | 15.54      | 15.54        | 13          | 1.15                | 2.00                 |
+
+The pair drain voltages at tt are listed below.
+
+| Supply | T (°C) | V(da) (V) | V(db) (V) | V(da) − V(db) (mV) |
+|--------|--------|-----------|-----------|--------------------|
+| 3.0 V  | −40    | 0.937     | 0.939     | −1.5               |
+| 3.0 V  | 60     | 0.868     | 0.870     | −2.4               |
+| 3.0 V  | 125    | 0.825     | 0.828     | −3.4               |
+| 3.6 V  | −40    | 0.938     | 0.941     | −3.8               |
+| 3.6 V  | 60     | 0.868     | 0.873     | −4.7               |
+| 3.6 V  | 125    | 0.825     | 0.831     | −5.7               |
+
+The remaining figures are listed below.
+
+| Figure                                         | Corner, run                          | Value             |
+|------------------------------------------------|--------------------------------------|-------------------|
+| Settle to 10 % and 0.1 %                       | slow_cold, −40 °C                    | 1.20 µs, 2.03 µs  |
+| Settle to 0.1 % from the end of a 1 µs ramp    | tt, slow_cold, fast_hot, en high     | 1.30, 1.62, 1.51 µs |
+| Start-up residual into x and vbp               | every corner at −40, 27 and 125 °C   | below 0.001 nA    |
+| Leakage of the off switches on x and vbp       | fast_hot, 125 °C                     | 0.027, 0.043 nA   |
+| Supply current of the core                     | tt, 27 °C, stand-in unit subtracted  | 41.4 µA           |
+| Power-down supply current                      | fast_hot, 125 °C, en low             | 2.8 nA            |
+| Copy without xmsx, xmsc, xmsp, xmsv and xck    | every corner, en edge and 1 µs ramp  | no start in 40 µs |
+
+Every device of the core is saturated at slow_cold (3.0 V, −40 °C) and at fast_hot (3.6 V, 125 °C), with at least 80 mV between Vds and the model's saturation voltage. The exceptions are the triode devices xmpv1, xmsu1 and xmsd, which are meant to be in triode. At fast_hot the 109 kΩ load puts iout at 1.88 V, above the string's 1.78 V.
+
+## 4 Limits of This Cut
+
+Settling to 0.1 % takes 2.03 µs at slow_cold, and 2.2 to 2.6 µs at −40 °C with 3.6 V at tt and fast_hot. The tail is the closed loop with a time constant of about 0.21 to 0.26 µs, after an overshoot to about twice the final current, because the start-up releases late.
+
+The time constants of x and vbp were not measured. From the device capacitances at tt (0.74 pF for each mirror unit, 3.9 pF for each pair device) and their conductances (46 µS at vbp, about 140 µS at x) both nodes are near 60 to 75 ns, so vbp is not three times faster than x. With the fixed mirror unit, vbp alone carries at least 3 units and the bias block's load, so a three-to-one ratio would need about 30 pF on x and a closed-loop time constant near 0.5 µs.
+
+Mismatch, the bias block's real load and the string as a load were not simulated.
+
+## 5 Design Failures
+
+### 5.1 Cascode gates stuck at zero
+
+The NMOS cascode bias is fed from the mirror, so at zero current vbnc stayed at 0 V and the core could not start. The start-up now lifts vbnc through xmsc.
+
+### 5.2 Slow cascode gate at start-up
+
+Node vbpc was discharged by the 2.5 µA bias alone, so the PMOS cascodes stayed off for about 0.6 µs after x had risen. The start-up now pulls vbpc and vbp down through xmsv and xmsp.
+
+### 5.3 Late rise of s
+
+Node s rose at about 1 V/0.1 µs from the 1 µA pull-up, and the 200 µm detector loaded x. The detector is now W = 40 µm, L = 1 µm, and a cap_cmim from en kicks s at the enable edge.
+
+### 5.4 Mirror out of saturation
+
+A single diode for vbpc gave the mirror 0.33 V at slow_cold and 0.98 V at fast_hot, so it fell out of saturation at one end and the diode-side cascode at the other. The replica stack xmpv1 and xmpv2 holds the margin at both corners.
+
+### 5.5 Failed operating point at 60 °C
+
+The power-down operating point failed near 60 °C at tt, with the npn13G2 units at zero current. The benches use `.options rshunt=1e12`, which adds about 1 pA a node. The product netlist is unchanged.
