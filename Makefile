@@ -26,7 +26,7 @@ setup: $(VENV)/ready
 # Main job and tests
 # ---------------------------------------------------------------------------
 main: setup
-	$(SIM) trim --corner tt
+	$(SIM) trim --corner tt --samples 0
 	$(PYTHON) scripts/show_sweep.py build/signoff/tsense.sim.trim/spec/trim/tt/trim_sweep.csv
 
 test: unit signoff

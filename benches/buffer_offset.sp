@@ -1,8 +1,9 @@
 * tsense buffer_offset bench: buffer alone in unity gain at 1.2 V
-.param ton = 1u
+.include measures.inc
+.param ton = 2u
 
 * supply and input
-vsup   vsrc  0    {vdd}
+vsup   vsrc  0    dc {vdd} pwl(0 0 1u {vdd})
 rsup   vsrc  vdd  1
 vin    inh   0    1.2
 rin    inh   inp  10k
@@ -25,7 +26,7 @@ csamp  out   0    2p
 .control
 tran 10n 10u 0 20n
 let last      = length(time) - 1
-let offset_mv = (v(out)[last] - v(inp)[last]) * 1e3
+let offset_mv = buffer_offset_mv(v(out)[last], v(inp)[last])
 print offset_mv
 .endc
 .end

@@ -1,8 +1,9 @@
 * tsense core_offset bench: core offset referred to dVbe, enabled core
 .include ../circuits/tsense.sp
 .include harness.inc
+.include measures.inc
 
-.param ton = 1u
+.param ton = 2u
 
 * host enable, 20 ns edge through 1 kOhm
 ven    enh   0    pwl(0 0 {ton} 0 {ton+20n} {vdd})
@@ -20,8 +21,7 @@ let last      = length(time) - 1
 let sources   = v(xdut.xcore.ra)[last] - v(xdut.xcore.q1)[last]
 let branch_q1 = @n.xdut.xcore.xmna.nsg13_hv_nmos[ids][last]
 let branch_r1 = @n.xdut.xcore.xmnb.nsg13_hv_nmos[ids][last]
-let thermal   = 8.617333e-5 * (v(tdie)[0] + 273.15)
-let offset_mv = (sources + thermal * ln(branch_q1 / branch_r1)) * 1e3
+let offset_mv = core_offset_mv(sources, branch_q1, branch_r1, v(tdie)[0])
 print branch_q1 branch_r1 sources
 print offset_mv
 .endc

@@ -2,7 +2,7 @@
 .include ../circuits/tsense.sp
 .include harness.inc
 
-.param ton = 1u
+.param ton = 2u
 
 * host enable, 20 ns edge through 1 kOhm
 ven    enh   0    pwl(0 0 {ton} 0 {ton+20n} {vdd})

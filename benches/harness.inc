@@ -2,7 +2,7 @@
 * harness.inc: host supply, trim pins and the macro
 * ---------------------------------------------------------------------------
 .param tramp  = 1u
-.param ramp   = 0
+.param ramp   = 1
 .param code   = 32
 .param bit5   = {floor(code/32)}
 .param bit4   = {floor(code/16) - 2*floor(code/32)}

@@ -1,8 +1,9 @@
 * tsense kick bench: discharged 2 pF sampler joins the settled bus
 .include ../circuits/tsense.sp
 .include harness.inc
+.include measures.inc
 
-.param ton   = 1u
+.param ton   = 2u
 .param tkick = 10u
 .csparam tkick = {tkick}
 
@@ -27,9 +28,8 @@ tran 2n 14u 0 5n
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
 let line    = 4m * (v(tdie)[0] + 273.15)
-let late    = time * (abs(v(vout) - vfinal) gt 1m)
-let recover_us = (vecmax(late) - tkick) * 1e6
-if abs(vfinal - line) gt 0.1 * line
+let recover_us = settle_time_us(time, v(vout), vfinal, 1m, tkick)
+if off_line(vfinal, v(tdie)[0])
   let recover_us = 1000
 end
 print vfinal line

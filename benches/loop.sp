@@ -1,6 +1,7 @@
 * tsense loop bench: buffer loop gain broken at the feedback wire
 .param cbus = 12p
 .param code = 32
+.include measures.inc
 
 * supply, en held high
 vsup   vsrc  0    {vdd}
@@ -42,21 +43,14 @@ btemp  tdie  0    v = temper
 optran 0 0 0 20n 15u 0
 op
 let across = v(xcore.ra) - v(xcore.q8)
-let kelvin = v(tdie) + 273.15
-let wanted = 1.018 * (1 + 1.5e-4 * (v(tdie) - 27)) * 8.617333e-5 * kelvin * ln(8)
+let wanted = dvbe_volts(v(tdie))
 print across wanted
-if abs(across / wanted - 1) gt 0.2
+if off_ptat(across, v(tdie))
   echo "Error: the core is not at its PTAT operating point"
 end
 ac dec 40 1k 1g
-let gain = -v(vout) / v(inn)
-let loop_db = db(gain)
-let loop_deg = cph(gain) * 180 / pi
-meas ac ugf when loop_db=0 fall=1
-meas ac phase_at_ugf find loop_deg at=ugf
-let phase_margin_deg = 180 + phase_at_ugf
-let ugf_mhz = ugf / 1e6
-print ugf_mhz
-print phase_margin_deg
 .endc
+
+* unity-gain frequency and phase margin of -v(vout)/v(inn)
+.include loop_margin.inc
 .end

@@ -1,6 +1,7 @@
 * tsense startup bench: supply ramps with en held high
 .include ../circuits/tsense.sp
 .include harness.inc
+.include measures.inc
 
 .param ramp  = 1
 .param tramp = 1u
@@ -19,10 +20,9 @@ tran 5n 11u 0 20n
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
 let line    = 4m * (v(tdie)[0] + 273.15)
-let late    = time * (abs(v(vout) - vfinal) gt 2m)
-let fast_us = (vecmax(late) - tramp) * 1e6
+let fast_us = settle_time_us(time, v(vout), vfinal, 2m, tramp)
 let fast_us = fast_us * (fast_us gt 0)
-if abs(vfinal - line) gt 0.1 * line
+if off_line(vfinal, v(tdie)[0])
   let fast_us = 1000
 end
 print vfinal line fast_us
@@ -36,14 +36,13 @@ let fast_us = $fast_keep
 let line    = $line_keep
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
-let late    = time * (abs(v(vout) - vfinal) gt 2m)
-let slow_us = (vecmax(late) - 100u) * 1e6
+let slow_us = settle_time_us(time, v(vout), vfinal, 2m, 100u)
 let slow_us = slow_us * (slow_us gt 0)
-if abs(vfinal - line) gt 0.1 * line
+if off_line(vfinal, v(tdie)[0])
   let slow_us = 1000
 end
 print vfinal slow_us
-let settle_us = fast_us * (fast_us ge slow_us) + slow_us * (slow_us gt fast_us)
+let settle_us = worse_of(fast_us, slow_us)
 print settle_us
 .endc
 .end

@@ -1,8 +1,9 @@
 * tsense supply bench: active current, then power-down with the bus at 0 V
 .include ../circuits/tsense.sp
 .include harness.inc
+.include measures.inc
 
-.param ton   = 1u
+.param ton   = 2u
 .param toff  = 12u
 .param thold = 13u
 
@@ -21,11 +22,11 @@ vhold  hold  0    pwl(0 0 {thold} 0 {thold+20n} 1)
 
 .save i(vsup)
 .control
-tran 10n 80u 0 100n
+tran 10n 80u 0 20n
 meas tran active_avg avg i(vsup) from=9u to=11u
 meas tran off_avg avg i(vsup) from=70u to=80u
-let active_ua = -active_avg * 1e6
-let off_na = -off_avg * 1e9
+let active_ua = drawn_ua(active_avg)
+let off_na    = drawn_na(off_avg)
 print active_ua
 print off_na
 .endc

@@ -6,12 +6,18 @@
 trims it with the production trim module, and measures the trimmed output
 from -40 to 125 degC in the same ngspice session, so one mismatch draw holds
 throughout. Also measures at the ends of the supply range with the chosen
-code, since a part is trimmed at one supply and used at another.
+code, since a part is trimmed at one supply and used at another. The error
+before trim is read at 60 degC and, at the other temperatures, taken from the
+trimmed output scaled by the string's unit ratio, since the taps divide one
+string current.
 
-Each temperature point is one transient that starts the macro with en and
-then steps the trim pins and the supply, because the enabled macro has no
-operating point that ngspice finds directly: its core has a zero-current
-state, and Newton iteration from zero does not converge."""
+Each temperature point is one transient that ramps the supply up from 0 V
+with the chosen code on the trim pins, starts the macro with en and then
+moves the supply to the other ends of its range in 1 us each, because the
+enabled macro has no operating point that ngspice finds directly: its core
+has a zero-current state, and Newton iteration from zero does not converge.
+Each reading waits 4 us after a supply move, since the output takes about
+3 us to settle to 0.1 mV after one at slow_cold and -40 degC."""
 
 import csv
 import math
@@ -28,12 +34,13 @@ from tsense.session import Session, SimulationError  # noqa: E402
 TRIM_TEMP_C    = 60.0
 TEMPS_C        = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 SUPPLIES_V     = [3.0, 3.6]
-TON_US         = 1.0
-START_US       = 6.0
-STEP_US        = 2.5
+TRAMP_US       = 1.0
+TON_US         = 2.0
+START_US       = 7.0
+STEP_US        = 5.0
 SETTLE_US      = 0.5
 SETTLED_MV     = 0.2
-EDGE_US        = 0.2
+EDGE_US        = 1.0
 CORE_WINDOW    = 0.20
 BOLTZMANN_Q    = 8.617333e-5
 NPN_NF         = 1.018
@@ -91,9 +98,9 @@ def settled(session, time_us, temp_c, where):
     return late, across
 
 
-def pwl(levels, vdd):
-    """A source that starts at the first level and steps to each next one, STEP_US apart after START_US."""
-    points = [f"0 {levels[0]}"]
+def pwl(levels):
+    """A supply that ramps up from 0 V to the first level, then steps to each next one, STEP_US apart after START_US."""
+    points = ["0 0", f"{TRAMP_US}u {levels[0]}"]
     for index, level in enumerate(levels[1:]):
         time = START_US + index * STEP_US
         points += [f"{time}u {levels[index]}", f"{time + EDGE_US}u {level}"]
@@ -101,21 +108,59 @@ def pwl(levels, vdd):
 
 
 def windows(session, temp_c, vdd, code):
-    """One transient at a temperature: code 32, then the chosen code, then the other supplies."""
+    """One transient at a temperature: the chosen code at the corner's supply, then the other supplies.
+
+    The code is set while the macro is off, as production programs it, because
+    stepping several trim pins inside a run stalls the simulator."""
     supplies = [supply for supply in SUPPLIES_V if abs(supply - vdd) > 1e-6]
-    steps = 2 + len(supplies)
     for bit, name in enumerate(BITS):
-        levels = [vdd * (trim.NOMINAL_CODE >> (5 - bit) & 1)] + [vdd * (code >> (5 - bit) & 1)] * (steps - 1)
-        session.command(f"alter @{name}[pwl] = {pwl(levels, vdd)}")
-    session.command(f"alter @vsup[pwl] = {pwl([vdd, vdd] + supplies, vdd)}")
+        session.command(f"alter {name} dc = {vdd * (code >> (5 - bit) & 1)}")
+    session.command(f"alter @vsup[pwl] = {pwl([vdd] + supplies)}")
     session.command(f"option temp={temp_c:g}")
-    session.command(f"tran 10n {START_US + (steps - 1) * STEP_US}u 0 20n")
-    ends = [START_US + index * STEP_US for index in range(steps)]
-    plain = settled(session, ends[0], temp_c, f"code {trim.NOMINAL_CODE} at {temp_c:g} degC")
-    trimmed = settled(session, ends[1], temp_c, f"code {code} at {temp_c:g} degC")
+    session.command(f"tran 10n {START_US + len(supplies) * STEP_US}u 0 20n")
+    ends = [START_US + index * STEP_US for index in range(1 + len(supplies))]
+    trimmed = settled(session, ends[0], temp_c, f"code {code} at {temp_c:g} degC")
     shifted = [(supply, *settled(session, end, temp_c, f"code {code} at {temp_c:g} degC, {supply:g} V"))
-               for supply, end in zip(supplies, ends[2:])]
-    return plain, trimmed, shifted
+               for supply, end in zip(supplies, ends[1:])]
+    return trimmed, shifted
+
+
+def figures(readings, measured, vdd, code):
+    """The bench's figures from its readings.
+
+    readings holds, for each temperature, (temp_c, (trimmed, across), shifted)
+    with shifted a list of (supply, volts, across) at the other supplies, all
+    with the chosen code. Returns the table rows, the worst trimmed error over
+    every temperature and supply, the worst error before trim (the 60 degC
+    reading at the nominal code, and each trimmed reading scaled back to the
+    nominal code by the string's unit ratio) and the largest supply shift,
+    all in degC."""
+    if not readings:
+        raise SimulationError("no temperature point was read")
+    rows = []
+    worst = 0.0
+    untrimmed = abs(trim.error_c(_volts(measured, "the reading at 60 degC"), TRIM_TEMP_C))
+    supply_shift = 0.0
+    for temp_c, (trimmed, across), shifted in readings:
+        trimmed = _volts(trimmed, f"the reading at {temp_c:g} degC")
+        error = trim.error_c(trimmed, temp_c)
+        plain = trimmed * (trim.FIXED_UNITS + trim.NOMINAL_CODE) / (trim.FIXED_UNITS + code)
+        untrimmed = max(untrimmed, abs(trim.error_c(plain, temp_c)))
+        worst = max(worst, abs(error))
+        rows.append([temp_c, vdd, code, trimmed, error, trim.error_c(plain, temp_c), across])
+        for supply, volts, across_shifted in shifted:
+            volts = _volts(volts, f"the reading at {temp_c:g} degC and {supply:g} V")
+            worst = max(worst, abs(trim.error_c(volts, temp_c)))
+            supply_shift = max(supply_shift, abs(volts - trimmed) / trim.SLOPE_V_PER_K)
+            rows.append([temp_c, supply, code, volts, trim.error_c(volts, temp_c), math.nan, across_shifted])
+    return rows, worst, untrimmed, supply_shift
+
+
+def _volts(value, name):
+    """A reading that is a positive finite voltage, or a failed run."""
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SimulationError(f"{name} is not a positive finite voltage: {value!r}")
+    return float(value)
 
 
 def main():
@@ -135,17 +180,8 @@ def main():
     print(f"trim: {chosen.report}")
 
     # sweep
-    rows, worst, untrimmed, supply_shift = [], 0.0, 0.0, 0.0
-    for temp_c in TEMPS_C:
-        (plain, _), (trimmed, across), shifted = windows(session, temp_c, vdd, chosen.code)
-        error = trim.error_c(trimmed, temp_c)
-        untrimmed = max(untrimmed, abs(trim.error_c(plain, temp_c)))
-        worst = max(worst, abs(error))
-        rows.append([temp_c, vdd, chosen.code, trimmed, error, trim.error_c(plain, temp_c), across])
-        for supply, volts, across in shifted:
-            worst = max(worst, abs(trim.error_c(volts, temp_c)))
-            supply_shift = max(supply_shift, abs(volts - trimmed) / trim.SLOPE_V_PER_K)
-            rows.append([temp_c, supply, chosen.code, volts, trim.error_c(volts, temp_c), math.nan, across])
+    readings = [(temp_c, *windows(session, temp_c, vdd, chosen.code)) for temp_c in TEMPS_C]
+    rows, worst, untrimmed, supply_shift = figures(readings, measured, vdd, chosen.code)
 
     with open(folder / "trim_sweep.csv", "w", newline="") as stream:
         table = csv.writer(stream)

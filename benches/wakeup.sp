@@ -1,8 +1,9 @@
 * tsense wakeup bench: en edge to output within 0.5 degC, bus at 0 V
 .include ../circuits/tsense.sp
 .include harness.inc
+.include measures.inc
 
-.param ton   = 1u
+.param ton   = 2u
 .param tstop = 12u
 .csparam ton = {ton}
 
@@ -21,9 +22,8 @@ tran 5n 12u 0 10n
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
 let line    = 4m * (v(tdie)[0] + 273.15)
-let late    = time * (abs(v(vout) - vfinal) gt 2m)
-let settle_us = (vecmax(late) - ton) * 1e6
-if abs(vfinal - line) gt 0.1 * line
+let settle_us = settle_time_us(time, v(vout), vfinal, 2m, ton)
+if off_line(vfinal, v(tdie)[0])
   let settle_us = 1000
 end
 print vfinal line

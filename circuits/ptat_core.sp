@@ -6,81 +6,84 @@
 * ---------------------------------------------------------------------------
 * Bipolar pair and R1
 * ---------------------------------------------------------------------------
+* Self-heating is off on every npn (selft=0). About 1 uW a unit gives 11 mK,
+* and the model's thermal node returns NaN at zero current, which stalls the
+* simulator in power-down and at steep edges.
 * Q1, 1.46 uA a unit at 27 C
-xq1_1  q1    q1    vss   vss   npn13G2
-xq1_2  q1    q1    vss   vss   npn13G2
-xq1_3  q1    q1    vss   vss   npn13G2
-xq1_4  q1    q1    vss   vss   npn13G2
-xq1_5  q1    q1    vss   vss   npn13G2
-xq1_6  q1    q1    vss   vss   npn13G2
-xq1_7  q1    q1    vss   vss   npn13G2
-xq1_8  q1    q1    vss   vss   npn13G2
+xq1_1  q1    q1    vss   vss   npn13G2 selft=0
+xq1_2  q1    q1    vss   vss   npn13G2 selft=0
+xq1_3  q1    q1    vss   vss   npn13G2 selft=0
+xq1_4  q1    q1    vss   vss   npn13G2 selft=0
+xq1_5  q1    q1    vss   vss   npn13G2 selft=0
+xq1_6  q1    q1    vss   vss   npn13G2 selft=0
+xq1_7  q1    q1    vss   vss   npn13G2 selft=0
+xq1_8  q1    q1    vss   vss   npn13G2 selft=0
 
 * Q8, 0.18 uA a unit at 27 C
-xq8_1  q8    q8    vss   vss   npn13G2
-xq8_2  q8    q8    vss   vss   npn13G2
-xq8_3  q8    q8    vss   vss   npn13G2
-xq8_4  q8    q8    vss   vss   npn13G2
-xq8_5  q8    q8    vss   vss   npn13G2
-xq8_6  q8    q8    vss   vss   npn13G2
-xq8_7  q8    q8    vss   vss   npn13G2
-xq8_8  q8    q8    vss   vss   npn13G2
-xq8_9  q8    q8    vss   vss   npn13G2
-xq8_10 q8    q8    vss   vss   npn13G2
-xq8_11 q8    q8    vss   vss   npn13G2
-xq8_12 q8    q8    vss   vss   npn13G2
-xq8_13 q8    q8    vss   vss   npn13G2
-xq8_14 q8    q8    vss   vss   npn13G2
-xq8_15 q8    q8    vss   vss   npn13G2
-xq8_16 q8    q8    vss   vss   npn13G2
-xq8_17 q8    q8    vss   vss   npn13G2
-xq8_18 q8    q8    vss   vss   npn13G2
-xq8_19 q8    q8    vss   vss   npn13G2
-xq8_20 q8    q8    vss   vss   npn13G2
-xq8_21 q8    q8    vss   vss   npn13G2
-xq8_22 q8    q8    vss   vss   npn13G2
-xq8_23 q8    q8    vss   vss   npn13G2
-xq8_24 q8    q8    vss   vss   npn13G2
-xq8_25 q8    q8    vss   vss   npn13G2
-xq8_26 q8    q8    vss   vss   npn13G2
-xq8_27 q8    q8    vss   vss   npn13G2
-xq8_28 q8    q8    vss   vss   npn13G2
-xq8_29 q8    q8    vss   vss   npn13G2
-xq8_30 q8    q8    vss   vss   npn13G2
-xq8_31 q8    q8    vss   vss   npn13G2
-xq8_32 q8    q8    vss   vss   npn13G2
-xq8_33 q8    q8    vss   vss   npn13G2
-xq8_34 q8    q8    vss   vss   npn13G2
-xq8_35 q8    q8    vss   vss   npn13G2
-xq8_36 q8    q8    vss   vss   npn13G2
-xq8_37 q8    q8    vss   vss   npn13G2
-xq8_38 q8    q8    vss   vss   npn13G2
-xq8_39 q8    q8    vss   vss   npn13G2
-xq8_40 q8    q8    vss   vss   npn13G2
-xq8_41 q8    q8    vss   vss   npn13G2
-xq8_42 q8    q8    vss   vss   npn13G2
-xq8_43 q8    q8    vss   vss   npn13G2
-xq8_44 q8    q8    vss   vss   npn13G2
-xq8_45 q8    q8    vss   vss   npn13G2
-xq8_46 q8    q8    vss   vss   npn13G2
-xq8_47 q8    q8    vss   vss   npn13G2
-xq8_48 q8    q8    vss   vss   npn13G2
-xq8_49 q8    q8    vss   vss   npn13G2
-xq8_50 q8    q8    vss   vss   npn13G2
-xq8_51 q8    q8    vss   vss   npn13G2
-xq8_52 q8    q8    vss   vss   npn13G2
-xq8_53 q8    q8    vss   vss   npn13G2
-xq8_54 q8    q8    vss   vss   npn13G2
-xq8_55 q8    q8    vss   vss   npn13G2
-xq8_56 q8    q8    vss   vss   npn13G2
-xq8_57 q8    q8    vss   vss   npn13G2
-xq8_58 q8    q8    vss   vss   npn13G2
-xq8_59 q8    q8    vss   vss   npn13G2
-xq8_60 q8    q8    vss   vss   npn13G2
-xq8_61 q8    q8    vss   vss   npn13G2
-xq8_62 q8    q8    vss   vss   npn13G2
-xq8_63 q8    q8    vss   vss   npn13G2
-xq8_64 q8    q8    vss   vss   npn13G2
+xq8_1  q8    q8    vss   vss   npn13G2 selft=0
+xq8_2  q8    q8    vss   vss   npn13G2 selft=0
+xq8_3  q8    q8    vss   vss   npn13G2 selft=0
+xq8_4  q8    q8    vss   vss   npn13G2 selft=0
+xq8_5  q8    q8    vss   vss   npn13G2 selft=0
+xq8_6  q8    q8    vss   vss   npn13G2 selft=0
+xq8_7  q8    q8    vss   vss   npn13G2 selft=0
+xq8_8  q8    q8    vss   vss   npn13G2 selft=0
+xq8_9  q8    q8    vss   vss   npn13G2 selft=0
+xq8_10 q8    q8    vss   vss   npn13G2 selft=0
+xq8_11 q8    q8    vss   vss   npn13G2 selft=0
+xq8_12 q8    q8    vss   vss   npn13G2 selft=0
+xq8_13 q8    q8    vss   vss   npn13G2 selft=0
+xq8_14 q8    q8    vss   vss   npn13G2 selft=0
+xq8_15 q8    q8    vss   vss   npn13G2 selft=0
+xq8_16 q8    q8    vss   vss   npn13G2 selft=0
+xq8_17 q8    q8    vss   vss   npn13G2 selft=0
+xq8_18 q8    q8    vss   vss   npn13G2 selft=0
+xq8_19 q8    q8    vss   vss   npn13G2 selft=0
+xq8_20 q8    q8    vss   vss   npn13G2 selft=0
+xq8_21 q8    q8    vss   vss   npn13G2 selft=0
+xq8_22 q8    q8    vss   vss   npn13G2 selft=0
+xq8_23 q8    q8    vss   vss   npn13G2 selft=0
+xq8_24 q8    q8    vss   vss   npn13G2 selft=0
+xq8_25 q8    q8    vss   vss   npn13G2 selft=0
+xq8_26 q8    q8    vss   vss   npn13G2 selft=0
+xq8_27 q8    q8    vss   vss   npn13G2 selft=0
+xq8_28 q8    q8    vss   vss   npn13G2 selft=0
+xq8_29 q8    q8    vss   vss   npn13G2 selft=0
+xq8_30 q8    q8    vss   vss   npn13G2 selft=0
+xq8_31 q8    q8    vss   vss   npn13G2 selft=0
+xq8_32 q8    q8    vss   vss   npn13G2 selft=0
+xq8_33 q8    q8    vss   vss   npn13G2 selft=0
+xq8_34 q8    q8    vss   vss   npn13G2 selft=0
+xq8_35 q8    q8    vss   vss   npn13G2 selft=0
+xq8_36 q8    q8    vss   vss   npn13G2 selft=0
+xq8_37 q8    q8    vss   vss   npn13G2 selft=0
+xq8_38 q8    q8    vss   vss   npn13G2 selft=0
+xq8_39 q8    q8    vss   vss   npn13G2 selft=0
+xq8_40 q8    q8    vss   vss   npn13G2 selft=0
+xq8_41 q8    q8    vss   vss   npn13G2 selft=0
+xq8_42 q8    q8    vss   vss   npn13G2 selft=0
+xq8_43 q8    q8    vss   vss   npn13G2 selft=0
+xq8_44 q8    q8    vss   vss   npn13G2 selft=0
+xq8_45 q8    q8    vss   vss   npn13G2 selft=0
+xq8_46 q8    q8    vss   vss   npn13G2 selft=0
+xq8_47 q8    q8    vss   vss   npn13G2 selft=0
+xq8_48 q8    q8    vss   vss   npn13G2 selft=0
+xq8_49 q8    q8    vss   vss   npn13G2 selft=0
+xq8_50 q8    q8    vss   vss   npn13G2 selft=0
+xq8_51 q8    q8    vss   vss   npn13G2 selft=0
+xq8_52 q8    q8    vss   vss   npn13G2 selft=0
+xq8_53 q8    q8    vss   vss   npn13G2 selft=0
+xq8_54 q8    q8    vss   vss   npn13G2 selft=0
+xq8_55 q8    q8    vss   vss   npn13G2 selft=0
+xq8_56 q8    q8    vss   vss   npn13G2 selft=0
+xq8_57 q8    q8    vss   vss   npn13G2 selft=0
+xq8_58 q8    q8    vss   vss   npn13G2 selft=0
+xq8_59 q8    q8    vss   vss   npn13G2 selft=0
+xq8_60 q8    q8    vss   vss   npn13G2 selft=0
+xq8_61 q8    q8    vss   vss   npn13G2 selft=0
+xq8_62 q8    q8    vss   vss   npn13G2 selft=0
+xq8_63 q8    q8    vss   vss   npn13G2 selft=0
+xq8_64 q8    q8    vss   vss   npn13G2 selft=0
 
 xr1    ra    q8    vss   rppd         w=2u   l=36u                                                  $ 4.7 kOhm, long unit keeps head fraction near 1 %
 
@@ -111,7 +114,7 @@ xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=3.5u l=8u  ng=1  as=1.19p ad=1.19p
 xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=3.5u l=8u  ng=1  as=1.19p ad=1.19p ps=7.7u   pd=7.7u   $ copies xmnd into the vbpc stack
 xmpv1  pv    vbp   vdd   vdd   sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ mirror replica at 6/7 of its saturation current, sets the mirror's Vds
 xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ cascode replica at six times the density, adds mirror margin
-xqb    nbe   nbe   vss   vss   npn13G2                                                               $ Vbe tracks q1
+xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                                       $ Vbe tracks q1
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -121,7 +124,7 @@ xqb    nbe   nbe   vss   vss   npn13G2                                          
 xmsu1  su    enb   vdd   vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu2
 xmsu2  s     enb   su    vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu1
 xmsd   s     x     ns    vss   sg13_hv_nmos w=40u  l=1u  ng=2  as=20.4p ad=13.6p ps=82.0u  pd=40.7u  $ 4x xmna's W/L per npn unit, trips below the operating point
-xqs    ns    ns    vss   vss   npn13G2                                                               $ replica of one Q1 unit
+xqs    ns    ns    vss   vss   npn13G2 selft=0                                                       $ replica of one Q1 unit
 xck    s     en    cap_cmim     w=7u   l=7u                                                  $ about 75 fF, kick lifts s at the enable edge
 xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ over 50 uA into x at slow_cold
 xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates

@@ -44,8 +44,10 @@ result is recorded in doc/design_runs.md.
      - The final value must lie within 10 % of the nominal line, otherwise
        the bench prints 1000 us. Startup is timed from the end of a 1 us and
        a 100 us ramp.
-     - rows wakeup and startup, and the planted fault that removes the
-       start-up branch
+     - rows wakeup and startup, the line check's known answers in
+       tests/test_measures.py, and the planted fault no_startup, under
+       which the trim bench finds no current in R1 and function_typical
+       fails
    * - DR4
      - The NMOS pair sized for exactly 0.3 mV fails core_offset_sigma about
        half the time, since a sigma from 30 samples spreads by about 13 %.
@@ -91,7 +93,10 @@ result is recorded in doc/design_runs.md.
      - The loop bench checks the voltage across R1 at its operating point
        and fails the run when it lies more than 20 % from dVbe. The trim
        bench does the same at every operating point.
-     - rows phase_margin and function_typical
+     - rows phase_margin and function_typical, and the window's known
+       answers in tests/test_measures.py and tests/test_trim_bench.py. With
+       the start-up fault applied by hand, the loop bench at tt stops with
+       "the core is not at its PTAT operating point".
    * - DR11
      - A trim run of fourteen transients takes CI far past 30 minutes.
      - moderate
@@ -116,24 +121,32 @@ shortest simulation that shows it.
      - Covered by
    * - R2.1
      - A part trimmed at 3.3 V is used at 3.6 V. The R1-side drain of the
-       plan's core follows the supply, and its Vgs shift appears across R1.
+       plan's core follows the supply, and its Vgs shift appears across R1,
+       times 21.63 at the output.
      - moderate
      - The NMOS pair is cascoded, so both drains follow the cascode gate,
-       not the supply. The trim bench keeps the chosen code and measures at
-       3.0 and 3.6 V as well.
-     - rows function_typical, function_corners and temperature_error (worst
-       of all supplies), trim.supply_shift_c printed
+       not the supply: the source difference moves by at most 9.3 uV from
+       3.0 to 3.6 V (``make dr8``). The trim bench keeps the chosen code and
+       measures at 3.0 and 3.6 V as well; the term is budgeted at 0.25 degC,
+       half the margin left in the accuracy budget.
+     - project row supply_shift (trim.supply_shift_c at every corner and
+       sample), and rows function_typical, function_corners and
+       temperature_error, which take the worst over all supplies
    * - R2.2
      - The core offset read only at the NMOS sources misses the mirror
-       error that reaches dVbe through the diodes.
+       error that reaches dVbe through the diodes. The case held: over 30
+       samples at tt (``signoff sim signoff/tsense.toml core_offset
+       --corner tt``) the sources alone give a sigma of 0.197 mV and the
+       full offset 0.217 mV.
      - moderate
      - The bench prints (V(ra) - V(q1)) + (kT/q) ln(I_Q1/I_R1), with both
        branch currents from the same run.
-     - row core_offset_sigma
+     - row core_offset_sigma, and the formula's known answers in
+       tests/test_measures.py
    * - R2.3
      - The power-down current read with the bus at 1.2 V misses the output
        PMOS leakage with 3.6 V across it.
      - moderate
-     - The supply bench holds the bus at 0 V while it reads the power-down
-       current.
+     - The supply bench holds the bus at 0 V through a bench switch while
+       it reads the power-down current.
      - row powerdown_current

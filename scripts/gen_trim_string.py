@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # gen_trim_string.py: writes the trim string netlist
 # ---------------------------------------------------------------------------
-"""Types out circuits/trim_string.sp for a given N0.
+"""Types out circuits/trim_string.sp. N0, the units below tap 0, is the
+production trim's FIXED_UNITS, so the string and the trim share one value.
 
 Usage: gen_trim_string.py [OUTPUT]
 """
@@ -10,7 +11,10 @@ Usage: gen_trim_string.py [OUTPUT]
 import sys
 from pathlib import Path
 
-N0     = 414
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tsense.trim import FIXED_UNITS  # noqa: E402
+
+N0     = FIXED_UNITS
 BITS   = 6
 TAPS   = 2 ** BITS
 OUTPUT = Path(__file__).resolve().parent.parent / "circuits" / "trim_string.sp"

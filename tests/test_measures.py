@@ -1,0 +1,145 @@
+# ---------------------------------------------------------------------------
+# test_measures.py: the benches' ngspice measurements, known answers and bad input
+# ---------------------------------------------------------------------------
+"""ngspice must be on PATH. Without it these tests fail, they are not skipped."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+TAU_US = 1.0
+
+
+def run(name):
+    """Runs one case deck and returns (figures, log)."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    result = subprocess.run([ngspice, "-b", name], cwd=CASES, capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, log
+
+
+# settling
+
+def test_settle_exponential_known_answer():
+    figures, log = run("settle_exponential.sp")
+    assert figures["rising_us"] == pytest.approx(TAU_US * math.log(1.2 / 2e-3), abs=0.01), log
+    assert figures["falling_us"] == pytest.approx(TAU_US * math.log(1.2 / 2e-3), abs=0.01), log
+    assert figures["narrow_us"] == pytest.approx(TAU_US * math.log(1.2 / 1e-3), abs=0.01), log
+
+
+def test_settle_takes_the_last_excursion_in_both_orders():
+    figures, log = run("settle_excursions.sp")
+    assert figures["big_first_2mv"] == pytest.approx(8.5, abs=0.01), log
+    assert figures["big_first_5mv"] == pytest.approx(3.5, abs=0.01), log
+    assert figures["small_first_2mv"] == pytest.approx(8.5, abs=0.01), log
+    assert figures["small_first_5mv"] == pytest.approx(8.5, abs=0.01), log
+
+
+def test_settle_before_the_start_is_negative():
+    figures, log = run("settle_excursions.sp")
+    assert figures["before_start"] == pytest.approx(3.5 - 4.0, abs=0.01), log
+
+
+def test_settle_of_a_missing_node_fails():
+    figures, log = run("settle_missing_vector.sp")
+    assert "missing_us" not in figures, log
+    assert "Error" in log
+
+
+def test_line_check_catches_a_stuck_or_far_output():
+    figures, log = run("line_check.sp")
+    assert figures["on_line"] == 0 and figures["low_9pct"] == 0 and figures["high_9pct"] == 0, log
+    assert figures["low_11pct"] == 1 and figures["high_11pct"] == 1 and figures["stuck"] == 1, log
+    assert figures["stuck_us"] == 1000 and figures["kept_us"] == 1.5, log
+
+
+# core offset
+
+def kt_q(temp_c):
+    return 8.617333e-5 * (temp_c + 273.15)
+
+
+def test_core_offset_known_answer_both_signs():
+    figures, log = run("core_offset.sp")
+    assert figures["q1_high"] == pytest.approx(0.1 + kt_q(27) * math.log(1.01) * 1e3, abs=1e-4), log
+    assert figures["r1_high"] == pytest.approx(0.1 - kt_q(27) * math.log(1.01) * 1e3, abs=1e-4), log
+    assert figures["equal"] == pytest.approx(-0.2, abs=1e-6), log
+
+
+def test_core_offset_scales_with_temperature():
+    figures, log = run("core_offset_hot.sp")
+    assert figures["q1_high"] == pytest.approx(0.1 + kt_q(125) * math.log(1.01) * 1e3, abs=1e-4), log
+
+
+def test_core_offset_with_a_dead_branch_fails():
+    figures, log = run("core_offset_no_current.sp")
+    assert "dead" not in figures, log
+    assert "Error" in log
+
+
+# supply current
+
+def test_drawn_current_sign_and_unit():
+    figures, log = run("supply_current.sp")
+    assert figures["big_ua"] == pytest.approx(100.0, rel=1e-6), log
+    assert figures["small_na"] == pytest.approx(100.0, rel=1e-6), log
+
+
+# loop margin
+
+def two_pole_margin(gain=1000.0, pole1=1e3, pole2=1e6):
+    """Unity-gain frequency and phase margin of gain / ((1 + jf/pole1)(1 + jf/pole2)), by bisection."""
+    def magnitude(freq):
+        return gain / math.sqrt((1 + (freq / pole1) ** 2) * (1 + (freq / pole2) ** 2))
+    low, high = pole1, 100 * pole2
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    ugf = math.sqrt(low * high)
+    return ugf, 180 - math.degrees(math.atan(ugf / pole1) + math.atan(ugf / pole2))
+
+
+def test_loop_margin_two_pole_known_answer():
+    figures, log = run("loop_two_pole.sp")
+    ugf, margin = two_pole_margin()
+    assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.01), log
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5), log
+
+
+# buffer offset
+
+def test_buffer_offset_sign_and_unit():
+    figures, log = run("buffer_offset.sp")
+    assert figures["above_mv"] == pytest.approx(1.5, abs=1e-6), log
+    assert figures["below_mv"] == pytest.approx(-0.7, abs=1e-6), log
+
+
+# core operating-point window
+
+def test_core_window_known_answer():
+    figures, log = run("core_window.sp")
+    for temp_c, name in ((27, "dvbe_27_mv"), (125, "dvbe_125_mv")):
+        wanted = 1.018 * (1 + 1.5e-4 * (temp_c - 27)) * kt_q(temp_c) * math.log(8) * 1e3
+        assert figures[name] == pytest.approx(wanted, rel=1e-6), log
+    assert figures["inside_low"] == 0 and figures["inside_high"] == 0, log
+    assert figures["outside_low"] == 1 and figures["outside_high"] == 1 and figures["dead"] == 1, log
+
+
+# worse of two runs
+
+def test_worse_of_in_both_orders():
+    figures, log = run("worse_of.sp")
+    assert figures["first_larger"] == 2.5 and figures["second_larger"] == 2.5, log
+    assert figures["equal"] == 1.5 and figures["one_negative"] == 0.25, log

@@ -1,0 +1,152 @@
+# ---------------------------------------------------------------------------
+# test_trim_bench.py: the trim bench's measurements, known answers and bad input
+# ---------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from tsense import trim
+from tsense.session import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches/trim.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+CODE = trim.NOMINAL_CODE
+LINE = trim.line_volts
+
+
+def reading(temp_c, error_c=0.0, shifts=()):
+    """One temperature's readings: error_c off the line at the corner's supply, and (supply, shift_c) at others."""
+    volts = LINE(temp_c) + error_c * trim.SLOPE_V_PER_K
+    shifted = [(supply, volts + shift_c * trim.SLOPE_V_PER_K, 0.05) for supply, shift_c in shifts]
+    return (temp_c, (volts, 0.05), shifted)
+
+
+class FakeSession:
+    """Stands in for ngspice: fixed waveforms by name."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+# interpolation and the supply waveform
+
+def test_at_interpolates():
+    assert bench.at([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+    assert bench.at([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 0.25) == pytest.approx(2.5)
+
+
+def test_at_past_the_end_raises():
+    with pytest.raises(SimulationError):
+        bench.at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+def test_pwl_ramps_then_steps():
+    text = bench.pwl([3.3, 3.0, 3.6])
+    start, step, edge = bench.START_US, bench.STEP_US, bench.EDGE_US
+    assert text == (f"[ 0 0 {bench.TRAMP_US}u 3.3 {start}u 3.3 {start + edge}u 3.0 "
+                    f"{start + step}u 3.0 {start + step + edge}u 3.6 ]")
+
+
+# the settling and core checks
+
+def waveforms(late_mv, across_v):
+    times = [0.0, 6.0e-6, 6.5e-6, 7.0e-6]
+    vout = [0.0, 1.3326, 1.3326, 1.3326 + late_mv * 1e-3]
+    return FakeSession({"time": times, "v(vout)": vout,
+                        "v(xdut.xcore.ra)": [across_v] * 4, "v(xdut.xcore.q8)": [0.0] * 4})
+
+
+def test_settled_returns_the_late_value():
+    wanted = bench.expected_r1_volts(60.0)
+    volts, across = bench.settled(waveforms(0.1, wanted), 7.0, 60.0, "test")
+    assert volts == pytest.approx(1.3327)
+    assert across == pytest.approx(wanted)
+
+
+def test_settled_rejects_a_moving_output():
+    with pytest.raises(SimulationError, match="moved"):
+        bench.settled(waveforms(0.3, bench.expected_r1_volts(60.0)), 7.0, 60.0, "test")
+    with pytest.raises(SimulationError, match="moved"):
+        bench.settled(waveforms(-0.3, bench.expected_r1_volts(60.0)), 7.0, 60.0, "test")
+
+
+@pytest.mark.parametrize("share", [0.0, 0.5, 0.75, 1.25, 2.0])
+def test_settled_rejects_a_core_off_its_operating_point(share):
+    with pytest.raises(SimulationError, match="PTAT operating point"):
+        bench.settled(waveforms(0.0, share * bench.expected_r1_volts(60.0)), 7.0, 60.0, "test")
+
+
+def test_expected_r1_volts_known_answer():
+    # 1.018 * kT/q * ln 8 at 27 degC, about 54.75 mV
+    assert bench.expected_r1_volts(27.0) == pytest.approx(1.018 * 8.617333e-5 * 300.15 * math.log(8), rel=1e-9)
+    assert bench.expected_r1_volts(27.0) == pytest.approx(0.05475, abs=2e-5)
+
+
+# the figures
+
+def test_figures_on_the_line_are_zero():
+    readings = [reading(t, shifts=[(3.0, 0.0), (3.6, 0.0)]) for t in bench.TEMPS_C]
+    rows, worst, untrimmed, shift = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert untrimmed == pytest.approx(0.0, abs=1e-9)
+    assert shift == pytest.approx(0.0, abs=1e-9)
+    assert len(rows) == 3 * len(bench.TEMPS_C)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_worst_error_in_both_orders(order):
+    readings = [reading(-40.0, +1.0), reading(60.0, 0.2), reading(125.0, -2.0)][::order]
+    _, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_worst_error_at_another_supply(order):
+    readings = [reading(-40.0, 0.5, [(3.0, +1.0)]), reading(125.0, -0.3, [(3.0, -0.2)])][::order]
+    _, worst, _, shift = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == pytest.approx(1.5)
+    assert shift == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_supply_shift_in_both_orders(order):
+    readings = [reading(-40.0, 0.0, [(3.0, 0.1), (3.6, -0.4)]), reading(125.0, 0.0, [(3.0, 0.25)])][::order]
+    _, _, _, shift = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert shift == pytest.approx(0.4)
+
+
+def test_figures_untrimmed_from_the_unit_ratio():
+    # trimmed onto the line at code 36: back at code 32 the output is 4 units lower
+    readings = [reading(-40.0), reading(125.0)]
+    _, _, untrimmed, _ = bench.figures(readings, LINE(60.0), 3.3, 36)
+    ratio = (trim.FIXED_UNITS + 32) / (trim.FIXED_UNITS + 36)
+    assert untrimmed == pytest.approx(abs(trim.error_c(LINE(125.0) * ratio, 125.0)))
+    assert untrimmed == pytest.approx(3.53, abs=0.01)
+
+
+def test_figures_untrimmed_takes_the_60_degc_reading():
+    _, _, untrimmed, _ = bench.figures([reading(-40.0)], LINE(60.0) + 0.02, 3.3, CODE)
+    assert untrimmed == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -1.0, 0.0, None, "1.2"])
+def test_figures_garbled_reading_raises(bad):
+    with pytest.raises(SimulationError):
+        bench.figures([(60.0, (bad, 0.05), [])], LINE(60.0), 3.3, CODE)
+    with pytest.raises(SimulationError):
+        bench.figures([reading(60.0)], bad, 3.3, CODE)
+    with pytest.raises(SimulationError):
+        bench.figures([(60.0, (LINE(60.0), 0.05), [(3.0, bad, 0.05)])], LINE(60.0), 3.3, CODE)
+
+
+def test_figures_without_readings_raises():
+    with pytest.raises(SimulationError):
+        bench.figures([], LINE(60.0), 3.3, CODE)

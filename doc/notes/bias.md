@@ -26,7 +26,7 @@ The ports are listed below.
 
 ## 3 Results
 
-The figures below come from schematic design runs (bench_bias.py and bench_bias_off.py, not part of CI). The core is stood in for by a diode-connected 28 µm / 8 µm unit under its 28 µm / 2 µm cascode, fed by an ideal 11.7 µA scaled with absolute temperature, and by a diode-connected PMOS on an ideal 5 µA for vbpc. The loads are diode-connected devices like the buffer's (NMOS 2 µm / 2 µm on ibp, PMOS 7 µm / 2 µm on ibn), 1 pF on each enable output and a 1 kΩ host source with 20 ns edges.
+The figures below come from schematic block testbenches of the first cut, which are not kept in the repository. The core is stood in for by a diode-connected 28 µm / 8 µm unit under its 28 µm / 2 µm cascode, fed by an ideal 11.7 µA scaled with absolute temperature, and by a diode-connected PMOS on an ideal 5 µA for vbpc. The loads are diode-connected devices like the buffer's (NMOS 2 µm / 2 µm on ibp, PMOS 7 µm / 2 µm on ibn), 1 pF on each enable output and a 1 kΩ host source with 20 ns edges.
 
 | Figure                                   | tt, 3.3 V, 27 °C | slow_cold, 3.0 V, −40 °C | fast_hot, 3.6 V, 125 °C |
 |------------------------------------------|------------------|--------------------------|-------------------------|
@@ -43,7 +43,7 @@ The figures below come from schematic design runs (bench_bias.py and bench_bias_
 
 The enabled supply does not include ibn itself, which flows from vdd through the buffer's PMOS. Counting it, the bias distribution draws 15.2 µA at typical.
 
-The run was repeated with the diode sizes of the buffer netlist (NMOS 5 µm / 8 µm, PMOS 22 µm / 2 µm in two fingers) in bench_bias_bufload.py, with the results below.
+The run was repeated with the diode sizes of the buffer netlist (NMOS 5 µm / 8 µm, PMOS 22 µm / 2 µm in two fingers) in the same kind of block testbench, with the results below.
 
 | Corner    | ibp                  | ibn                        | Bias block supply, en low |
 |-----------|----------------------|----------------------------|---------------------------|

@@ -41,7 +41,7 @@ The branch currents below come from the operating point of the loop testbench at
 
 ## 4 Results
 
-The figures below are from schematic runs with ideal 5 µA references, inp from an ideal source and a bus of 10 pF plus 2 pF unless stated. The loop is broken by a 0 V source between out and inn (voltage injection).
+The figures below are from schematic runs of block testbenches of the first cut, not kept in the repository, with ideal 5 µA references, inp from an ideal source and a bus of 10 pF plus 2 pF unless stated. The loop is broken by a 0 V source between out and inn (voltage injection).
 
 | Figure | tt | slow_cold | fast_hot | ff, 3.0 V, 125 °C |
 |--------|----|-----------|----------|-------------------|

@@ -6,7 +6,7 @@ The core forces the tops of Q1 (8 npn13G2 units) and of R1 over Q8 (64 units) to
 
 The cascode bias draws about 5 µA from two copies of the mirror. Node vbnc is one npn13G2 Vbe plus one NMOS diode, so it tracks q1 over temperature. Node vbpc comes from a stack of a mirror replica (xmpv1) and a cascode replica (xmpv2). The replica runs in triode at 6/7 of its saturation current, so the mirror's Vds follows its own overdrive across corners.
 
-The main sizes and operating currents are listed below (schematic, tt, 3.3 V, 27 °C, bench build/core/table.py).
+The main sizes and operating currents are listed below (schematic, tt, 3.3 V, 27 °C, from a block testbench of the first cut that is not kept in the repository).
 
 | Device          | Size (W/L, µm)      | Current  | Role                       |
 |-----------------|---------------------|----------|----------------------------|
@@ -23,7 +23,7 @@ Node s is pulled up by two W = 1 µm, L = 40 µm PMOS devices (about 1 µA) and 
 
 ## 3 Results
 
-All figures below come from the schematic, started with en through 1 kΩ and 20 ns edges at 1 µs, with iout loaded by 109 kΩ and one mirror unit with cascode on vbp and vbpc standing in for the bias block. The benches are build/core/table.py and build/core/extra.py. Settling times are counted from the enable edge to the last point outside the band around the value at 12 µs.
+All figures below come from the schematic, started with en through 1 kΩ and 20 ns edges at 1 µs, with iout loaded by 109 kΩ and one mirror unit with cascode on vbp and vbpc standing in for the bias block. The block testbenches of the first cut that made them are not kept in the repository; the macro's figures in the datasheet come from the sign-off benches. Settling times are counted from the enable edge to the last point outside the band around the value at 12 µs.
 
 The currents and offset at tt and 3.3 V are listed below. The offset is (V(ra) − V(q1)) + (kT/q)·ln(I_Q1/I_R1), with I_Q1 and I_R1 taken as the drain currents of xmna and xmnb in the same run.
 

@@ -6,7 +6,7 @@ The trim string is a series chain of identical rppd units (w = 2 µm, l = 1.5 µ
 
 A 6-level tree of sg13_hv transmission gates (64 + 32 + 16 + 8 + 4 + 2 gates) connects the selected tap to vtap. Level 1 is switched by trim0 and level 6 by trim5. The buffer input is a gate, so the tree carries no DC current and every gate uses the smallest practical devices (1 µm / 0.45 µm for both halves). Each trim input drives two inverters that give the complement (bit*_n) and the true level (bit*) at full rail.
 
-The netlist is typed out by scripts/gen_trim_string.py, which holds N0 as a constant at its top. Running the script reproduces circuits/trim_string.sp exactly, so N0 is re-centred by editing the constant and running the script again.
+The netlist is typed out by scripts/gen_trim_string.py (make strings), which takes N0 from FIXED_UNITS of the production trim module, so the string and the trim procedure share one value. Running the script reproduces circuits/trim_string.sp exactly, and a unit test checks that it does.
 
 ## 2 Ports
 
@@ -21,7 +21,7 @@ The ports are listed below.
 
 ## 3 Results
 
-The figures below come from schematic simulations in build/string_bias/ with ideal currents into iin and 0.3 pF on vtap. Codes come from bench_string.py (codes), settling from bench_string.py (settle) and gate resistance from bench_gate.py and bench_halves.py. The ideal tap voltage is I · R_unit · (N0 + k), with R_unit taken from one separate unit in the same run.
+The figures below come from schematic simulations with ideal currents into iin and 0.3 pF on vtap, in block testbenches of the first cut that are not kept in the repository. The ideal tap voltage is I · R_unit · (N0 + k), with R_unit taken from one separate unit in the same run.
 
 | Figure                                          | Condition                       | Result              |
 |-------------------------------------------------|---------------------------------|---------------------|

@@ -1,0 +1,102 @@
+# tsense: Duty-Cycled PTAT Temperature Sensor, IHP SG13G2
+
+## 1 Design
+
+tsense is a temperature sensor macro for a processor's thermal loop, built on the IHP SG13G2 PDK. It wakes on an enable pin and drives 4.000 mV/K, referred to absolute zero (0.9326 V at −40 °C to 1.5926 V at 125 °C), onto a shared analog monitor bus that an on-die SAR ADC samples. The bus carries 10 pF of wire and a 2 pF sampling capacitor. While the macro is disabled its output is high impedance. One gain trim at 60 °C sets it to ±3 °C from −40 to 125 °C.
+
+A 1:8 pair of diode-connected npn13G2 transistors (8 units against 64, each a separate instance) gives ΔVbe, which an NMOS pair with cascoded drains forces across R1. A cascoded PMOS mirror copies the resulting PTAT current into a string of 477 short rppd units, and a 6-level tree of transmission gates hands one of 64 taps to a unity-gain class-AB buffer. The npn13G2 emission coefficient rises with temperature, so ΔVbe/T rises 2.8 % from −40 to 125 °C (design run `make dr1`, doc/design_runs.md). R1 is one long rppd unit and the string is made of short units, whose head resistance has a different temperature coefficient, so the string-to-R1 ratio falls by about as much and the output at a fixed code stays within 0.05 °C of a straight line.
+
+The block diagram is shown below.
+
+```
+ en ──► bias ─────────────── en_i/enb_i, ibp, ibn ─────────────┐
+         ▲ vbp, vbpc                                           ▼
+     ptat_core ── iout ──► trim_string ── vtap ──► buffer (+) ──► vout ── bus: 10 pF wire + 2 pF sampler
+     Q1 8 units, Q8 64 units  477 rppd units       PMOS pair, folded   │
+     NMOS pair with cascodes  64-tap gate tree     cascode, class-AB   │
+     PMOS cascode mirror, R1     ▲ trim[5:0]       (−) ◄───────────────┘ feedback wire in tsense
+     start-up branch
+```
+
+The blocks are listed below.
+
+| Block       | File                    | Contents |
+|-------------|-------------------------|----------|
+| ptat_core   | circuits/ptat_core.sp   | npn pair, NMOS pair with cascodes, R1, PMOS cascode mirror and its bias, output branch, start-up branch, power-down switches |
+| trim_string | circuits/trim_string.sp | rppd string, transmission-gate tree, trim inverters (typed out by scripts/gen_trim_string.py) |
+| bias        | circuits/bias.sp        | enable buffer, PTAT bias currents for the buffer, power-down switches |
+| buffer      | circuits/buffer.sp      | PMOS input pair, folded cascode, floating class-AB control, push-pull output, Miller compensation with nulling resistors, disable switches |
+| tsense      | circuits/tsense.sp      | top level with the unity feedback wire from vout to the buffer's inn |
+
+## 2 Pins
+
+The macro pins are listed below.
+
+| Pin       | Direction | Level          | Function |
+|-----------|-----------|----------------|----------|
+| vdd       | supply    | 3.0 to 3.6 V   | analog supply |
+| vss       | ground    | 0 V            | ground and substrate |
+| en        | input     | 0 V / vdd      | high wakes the macro, low powers it down |
+| trim[5:0] | input     | 0 V / vdd      | static gain trim code, trim5 is the MSB, 32 is nominal |
+| vout      | output    | 0.93 to 1.59 V | PTAT output onto the bus, high impedance while en is low |
+
+## 3 Results
+
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` (the README's test command), on the schematic with estimated wire loads. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
+
+RESULTS_TABLE
+
+## 4 Use
+
+The project needs the `signoff` command of this machine, which runs the benches and judges them. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. Two commands do all the set-up on a fresh machine:
+
+```
+make main    # the whole macro at typical, trimmed at 60 degC: output and error against temperature
+make test    # unit tests, then signoff run signoff/tsense.toml
+```
+
+The main job prints a table of the output and its error at eight temperatures and three supplies. The test command is what CI runs (.ci/run), after it installs what it uses. Other targets are listed below.
+
+| Target      | What it does |
+|-------------|--------------|
+| make gmid   | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
+| make strings| types out circuits/trim_string.sp again |
+| make dr1    | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
+| make dr8    | design run: NMOS pair drains and source difference at −40, 60 and 125 °C, 3.0 and 3.6 V, at each corner |
+
+## 5 Tests
+
+The unit tests (`make unit`, part of `make test`) are listed below.
+
+| File | What it tests |
+|------|---------------|
+| tests/test_trim.py | the production trim module: the nominal line, readings whole steps high and low in both orders, clamping at 0 and 63, garbled readings that must raise |
+| tests/test_trim_bench.py | the trim bench's own measurements: interpolation, the settling and operating-point checks, the worst error and supply shift picked in both orders, garbled readings |
+| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases |
+| tests/test_generated.py | circuits/trim_string.sp equals what its generator writes, with the right unit and gate counts |
+
+The planted fault tests/faults/no_startup.patch, a deliberate test bug that removes the core's start-up branch, is a [[fault]] entry of signoff/tsense.toml: the sign-off run applies it to a copy and requires function_typical to fail.
+
+## 6 Production Trim
+
+The module tsense/trim.py turns one output reading at a known die temperature into a code. The output is I_PTAT·R_unit·(414 + code), so the code that puts the reading on the nominal line is (414 + k)·V_line(T)/V_measured − 414 for a reading taken at code k, rounded and clamped to 0 to 63. A clamped result is reported as such, and a reading that is not a positive finite voltage, or a temperature outside −40 to 125 °C, raises an error. From the command line: `python3 -m tsense.trim 1.3326 60 --code 32`.
+
+## 7 Simulation Conditions
+
+Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. The trim bench moves the supply to the other ends of its range in 1 µs and reads the output 4 µs later. The reasons are given in doc/notes/integration.md.
+
+## 8 Limitations
+
+- Gates driven to 3.6 V exceed the 3.3 V maximum of the process specification.
+- The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
+- A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
+- The buffer is not drawn yet, so no figure comes from an extracted layout, and there is no Verilog-A model yet. Both are listed in signoff/pending.
+
+## 9 Documents
+
+| Document | Contents |
+|----------|----------|
+| doc/design_review.rst | findings of the plan reviews, with the test or run that covers each |
+| doc/design_runs.md | results of the design runs make dr1 and make dr8 |
+| doc/notes/*.md | block notes and the design failures met, with cause and fix |
+| doc/gmid_tables.md | gm/ID tables (generated by scripts/gmid.py) |

@@ -1,0 +1,49 @@
+# Integration Notes
+
+## 1 Simulation Conditions
+
+Every simulation of the macro runs with the options method=gear, reltol=1e-4 and rshunt=1e12, set once in signoff/tsense.toml. The shunt puts 1 TΩ from every node to ground, which is at most 3.6 pA a node. The macro has about 1000 nodes, so the shunts can add at most about 4 nA to the power-down current, and this is included in every power-down figure. The npn13G2 units of the core run with self-heating off (selft=0).
+
+## 2 Design Failures
+
+The failures met while the four blocks were put together are listed below, each with its cause and fix.
+
+### 2.1 Power-down operating point diverged
+
+The operating point with en low ended in NaN on every node, reported at the first Q1 unit. The npns carry no current in power-down, and the model's self-heating node returned NaN there (the log read "The temperature limiting function received NaN"). The fix is selft=0 on every npn of the core, since about 1 µW a unit heats it by about 11 mK, together with rshunt=1e12 so that nodes held only by off devices have a path to ground.
+
+### 2.2 Transients stalled at start-up
+
+With the default relative tolerance, the startup and supply benches stopped with a timestep too small on the Q1 units during start-up. reltol=1e-4, as the kit's notes advise for sg13_hv, removed it.
+
+### 2.3 KLU solver failed at the fast and slow corners
+
+With the KLU solver the fast_hot power-down operating point failed, and the trim bench reported a singular matrix on nodes of the trim tree. The default sparse solver converges at every corner, so KLU is not used.
+
+### 2.4 No operating point for the enabled macro
+
+Newton iteration, gmin stepping and source stepping all fail for the enabled macro, because the core has a zero-current state and a positive loop. The loop bench therefore takes its operating point from ngspice's pseudo-transient (optran with no Newton, gmin or source stepping, 15 µs), which starts every node at 0 V as a supply step does. It checks the voltage across R1 against dVbe before the AC analysis and fails the run when it is more than 20 % away. The trim bench takes every temperature point from a transient that starts the macro with en, for the same reason.
+
+### 2.5 Stepping the trim code inside a run stalled the simulator
+
+The first trim bench switched the trim pins from code 32 to the chosen code inside each temperature's transient. At slow_cold and fast_hot, where several bits change together, the run stopped with a timestep too small just after the step. The code is now set while the macro is off, as production programs it, and the untrimmed error away from 60 °C is taken from the trimmed output scaled by the string's unit ratio.
+
+### 2.6 Shared-library session loaded no MOS models
+
+The trim bench drives ngspice as a shared library, which reads no .spiceinit from SPICE_USERINIT_DIR, so the OSDI models were missing and the circuit did not load. The session now runs the start-up file's commands itself before it loads the circuit.
+
+### 2.7 Loop bench wired the buffer's output to its input pin
+
+The first loop bench passed inn and out to the buffer in the wrong order, so the injection source saw no gain. The bench instance now follows the buffer's port order (inp, inn, out).
+
+### 2.8 Timestep too small at supply and enable steps
+
+With the trim bench's supply stepping 0.3 V in 0.2 µs, one mismatch sample at tt (seed 13) stopped at −15 °C with a timestep too small on the first Q1 unit, 0.09 µs after the step. The supply bench stopped the same way at tt 9 ns after en fell, with the time step limited to 100 ns. Both are numerical: the same sample passes with a 1 µs supply edge or a 10 ns step limit, and gives the same output within 3 µV. The supply now moves in 1 µs in the trim bench, as a regulator's output would, and the supply bench limits the step to 20 ns as the other benches do. The supply bench then reads 154.0 µA and 3.20 nA at tt, with a 200 ns en fall and with a 10 ns limit alike.
+
+### 2.9 Output not settled after a supply move at slow_cold
+
+With the 1 µs supply move, 6 of the 20 mismatch samples at slow_cold failed the trim bench's settling check at −40 °C after the move from 3.0 to 3.6 V: the output still moved 0.21 to 0.55 mV in the last 0.5 µs of a 2.5 µs window. Sample 10 of that corner, rerun by hand with the bench's own functions and a longer transient, shows why: while the supply slews at 0.6 V/µs the output rises by 49 mV, then it undershoots by 0.18 mV 2 µs after the move and settles to within 0.1 mV of its final value about 3 µs after it. Each supply window is now 5 µs, so every reading is taken 4 µs after the move, and the settling check is kept at 0.2 mV. The macro's transient response to a supply slew is not a row of the specification; it is listed among the README's limitations.
+
+### 2.10 Supply current read as an imaginary number
+
+When the benches' measurements were moved into functions of benches/measures.inc, the first current function named its argument i. In ngspice's control language i is the imaginary unit, so the known-answer case of 100 µA read 0 + j·(−10⁶). The argument is now named current, and tests/test_measures.py holds the case.
