@@ -42,6 +42,7 @@ SETTLE_US      = 0.5
 SETTLED_MV     = 0.2
 EDGE_US        = 1.0
 CORE_WINDOW    = 0.20
+FAILED_C       = 1000.0
 BOLTZMANN_Q    = 8.617333e-5
 NPN_NF         = 1.018
 NPN_TNF        = 1.5e-4
@@ -83,19 +84,36 @@ def at(times, values, time):
     raise SimulationError(f"the run ended before {time * 1e6:.2f} us")
 
 
-def settled(session, time_us, temp_c, where):
-    """The output at the end of a window, after checking that it has settled and the core runs near its PTAT current."""
+def settled(session, time_us, where):
+    """The output and the voltage across R1 at the end of a window, after checking that the output has settled."""
     times = session.vector("time")
     output = session.vector("v(vout)")
     late, early = at(times, output, time_us * 1e-6), at(times, output, (time_us - SETTLE_US) * 1e-6)
     if abs(late - early) > SETTLED_MV * 1e-3:
         raise SimulationError(f"{where}: the output moved {abs(late - early) * 1e3:.3f} mV in the last {SETTLE_US} us")
     across = at(times, session.vector("v(xdut.xcore.ra)"), time_us * 1e-6) - at(times, session.vector("v(xdut.xcore.q8)"), time_us * 1e-6)
-    wanted = expected_r1_volts(temp_c)
-    if abs(across / wanted - 1) > CORE_WINDOW:
-        raise SimulationError(f"{where}: {across * 1e3:.2f} mV across R1, expected {wanted * 1e3:.2f} mV "
-                              f"within {CORE_WINDOW:.0%}, so the core is not at its PTAT operating point")
     return late, across
+
+
+def off_ptat(across, temp_c):
+    """Why the core is not at its PTAT operating point, or None when the voltage across R1 is within the window."""
+    wanted = expected_r1_volts(temp_c)
+    if abs(across / wanted - 1) <= CORE_WINDOW:
+        return None
+    return (f"{across * 1e3:.2f} mV across R1 at {temp_c:g} degC, expected {wanted * 1e3:.2f} mV "
+            f"within {CORE_WINDOW:.0%}, so the core is not at its PTAT operating point")
+
+
+def untrimmable(measured, across):
+    """Why a part can't be trimmed from its start-up reading at 60 degC, or None when it can.
+
+    A core that is not at its PTAT operating point, or an output that is not
+    positive, is a part that fails, not a failed simulation."""
+    _finite_volts(measured, "the reading at 60 degC")
+    reason = off_ptat(across, TRIM_TEMP_C)
+    if reason is None and measured <= 0:
+        reason = f"the output is {measured * 1e3:.2f} mV at 60 degC"
+    return reason
 
 
 def pwl(levels):
@@ -119,8 +137,8 @@ def windows(session, temp_c, vdd, code):
     session.command(f"option temp={temp_c:g}")
     session.command(f"tran 10n {START_US + len(supplies) * STEP_US}u 0 20n")
     ends = [START_US + index * STEP_US for index in range(1 + len(supplies))]
-    trimmed = settled(session, ends[0], temp_c, f"code {code} at {temp_c:g} degC")
-    shifted = [(supply, *settled(session, end, temp_c, f"code {code} at {temp_c:g} degC, {supply:g} V"))
+    trimmed = settled(session, ends[0], f"code {code} at {temp_c:g} degC")
+    shifted = [(supply, *settled(session, end, f"code {code} at {temp_c:g} degC, {supply:g} V"))
                for supply, end in zip(supplies, ends[1:])]
     return trimmed, shifted
 
@@ -134,33 +152,41 @@ def figures(readings, measured, vdd, code):
     every temperature and supply, the worst error before trim (the 60 degC
     reading at the nominal code, and each trimmed reading scaled back to the
     nominal code by the string's unit ratio) and the largest supply shift,
-    all in degC."""
+    all in degC. A reading with the core off its PTAT operating point, or
+    an output that is not positive, is a part that fails there and counts as
+    FAILED_C."""
     if not readings:
         raise SimulationError("no temperature point was read")
     rows = []
     worst = 0.0
-    untrimmed = abs(trim.error_c(_volts(measured, "the reading at 60 degC"), TRIM_TEMP_C))
+    untrimmed = abs(trim.error_c(_finite_volts(measured, "the reading at 60 degC"), TRIM_TEMP_C))
     supply_shift = 0.0
     for temp_c, (trimmed, across), shifted in readings:
-        trimmed = _volts(trimmed, f"the reading at {temp_c:g} degC")
-        error = trim.error_c(trimmed, temp_c)
+        trimmed = _finite_volts(trimmed, f"the reading at {temp_c:g} degC")
+        error = FAILED_C if _fails(trimmed, across, temp_c) else trim.error_c(trimmed, temp_c)
         plain = trimmed * (trim.FIXED_UNITS + trim.NOMINAL_CODE) / (trim.FIXED_UNITS + code)
         untrimmed = max(untrimmed, abs(trim.error_c(plain, temp_c)))
         worst = max(worst, abs(error))
         rows.append([temp_c, vdd, code, trimmed, error, trim.error_c(plain, temp_c), across])
         for supply, volts, across_shifted in shifted:
-            volts = _volts(volts, f"the reading at {temp_c:g} degC and {supply:g} V")
-            worst = max(worst, abs(trim.error_c(volts, temp_c)))
+            volts = _finite_volts(volts, f"the reading at {temp_c:g} degC and {supply:g} V")
+            failed = _fails(volts, across_shifted, temp_c)
+            worst = max(worst, FAILED_C if failed else abs(trim.error_c(volts, temp_c)))
             supply_shift = max(supply_shift, abs(volts - trimmed) / trim.SLOPE_V_PER_K)
-            rows.append([temp_c, supply, code, volts, trim.error_c(volts, temp_c), math.nan, across_shifted])
+            rows.append([temp_c, supply, code, volts, FAILED_C if failed else trim.error_c(volts, temp_c), math.nan, across_shifted])
     return rows, worst, untrimmed, supply_shift
 
 
-def _volts(value, name):
-    """A reading that is a positive finite voltage, or a failed run."""
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SimulationError(f"{name} is not a positive finite voltage: {value!r}")
+def _finite_volts(value, name):
+    """A reading that is a finite number, or a failed run."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SimulationError(f"{name} is not a finite voltage: {value!r}")
     return float(value)
+
+
+def _fails(volts, across, temp_c):
+    """A part that fails at this reading: its core off its PTAT operating point, or its output not positive."""
+    return off_ptat(_finite_volts(across, f"the voltage across R1 at {temp_c:g} degC"), temp_c) is not None or volts <= 0
 
 
 def main():
@@ -173,7 +199,14 @@ def main():
     # start-up at the trim temperature, nominal code
     session.command(f"option temp={TRIM_TEMP_C:g}")
     session.command(f"tran 10n {START_US}u 0 20n")
-    measured, _ = settled(session, START_US, TRIM_TEMP_C, "start-up at 60 degC")
+    measured, across = settled(session, START_US, "start-up at 60 degC")
+    reason = untrimmable(measured, across)
+    if reason is not None:
+        print(f"trim: the part fails, {reason}")
+        print(f"measured_v = {measured:.6f}")
+        print(f"untrimmed_error_c = {abs(trim.error_c(measured, TRIM_TEMP_C)):.4f}")
+        print(f"error_c = {FAILED_C:.4f}")
+        return
 
     # production trim
     chosen = trim.code_for(measured, TRIM_TEMP_C, trim.NOMINAL_CODE)

@@ -47,7 +47,7 @@ result is recorded in doc/design_runs.md.
      - rows wakeup and startup, the line check's known answers in
        tests/test_measures.py, and the planted fault no_startup, under
        which the trim bench finds no current in R1 and function_typical
-       fails
+       fails at 1000 degC
    * - DR4
      - The NMOS pair sized for exactly 0.3 mV fails core_offset_sigma about
        half the time, since a sigma from 30 samples spreads by about 13 %.
@@ -92,7 +92,8 @@ result is recorded in doc/design_runs.md.
      - moderate
      - The loop bench checks the voltage across R1 at its operating point
        and fails the run when it lies more than 20 % from dVbe. The trim
-       bench does the same at every operating point.
+       bench checks every reading the same way and reports a part whose
+       core lies outside the window as an error of 1000 degC.
      - rows phase_margin and function_typical, and the window's known
        answers in tests/test_measures.py and tests/test_trim_bench.py. With
        the start-up fault applied by hand, the loop bench at tt stops with

@@ -52,12 +52,6 @@ def test_settle_before_the_start_is_negative():
     assert figures["before_start"] == pytest.approx(3.5 - 4.0, abs=0.01), log
 
 
-def test_settle_of_a_missing_node_fails():
-    figures, log = run("settle_missing_vector.sp")
-    assert "missing_us" not in figures, log
-    assert "Error" in log
-
-
 def test_line_check_catches_a_stuck_or_far_output():
     figures, log = run("line_check.sp")
     assert figures["on_line"] == 0 and figures["low_9pct"] == 0 and figures["high_9pct"] == 0, log
@@ -81,12 +75,6 @@ def test_core_offset_known_answer_both_signs():
 def test_core_offset_scales_with_temperature():
     figures, log = run("core_offset_hot.sp")
     assert figures["q1_high"] == pytest.approx(0.1 + kt_q(125) * math.log(1.01) * 1e3, abs=1e-4), log
-
-
-def test_core_offset_with_a_dead_branch_fails():
-    figures, log = run("core_offset_no_current.sp")
-    assert "dead" not in figures, log
-    assert "Error" in log
 
 
 # supply current
@@ -143,3 +131,13 @@ def test_worse_of_in_both_orders():
     figures, log = run("worse_of.sp")
     assert figures["first_larger"] == 2.5 and figures["second_larger"] == 2.5, log
     assert figures["equal"] == 1.5 and figures["one_negative"] == 0.25, log
+
+
+# garbled input
+
+@pytest.mark.parametrize("case, figure", [("settle_missing_vector.sp", "missing_us"),
+                                          ("core_offset_no_current.sp", "dead")])
+def test_garbled_input_fails(case, figure):
+    figures, log = run(case)
+    assert figure not in figures, log
+    assert "Error" in log

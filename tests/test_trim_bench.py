@@ -22,8 +22,9 @@ LINE = trim.line_volts
 def reading(temp_c, error_c=0.0, shifts=()):
     """One temperature's readings: error_c off the line at the corner's supply, and (supply, shift_c) at others."""
     volts = LINE(temp_c) + error_c * trim.SLOPE_V_PER_K
-    shifted = [(supply, volts + shift_c * trim.SLOPE_V_PER_K, 0.05) for supply, shift_c in shifts]
-    return (temp_c, (volts, 0.05), shifted)
+    across = bench.expected_r1_volts(temp_c)
+    shifted = [(supply, volts + shift_c * trim.SLOPE_V_PER_K, across) for supply, shift_c in shifts]
+    return (temp_c, (volts, across), shifted)
 
 
 class FakeSession:
@@ -66,22 +67,43 @@ def waveforms(late_mv, across_v):
 
 def test_settled_returns_the_late_value():
     wanted = bench.expected_r1_volts(60.0)
-    volts, across = bench.settled(waveforms(0.1, wanted), 7.0, 60.0, "test")
+    volts, across = bench.settled(waveforms(0.1, wanted), 7.0, "test")
     assert volts == pytest.approx(1.3327)
     assert across == pytest.approx(wanted)
 
 
 def test_settled_rejects_a_moving_output():
     with pytest.raises(SimulationError, match="moved"):
-        bench.settled(waveforms(0.3, bench.expected_r1_volts(60.0)), 7.0, 60.0, "test")
+        bench.settled(waveforms(0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
     with pytest.raises(SimulationError, match="moved"):
-        bench.settled(waveforms(-0.3, bench.expected_r1_volts(60.0)), 7.0, 60.0, "test")
+        bench.settled(waveforms(-0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
+
+
+@pytest.mark.parametrize("share", [0.85, 1.0, 1.15])
+def test_core_inside_its_window(share):
+    assert bench.off_ptat(share * bench.expected_r1_volts(60.0), 60.0) is None
 
 
 @pytest.mark.parametrize("share", [0.0, 0.5, 0.75, 1.25, 2.0])
-def test_settled_rejects_a_core_off_its_operating_point(share):
-    with pytest.raises(SimulationError, match="PTAT operating point"):
-        bench.settled(waveforms(0.0, share * bench.expected_r1_volts(60.0)), 7.0, 60.0, "test")
+def test_core_off_its_operating_point(share):
+    assert "PTAT operating point" in bench.off_ptat(share * bench.expected_r1_volts(60.0), 60.0)
+
+
+# the start-up reading
+
+def test_untrimmable_accepts_a_working_part():
+    assert bench.untrimmable(1.3326, bench.expected_r1_volts(60.0)) is None
+
+
+@pytest.mark.parametrize("measured, share", [(1.3326, 0.0), (0.0015, 0.0), (0.0, 1.0), (-0.01, 1.0)])
+def test_untrimmable_names_a_failing_part(measured, share):
+    assert bench.untrimmable(measured, share * bench.expected_r1_volts(60.0))
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.3"])
+def test_untrimmable_garbled_reading_raises(bad):
+    with pytest.raises(SimulationError):
+        bench.untrimmable(bad, bench.expected_r1_volts(60.0))
 
 
 def test_expected_r1_volts_known_answer():
@@ -137,7 +159,7 @@ def test_figures_untrimmed_takes_the_60_degc_reading():
     assert untrimmed == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("bad", [math.nan, math.inf, -1.0, 0.0, None, "1.2"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.2", True])
 def test_figures_garbled_reading_raises(bad):
     with pytest.raises(SimulationError):
         bench.figures([(60.0, (bad, 0.05), [])], LINE(60.0), 3.3, CODE)
@@ -145,6 +167,31 @@ def test_figures_garbled_reading_raises(bad):
         bench.figures([reading(60.0)], bad, 3.3, CODE)
     with pytest.raises(SimulationError):
         bench.figures([(60.0, (LINE(60.0), 0.05), [(3.0, bad, 0.05)])], LINE(60.0), 3.3, CODE)
+    with pytest.raises(SimulationError):
+        bench.figures([(60.0, (LINE(60.0), bad), [])], LINE(60.0), 3.3, CODE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_core_off_its_operating_point_fails(order):
+    dead = (-40.0, (LINE(-40.0), 0.0), [])
+    readings = [dead, reading(125.0, -2.0)][::order]
+    rows, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == bench.FAILED_C
+    assert [row[4] for row in rows if row[0] == -40.0] == [bench.FAILED_C]
+
+
+@pytest.mark.parametrize("volts", [0.0, -0.02])
+def test_figures_output_not_positive_fails(volts):
+    readings = [reading(-40.0), (125.0, (volts, bench.expected_r1_volts(125.0)), []), reading(60.0, 0.0, [(3.0, 0.0)])]
+    _, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == bench.FAILED_C
+
+
+def test_figures_failing_only_at_another_supply():
+    readings = [(60.0, (LINE(60.0), bench.expected_r1_volts(60.0)), [(3.0, LINE(60.0), 0.0)])]
+    rows, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == bench.FAILED_C
+    assert rows[1][4] == bench.FAILED_C
 
 
 def test_figures_without_readings_raises():

@@ -44,7 +44,42 @@ The macro pins are listed below.
 
 The figures below were made by the sign-off run `signoff run signoff/tsense.toml` (the README's test command), on the schematic with estimated wire loads. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
 
-RESULTS_TABLE
+The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
+
+| Row | Limit | Worst | Where | Corners | Status |
+|-----|-------|-------|-------|---------|--------|
+| function_typical: trimmed error, no mismatch | ≤ 3 °C | 0.31 °C | tt | tt | met |
+| function_corners: trimmed error, no mismatch | ≤ 3 °C | 0.80 °C | fast_hot | all three | met |
+| temperature_error: trimmed error with mismatch | ≤ 3 °C | 1.40 °C | slow_cold, seed 10 | all three, 20 seeds | met |
+| temperature_error_stretch | ≤ 1.5 °C | 1.40 °C | slow_cold, seed 10 | all three, 20 seeds | met (stretch) |
+| supply_shift: output shift from 3.0 to 3.6 V after trim (project row) | ≤ 0.25 °C | 0.16 °C | slow_cold, seed 10 | all three, 20 seeds | met |
+| core_offset_sigma: core offset referred to ΔVbe | σ ≤ 0.3 mV | σ = 0.217 mV | tt | tt, 30 seeds | met |
+| buffer_offset_sigma: buffer input offset | σ ≤ 2 mV | σ = 1.57 mV | tt | tt, 30 seeds | met |
+| wakeup: en to within 0.5 °C, bus from 0 V | ≤ 5 µs | 1.86 µs | slow_cold | all three | met |
+| wakeup_stretch | ≤ 2 µs | 1.86 µs | slow_cold | all three | met (stretch) |
+| kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.26 µs | slow_cold | all three | met |
+| phase_margin: buffer loop, 10 and 20 pF bus | ≥ 55° | 65.2° | fast_hot, 20 pF | all three | met |
+| startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.56 µs | slow_cold | all three | met |
+| active_current | ≤ 180 µA | 154.0 µA | tt | tt | met |
+| powerdown_current: bus held at 0 V | ≤ 200 nA | 19.3 nA | fast_hot | fast_hot | met |
+| model_agreement: Verilog-A model against transistors | ≤ 0.5 °C | none | | tt | not measured, pending |
+
+The sign-off run ends SIGNOFF OPEN, not PASS, because the model is not written yet and the buffer is not drawn, and signoff/pending lists both with the other parts still to come. Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.9 °C (fast_hot). The whole CI run (.ci/run, with set-up and unit tests) took 16.5 minutes on 8 cores.
+
+At tt the trimmed output and its error are listed below (from `make main`, the trim bench at tt without mismatch, schematic).
+
+| T (°C) | vout at 3.3 V (V) | Error at 3.0 / 3.3 / 3.6 V (°C) |
+|--------|-------------------|---------------------------------|
+| −40    | 0.93147           | −0.310 / −0.283 / −0.257        |
+| −15    | 1.03159           | −0.277 / −0.251 / −0.228        |
+| 10     | 1.13169           | −0.251 / −0.227 / −0.205        |
+| 35     | 1.23174           | −0.238 / −0.215 / −0.194        |
+| 60     | 1.33173           | −0.239 / −0.217 / −0.198        |
+| 85     | 1.43166           | −0.256 / −0.236 / −0.217        |
+| 110    | 1.53159           | −0.274 / −0.253 / −0.235        |
+| 125    | 1.59171           | −0.246 / −0.223 / −0.203        |
+
+The code stays at 32 at tt, since the error of −0.22 °C at 60 °C is less than half a code step.
 
 ## 4 Use
 
