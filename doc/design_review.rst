@@ -5,8 +5,8 @@ tsense Design Review Findings
 1 Findings of the Plan Review
 =============================
 
-The plan was reviewed by working concrete cases through it at the worst
-corner, with real loads. Each finding is listed below with the case that
+The findings of the plan review came from concrete cases worked through the
+plan at the worst corner, with real loads. Each finding is listed below with the case that
 fails, its severity, the fix taken into the design, and the test or run that
 covers it. "Row" names a row of signoff/tsense.toml, "run" a make target whose
 result is recorded in doc/design_runs.md.
@@ -108,8 +108,10 @@ result is recorded in doc/design_runs.md.
 2 Findings of the Second Review
 ===============================
 
-A second reading of the plan gave the cases below. Each was checked with the
-shortest simulation that shows it.
+A second reading of the plan gave the cases below. Each is covered by a
+simulation of the design as built, named in the last column. R2.1 was not
+simulated on the plan's core without cascodes, because the core was built
+with NMOS cascodes from its first cut (finding DR8).
 
 .. list-table::
    :header-rows: 1
@@ -149,5 +151,8 @@ shortest simulation that shows it.
        PMOS leakage with 3.6 V across it.
      - moderate
      - The supply bench holds the bus at 0 V through a bench switch while
-       it reads the power-down current.
+       it reads the power-down current. The case holds in direction but is
+       small here: at fast_hot the bench reads 19.3 nA with the bus at 0 V
+       and 17.4 nA with the switch returned to 1.2 V (the bench's deck
+       changed by hand for that one run).
      - row powerdown_current
