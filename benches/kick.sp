@@ -28,10 +28,7 @@ tran 2n 14u 0 5n
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
 let line    = 4m * (v(tdie)[0] + 273.15)
-let recover_us = settle_time_us(time, v(vout), vfinal, 1m, tkick)
-if off_line(vfinal, v(tdie)[0])
-  let recover_us = 1000
-end
+let recover_us = line_settle_us(time, v(vout), vfinal, 1m, tkick, v(tdie)[0])
 print vfinal line
 print recover_us
 .endc

@@ -15,6 +15,10 @@ define worse_of(a, b) a * (a ge b) + b * (b gt a)
 * passes as settled.
 define off_line(final, tdie) abs(final - 4m * (tdie + 273.15)) gt 0.4m * (tdie + 273.15)
 
+* The settling time of an output from t0, or 1000 us when its final value is
+* off the line.
+define line_settle_us(t, x, final, band, t0, tdie) settle_time_us(t, x, final, band, t0) * (1 - off_line(final, tdie)) + 1000 * off_line(final, tdie)
+
 * dVbe of the 1:8 npn pair at tdie degC, with the emission coefficient's rise
 * over temperature, and 1 when the voltage across R1 lies more than 20 % from
 * it, which means that the core is not at its PTAT operating point.

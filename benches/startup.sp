@@ -20,27 +20,19 @@ tran 5n 11u 0 20n
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
 let line    = 4m * (v(tdie)[0] + 273.15)
-let fast_us = settle_time_us(time, v(vout), vfinal, 2m, tramp)
+let fast_us = line_settle_us(time, v(vout), vfinal, 2m, tramp, v(tdie)[0])
 let fast_us = fast_us * (fast_us gt 0)
-if off_line(vfinal, v(tdie)[0])
-  let fast_us = 1000
-end
 print vfinal line fast_us
 set fast_keep = "$&fast_us"
-set line_keep = "$&line"
 
 alterparam tramp = 100u
 reset
 tran 20n 110u 0 50n
 let fast_us = $fast_keep
-let line    = $line_keep
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
-let slow_us = settle_time_us(time, v(vout), vfinal, 2m, 100u)
+let slow_us = line_settle_us(time, v(vout), vfinal, 2m, 100u, v(tdie)[0])
 let slow_us = slow_us * (slow_us gt 0)
-if off_line(vfinal, v(tdie)[0])
-  let slow_us = 1000
-end
 print vfinal slow_us
 let settle_us = worse_of(fast_us, slow_us)
 print settle_us

@@ -104,15 +104,15 @@ def off_ptat(across, temp_c):
             f"within {CORE_WINDOW:.0%}, so the core is not at its PTAT operating point")
 
 
-def untrimmable(measured, across):
-    """Why a part can't be trimmed from its start-up reading at 60 degC, or None when it can.
+def failure(volts, across, temp_c):
+    """Why a part fails at a reading, or None when it works there.
 
     A core that is not at its PTAT operating point, or an output that is not
     positive, is a part that fails, not a failed simulation."""
-    _finite_volts(measured, "the reading at 60 degC")
-    reason = off_ptat(across, TRIM_TEMP_C)
-    if reason is None and measured <= 0:
-        reason = f"the output is {measured * 1e3:.2f} mV at 60 degC"
+    volts = _finite_volts(volts, f"the reading at {temp_c:g} degC")
+    reason = off_ptat(_finite_volts(across, f"the voltage across R1 at {temp_c:g} degC"), temp_c)
+    if reason is None and volts <= 0:
+        reason = f"the output is {volts * 1e3:.2f} mV at {temp_c:g} degC"
     return reason
 
 
@@ -162,19 +162,22 @@ def figures(readings, measured, vdd, code):
     untrimmed = abs(trim.error_c(_finite_volts(measured, "the reading at 60 degC"), TRIM_TEMP_C))
     supply_shift = 0.0
     for temp_c, (trimmed, across), shifted in readings:
-        trimmed = _finite_volts(trimmed, f"the reading at {temp_c:g} degC")
-        error = FAILED_C if _fails(trimmed, across, temp_c) else trim.error_c(trimmed, temp_c)
+        error = _error_c(trimmed, across, temp_c)
         plain = trimmed * (trim.FIXED_UNITS + trim.NOMINAL_CODE) / (trim.FIXED_UNITS + code)
         untrimmed = max(untrimmed, abs(trim.error_c(plain, temp_c)))
         worst = max(worst, abs(error))
         rows.append([temp_c, vdd, code, trimmed, error, trim.error_c(plain, temp_c), across])
         for supply, volts, across_shifted in shifted:
-            volts = _finite_volts(volts, f"the reading at {temp_c:g} degC and {supply:g} V")
-            failed = _fails(volts, across_shifted, temp_c)
-            worst = max(worst, FAILED_C if failed else abs(trim.error_c(volts, temp_c)))
+            error = _error_c(volts, across_shifted, temp_c)
+            worst = max(worst, abs(error))
             supply_shift = max(supply_shift, abs(volts - trimmed) / trim.SLOPE_V_PER_K)
-            rows.append([temp_c, supply, code, volts, FAILED_C if failed else trim.error_c(volts, temp_c), math.nan, across_shifted])
+            rows.append([temp_c, supply, code, volts, error, math.nan, across_shifted])
     return rows, worst, untrimmed, supply_shift
+
+
+def _error_c(volts, across, temp_c):
+    """The error of a reading against the line, or FAILED_C where the part fails."""
+    return FAILED_C if failure(volts, across, temp_c) is not None else trim.error_c(volts, temp_c)
 
 
 def _finite_volts(value, name):
@@ -182,11 +185,6 @@ def _finite_volts(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SimulationError(f"{name} is not a finite voltage: {value!r}")
     return float(value)
-
-
-def _fails(volts, across, temp_c):
-    """A part that fails at this reading: its core off its PTAT operating point, or its output not positive."""
-    return off_ptat(_finite_volts(across, f"the voltage across R1 at {temp_c:g} degC"), temp_c) is not None or volts <= 0
 
 
 def main():
@@ -200,7 +198,7 @@ def main():
     session.command(f"option temp={TRIM_TEMP_C:g}")
     session.command(f"tran 10n {START_US}u 0 20n")
     measured, across = settled(session, START_US, "start-up at 60 degC")
-    reason = untrimmable(measured, across)
+    reason = failure(measured, across, TRIM_TEMP_C)
     if reason is not None:
         print(f"trim: the part fails, {reason}")
         print(f"measured_v = {measured:.6f}")

@@ -22,10 +22,7 @@ tran 5n 12u 0 10n
 let last    = length(time) - 1
 let vfinal  = v(vout)[last]
 let line    = 4m * (v(tdie)[0] + 273.15)
-let settle_us = settle_time_us(time, v(vout), vfinal, 2m, ton)
-if off_line(vfinal, v(tdie)[0])
-  let settle_us = 1000
-end
+let settle_us = line_settle_us(time, v(vout), vfinal, 2m, ton, v(tdie)[0])
 print vfinal line
 print settle_us
 .endc

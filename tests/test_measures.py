@@ -59,6 +59,12 @@ def test_line_check_catches_a_stuck_or_far_output():
     assert figures["stuck_us"] == 1000 and figures["kept_us"] == 1.5, log
 
 
+def test_line_settle_known_answer_and_off_line():
+    figures, log = run("line_settle.sp")
+    assert figures["good_us"] == pytest.approx(TAU_US * math.log(1.2006 / 2e-3), abs=0.01), log
+    assert figures["stuck_us"] == 1000, log
+
+
 # core offset
 
 def kt_q(temp_c):

@@ -91,19 +91,19 @@ def test_core_off_its_operating_point(share):
 
 # the start-up reading
 
-def test_untrimmable_accepts_a_working_part():
-    assert bench.untrimmable(1.3326, bench.expected_r1_volts(60.0)) is None
+def test_failure_at_startup_accepts_a_working_part():
+    assert bench.failure(1.3326, bench.expected_r1_volts(60.0), 60.0) is None
 
 
 @pytest.mark.parametrize("measured, share", [(1.3326, 0.0), (0.0015, 0.0), (0.0, 1.0), (-0.01, 1.0)])
-def test_untrimmable_names_a_failing_part(measured, share):
-    assert bench.untrimmable(measured, share * bench.expected_r1_volts(60.0))
+def test_failure_at_startup_names_a_failing_part(measured, share):
+    assert bench.failure(measured, share * bench.expected_r1_volts(60.0), 60.0)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.3"])
-def test_untrimmable_garbled_reading_raises(bad):
+def test_failure_at_startup_garbled_reading_raises(bad):
     with pytest.raises(SimulationError):
-        bench.untrimmable(bad, bench.expected_r1_volts(60.0))
+        bench.failure(bad, bench.expected_r1_volts(60.0), 60.0)
 
 
 def test_expected_r1_volts_known_answer():
