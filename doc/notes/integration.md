@@ -51,3 +51,7 @@ When the benches' measurements were moved into functions of benches/measures.inc
 ### 2.11 Planted start-up fault reported as a void run
 
 With the start-up branch removed, the trim bench found no voltage across R1 at 60 °C and exited with an error, so the sign-off run counted function_typical as not measured rather than failed, and the planted fault was not caught. A core that does not start is a part that fails, not a failed simulation. The bench now reports such a part, and any reading with the core outside its window or with an output that is not positive, as an error of 1000 °C, as the settling benches report 1000 µs for an output off the line. Only a simulator failure, an output still moving at a reading, or a reading that is not a finite number ends the run with an error. Under the fault at tt and 60 °C the output rests at 1.01 V, 81 °C below the line (run `signoff sim signoff/tsense.toml trim --corner tt --samples 0` on a copy of the circuits with the fault's patch applied). A transient of the same netlist, run by hand, shows vbp at the supply and vtap at 8 µV. The bias block mirrors vbp, so the buffer has no current and its output floats near 1 V, a reading that an ADC can't tell from a cold die. The settling benches' line check catches it, since it lies 24 % below the line.
+
+### 2.12 Loop bench's pseudo-transient with a source ramp did not finish
+
+With a 1 µs source ramp in its pseudo-transient (optran), the loop bench at tt was still in the pseudo-transient after more than 10 minutes and was stopped. The cause was not looked into. The bench keeps the pseudo-transient without a ramp, which gives the operating point and both margins at tt in a few minutes.
