@@ -64,7 +64,7 @@ The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold 
 | powerdown_current: bus held at 0 V | ≤ 200 nA | 19.3 nA | fast_hot | fast_hot | met |
 | model_agreement: Verilog-A model against transistors | ≤ 0.5 °C | none | | tt | not measured, pending |
 
-The sign-off run ends SIGNOFF OPEN, not PASS, because the model is not written yet and the buffer is not drawn, and signoff/pending lists both with the other parts still to come. Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.9 °C (fast_hot). The whole CI run (.ci/run, with set-up and unit tests) took 16 minutes (963 s) on 8 cores.
+The sign-off run ends SIGNOFF OPEN, not PASS, because the model is not written yet and the buffer is not drawn, and signoff/pending lists both with the other parts still to come. Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.9 °C (fast_hot). The whole CI run (.ci/run, with set-up and unit tests) took 16 minutes (960 s) on 8 cores.
 
 At tt the trimmed output and its error are listed below (from `make main`, the trim bench at tt without mismatch, schematic).
 
