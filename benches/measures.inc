@@ -25,6 +25,13 @@ define line_settle_us(t, x, final, band, t0, tdie) settle_time_us(t, x, final, b
 define dvbe_volts(tdie) 1.018 * (1 + 1.5e-4 * (tdie - 27)) * 8.617333e-5 * (tdie + 273.15) * ln(8)
 define off_ptat(across, tdie) abs(across / dvbe_volts(tdie) - 1) gt 0.2
 
+* 1 when the output lies more than 10 mV from the tap that the buffer follows.
+define off_follow(out, tap) abs(out - tap) gt 10m
+
+* 1 when a part does not work at a reading: its core is off its PTAT point or
+* its buffer does not follow the tap.
+define part_fails(across, tdie, out, tap) (off_ptat(across, tdie) + off_follow(out, tap)) gt 0
+
 * Core offset referred to dVbe in mV: the NMOS source difference V(ra) - V(q1)
 * plus kT/q ln(I_Q1 / I_R1), the mirror error that reaches dVbe through the
 * diodes.

@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tsense import trim                      # noqa: E402
+from tsense.checks import expected_r1_volts, off_ptat  # noqa: E402
 from tsense.session import Session, SimulationError  # noqa: E402
 
 TRIM_TEMP_C    = 60.0
@@ -41,12 +42,7 @@ STEP_US        = 5.0
 SETTLE_US      = 0.5
 SETTLED_MV     = 0.2
 EDGE_US        = 1.0
-CORE_WINDOW    = 0.20
 FAILED_C       = 1000.0
-BOLTZMANN_Q    = 8.617333e-5
-NPN_NF         = 1.018
-NPN_TNF        = 1.5e-4
-AREA_RATIO     = 8
 BITS           = ["vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 PROBES         = ["v(vout)", "v(xdut.xcore.ra)", "v(xdut.xcore.q8)"]
 
@@ -68,13 +64,6 @@ def deck(header, netlist, vdd):
     ])
 
 
-def expected_r1_volts(temp_c):
-    """dVbe of the 1:8 pair, with the emission coefficient's rise over temperature."""
-    kelvin = temp_c + trim.KELVIN
-    emission = NPN_NF * (1 + NPN_TNF * (temp_c - 27.0))
-    return emission * BOLTZMANN_Q * kelvin * math.log(AREA_RATIO)
-
-
 def at(times, values, time):
     """Linear interpolation of a waveform."""
     for index in range(1, len(times)):
@@ -93,15 +82,6 @@ def settled(session, time_us, where):
         raise SimulationError(f"{where}: the output moved {abs(late - early) * 1e3:.3f} mV in the last {SETTLE_US} us")
     across = at(times, session.vector("v(xdut.xcore.ra)"), time_us * 1e-6) - at(times, session.vector("v(xdut.xcore.q8)"), time_us * 1e-6)
     return late, across
-
-
-def off_ptat(across, temp_c):
-    """Why the core is not at its PTAT operating point, or None when the voltage across R1 is within the window."""
-    wanted = expected_r1_volts(temp_c)
-    if abs(across / wanted - 1) <= CORE_WINDOW:
-        return None
-    return (f"{across * 1e3:.2f} mV across R1 at {temp_c:g} degC, expected {wanted * 1e3:.2f} mV "
-            f"within {CORE_WINDOW:.0%}, so the core is not at its PTAT operating point")
 
 
 def failure(volts, across, temp_c):
