@@ -13,14 +13,14 @@ ren    enh   en   1k
 cwire  vout  0    10p
 csamp  vout  0    2p
 
-.save v(xdut.xcore.ra) v(xdut.xcore.q1) v(tdie)
-.save @n.xdut.xcore.xmna.nsg13_hv_nmos[ids] @n.xdut.xcore.xmnb.nsg13_hv_nmos[ids]
+.save v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q1) v(tdie)
+.save @n.xdut.xopen.xcore.xmna.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xmnb.nsg13_hv_nmos[ids]
 .control
 tran 10n 10u 0 20n
 let last      = length(time) - 1
-let sources   = v(xdut.xcore.ra)[last] - v(xdut.xcore.q1)[last]
-let branch_q1 = @n.xdut.xcore.xmna.nsg13_hv_nmos[ids][last]
-let branch_r1 = @n.xdut.xcore.xmnb.nsg13_hv_nmos[ids][last]
+let sources   = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q1)[last]
+let branch_q1 = @n.xdut.xopen.xcore.xmna.nsg13_hv_nmos[ids][last]
+let branch_r1 = @n.xdut.xopen.xcore.xmnb.nsg13_hv_nmos[ids][last]
 let offset_mv = core_offset_mv(sources, branch_q1, branch_r1, v(tdie)[0])
 print branch_q1 branch_r1 sources
 print offset_mv

@@ -12,16 +12,16 @@ ren    enh   en   1k
 cwire  vout  0    10p
 csamp  vout  0    2p
 
-.save v(xdut.xcore.q1) v(xdut.xcore.q8) v(xdut.xcore.ra) v(xdut.xcore.da) v(xdut.xcore.db) v(tdie) v(vout)
+.save v(xdut.xopen.xcore.q1) v(xdut.xopen.xcore.q8) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.da) v(xdut.xopen.xcore.db) v(tdie) v(vout)
 .control
 tran 10n 10u 0 20n
 let last        = length(time) - 1
 let kelvin      = v(tdie)[0] + 273.15
-let dvbe_uv_k   = (v(xdut.xcore.q1)[last] - v(xdut.xcore.q8)[last]) / kelvin * 1e6
-let drain_a     = v(xdut.xcore.da)[last]
-let drain_b     = v(xdut.xcore.db)[last]
+let dvbe_uv_k   = (v(xdut.xopen.xcore.q1)[last] - v(xdut.xopen.xcore.q8)[last]) / kelvin * 1e6
+let drain_a     = v(xdut.xopen.xcore.da)[last]
+let drain_b     = v(xdut.xopen.xcore.db)[last]
 let drain_mv    = (drain_b - drain_a) * 1e3
-let sources_mv  = (v(xdut.xcore.ra)[last] - v(xdut.xcore.q1)[last]) * 1e3
+let sources_mv  = (v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q1)[last]) * 1e3
 let vout_v      = v(vout)[last]
 print dvbe_uv_k drain_a drain_b drain_mv sources_mv vout_v
 .endc

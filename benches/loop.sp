@@ -1,6 +1,7 @@
 * tsense loop bench: buffer loop gain broken at the feedback wire
 .param cbus = 12p
 .param code = 32
+.include ../circuits/tsense.sp
 .include measures.inc
 
 * supply, en held high
@@ -18,15 +19,8 @@ rt2    trl   trim2 1k
 rt1    trl   trim1 1k
 rt0    trl   trim0 1k
 
-* the blocks as wired in tsense, with its wire load estimates
-xbias   vdd 0 en en_i enb_i vbp vbpc ibp ibn                   bias
-xcore   vdd 0 en_i enb_i vbp vbpc iout                         ptat_core
-xstring vdd 0 iout trim5 trim4 trim3 trim2 trim1 trim0 vtap    trim_string
-xbuf    vdd 0 vtap inn vout en_i enb_i ibp ibn                 buffer
-cw_vtap vtap 0 30f
-cw_vout vout 0 80f
-cw_en   en_i 0 40f
-cw_enb  enb_i 0 40f
+* the macro with its loop open at the feedback wire
+xdut    vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vout inn tsense_open
 
 * voltage injection in the feedback wire: inn is a gate, vout is low impedance
 vinj   inn   vout dc 0 ac 1
@@ -42,7 +36,7 @@ btemp  tdie  0    v = temper
 * the core has a zero-current state. Take it from a pseudo-transient start-up.
 optran 0 0 0 20n 15u 0
 op
-let across = v(xcore.ra) - v(xcore.q8)
+let across = v(xdut.xcore.ra) - v(xdut.xcore.q8)
 let wanted = dvbe_volts(v(tdie))
 print across wanted
 if off_ptat(across, v(tdie))

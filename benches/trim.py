@@ -44,7 +44,7 @@ SETTLED_MV     = 0.2
 EDGE_US        = 1.0
 FAILED_C       = 1000.0
 BITS           = ["vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
-PROBES         = ["v(vout)", "v(xdut.xcore.ra)", "v(xdut.xcore.q8)"]
+PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)"]
 
 
 def deck(header, netlist, vdd):
@@ -80,7 +80,7 @@ def settled(session, time_us, where):
     late, early = at(times, output, time_us * 1e-6), at(times, output, (time_us - SETTLE_US) * 1e-6)
     if abs(late - early) > SETTLED_MV * 1e-3:
         raise SimulationError(f"{where}: the output moved {abs(late - early) * 1e3:.3f} mV in the last {SETTLE_US} us")
-    across = at(times, session.vector("v(xdut.xcore.ra)"), time_us * 1e-6) - at(times, session.vector("v(xdut.xcore.q8)"), time_us * 1e-6)
+    across = at(times, session.vector("v(xdut.xopen.xcore.ra)"), time_us * 1e-6) - at(times, session.vector("v(xdut.xopen.xcore.q8)"), time_us * 1e-6)
     return late, across
 
 

@@ -1,7 +1,11 @@
 * ---------------------------------------------------------------------------
 * tsense.sp: PTAT temperature sensor macro, top level
 * ---------------------------------------------------------------------------
-.subckt tsense vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 vout
+
+* ---------------------------------------------------------------------------
+* Open loop: the macro with the buffer's inverting input as a pin
+* ---------------------------------------------------------------------------
+.subckt tsense_open vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 vout inn
 
 * enable buffer and buffer bias
 xbias   vdd vss en en_i enb_i vbp vbpc ibp ibn                   bias
@@ -12,8 +16,8 @@ xcore   vdd vss en_i enb_i vbp vbpc iout                         ptat_core
 * 64-tap gain trim
 xstring vdd vss iout trim5 trim4 trim3 trim2 trim1 trim0 vtap    trim_string
 
-* output buffer, unity feedback wire from vout to inn
-xbuf    vdd vss vtap vout vout en_i enb_i ibp ibn                buffer
+* output buffer
+xbuf    vdd vss vtap inn vout en_i enb_i ibp ibn                 buffer
 
 * wire load estimates
 cw_vtap vtap vss 30f
@@ -21,4 +25,11 @@ cw_vout vout vss 80f
 cw_en   en_i vss 40f
 cw_enb  enb_i vss 40f
 
+.ends tsense_open
+
+* ---------------------------------------------------------------------------
+* Macro: unity feedback wire from vout to inn
+* ---------------------------------------------------------------------------
+.subckt tsense vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 vout
+xopen   vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 vout vout tsense_open
 .ends tsense

@@ -62,7 +62,7 @@ def waveforms(late_mv, across_v):
     times = [0.0, 6.0e-6, 6.5e-6, 7.0e-6]
     vout = [0.0, 1.3326, 1.3326, 1.3326 + late_mv * 1e-3]
     return FakeSession({"time": times, "v(vout)": vout,
-                        "v(xdut.xcore.ra)": [across_v] * 4, "v(xdut.xcore.q8)": [0.0] * 4})
+                        "v(xdut.xopen.xcore.ra)": [across_v] * 4, "v(xdut.xopen.xcore.q8)": [0.0] * 4})
 
 
 def test_settled_returns_the_late_value():
