@@ -8,16 +8,16 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff gmid strings dr1 dr8 sweep
+.PHONY: all setup main test unit signoff layout rules buffer gmid strings dr1 dr8 sweep
 
 all: test
 
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
-$(VENV)/ready:
+$(VENV)/ready: Makefile
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet pytest numpy
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest numpy gdstk
 	touch $@
 
 setup: $(VENV)/ready
@@ -29,13 +29,25 @@ main: setup
 	$(SIM) trim --corner tt --samples 0
 	$(PYTHON) scripts/show_sweep.py build/signoff/tsense.sim.trim/spec/trim/tt/trim_sweep.csv
 
-test: unit signoff
+test: layout rules unit signoff buffer
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Buffer layout
+# ---------------------------------------------------------------------------
+layout: setup
+	$(PYTHON) scripts/draw_buffer.py
+
+rules: layout
+	$(PYTHON) scripts/check_rules.py build/gds/buffer.gds
+
+buffer: layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/buffer.toml
 
 # ---------------------------------------------------------------------------
 # Generated sources
