@@ -1,0 +1,57 @@
+* buffer_loop bench: the buffer alone, loop broken at inn
+.param cbus = 10p
+.include measures.inc
+
+* ---------------------------------------------------------------------------
+* Supply, enable and input
+* ---------------------------------------------------------------------------
+vsup   vsrc   0     {vdd}
+rsup   vsrc   vdd   1
+ven    enh    0     {vdd}
+ren    enh    en    1k
+renb   0      enb   1k
+vin    inh    0     1.2
+rin    inh    inp   10k
+
+* ---------------------------------------------------------------------------
+* Bias currents with a finite output resistance
+* ---------------------------------------------------------------------------
+iibp   vdd    ibp   5u
+ribp   vdd    ibp   10meg
+iibn   ibn    0     5u
+ribn   ibn    0     10meg
+
+* ---------------------------------------------------------------------------
+* Buffer, injection and bus
+* ---------------------------------------------------------------------------
+xdut   vdd 0 inp inn vout en enb ibp ibn buffer
+
+* voltage injection in the feedback wire: inn is a gate, vout is low impedance
+vinj   inn    vout  dc 0 ac 1
+cbus   vout   0     {cbus}
+
+.control
+* Take the operating point from a pseudo-transient start, as in the macro's
+* loop bench, so that a zero-current state is not picked up.
+optran 0 0 0 20n 15u 0
+op
+let following = off_follow(v(vout), v(inp))
+print v(vout) v(inp)
+if following
+  echo "Error: the buffer does not follow its input"
+  set not_following
+end
+ac dec 40 1k 1g
+.endc
+
+* unity-gain frequency and phase margin of -v(vout)/v(inn)
+.include loop_margin.inc
+
+.control
+* A buffer that does not follow its input has no margin to report.
+if $?not_following
+  let phase_margin_deg = 0
+  print phase_margin_deg
+end
+.endc
+.end
