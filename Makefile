@@ -8,7 +8,7 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff layout rules buffer gmid strings dr1 dr8 sweep
+.PHONY: all setup main test unit signoff layout rules buffer picture gmid strings dr1 dr8 sweep
 
 all: test
 
@@ -48,6 +48,9 @@ rules: layout
 
 buffer: layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/buffer.toml
+
+picture: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/buffer.gds doc/buffer_layout.png
 
 # ---------------------------------------------------------------------------
 # Generated sources
