@@ -22,14 +22,17 @@ vsgn   sgn   0    pwl(0 0 {tkick} 0 {tkick+2n} {vdd})
 vsgp   sgp   0    pwl(0 {vdd} {tkick} {vdd} {tkick+2n} 0)
 .ic v(samp) = 0
 
-.save v(vout) v(tdie)
+.save v(vout) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
 .control
 tran 2n 14u 0 5n
-let last    = length(time) - 1
-let vfinal  = v(vout)[last]
-let line    = 4m * (v(tdie)[0] + 273.15)
-let recover_us = line_settle_us(time, v(vout), vfinal, 1m, tkick, v(tdie)[0])
-print vfinal line
+let last       = length(time) - 1
+let tdie       = v(tdie)[0]
+let vfinal     = v(vout)[last]
+let line       = 4m * (tdie + 273.15)
+let across     = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q8)[last]
+let tap        = v(xdut.xopen.vtap)[last]
+let recover_us = checked_settle_us(time, v(vout), vfinal, 1m, tkick, tdie, across, tap)
+print vfinal line across tap
 print recover_us
 .endc
 .end

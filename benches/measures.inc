@@ -3,6 +3,9 @@
 * ---------------------------------------------------------------------------
 * Included ahead of a bench's own control block, which calls these functions.
 .control
+* ---------------------------------------------------------------------------
+* Settling
+* ---------------------------------------------------------------------------
 * Time in us from t0 to the last point at which x lies outside final +- band.
 * Negative when x stays inside the band from before t0.
 define settle_time_us(t, x, final, band, t0) (vecmax(t * (abs(x - final) gt band)) - t0) * 1e6
@@ -11,14 +14,12 @@ define settle_time_us(t, x, final, band, t0) (vecmax(t * (abs(x - final) gt band
 define worse_of(a, b) a * (a ge b) + b * (b gt a)
 
 * 1 when a final output lies more than 10 % from the nominal 4 mV/K line at
-* the die temperature tdie in degC, so a core stuck at zero current never
-* passes as settled.
+* the die temperature tdie in degC.
 define off_line(final, tdie) abs(final - 4m * (tdie + 273.15)) gt 0.4m * (tdie + 273.15)
 
-* The settling time of an output from t0, or 1000 us when its final value is
-* off the line.
-define line_settle_us(t, x, final, band, t0, tdie) settle_time_us(t, x, final, band, t0) * (1 - off_line(final, tdie)) + 1000 * off_line(final, tdie)
-
+* ---------------------------------------------------------------------------
+* Operating state
+* ---------------------------------------------------------------------------
 * dVbe of the 1:8 npn pair at tdie degC, with the emission coefficient's rise
 * over temperature, and 1 when the voltage across R1 lies more than 20 % from
 * it, which means that the core is not at its PTAT operating point.
@@ -32,6 +33,34 @@ define off_follow(out, tap) abs(out - tap) gt 10m
 * its buffer does not follow the tap.
 define part_fails(across, tdie, out, tap) (off_ptat(across, tdie) + off_follow(out, tap)) gt 0
 
+* A figure where fails is 0, and the failing value where it is 1. A
+* comparison given as an argument of a function must stand in parentheses,
+* because ngspice otherwise miscounts the arguments.
+define checked(value, fails, failing) value * (1 - fails) + failing * fails
+
+* 1 when a measure found no event. A bench presets each measured name to
+* 1e99 before the measure runs, because a measure that finds no event keeps
+* the value that its name held before.
+define missed(value) value ge 1e99
+
+* An average over a window that the run did not reach is no error in ngspice,
+* so the bench replaces it by 1e99 where the run ends before the window does.
+define reached(t, average, to) checked(average, (vecmax(t) lt to), 1e99)
+
+* ---------------------------------------------------------------------------
+* Settling with the checks
+* ---------------------------------------------------------------------------
+* The settling time of an output x from t0, with its final value, the voltage
+* across R1 and the tap at the final time. It is 1000 us when the final value
+* is off the line or the part fails there. An unbiased output floats into the
+* line window at the temperature ends, so the line alone does not catch a dead
+* core. A negative time becomes 0 only for a part that passes.
+define settle_fails(final, tdie, across, tap) (off_line(final, tdie) + part_fails(across, tdie, final, tap)) gt 0
+define checked_settle_us(t, x, final, band, t0, tdie, across, tap) checked(settle_time_us(t, x, final, band, t0) * (settle_time_us(t, x, final, band, t0) gt 0), settle_fails(final, tdie, across, tap), 1000)
+
+* ---------------------------------------------------------------------------
+* Offsets
+* ---------------------------------------------------------------------------
 * Core offset referred to dVbe in mV: the NMOS source difference V(ra) - V(q1)
 * plus kT/q ln(I_Q1 / I_R1), the mirror error that reaches dVbe through the
 * diodes.
@@ -40,8 +69,28 @@ define core_offset_mv(sources, iq1, ir1, tdie) (sources + 8.617333e-5 * (tdie + 
 * Input offset of a unity-gain buffer in mV, output minus input.
 define buffer_offset_mv(out, inp) (out - inp) * 1e3
 
+* A failing part prints a draw from 500 to 1500 mV, seeded by the sample's
+* .option seed. signoff refuses a sigma over samples that all
+* print the same number as an error rather than a failed row, so a constant
+* would let a dead core pass unnoticed in every sample.
+define checked_offset_mv(offset, fails) checked(offset, fails, 1000 + 500 * sunif(0))
+
+* A failing part's branch currents are replaced by 1 A each, so that the
+* logarithm stays finite when the core carries no current.
+define checked_core_offset_mv(sources, iq1, ir1, tdie, across, out, tap) checked_offset_mv(core_offset_mv(sources, checked(iq1, part_fails(across, tdie, out, tap), 1), checked(ir1, part_fails(across, tdie, out, tap), 1), tdie), part_fails(across, tdie, out, tap))
+define checked_buffer_offset_mv(out, tap, across, tdie) checked_offset_mv(buffer_offset_mv(out, tap), part_fails(across, tdie, out, tap))
+
+* ---------------------------------------------------------------------------
+* Supply current
+* ---------------------------------------------------------------------------
 * Current drawn from a supply source in uA and nA: ngspice counts a source's
 * current positive into its plus terminal, so a load reads negative.
 define drawn_ua(current) -current * 1e6
 define drawn_na(current) -current * 1e9
+
+* The average supply current of a window, or 1000 uA and 1000 nA where the
+* part fails at its reading or a measure found nothing.
+define reading_fails(across, tdie, out, tap) (part_fails(across, tdie, out, tap) + missed(across) + missed(out) + missed(tap)) gt 0
+define checked_ua(average, across, tdie, out, tap) checked(drawn_ua(average), ((reading_fails(across, tdie, out, tap) + missed(average)) gt 0), 1000)
+define checked_na(average, across, tdie, out, tap) checked(drawn_na(average), ((reading_fails(across, tdie, out, tap) + missed(average)) gt 0), 1000)
 .endc

@@ -14,26 +14,32 @@ ren    vsrc  en   1k
 cwire  vout  0    10p
 csamp  vout  0    2p
 
-.save v(vout) v(tdie)
+.save v(vout) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
 .control
+* 1 us ramp
 tran 5n 11u 0 20n
 let last    = length(time) - 1
+let tdie    = v(tdie)[0]
 let vfinal  = v(vout)[last]
-let line    = 4m * (v(tdie)[0] + 273.15)
-let fast_us = line_settle_us(time, v(vout), vfinal, 2m, tramp, v(tdie)[0])
-let fast_us = fast_us * (fast_us gt 0)
-print vfinal line fast_us
+let line    = 4m * (tdie + 273.15)
+let across  = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q8)[last]
+let tap     = v(xdut.xopen.vtap)[last]
+let fast_us = checked_settle_us(time, v(vout), vfinal, 2m, tramp, tdie, across, tap)
+print vfinal line across tap fast_us
 set fast_keep = "$&fast_us"
 
+* 100 us ramp
 alterparam tramp = 100u
 reset
 tran 20n 110u 0 50n
 let fast_us = $fast_keep
 let last    = length(time) - 1
+let tdie    = v(tdie)[0]
 let vfinal  = v(vout)[last]
-let slow_us = line_settle_us(time, v(vout), vfinal, 2m, 100u, v(tdie)[0])
-let slow_us = slow_us * (slow_us gt 0)
-print vfinal slow_us
+let across  = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q8)[last]
+let tap     = v(xdut.xopen.vtap)[last]
+let slow_us = checked_settle_us(time, v(vout), vfinal, 2m, 100u, tdie, across, tap)
+print vfinal across tap slow_us
 let settle_us = worse_of(fast_us, slow_us)
 print settle_us
 .endc

@@ -1,4 +1,4 @@
-* tsense wakeup bench: en edge to output within 0.5 degC, bus at 0 V
+* tsense wakeup bench: en edge to output within 0.5 degC, bus from 0 V
 .include ../circuits/tsense.sp
 .include harness.inc
 .include measures.inc
@@ -11,19 +11,26 @@
 ven    enh   0    pwl(0 0 {ton} 0 {ton+20n} {vdd})
 ren    enh   en   1k
 
-* bus: wire and sampler, discharged
+* bus: wire and sampler
 cwire  vout  0    10p
 csamp  vout  0    2p
-.ic v(vout) = 0
 
-.save v(vout) v(tdie)
+* The bus is held at 0 V until the en edge, because the disabled macro's own
+* power-up would otherwise pre-charge it towards its final value.
+xhold  vout  hold 0    0    sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ bus within 1 uV of 0 V at the edge at every corner
+vhold  hold  0    pwl(0 {vdd} {ton} {vdd} {ton+20n} 0)
+
+.save v(vout) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
 .control
 tran 5n 12u 0 10n
-let last    = length(time) - 1
-let vfinal  = v(vout)[last]
-let line    = 4m * (v(tdie)[0] + 273.15)
-let settle_us = line_settle_us(time, v(vout), vfinal, 2m, ton, v(tdie)[0])
-print vfinal line
+let last      = length(time) - 1
+let tdie      = v(tdie)[0]
+let vfinal    = v(vout)[last]
+let line      = 4m * (tdie + 273.15)
+let across    = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q8)[last]
+let tap       = v(xdut.xopen.vtap)[last]
+let settle_us = checked_settle_us(time, v(vout), vfinal, 2m, ton, tdie, across, tap)
+print vfinal line across tap
 print settle_us
 .endc
 .end

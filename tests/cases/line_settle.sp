@@ -10,8 +10,10 @@ rstuck stuck 0 1k
 .control
 tran 5n 20u 0 5n
 let last      = length(time) - 1
-let good_us   = line_settle_us(time, v(good), v(good)[last], 2m, 2u, v(tdie)[0])
-let stuck_us  = line_settle_us(time, v(stuck), v(stuck)[last], 2m, 2u, v(tdie)[0])
+let tdie      = v(tdie)[0]
+let dvbe      = dvbe_volts(tdie)
+let good_us   = checked_settle_us(time, v(good), v(good)[last], 2m, 2u, tdie, dvbe, v(good)[last])
+let stuck_us  = checked_settle_us(time, v(stuck), v(stuck)[last], 2m, 2u, tdie, dvbe, v(stuck)[last])
 print good_us stuck_us
 .endc
 .end
