@@ -1,32 +1,28 @@
-* tsense buffer_offset bench: buffer alone in unity gain at 1.2 V
+* tsense buffer_offset bench: vout - vtap of the enabled macro
+.include ../circuits/tsense.sp
+.include harness.inc
 .include measures.inc
+
 .param ton = 2u
 
-* supply and input
-vsup   vsrc  0    dc {vdd} pwl(0 0 1u {vdd})
-rsup   vsrc  vdd  1
-vin    inh   0    1.2
-rin    inh   inp  10k
-
-* bias currents as the bias block gives them
-iibp   vdd   ibp  5u
-iibn   ibn   0    5u
-
-* enable pair
-ven    en    0    pwl(0 0 {ton} 0 {ton+20n} {vdd})
-venb   enb   0    pwl(0 {vdd} {ton} {vdd} {ton+20n} 0)
-
-xbuf   vdd 0 inp out out en enb ibp ibn buffer
+* host enable, 20 ns edge through 1 kOhm
+ven    enh   0    pwl(0 0 {ton} 0 {ton+20n} {vdd})
+ren    enh   en   1k
 
 * bus: wire and sampler
-cwire  out   0    10p
-csamp  out   0    2p
+cwire  vout  0    10p
+csamp  vout  0    2p
 
-.save v(out) v(inp)
+.save v(vout) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
 .control
 tran 10n 10u 0 20n
 let last      = length(time) - 1
-let offset_mv = buffer_offset_mv(v(out)[last], v(inp)[last])
+let tdie      = v(tdie)[0]
+let out       = v(vout)[last]
+let tap       = v(xdut.xopen.vtap)[last]
+let across    = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q8)[last]
+let offset_mv = checked_buffer_offset_mv(out, tap, across, tdie)
+print out tap across
 print offset_mv
 .endc
 .end
