@@ -36,12 +36,14 @@ btemp  tdie  0    v = temper
 * the core has a zero-current state. Take it from a pseudo-transient start-up.
 optran 0 0 0 20n 15u 0
 op
-let across = v(xdut.xcore.ra) - v(xdut.xcore.q8)
-let wanted = dvbe_volts(v(tdie))
-print across wanted
-if off_ptat(across, v(tdie))
-  echo "Error: the core is not at its PTAT operating point"
-end
+let tdie        = v(tdie)
+let across      = v(xdut.xcore.ra) - v(xdut.xcore.q8)
+let wanted      = dvbe_volts(tdie)
+let tap         = v(xdut.vtap)
+let out         = v(vout)
+let part_failed = part_fails(across, tdie, out, tap)
+print across wanted out tap part_failed
+set part_failed = "$&part_failed"
 ac dec 40 1k 1g
 .endc
 
