@@ -56,13 +56,45 @@ def test_line_check_catches_a_stuck_or_far_output():
     figures, log = run("line_check.sp")
     assert figures["on_line"] == 0 and figures["low_9pct"] == 0 and figures["high_9pct"] == 0, log
     assert figures["low_11pct"] == 1 and figures["high_11pct"] == 1 and figures["stuck"] == 1, log
-    assert figures["stuck_us"] == 1000 and figures["kept_us"] == 1.5, log
+    assert figures["kept_us"] == 0, log
+    assert figures["low_us"] == 1000 and figures["stuck_us"] == 1000, log
 
 
 def test_line_settle_known_answer_and_off_line():
     figures, log = run("line_settle.sp")
     assert figures["good_us"] == pytest.approx(TAU_US * math.log(1.2006 / 2e-3), abs=0.01), log
     assert figures["stuck_us"] == 1000, log
+
+
+# settling with the core and follower checks
+
+def test_dead_core_floating_into_the_line_window_fails_at_both_ends():
+    # 0.916 V at -40 degC and 1.708 V at 125 degC lie inside the 10 % window
+    figures, log = run("checked_settle.sp")
+    assert figures["cold_dead_us"] == 1000 and figures["hot_dead_us"] == 1000, log
+
+
+def test_working_core_keeps_its_time_and_a_negative_one_becomes_zero():
+    figures, log = run("checked_settle.sp")
+    assert figures["cold_raw_us"] == pytest.approx(-2.0, abs=0.01), log
+    assert figures["cold_good_us"] == 0, log
+    assert figures["hot_good_us"] == pytest.approx(0.2 * math.log(1.708 / 2e-3), abs=0.01), log
+
+
+def test_follower_check_alone_fails_an_output_away_from_its_tap():
+    figures, log = run("checked_follow.sp")
+    wanted = TAU_US * math.log(1.2006 / 2e-3)
+    assert figures["tap_high_9mv_us"] == pytest.approx(wanted, abs=0.01), log
+    assert figures["tap_low_9mv_us"] == pytest.approx(wanted, abs=0.01), log
+    assert figures["tap_high_11mv_us"] == 1000 and figures["tap_low_11mv_us"] == 1000, log
+
+
+def test_core_check_alone_fails_a_core_off_its_ptat_point():
+    figures, log = run("checked_follow.sp")
+    wanted = TAU_US * math.log(1.2006 / 2e-3)
+    assert figures["core_low_15pct_us"] == pytest.approx(wanted, abs=0.01), log
+    assert figures["core_high_15pct_us"] == pytest.approx(wanted, abs=0.01), log
+    assert figures["core_low_25pct_us"] == 1000 and figures["core_high_25pct_us"] == 1000, log
 
 
 # core offset
@@ -91,6 +123,18 @@ def test_drawn_current_sign_and_unit():
     assert figures["small_na"] == pytest.approx(100.0, rel=1e-6), log
 
 
+def test_checked_current_known_answer_and_failing_part():
+    figures, log = run("supply_checked.sp")
+    assert figures["good_ua"] == pytest.approx(100.0, rel=1e-6), log
+    assert figures["good_na"] == pytest.approx(100.0, rel=1e-6), log
+    assert figures["dead_ua"] == 1000 and figures["dead_na"] == 1000 and figures["apart_ua"] == 1000, log
+
+
+def test_checked_current_without_its_measure_fails():
+    figures, log = run("supply_checked.sp")
+    assert figures["late_ua"] == 1000 and figures["late_na"] == 1000 and figures["unread_tap_ua"] == 1000, log
+
+
 # loop margin
 
 def two_pole_margin(gain=1000.0, pole1=1e3, pole2=1e6):
@@ -112,12 +156,49 @@ def test_loop_margin_two_pole_known_answer():
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5), log
 
 
+@pytest.mark.parametrize("case", ["loop_failed_part.sp", "loop_no_crossing.sp"])
+def test_loop_margin_is_zero_for_a_failing_part_or_no_crossing(case):
+    figures, log = run(case)
+    assert figures["phase_margin_deg"] == 0 and figures["ugf_mhz"] == 0, log
+
+
 # buffer offset
 
 def test_buffer_offset_sign_and_unit():
     figures, log = run("buffer_offset.sp")
     assert figures["above_mv"] == pytest.approx(1.5, abs=1e-6), log
     assert figures["below_mv"] == pytest.approx(-0.7, abs=1e-6), log
+
+
+# checked offsets
+
+def checked_offsets(seed):
+    figures, log = run(f"checked_offset_seed{seed}.sp")
+    return figures, log
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_checked_offsets_of_a_working_part(seed):
+    figures, log = checked_offsets(seed)
+    assert figures["core_good_mv"] == pytest.approx(0.1 + kt_q(27) * math.log(1.01) * 1e3, abs=1e-4), log
+    assert figures["buffer_good_mv"] == pytest.approx(1.5, abs=1e-6), log
+
+
+FAILING = ["core_dead_mv", "buffer_dead_mv", "core_apart_mv", "buffer_high_mv", "buffer_low_mv"]
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_checked_offsets_of_a_failing_part_fail_a_sigma_row(seed):
+    figures, log = checked_offsets(seed)
+    for name in FAILING:
+        assert 500 <= figures[name] <= 1500, (name, log)
+
+
+def test_checked_offsets_of_a_failing_part_differ_from_seed_to_seed():
+    first, log = checked_offsets(1)
+    second, other = checked_offsets(2)
+    for name in FAILING:
+        assert abs(first[name] - second[name]) > 1, (name, log, other)
 
 
 # core operating-point window
@@ -142,6 +223,8 @@ def test_worse_of_in_both_orders():
 # garbled input
 
 @pytest.mark.parametrize("case, figure", [("settle_missing_vector.sp", "missing_us"),
+                                          ("checked_settle_missing.sp", "missing_us"),
+                                          ("loop_unchecked.sp", "phase_margin_deg"),
                                           ("core_offset_no_current.sp", "dead")])
 def test_garbled_input_fails(case, figure):
     figures, log = run(case)
