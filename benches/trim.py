@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tsense import trim                      # noqa: E402
-from tsense.checks import expected_r1_volts, off_ptat  # noqa: E402
+from tsense.checks import expected_r1_volts, off_follow, off_ptat  # noqa: E402
 from tsense.session import Session, SimulationError  # noqa: E402
 
 TRIM_TEMP_C    = 60.0
@@ -44,7 +44,7 @@ SETTLED_MV     = 0.2
 EDGE_US        = 1.0
 FAILED_C       = 1000.0
 BITS           = ["vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
-PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)"]
+PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)", "v(xdut.xopen.vtap)"]
 
 
 def deck(header, netlist, vdd):
@@ -73,26 +73,41 @@ def at(times, values, time):
     raise SimulationError(f"the run ended before {time * 1e6:.2f} us")
 
 
+def window(times, values, start, end):
+    """The values of a waveform from start to end, with both ends interpolated."""
+    inside = [value for time, value in zip(times, values) if start < time < end]
+    return [at(times, values, start), *inside, at(times, values, end)]
+
+
 def settled(session, time_us, where):
-    """The output and the voltage across R1 at the end of a window, after checking that the output has settled."""
+    """The output, the voltage across R1 and the tap at the end of a window, after checking that the output has settled.
+
+    The output must stay within SETTLED_MV over the whole last SETTLE_US, so
+    that an oscillation whose period divides the window does not pass."""
     times = session.vector("time")
-    output = session.vector("v(vout)")
-    late, early = at(times, output, time_us * 1e-6), at(times, output, (time_us - SETTLE_US) * 1e-6)
-    if abs(late - early) > SETTLED_MV * 1e-3:
-        raise SimulationError(f"{where}: the output moved {abs(late - early) * 1e3:.3f} mV in the last {SETTLE_US} us")
-    across = at(times, session.vector("v(xdut.xopen.xcore.ra)"), time_us * 1e-6) - at(times, session.vector("v(xdut.xopen.xcore.q8)"), time_us * 1e-6)
-    return late, across
+    end, start = time_us * 1e-6, (time_us - SETTLE_US) * 1e-6
+    output = window(times, session.vector("v(vout)"), start, end)
+    spread = max(output) - min(output)
+    if spread > SETTLED_MV * 1e-3:
+        raise SimulationError(f"{where}: the output moved {spread * 1e3:.3f} mV in the last {SETTLE_US} us")
+    across = at(times, session.vector("v(xdut.xopen.xcore.ra)"), end) - at(times, session.vector("v(xdut.xopen.xcore.q8)"), end)
+    tap = at(times, session.vector("v(xdut.xopen.vtap)"), end)
+    return output[-1], across, tap
 
 
-def failure(volts, across, temp_c):
+def failure(volts, across, tap, temp_c):
     """Why a part fails at a reading, or None when it works there.
 
-    A core that is not at its PTAT operating point, or an output that is not
-    positive, is a part that fails, not a failed simulation."""
-    volts = _finite_volts(volts, f"the reading at {temp_c:g} degC")
-    reason = off_ptat(_finite_volts(across, f"the voltage across R1 at {temp_c:g} degC"), temp_c)
+    A core that is not at its PTAT operating point, an output that does not
+    follow its tap, or an output that is not positive, is a part that fails,
+    not a failed simulation."""
+    where = f"at {temp_c:g} degC"
+    volts = _finite_volts(volts, f"the reading {where}")
+    across = _finite_volts(across, f"the voltage across R1 {where}")
+    tap = _finite_volts(tap, f"the tap {where}")
+    reason = off_ptat(across, temp_c) or off_follow(volts, tap)
     if reason is None and volts <= 0:
-        reason = f"the output is {volts * 1e3:.2f} mV at {temp_c:g} degC"
+        reason = f"the output is {volts * 1e3:.2f} mV {where}"
     return reason
 
 
@@ -126,38 +141,38 @@ def windows(session, temp_c, vdd, code):
 def figures(readings, measured, vdd, code):
     """The bench's figures from its readings.
 
-    readings holds, for each temperature, (temp_c, (trimmed, across), shifted)
-    with shifted a list of (supply, volts, across) at the other supplies, all
-    with the chosen code. Returns the table rows, the worst trimmed error over
+    readings holds, for each temperature, (temp_c, (trimmed, across, tap),
+    shifted) with shifted a list of (supply, volts, across, tap) at the other
+    supplies, all with the chosen code. Returns the table rows, the worst trimmed error over
     every temperature and supply, the worst error before trim (the 60 degC
     reading at the nominal code, and each trimmed reading scaled back to the
     nominal code by the string's unit ratio) and the largest supply shift,
-    all in degC. A reading with the core off its PTAT operating point, or
-    an output that is not positive, is a part that fails there and counts as
-    FAILED_C."""
+    all in degC. A reading with the core off its PTAT operating point, an
+    output that does not follow its tap, or an output that is not positive,
+    is a part that fails there and counts as FAILED_C."""
     if not readings:
         raise SimulationError("no temperature point was read")
     rows = []
     worst = 0.0
     untrimmed = abs(trim.error_c(_finite_volts(measured, "the reading at 60 degC"), TRIM_TEMP_C))
     supply_shift = 0.0
-    for temp_c, (trimmed, across), shifted in readings:
-        error = _error_c(trimmed, across, temp_c)
+    for temp_c, (trimmed, across, tap), shifted in readings:
+        error = _error_c(trimmed, across, tap, temp_c)
         plain = trimmed * (trim.FIXED_UNITS + trim.NOMINAL_CODE) / (trim.FIXED_UNITS + code)
         untrimmed = max(untrimmed, abs(trim.error_c(plain, temp_c)))
         worst = max(worst, abs(error))
-        rows.append([temp_c, vdd, code, trimmed, error, trim.error_c(plain, temp_c), across])
-        for supply, volts, across_shifted in shifted:
-            error = _error_c(volts, across_shifted, temp_c)
+        rows.append([temp_c, vdd, code, trimmed, error, trim.error_c(plain, temp_c), across, tap])
+        for supply, volts, across_shifted, tap_shifted in shifted:
+            error = _error_c(volts, across_shifted, tap_shifted, temp_c)
             worst = max(worst, abs(error))
             supply_shift = max(supply_shift, abs(volts - trimmed) / trim.SLOPE_V_PER_K)
-            rows.append([temp_c, supply, code, volts, error, math.nan, across_shifted])
+            rows.append([temp_c, supply, code, volts, error, math.nan, across_shifted, tap_shifted])
     return rows, worst, untrimmed, supply_shift
 
 
-def _error_c(volts, across, temp_c):
+def _error_c(volts, across, tap, temp_c):
     """The error of a reading against the line, or FAILED_C where the part fails."""
-    return FAILED_C if failure(volts, across, temp_c) is not None else trim.error_c(volts, temp_c)
+    return FAILED_C if failure(volts, across, tap, temp_c) is not None else trim.error_c(volts, temp_c)
 
 
 def _finite_volts(value, name):
@@ -177,8 +192,8 @@ def main():
     # start-up at the trim temperature, nominal code
     session.command(f"option temp={TRIM_TEMP_C:g}")
     session.command(f"tran 10n {START_US}u 0 20n")
-    measured, across = settled(session, START_US, "start-up at 60 degC")
-    reason = failure(measured, across, TRIM_TEMP_C)
+    measured, across, tap = settled(session, START_US, "start-up at 60 degC")
+    reason = failure(measured, across, tap, TRIM_TEMP_C)
     if reason is not None:
         print(f"trim: the part fails, {reason}")
         print(f"measured_v = {measured:.6f}")
@@ -196,9 +211,9 @@ def main():
 
     with open(folder / "trim_sweep.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["temp_c", "vdd_v", "code", "vout_v", "error_c", "untrimmed_error_c", "r1_volts"])
+        table.writerow(["temp_c", "vdd_v", "code", "vout_v", "error_c", "untrimmed_error_c", "r1_volts", "tap_v"])
         table.writerows(rows)
-    for temp_c, supply, code, volts, error, plain, _ in rows:
+    for temp_c, supply, code, volts, error, *_ in rows:
         print(f"point {temp_c:7.1f} degC {supply:4.2f} V code {code:2d}: vout {volts:.5f} V, error {error:+.3f} degC")
 
     print(f"code = {chosen.code}")

@@ -23,8 +23,9 @@ def reading(temp_c, error_c=0.0, shifts=()):
     """One temperature's readings: error_c off the line at the corner's supply, and (supply, shift_c) at others."""
     volts = LINE(temp_c) + error_c * trim.SLOPE_V_PER_K
     across = bench.expected_r1_volts(temp_c)
-    shifted = [(supply, volts + shift_c * trim.SLOPE_V_PER_K, across) for supply, shift_c in shifts]
-    return (temp_c, (volts, across), shifted)
+    shifted = [(supply, volts + shift_c * trim.SLOPE_V_PER_K, across, volts + shift_c * trim.SLOPE_V_PER_K)
+               for supply, shift_c in shifts]
+    return (temp_c, (volts, across, volts), shifted)
 
 
 class FakeSession:
@@ -56,27 +57,55 @@ def test_pwl_ramps_then_steps():
                     f"{start + step}u 3.0 {start + step + edge}u 3.6 ]")
 
 
-# the settling and core checks
+# the settling, follower and core checks
 
-def waveforms(late_mv, across_v):
-    times = [0.0, 6.0e-6, 6.5e-6, 7.0e-6]
-    vout = [0.0, 1.3326, 1.3326, 1.3326 + late_mv * 1e-3]
-    return FakeSession({"time": times, "v(vout)": vout,
-                        "v(xdut.xopen.xcore.ra)": [across_v] * 4, "v(xdut.xopen.xcore.q8)": [0.0] * 4})
+def waveforms(middle_mv, late_mv, across_v, tap_mv=0.0, drop=()):
+    """A 1.3326 V output over the last 0.5 us window, 6.5 to 7.0 us, with one sample inside it."""
+    times = [0.0, 6.0e-6, 6.5e-6, 6.75e-6, 7.0e-6]
+    vout = [0.0, 1.3326, 1.3326, 1.3326 + middle_mv * 1e-3, 1.3326 + late_mv * 1e-3]
+    vectors = {"time": times, "v(vout)": vout, "v(xdut.xopen.xcore.ra)": [across_v] * 5,
+               "v(xdut.xopen.xcore.q8)": [0.0] * 5, "v(xdut.xopen.vtap)": [1.3326 + tap_mv * 1e-3] * 5}
+    return FakeSession({name: vector for name, vector in vectors.items() if name not in drop})
 
 
 def test_settled_returns_the_late_value():
     wanted = bench.expected_r1_volts(60.0)
-    volts, across = bench.settled(waveforms(0.1, wanted), 7.0, "test")
+    volts, across, tap = bench.settled(waveforms(0.05, 0.1, wanted, tap_mv=2.0), 7.0, "test")
     assert volts == pytest.approx(1.3327)
     assert across == pytest.approx(wanted)
+    assert tap == pytest.approx(1.3346)
 
 
 def test_settled_rejects_a_moving_output():
     with pytest.raises(SimulationError, match="moved"):
-        bench.settled(waveforms(0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
+        bench.settled(waveforms(0.1, 0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
     with pytest.raises(SimulationError, match="moved"):
-        bench.settled(waveforms(-0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
+        bench.settled(waveforms(-0.1, -0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
+
+
+@pytest.mark.parametrize("middle_mv", [0.3, -0.3])
+def test_settled_rejects_an_excursion_inside_the_window(middle_mv):
+    # equal ends 0.5 us apart, as an oscillation whose period divides the window gives
+    with pytest.raises(SimulationError, match="0.300 mV"):
+        bench.settled(waveforms(middle_mv, 0.0, bench.expected_r1_volts(60.0)), 7.0, "test")
+
+
+@pytest.mark.parametrize("middle_mv, late_mv", [(0.12, -0.07), (-0.07, 0.12)])
+def test_settled_accepts_a_spread_under_the_bound_in_both_orders(middle_mv, late_mv):
+    volts, _, _ = bench.settled(waveforms(middle_mv, late_mv, bench.expected_r1_volts(60.0)), 7.0, "test")
+    assert volts == pytest.approx(1.3326 + late_mv * 1e-3)
+
+
+@pytest.mark.parametrize("middle_mv, late_mv", [(0.12, -0.09), (-0.09, 0.12)])
+def test_settled_takes_max_minus_min_in_both_orders(middle_mv, late_mv):
+    with pytest.raises(SimulationError, match="0.210 mV"):
+        bench.settled(waveforms(middle_mv, late_mv, bench.expected_r1_volts(60.0)), 7.0, "test")
+
+
+@pytest.mark.parametrize("missing", ["v(xdut.xopen.vtap)", "v(vout)", "time"])
+def test_settled_without_a_waveform_fails(missing):
+    with pytest.raises(KeyError):
+        bench.settled(waveforms(0.0, 0.0, bench.expected_r1_volts(60.0), drop=[missing]), 7.0, "test")
 
 
 @pytest.mark.parametrize("share", [0.85, 1.0, 1.15])
@@ -92,18 +121,33 @@ def test_core_off_its_operating_point(share):
 # the start-up reading
 
 def test_failure_at_startup_accepts_a_working_part():
-    assert bench.failure(1.3326, bench.expected_r1_volts(60.0), 60.0) is None
+    assert bench.failure(1.3326, bench.expected_r1_volts(60.0), 1.3326, 60.0) is None
 
 
 @pytest.mark.parametrize("measured, share", [(1.3326, 0.0), (0.0015, 0.0), (0.0, 1.0), (-0.01, 1.0)])
 def test_failure_at_startup_names_a_failing_part(measured, share):
-    assert bench.failure(measured, share * bench.expected_r1_volts(60.0), 60.0)
+    assert bench.failure(measured, share * bench.expected_r1_volts(60.0), measured, 60.0)
+
+
+@pytest.mark.parametrize("tap_mv", [9.0, -9.0])
+def test_follower_check_accepts_a_tap_within_10_mv(tap_mv):
+    assert bench.failure(1.3326, bench.expected_r1_volts(60.0), 1.3326 + tap_mv * 1e-3, 60.0) is None
+
+
+@pytest.mark.parametrize("tap_mv", [11.0, -11.0])
+def test_follower_check_fails_a_tap_more_than_10_mv_away(tap_mv):
+    assert "does not follow its tap" in bench.failure(1.3326, bench.expected_r1_volts(60.0), 1.3326 + tap_mv * 1e-3, 60.0)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.3"])
 def test_failure_at_startup_garbled_reading_raises(bad):
+    wanted = bench.expected_r1_volts(60.0)
     with pytest.raises(SimulationError):
-        bench.failure(bad, bench.expected_r1_volts(60.0), 60.0)
+        bench.failure(bad, wanted, 1.3326, 60.0)
+    with pytest.raises(SimulationError):
+        bench.failure(1.3326, wanted, bad, 60.0)
+    with pytest.raises(SimulationError):
+        bench.failure(1.3326, bad, 1.3326, 60.0)
 
 
 def test_expected_r1_volts_known_answer():
@@ -162,18 +206,20 @@ def test_figures_untrimmed_takes_the_60_degc_reading():
 @pytest.mark.parametrize("bad", [math.nan, math.inf, None, "1.2", True])
 def test_figures_garbled_reading_raises(bad):
     with pytest.raises(SimulationError):
-        bench.figures([(60.0, (bad, 0.05), [])], LINE(60.0), 3.3, CODE)
+        bench.figures([(60.0, (bad, 0.05, LINE(60.0)), [])], LINE(60.0), 3.3, CODE)
     with pytest.raises(SimulationError):
         bench.figures([reading(60.0)], bad, 3.3, CODE)
     with pytest.raises(SimulationError):
-        bench.figures([(60.0, (LINE(60.0), 0.05), [(3.0, bad, 0.05)])], LINE(60.0), 3.3, CODE)
+        bench.figures([(60.0, (LINE(60.0), 0.05, LINE(60.0)), [(3.0, bad, 0.05, LINE(60.0))])], LINE(60.0), 3.3, CODE)
     with pytest.raises(SimulationError):
-        bench.figures([(60.0, (LINE(60.0), bad), [])], LINE(60.0), 3.3, CODE)
+        bench.figures([(60.0, (LINE(60.0), bad, LINE(60.0)), [])], LINE(60.0), 3.3, CODE)
+    with pytest.raises(SimulationError):
+        bench.figures([(60.0, (LINE(60.0), 0.05, bad), [])], LINE(60.0), 3.3, CODE)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_core_off_its_operating_point_fails(order):
-    dead = (-40.0, (LINE(-40.0), 0.0), [])
+    dead = (-40.0, (LINE(-40.0), 0.0, LINE(-40.0)), [])
     readings = [dead, reading(125.0, -2.0)][::order]
     rows, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
     assert worst == bench.FAILED_C
@@ -182,16 +228,34 @@ def test_figures_core_off_its_operating_point_fails(order):
 
 @pytest.mark.parametrize("volts", [0.0, -0.02])
 def test_figures_output_not_positive_fails(volts):
-    readings = [reading(-40.0), (125.0, (volts, bench.expected_r1_volts(125.0)), []), reading(60.0, 0.0, [(3.0, 0.0)])]
+    readings = [reading(-40.0), (125.0, (volts, bench.expected_r1_volts(125.0), volts), []), reading(60.0, 0.0, [(3.0, 0.0)])]
     _, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
     assert worst == bench.FAILED_C
 
 
 def test_figures_failing_only_at_another_supply():
-    readings = [(60.0, (LINE(60.0), bench.expected_r1_volts(60.0)), [(3.0, LINE(60.0), 0.0)])]
+    readings = [(60.0, (LINE(60.0), bench.expected_r1_volts(60.0), LINE(60.0)), [(3.0, LINE(60.0), 0.0, LINE(60.0))])]
     rows, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
     assert worst == bench.FAILED_C
     assert rows[1][4] == bench.FAILED_C
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_output_not_following_its_tap_fails(order):
+    apart = (-40.0, (LINE(-40.0), bench.expected_r1_volts(-40.0), LINE(-40.0) + 0.011), [])
+    readings = [apart, reading(125.0, -2.0)][::order]
+    rows, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == bench.FAILED_C
+    assert [row[4] for row in rows if row[0] == -40.0] == [bench.FAILED_C]
+    assert [row[4] for row in rows if row[0] == 125.0] == [pytest.approx(-2.0)]
+
+
+def test_figures_failing_to_follow_only_at_another_supply():
+    wanted = bench.expected_r1_volts(60.0)
+    readings = [(60.0, (LINE(60.0), wanted, LINE(60.0)), [(3.6, LINE(60.0), wanted, LINE(60.0) - 0.011)])]
+    rows, worst, _, _ = bench.figures(readings, LINE(60.0), 3.3, CODE)
+    assert worst == bench.FAILED_C
+    assert rows[0][4] == pytest.approx(0.0, abs=1e-9) and rows[1][4] == bench.FAILED_C
 
 
 def test_figures_without_readings_raises():
