@@ -156,3 +156,133 @@ with NMOS cascodes from its first cut (finding DR8).
        and 17.4 nA with the switch returned to 1.2 V (the bench's deck
        changed by hand for that one run).
      - row powerdown_current
+
+3 Findings of the First-Cut Review
+==================================
+
+The first cut of the whole macro was reviewed by reading its netlists and
+benches and by rerunning its decks, some of them with the start-up fault
+applied. The findings on the benches and their measurements are listed
+below, with the case that fails, its severity, the fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The wakeup bench passes a core that never starts at slow_cold. The
+       supply ramp with en low pulls the floating bus to 0.916 V, inside
+       the 10 % line window at -40 degC, and the flat output gives a
+       negative settling time that the row accepts.
+     - serious
+     - A kit switch (sg13_hv_nmos) holds the bus at 0 V until the en edge.
+       Every settling bench calls one function, checked_settle_us of
+       benches/measures.inc, which prints 1000 us unless the final value
+       is on the line, the voltage across R1 lies within 20 % of dVbe and
+       the output within 10 mV of the tap at the final time. A negative
+       time becomes 0 only after these checks pass. The start-up fault is
+       planted against wakeup.
+     - row wakeup, fault no_startup_wakeup, and the known answers of
+       tests/test_measures.py. Runs with the fault applied are listed in
+       section 3.1.
+   * - FC2
+     - The startup bench passes a core that never starts at fast_hot. The
+       unbiased output floats at 1.70 V, inside the 125 degC window, and
+       the clamp of a negative time to zero hides the rest.
+     - serious
+     - The checks of FC1, with the clamp inside checked_settle_us, after
+       the checks. The start-up fault is planted against startup.
+     - row startup, fault no_startup_startup, section 3.1
+   * - FC3
+     - The loop bench copies the instances and wire loads of the top level
+       by hand, so a change to the top level is not seen.
+     - serious
+     - circuits/tsense.sp holds tsense_open, the macro with the buffer's
+       inn as a pin. tsense instantiates it with inn tied to vout, and the
+       loop bench with the injection source between inn and vout.
+     - row phase_margin
+   * - FC4
+     - The measurement tests cannot catch FC1 and FC2. The line cases run
+       only at 27 degC, one case tests an if written in the test deck, and
+       one test calls a negative settling time correct.
+     - serious
+     - Known-answer cases call the benches' own functions: the floating
+       outputs of a dead core at -40 and 125 degC (0.916 and 1.708 V, with
+       almost nothing across R1) give 1000 us, a flat output inside the
+       window fails only by the core check, an output 11 mV from its tap
+       fails only by the follower check, and a working part's negative
+       time gives 0. The line case calls checked_settle_us.
+     - tests/test_measures.py with the decks of tests/cases
+   * - FC10
+     - The buffer_offset bench biases the buffer alone from ideal sources
+       and ideal enable lines.
+     - minor
+     - The bench reads vout - vtap in the whole macro, instantiated through
+       the same harness as the other benches, with 30 samples at tt.
+     - row buffer_offset_sigma
+   * - FC11
+     - The trim bench's settling check compares two points 0.5 us apart,
+       so an oscillation whose period divides 0.5 us passes.
+     - minor
+     - The output's max - min over each 0.5 us window must stay within
+       0.2 mV. Every reading also fails the part (1000 degC) when the
+       output lies more than 10 mV from the tap.
+     - rows function_typical, function_corners and temperature_error, and
+       tests/test_trim_bench.py (excursions inside the window in both
+       orders, the follower check at 9 and 11 mV on either side)
+   * - FC12
+     - The integration notes said that the line check alone fails a core
+       that never starts, which holds only at tt.
+     - minor
+     - The integration notes are corrected (Design Failures, sections
+       2.11 and 2.13).
+     - the core and follower checks of every bench
+   * - CP3
+     - With the start-up fault the bias lines are zero, and active_current
+       reads leakage while buffer_offset_sigma reads the same unbiased
+       vout - vtap in every seed.
+     - serious
+     - Every bench that enables the macro applies the core and follower
+       checks before it prints. A failing part prints 1000 uA and 1000 nA
+       in the supply bench and 0 deg in the loop bench. In the offset
+       benches it prints a draw from 500 to 1500 mV seeded by the sample,
+       because a sigma over samples that all print the same number is
+       refused as an error, not failed. The start-up fault is planted
+       against active_current and buffer_offset_sigma.
+     - rows active_current, powerdown_current, buffer_offset_sigma,
+       core_offset_sigma and phase_margin, faults no_startup_active_current
+       and no_startup_buffer_offset, section 3.1
+
+3.1 Runs with the Start-Up Fault
+--------------------------------
+
+The runs below were made on a copy of the project with
+tests/faults/no_startup.patch applied, on the schematic, each from the
+copy's root. Each figure fails its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Command
+     - Figure
+   * - ``signoff sim signoff/tsense.toml wakeup --corner slow_cold``
+     - settle_us = 1000 (output -0.85 mV, -0.51 nV across R1)
+   * - ``signoff sim signoff/tsense.toml wakeup --corner fast_hot``
+     - settle_us = 1000 (output 2.4 mV, 0.67 uV across R1)
+   * - ``signoff sim signoff/tsense.toml startup --corner slow_cold``
+     - settle_us = 1000 (output 1.406 V, 1.0 to 1.1 nV across R1)
+   * - ``signoff sim signoff/tsense.toml startup --corner fast_hot``
+     - settle_us = 1000 (output 1.703 to 1.708 V, inside the line window,
+       7.7 to 9.3 uV across R1)
+   * - ``signoff sim signoff/tsense.toml supply --corner tt``
+     - active_ua = 1000, off_na = 1000
+   * - ``signoff sim signoff/tsense.toml buffer_offset --corner tt
+       --samples 30 -j 2``
+     - offset_mv from 545 to 1480, sigma 284 mV

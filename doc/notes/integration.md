@@ -22,7 +22,7 @@ With the KLU solver the fast_hot power-down operating point failed, and the trim
 
 ### 2.4 No operating point for the enabled macro
 
-Newton iteration, gmin stepping and source stepping all fail for the enabled macro, because the core has a zero-current state and a positive loop. The loop bench therefore takes its operating point from ngspice's pseudo-transient (optran with no Newton, gmin or source stepping, 15 µs), which starts every node at 0 V as a supply step does. It checks the voltage across R1 against dVbe before the AC analysis and fails the run when it is more than 20 % away. The trim bench takes every temperature point from a transient that starts the macro with en, for the same reason.
+Newton iteration, gmin stepping and source stepping all fail for the enabled macro, because the core has a zero-current state and a positive loop. The loop bench therefore takes its operating point from ngspice's pseudo-transient (optran with no Newton, gmin or source stepping, 15 µs), which starts every node at 0 V as a supply step does. It checks the voltage across R1 against dVbe and the output against the tap before the AC analysis, and prints a phase margin of 0° when the voltage lies more than 20 % from dVbe or the output more than 10 mV from the tap. The trim bench takes every temperature point from a transient that starts the macro with en, for the same reason.
 
 ### 2.5 Stepping the trim code inside a run stalled the simulator
 
@@ -50,8 +50,16 @@ When the benches' measurements were moved into functions of benches/measures.inc
 
 ### 2.11 Planted start-up fault reported as a void run
 
-With the start-up branch removed, the trim bench found no voltage across R1 at 60 °C and exited with an error, so the sign-off run counted function_typical as not measured rather than failed, and the planted fault was not caught. A core that does not start is a part that fails, not a failed simulation. The bench now reports such a part, and any reading with the core outside its window or with an output that is not positive, as an error of 1000 °C, as the settling benches report 1000 µs for an output off the line. Only a simulator failure, an output still moving at a reading, or a reading that is not a finite number ends the run with an error. Under the fault at tt and 60 °C the output rests at 1.01 V, 81 °C below the line (run `signoff sim signoff/tsense.toml trim --corner tt --samples 0` on a copy of the circuits with the fault's patch applied). A transient of the same netlist, run by hand, shows vbp at the supply and vtap at 8 µV. The bias block mirrors vbp, so the buffer has no current and its output floats near 1 V, a reading that an ADC can't tell from a cold die. The settling benches' line check catches it, since it lies 24 % below the line.
+With the start-up branch removed, the trim bench found no voltage across R1 at 60 °C and exited with an error, so the sign-off run counted function_typical as not measured rather than failed, and the planted fault was not caught. A core that does not start is a part that fails, not a failed simulation. The bench now reports such a part, and any reading with the core outside its window or with an output that is not positive, as an error of 1000 °C, as the settling benches report 1000 µs for an output off the line. Only a simulator failure, an output still moving at a reading, or a reading that is not a finite number ends the run with an error. Under the fault at tt and 60 °C the output rests at 1.01 V, 81 °C below the line (run `signoff sim signoff/tsense.toml trim --corner tt --samples 0` on a copy of the circuits with the fault's patch applied). A transient of the same netlist, run by hand, shows vbp at the supply and vtap at 8 µV. The bias block mirrors vbp, so the buffer has no current and its output floats near 1 V, a reading that an ADC can't tell from a cold die. At tt this output lies 24 % below the line, but an unbiased output is not held to any value, and at the temperature ends it can float into the 10 % line window, so the line check alone does not catch a dead core (section 2.13).
 
 ### 2.12 Loop bench's pseudo-transient with a source ramp did not finish
 
 With a 1 µs source ramp in its pseudo-transient (optran), the loop bench at tt was still in the pseudo-transient after more than 10 minutes and was stopped. The cause was not looked into. The bench keeps the pseudo-transient without a ramp, which gives the operating point and both margins at tt in a few minutes.
+
+### 2.13 Dead core passed the settling benches at the temperature ends
+
+With the start-up branch removed, the wakeup bench at slow_cold and the startup bench at fast_hot printed passing times (−0.87 µs and 0.75 µs, as reported in the Design Review of the tsense Plan, section 3), because the unbiased output floats into the 10 % line window at the temperature ends and a flat output gives a negative settling time. Every bench that enables the macro now checks, at its final time, the voltage across R1 against dVbe (20 %) and the output against the tap (10 mV), and prints a failing figure otherwise. The settling benches share one function for this, checked_settle_us in benches/measures.inc, which turns a negative time into 0 only after the checks. The wakeup bench also holds the bus at 0 V through a kit switch until the en edge. With the fault applied, the startup bench at fast_hot still finds the output at 1.703 to 1.708 V, inside the window, with 7.7 to 9.3 µV across R1, and now prints 1000 µs (run `signoff sim signoff/tsense.toml startup --corner fast_hot` on a copy with the fault's patch applied).
+
+### 2.14 Control-language pitfalls in the checked measurements
+
+Four behaviours of ngspice's control language were met while the checks were written, each in a known-answer deck of tests/cases. A comparison passed bare as an argument of a user function (`checked(5, one gt 0, 1000)`) makes ngspice miscount the arguments, so such arguments stand in parentheses. A `meas ac ... find ... at=` a frequency of 1e99 crashed ngspice (exit 139), so the loop margin looks up a missed crossing at 0 Hz, where the measure fails cleanly. A `meas tran ... avg` over a window past the end of the run returned 0 with no error, so the supply bench replaces such an average by the unmeasured value. A vector set after the operating point is not visible after the ac analysis, which opens a plot of its own, so the loop bench passes part_failed to the margin as a variable.
