@@ -70,9 +70,9 @@ define core_offset_mv(sources, iq1, ir1, tdie) (sources + 8.617333e-5 * (tdie + 
 define buffer_offset_mv(out, inp) (out - inp) * 1e3
 
 * A failing part prints a draw from 500 to 1500 mV, seeded by the sample's
-* .option seed. signoff refuses a sigma over samples that all
-* print the same number as an error rather than a failed row, so a constant
-* would let a dead core pass unnoticed in every sample.
+* .option seed, not a constant. signoff reports a sigma row whose samples all
+* print the same number as an error, not as a failed row, and such an error
+* does not catch a planted fault.
 define checked_offset_mv(offset, fails) checked(offset, fails, 1000 + 500 * sunif(0))
 
 * A failing part's branch currents are replaced by 1 A each, so that the

@@ -257,7 +257,8 @@ that covers it.
        against active_current and buffer_offset_sigma.
      - rows active_current, powerdown_current, buffer_offset_sigma,
        core_offset_sigma and phase_margin, faults no_startup_active_current
-       and no_startup_buffer_offset, section 3.1
+       and no_startup_buffer_offset, the known answers of
+       tests/test_measures.py, section 3.1
 
 3.1 Runs with the Start-Up Fault
 --------------------------------
@@ -286,3 +287,6 @@ copy's root. Each figure fails its row.
    * - ``signoff sim signoff/tsense.toml buffer_offset --corner tt
        --samples 30 -j 2``
      - offset_mv from 545 to 1480, sigma 284 mV
+   * - ``signoff sim signoff/tsense.toml loop --corner tt -j 2``
+     - phase_margin_deg = 0 at 10 and 20 pF (4.9 nV across R1, output
+       1.546 V, tap 49 uV)
