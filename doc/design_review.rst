@@ -43,7 +43,9 @@ result is recorded in doc/design_runs.md.
      - serious
      - The final value must lie within 10 % of the nominal line, otherwise
        the bench prints 1000 us. Startup is timed from the end of a 1 us and
-       a 100 us ramp.
+       a 100 us ramp. The line check alone holds only at tt, because an
+       unbiased output can float into the window at the temperature ends,
+       so the core and follower checks of FC1 were added.
      - rows wakeup and startup, the line check's known answers in
        tests/test_measures.py, and the planted fault no_startup, under
        which the trim bench finds no current in R1 and function_typical
