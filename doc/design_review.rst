@@ -227,7 +227,10 @@ that covers it.
      - minor
      - The bench reads vout - vtap in the whole macro, instantiated through
        the same harness as the other benches, with 30 samples at tt.
-     - row buffer_offset_sigma
+     - row buffer_offset_sigma: sigma 1.61 mV over 30 samples at tt
+       (``signoff sim signoff/tsense.toml buffer_offset --corner tt
+       --samples 30 -j 2``, schematic), against 1.57 mV for the buffer
+       alone
    * - FC11
      - The trim bench's settling check compares two points 0.5 us apart,
        so an oscillation whose period divides 0.5 us passes.
