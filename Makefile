@@ -8,7 +8,7 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff layout rules buffer picture gmid strings dr1 dr8 sweep
+.PHONY: all setup main test unit signoff layout rules buffer picture gmid strings dr1 dr8 crossings
 
 all: test
 
@@ -29,13 +29,17 @@ main: setup
 	$(SIM) trim --corner tt --samples 0
 	$(PYTHON) scripts/show_sweep.py build/signoff/tsense.sim.trim/spec/trim/tt/trim_sweep.csv
 
-test: layout rules unit signoff buffer
+test: layout rules unit signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+# Both configurations run whole even when the first one fails.
+signoff: setup layout
+	status=0; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/buffer.toml || status=1; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Buffer layout
@@ -69,3 +73,17 @@ dr1: setup
 
 dr8: setup
 	$(SIM) core_state --corner tt,slow_cold,fast_hot --at temp=-40,60,125 --at vdd=3.0,3.6
+
+# ---------------------------------------------------------------------------
+# Corner crossings, recorded in doc/crossings.md
+# ---------------------------------------------------------------------------
+CROSS   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/crossings.toml
+CORNERS := slow_cold,fast_hot_3v0,tt_wcs,tt_bcs,slow_cold_bcs,fast_hot_wcs
+
+crossings: setup layout
+	$(CROSS) core_state --corner $(CORNERS) -j 6
+	$(CROSS) wakeup     --corner $(CORNERS) -j 6
+	$(CROSS) kick       --corner $(CORNERS) -j 6
+	$(CROSS) loop       --corner $(CORNERS) -j 6
+	$(CROSS) margin     --corner $(CORNERS) -j 6
+	$(CROSS) disabled   --corner $(CORNERS) -j 6
