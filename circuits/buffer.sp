@@ -93,7 +93,7 @@ xrzn   zero_n  gate_n  vss     rppd     w=2u  l=48u                             
 * The Miller switches open on the bus side, so each free plate hangs from a
 * railed gate and stays inside the rails whatever drives the bus.
 
-xoffgp gate_p  en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffgp gate_p  en      vdd     vdd     sg13_hv_pmos w=8u    l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ long channel for leakage
 xoffgn gate_n  enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffbp ibn     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffbn ibp     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
@@ -102,6 +102,8 @@ xoffcp vpc     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p
 xoffcn vnc     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffap vab_p   en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffan vab_n   enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffpp plate_p enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffpn plate_n enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 
 * ---------------------------------------------------------------------------
 * Wire load estimates

@@ -111,9 +111,9 @@ xmpco  iout  vbpc  po    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p
 * ---------------------------------------------------------------------------
 xmpn   vbnc  vbp   vdd   vdd   sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.7u  pd=12.7u  $ 2.5 uA, 6/28 of a unit
 xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4u    l=8u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ sets da 0.18 to 0.28 V above q1
-xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ copies xmnd into the vbpc stack
+xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4u    l=8u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ copies xmnd into the vbpc stack
 xmpv1  pv    vbp   vdd   vdd   sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ mirror replica at 6/7 of its saturation current, sets the mirror's Vds
-xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ cascode replica at six times the density, adds mirror margin
+xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=0.8u  l=2u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ cascode replica at six times the density, adds mirror margin
 xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                                       $ Vbe tracks q1
 
 * ---------------------------------------------------------------------------
