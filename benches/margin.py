@@ -203,8 +203,9 @@ def main():
 
     readings = {name: (session.last(f"{name}[vds]"), session.last(f"{name}[vdss]")) for name in probes}
     rows = margins(found, readings)
+    names = {(cell, instance): probe(cell, instance, kind) for cell, _, instance, kind in found}
     for cell, role, instance, value in sorted(rows, key=lambda row: row[3]):
-        vds, vdss = readings[probe(cell, instance, dict((row[2], row[3]) for row in found if row[0] == cell)[instance])]
+        vds, vdss = readings[names[cell, instance]]
         print(f"margin: {value:8.1f} mV  {cell} {role} {instance} (vds {vds:.3f} V, vdss {vdss:.3f} V)")
     cell, role, instance, value = smallest(rows)
     print(f"margin: smallest is {cell} {role} {instance} at {value:.1f} mV")
