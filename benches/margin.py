@@ -17,7 +17,10 @@ TON_US     = 2.0
 TSTOP_US   = 12.0
 FAILED_MV  = -1000.0
 MODELS     = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
-CHECKS     = ["v(vout)", "v(xdut.xopen.vtap)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)", "v(tdie)"]
+CHECKS     = ["v(vout)", "v(xdut.xopen.vtap)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)", "v(tdie)", "i(vsup)"]
+SUPPLY     = "vsup#branch"
+CORE_ROLE  = ("ptat_core", "PMOS mirror")
+OUT_ROLES  = [("buffer", "output PMOS"), ("buffer", "output NMOS")]
 
 # ---------------------------------------------------------------------------
 # Roles
@@ -153,6 +156,32 @@ def smallest(rows):
     return min(rows, key=lambda row: row[3])
 
 
+def wake_records(times, supply, tap, out, core, ton):
+    """Datasheet records of the wake-up: the final and peak supply current in uA (supply as ngspice
+    gives it, negative when drawn) and the time of the peak from ton, the core current's peak over
+    its final value, and the tap and output peaks in V, all after ton."""
+    lengths = {len(times), len(supply), len(tap), len(out), len(core)}
+    if len(lengths) != 1 or len(times) < 2:
+        raise SimulationError("the wake-up waveforms differ in length or are empty")
+    after = [index for index, time in enumerate(times) if time >= ton]
+    if not after or after[-1] != len(times) - 1 or len(after) < 2:
+        raise SimulationError(f"the run holds no wake-up after {ton * 1e6:g} us")
+    for name, wave in (("supply", supply), ("tap", tap), ("output", out), ("core", core)):
+        if not all(isinstance(value, float) and math.isfinite(value) for value in wave):
+            raise SimulationError(f"the {name} waveform is not finite")
+    if core[-1] <= 0:
+        raise SimulationError(f"the core current ends at {core[-1]:g} A")
+    peak = max(after, key=lambda index: -supply[index])
+    return {
+        "supply_ua":       -supply[-1] * 1e6,
+        "supply_peak_ua":  -supply[peak] * 1e6,
+        "supply_peak_us":  (times[peak] - ton) * 1e6,
+        "core_peak_ratio": max(core[index] for index in after) / core[-1],
+        "vtap_peak_v":     max(tap[index] for index in after),
+        "vout_peak_v":     max(out[index] for index in after),
+    }
+
+
 def failure(across, temp_c, out, tap):
     """Why the part does not work, or None."""
     return off_ptat(across, temp_c) or off_follow(out, tap)
@@ -175,7 +204,7 @@ def deck(header, netlist, vdd, probes):
         "csamp vout 0 2p",
         ".ic v(vout) = 0",
         ".save " + " ".join(CHECKS),
-        *[f".save {name}[vds] {name}[vdss]" for name in probes],
+        *[f".save {name}[vds] {name}[vdss] {name}[ids]" for name in probes],
         ".end",
     ])
 
@@ -210,6 +239,19 @@ def main():
     cell, role, instance, value = smallest(rows)
     print(f"margin: smallest is {cell} {role} {instance} at {value:.1f} mV")
     print(f"min_mv = {value:.1f}")
+
+    # wake-up and quiescent records
+    times = session.vector("time")
+    core = [sum(currents) for currents in zip(*[session.vector(f"{names[cell, instance]}[ids]")
+                                                 for cell, role, instance, _ in found if (cell, role) == CORE_ROLE])]
+    records = wake_records(times, session.vector(SUPPLY), session.vector("v(xdut.xopen.vtap)"),
+                           session.vector("v(vout)"), core, TON_US * 1e-6)
+    for cell, role in OUT_ROLES:
+        currents = [session.last(f"{names[cell, instance]}[ids]") for found_cell, found_role, instance, _ in found
+                    if (found_cell, found_role) == (cell, role)]
+        records[role.replace(" ", "_").lower() + "_ua"] = sum(currents) * 1e6
+    for name, value in records.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -120,3 +120,42 @@ def test_failure_names_the_core_or_the_follower():
     assert bench.failure(across, 27.0, 1.2, 1.2) is None
     assert "PTAT" in bench.failure(1e-7, 27.0, 1.2, 1.2)
     assert "follow" in bench.failure(across, 27.0, 1.2, 1.0)
+
+
+# wake-up records
+
+def test_wake_records_known_answer():
+    times  = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    supply = [-1e-3, -5e-6, -300e-6, -120e-6, -100e-6]
+    tap    = [0.0, 0.0, 2.5, 1.3, 1.2]
+    out    = [0.0, 0.0, 0.4, 1.6, 1.2]
+    core   = [0.0, 0.0, 40e-6, 25e-6, 20e-6]
+    records = bench.wake_records(times, supply, tap, out, core, 1e-6)
+    assert records["supply_ua"] == pytest.approx(100.0)
+    assert records["supply_peak_ua"] == pytest.approx(300.0)
+    assert records["supply_peak_us"] == pytest.approx(1.0)
+    assert records["core_peak_ratio"] == pytest.approx(2.0)
+    assert records["vtap_peak_v"] == pytest.approx(2.5)
+    assert records["vout_peak_v"] == pytest.approx(1.6)
+
+
+def test_wake_records_ignore_before_ton_and_take_either_order():
+    times  = [0.0, 1e-6, 2e-6, 3e-6]
+    early  = bench.wake_records(times, [-9e-3, -1e-6, -50e-6, -20e-6], [0.0] * 4, [0.0] * 4, [1.0, 1e-6, 3e-6, 1e-6], 1e-6)
+    late   = bench.wake_records(times, [-9e-3, -1e-6, -20e-6, -50e-6], [0.0] * 4, [0.0] * 4, [1.0, 3e-6, 1e-6, 1e-6], 1e-6)
+    assert early["supply_peak_ua"] == pytest.approx(50.0) and late["supply_peak_ua"] == pytest.approx(50.0)
+    assert early["supply_peak_us"] == pytest.approx(1.0) and late["supply_peak_us"] == pytest.approx(2.0)
+    assert early["core_peak_ratio"] == pytest.approx(3.0) and late["core_peak_ratio"] == pytest.approx(3.0)
+
+
+def test_wake_records_fail_on_bad_waveforms():
+    times = [0.0, 1e-6, 2e-6]
+    good = [0.0, 1e-6, 1e-6]
+    with pytest.raises(SimulationError):
+        bench.wake_records(times, good[:2], good, good, good, 0.5e-6)
+    with pytest.raises(SimulationError):
+        bench.wake_records(times, good, good, [0.0, math.nan, 1.0], good, 0.5e-6)
+    with pytest.raises(SimulationError):
+        bench.wake_records(times, good, good, good, [0.0, 1e-6, 0.0], 0.5e-6)
+    with pytest.raises(SimulationError):
+        bench.wake_records(times, good, good, good, good, 5e-6)
