@@ -13,11 +13,11 @@ xpref  ibn     ibn     vdd     vdd     sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p
 
 * NMOS cascode gate
 xpnc   vnc     ibn     vdd     vdd     sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ one PMOS unit, 5 uA
-xnc    vnc     vnc     replica_n vss   sg13_hv_nmos w=0.7u  l=0.5u ng=1 as=0.238p ad=0.238p ps=2.08u  pd=2.08u   $ cascode replica at four times the density
+xnc    vnc     vnc     replica_n vss   sg13_hv_nmos w=0.6u  l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u   $ cascode replica at four times the density
 xnrs   replica_n ibp   vss     vss     sg13_hv_nmos w=16u   l=8u   ng=3 as=3.627p ad=3.627p ps=22.69u pd=22.69u  $ sink replica at 6/7 of its density, triode
 
 * PMOS cascode gate
-xpc    vpc     vpc     replica_p vdd   sg13_hv_pmos w=3u    l=1u   ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ cascode replica at four times the density
+xpc    vpc     vpc     replica_p vdd   sg13_hv_pmos w=2.9u  l=1u   ng=1 as=0.986p ad=0.986p ps=6.48u  pd=6.48u   $ cascode replica at four times the density
 xprs   replica_p mirror vdd    vdd     sg13_hv_pmos w=26u   l=2u   ng=2 as=8.84p  ad=4.42p  ps=53.36u pd=26.68u  $ mirror replica at 6/7 of its density, triode
 xnpc   vpc     ibp     vss     vss     sg13_hv_nmos w=15u   l=8u   ng=3 as=3.4p   ad=3.4p   ps=21.36u pd=21.36u  $ one NMOS unit, 5 uA
 
@@ -59,7 +59,7 @@ xd2p   vab_p   vab_p   stack_p stack_p sg13_hv_pmos w=10u   l=1u   ng=2 as=3.4p 
 xsabp  vab_p   ibp     vss     vss     sg13_hv_nmos w=15u   l=8u   ng=3 as=3.4p   ad=3.4p   ps=21.36u pd=21.36u  $ one NMOS unit, 5 uA
 xsabn  vab_n   ibn     vdd     vdd     sg13_hv_pmos w=22u   l=2u   ng=2 as=7.48p  ad=3.74p  ps=45.36u pd=22.68u  $ one PMOS unit, 5 uA
 xd2n   vab_n   vab_n   stack_n vss     sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ matches floating NMOS
-xd1n   stack_n stack_n vss     vss     sg13_hv_nmos w=4u    l=2u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ one output NMOS finger, 1:7
+xd1n   stack_n stack_n vss     vss     sg13_hv_nmos w=4u    l=2.5u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ one output NMOS finger, 1:7
 
 * floating source
 xabp   gate_n  vab_p   gate_p  gate_p  sg13_hv_pmos w=8u    l=1u   ng=2 as=2.72p  ad=1.36p  ps=17.36u pd=8.68u   $ about 5 uA, gm/ID 10
@@ -74,7 +74,7 @@ xrabn  mirror  vab_n   float_l vss     sg13_hv_nmos w=4u    l=1u   ng=1 as=1.36p
 * ---------------------------------------------------------------------------
 
 xoutp  out     gate_p  vdd     vdd     sg13_hv_pmos w=80.5u l=1u   ng=7 as=15.64p ad=15.64p ps=94.72u pd=94.72u  $ 35 uA, gm/ID 10, 4 nA off at 125 C
-xoutn  out     gate_n  vss     vss     sg13_hv_nmos w=28u   l=2u   ng=7 as=5.44p  ad=5.44p  ps=34.72u pd=34.72u  $ 35 uA, gm/ID 10, 4 nA off at 125 C
+xoutn  out     gate_n  vss     vss     sg13_hv_nmos w=28u   l=2.5u ng=7 as=5.44p  ad=5.44p  ps=34.72u pd=34.72u  $ 35 uA, gm/ID 10, 4 nA off at 125 C
 
 * Miller compensation
 xswpn  plate_p en      out     vss     sg13_hv_nmos w=10u   l=0.5u ng=2 as=3.4p   ad=1.7p   ps=21.36u pd=10.68u  $ bus-side switch, about 1 kOhm with xswpp

@@ -92,8 +92,8 @@ xr1    ra    q8    vss   rppd         w=2u   l=36u                              
 * ---------------------------------------------------------------------------
 xmna   da    x     q1    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ 2000 um2 for 0.2 mV at the sources, gm/ID 20
 xmnb   db    x     ra    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ matches xmna
-xmnca  x     vbnc  da    vss   sg13_hv_nmos w=48u   l=2u   ng=4 as=12.24p ad=8.16p  ps=74.04u pd=49.36u  $ gm/ID 12, 0.45 uA/um
-xmncb  vbp   vbnc  db    vss   sg13_hv_nmos w=48u   l=2u   ng=4 as=12.24p ad=8.16p  ps=74.04u pd=49.36u  $ matches xmnca, equal drains da and db
+xmnca  x     vbnc  da    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ gm/ID 12, 0.45 uA/um
+xmncb  vbp   vbnc  db    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ matches xmnca, equal drains da and db
 
 * ---------------------------------------------------------------------------
 * PMOS cascode mirror and output branch
@@ -110,8 +110,8 @@ xmpco  iout  vbpc  po    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p
 * Cascode bias
 * ---------------------------------------------------------------------------
 xmpn   vbnc  vbp   vdd   vdd   sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.7u  pd=12.7u  $ 2.5 uA, 6/28 of a unit
-xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4u    l=8u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ sets da 0.18 to 0.28 V above q1
-xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4u    l=8u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ copies xmnd into the vbpc stack
+xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ sets da 0.18 to 0.28 V above q1
+xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ copies xmnd into the vbpc stack
 xmpv1  pv    vbp   vdd   vdd   sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ mirror replica at 6/7 of its saturation current, sets the mirror's Vds
 xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=0.8u  l=2u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ cascode replica at six times the density, adds mirror margin
 xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                                       $ Vbe tracks q1
