@@ -54,6 +54,11 @@ ROLES = [
     ("bias",      "PMOS copy cascode",      "pmos", {"cascp", "cascn"},         {"vbpc"},      {"sourcep", "sourcen"}),
 ]
 
+# devices read for records only
+STARTUP_ROLES = [
+    ("ptat_core", "start-up source",        "nmos", {"vdd"},                    {"s"},         {"x"}),
+]
+
 
 class NetlistError(ValueError):
     """The netlist cannot be read, or a role finds no device in it."""
@@ -212,8 +217,9 @@ def deck(header, netlist, vdd, probes):
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    found = match(devices(Path(netlist).read_text()))
-    probes = sorted({probe(cell, instance, kind) for cell, _, instance, kind in found})
+    cells = devices(Path(netlist).read_text())
+    found, starters = match(cells), match(cells, STARTUP_ROLES)
+    probes = sorted({probe(cell, instance, kind) for cell, _, instance, kind in found + starters})
 
     session = Session(log=lambda line: print(line, flush=True))
     session.load(deck(header, netlist, vdd, probes))
@@ -232,7 +238,7 @@ def main():
 
     readings = {name: (session.last(f"{name}[vds]"), session.last(f"{name}[vdss]")) for name in probes}
     rows = margins(found, readings)
-    names = {(cell, instance): probe(cell, instance, kind) for cell, _, instance, kind in found}
+    names = {(cell, instance): probe(cell, instance, kind) for cell, _, instance, kind in found + starters}
     for cell, role, instance, value in sorted(rows, key=lambda row: row[3]):
         vds, vdss = readings[names[cell, instance]]
         print(f"margin: {value:8.1f} mV  {cell} {role} {instance} (vds {vds:.3f} V, vdss {vdss:.3f} V)")
@@ -250,6 +256,9 @@ def main():
         currents = [session.last(f"{names[cell, instance]}[ids]") for found_cell, found_role, instance, _ in found
                     if (found_cell, found_role) == (cell, role)]
         records[role.replace(" ", "_").lower() + "_ua"] = sum(currents) * 1e6
+    start = [sum(currents) for currents in zip(*[session.vector(f"{names[cell, instance]}[ids]")
+                                                  for cell, _, instance, _ in starters])]
+    records["startup_peak_ua"] = max(start) * 1e6
     for name, value in records.items():
         print(f"{name} = {value:.4g}")
 

@@ -159,3 +159,8 @@ def test_wake_records_fail_on_bad_waveforms():
         bench.wake_records(times, good, good, good, [0.0, 1e-6, 0.0], 0.5e-6)
     with pytest.raises(SimulationError):
         bench.wake_records(times, good, good, good, good, 5e-6)
+
+
+def test_startup_source_found_by_nets():
+    found = bench.match(bench.devices(product()), bench.STARTUP_ROLES)
+    assert [(cell, instance) for cell, _, instance, _ in found] == [("ptat_core", "xmsx")]
