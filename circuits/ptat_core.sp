@@ -92,7 +92,7 @@ xr1    ra    q8    vss   rppd         w=2u   l=36u                              
 * ---------------------------------------------------------------------------
 xmna   da    x     q1    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ 2000 um2 for 0.2 mV at the sources, gm/ID 20
 xmnb   db    x     ra    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ matches xmna
-xmnca  x     vbnc  da    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ gm/ID 12, 0.45 uA/um
+xmnca  x     vbnc  da    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ 0.16 uA/um, Vdsat 0.10 to 0.18 V, leaves the pair 0.2 V
 xmncb  vbp   vbnc  db    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ matches xmnca, equal drains da and db
 
 * ---------------------------------------------------------------------------
@@ -110,10 +110,10 @@ xmpco  iout  vbpc  po    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p
 * Cascode bias
 * ---------------------------------------------------------------------------
 xmpn   vbnc  vbp   vdd   vdd   sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.7u  pd=12.7u  $ 2.5 uA, 6/28 of a unit
-xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ sets da 0.18 to 0.28 V above q1
-xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ copies xmnd into the vbpc stack
+xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ sets da 0.20 V (slow_cold) to 0.33 V (fast_hot) above q1
+xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ matches xmnd, 2.5 uA into the vbpc stack at tt
 xmpv1  pv    vbp   vdd   vdd   sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ mirror replica at 6/7 of its saturation current, sets the mirror's Vds
-xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=0.8u  l=2u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ cascode replica at six times the density, adds mirror margin
+xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=0.8u  l=2u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ cascode replica at 7.5 times the density, mirror Vds 0.37 to 0.72 V
 xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                                       $ Vbe tracks q1
 
 * ---------------------------------------------------------------------------
@@ -126,7 +126,7 @@ xmsu2  s     enb   su    vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p
 xmsd   s     x     ns    vss   sg13_hv_nmos w=40u  l=1u  ng=2  as=20.4p ad=13.6p ps=82.0u  pd=40.7u  $ 4x xmna's W/L per npn unit, trips below the operating point
 xqs    ns    ns    vss   vss   npn13G2 selft=0                                                       $ replica of one Q1 unit
 xck    s     en    cap_cmim     w=7u   l=7u                                                  $ about 75 fF, kick lifts s at the enable edge
-xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ over 50 uA into x at slow_cold
+xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ 22 to 61 uA peak into x, ff at 3.0 V and 125 C to slow_cold at 3.6 V
 xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates
 xmsp   vbp   s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the mirror on
 xmsv   vbpc  s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the PMOS cascodes on
