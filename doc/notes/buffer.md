@@ -4,11 +4,13 @@
 
 The buffer is a two-stage op amp used at unity gain. A PMOS pair (W = 56 µm, L = 0.5 µm, 10 µA each) drives a folded cascode summing circuit. Its NMOS sinks carry 20 µA each, and a low-voltage cascoded PMOS mirror of 10 µA a side closes the fold. The output branch of the summing circuit holds a floating class-AB source (one PMOS and one NMOS in parallel) between the gates of the push-pull output devices. A replica of the floating source sits in the mirror branch, so both branches see the same drain voltages.
 
-Two translinear stacks set the gate voltages of the floating pair. Each stack holds one finger of an output device and a copy of a floating device, fed with 5 µA, so the loop Vsg(output) + Vsg(floating) = Vsg(finger) + Vsg(copy) sets the output quiescent current through W/L ratios. The output devices have 7 fingers. The PMOS copy is 5:4 wider than the floating PMOS, which trims the quiescent current from 38.8 µA to 35.5 µA.
+Two translinear stacks set the gate voltages of the floating pair. Each stack holds one finger of an output device and a copy of a floating device, fed with 5 µA, so the loop Vsg(output) + Vsg(floating) = Vsg(finger) + Vsg(copy) sets the output quiescent current through W/L ratios. The output devices have 7 fingers. The output NMOS and its stack finger use L = 2.5 µm, which raises the output NMOS gate voltage (gate_n) to 0.82 V at fast_hot. The sink and the NMOS cascode of the output branch stand under that voltage, so their two saturation voltages and both 100 mV margins must fit in it.
 
-Miller compensation is taken around the second stage only. One cap_cmim of 5.4 pF runs from the output to each output gate, in series with an rppd of 4.2 kΩ (about 1.5/gm of one output device). The resistor places the compensation zero in the left half-plane, where it offsets part of the output pole.
+The cascode gates follow temperature through replicas. Node vnc is set by a diode-connected replica of the NMOS cascode at 40 times its current density (xnc) over a replica of the sink that runs in triode at 15/16 of the sink density (xnrs, gate on ibp). Node vpc is set in the same way by xpc at 14 times the PMOS cascode density over xprs, a replica of the PMOS mirror at 22/26 of its density with its gate on the mirror node. The sinks are 60 µm wide at L = 8 µm (three times the first cut), which brings their saturation voltage to 0.30 V at fast_hot. The NMOS cascodes are 48 µm wide at L = 0.5 µm and the PMOS cascodes 80 µm wide at L = 1 µm.
 
-All currents derive from the two 5 µA references. The ibp diode (NMOS, L = 8 µm) feeds the sinks, the PMOS cascode bias and the PMOS stack. The ibn diode (PMOS, L = 2 µm) feeds the tail, the NMOS cascode bias and the NMOS stack.
+Miller compensation is taken around the second stage only. Each output gate has a cap_cmim of 5.4 pF in series with an rppd nulling resistor of 6.2 kΩ (W = 2 µm, L = 48 µm) and a transmission gate on the bus side (NMOS 10 µm and PMOS 20 µm, L = 0.5 µm, 0.2 to 0.5 kΩ). The switch resistance adds to the nulling resistor, and the zero lies below the output pole.
+
+All currents derive from the two 5 µA references. The ibp diode (NMOS, L = 8 µm) feeds the sinks, the sink replica, the PMOS cascode bias and the PMOS stack. The ibn diode (PMOS, L = 2 µm) feeds the tail, the NMOS cascode bias and the NMOS stack. Node ibp carries 1450 µm² of gate (440 µm² in the first cut), and the wake-up figures below include it.
 
 ## 2 Ports
 
@@ -24,66 +26,85 @@ The subcircuit ports are listed below.
 | ibp | input | 5 µA sunk to vss through the NMOS reference diode |
 | ibn | input | 5 µA sourced from vdd through the PMOS reference diode |
 
-## 3 Operating Point
+## 3 Power-Down
 
-The branch currents below come from the operating point of the loop testbench at tt, 3.3 V, 27 °C, with inp at 1.2 V (schematic).
+While en is low, every bias line is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held at vss by a small NMOS. The PMOS-side capacitor then holds the supply, so the output PMOS stays off when the switches close on a bus at 0 V, as in the first cut. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
 
-| Branch | Current | Note |
-|--------|---------|------|
-| Input tail | 20.1 µA | gm of each input device 170 µS |
-| NMOS sink, each side | 19.9 µA | |
-| PMOS mirror, each side | 9.8 µA | |
-| Floating PMOS and NMOS | 4.1 and 5.7 µA | |
-| Translinear stacks | 2 × 5.0 µA | |
-| Cascode bias | 2 × 5.0 µA | |
-| Output quiescent | 35.5 µA | gm_p + gm_n = 0.74 mS |
-| Total from vdd, reference diode included | 100.3 µA | |
+A switch on the gate side would leave the free plate at the bus with its stored voltage, and a bus driven to vdd or 0 V by another driver would push it past the rails. On the bus side, no node of the buffer follows the bus.
 
 ## 4 Results
 
-The figures below are from schematic runs of block testbenches of the first cut, not kept in the repository, with ideal 5 µA references, inp from an ideal source and a bus of 10 pF plus 2 pF unless stated. The loop is broken by a 0 V source between out and inn (voltage injection).
+The figures below come from the sign-off benches on the schematic of the whole macro with estimated wire loads, run one bench at a time with `signoff sim signoff/tsense.toml BENCH --corner tt,slow_cold,fast_hot -j 2` (margin at 3.0 and 3.6 V, as its row requires). No mismatch is applied.
 
-| Figure | tt | slow_cold | fast_hot | ff, 3.0 V, 125 °C |
-|--------|----|-----------|----------|-------------------|
-| Phase margin, 10 pF | 80.7° | 85.7° | 74.9° | 74.1° (inp 0.86 V) |
-| Phase margin, 20 pF | 70.5° | 75.6° | 64.7° | 63.8° (inp 0.86 V) |
-| Unity-gain frequency, 20 pF | 2.29 MHz | 2.44 MHz | 2.03 MHz | 2.01 MHz |
-| DC loop gain | 67.8 dB | 68.2 dB | 66.9 dB | 66.9 dB |
-| Tail voltage at inp 1.78 V, vdd 3.0 V | 0.59 V | 0.46 V | 0.77 V | 0.77 V |
-| Kick recovery to 1 mV, inp 1.59 V, 12 pF | 0.24 µs | 0.23 µs | 0.26 µs | |
-| Kick recovery to 1 mV, inp 1.59 V, 20 pF | 0.24 µs | 0.22 µs (inp 0.93 V) | | 0.36 µs |
-| Enable to 2 mV, out from 0 V, 12 pF | 1.18 µs (1.2 V) | 0.69 µs (0.93 V) | 1.32 µs (1.59 V) | 1.31 µs (1.59 V) |
-| Power-down, out at 0 V, output PMOS | | | 3.8 nA | |
-| Power-down, out at 0 V, rest | | | 2.6 nA | |
+The figures of the enabled buffer are listed below.
 
-Phase margin and loop gain were also run at inp 0.86 and 1.78 V at each corner, with a spread of under 1.5°. The systematic offset is below 0.04 mV at every corner. A run of 30 mismatch seeds at tt (mos_tt_mismatch, seeds 1 to 30) gave an offset sigma of 1.57 mV and a mean of 0.83 mV, with the output quiescent current between 31.5 and 39.2 µA.
+| Figure | tt | slow_cold | fast_hot | Bench |
+|--------|----|-----------|----------|-------|
+| Phase margin, 10 pF bus | 82.6° | 83.7° | 79.7° | loop |
+| Phase margin, 20 pF bus | 70.7° | 72.5° | 67.0° | loop |
+| Unity-gain frequency, 20 pF bus | 2.31 MHz | 1.90 MHz | 2.73 MHz | loop |
+| Kick recovery to 1 mV | 0.222 µs | 0.254 µs | 0.192 µs | kick |
+| Smallest Vds − Vdsat, 3.0 / 3.6 V | 130.0 / 130.3 mV | 109.6 / 109.8 mV | 112.2 / 111.8 mV | margin |
+| Output quiescent current, 3.0 / 3.6 V | 35.6 / 37.3 µA | 25.0 / 26.5 µA | 52.0 / 54.0 µA | margin |
+| Macro supply current, 3.0 / 3.6 V | 152.0 / 154.4 µA | 107.3 / 109.5 µA | 222.8 / 225.4 µA | margin |
 
-The kick response is a single overshoot of 17 to 28 mV after the dip, followed by a monotonic decay. The 20 pF case at ff, 3.0 V and 125 °C undershoots by 1.1 mV once.
+The smallest margin of the buffer alone is 110 mV (PMOS mirror, slow_cold, 3.0 V) and 113 mV (PMOS cascode of the output branch, fast_hot, 3.0 V). The smallest of the macro belongs to the core's NMOS pair at slow_cold. The output quiescent current follows the PTAT bias.
 
-## 5 Limitations
+The figures of the disabled output are listed below (disabled bench). The bus driver is a source through 1 kΩ and a kit transmission gate, and a 0 V source between the bus and vout reads the current into the macro.
 
-Enable-to-settle with a 1.59 V output takes 1.39 µs at tt and 1.32 µs at fast_hot, above the 1.2 µs line of the wake-up budget. The output slews at I_tail/Cc, about 1.9 V/µs, because a pair at gm/ID of 17 needs 10.8 pF for 2.3 MHz. Degeneration of the input pair would raise the slew rate, at the cost of headroom and a larger input-referred share of the summing circuit's mismatch. The offset sigma of 1.57 mV leaves little room for a 30-sample estimate against the specification's 2 mV.
+| Figure | tt | slow_cold | fast_hot | Limit |
+|--------|----|-----------|----------|-------|
+| Largest DC current, bus at 0 V, 1.6 V and vdd | 0.055 nA | 0.18 nA | 5.16 nA | 10 nA |
+| Capacitance at 1 MHz, 0.5 V around 1.2 V | 0.228 pF | 0.226 pF | 0.234 pF | 1 pF |
+| Charge per volt, bus swung 0 V to vdd and back in 1 µs | 0.239 pF | 0.235 pF | 0.246 pF | 1 pF |
+| Bus step at disable, 12 pF floating | −8.9 mV | −7.9 mV | −5.8 mV | record |
+| Floating bus after the 1 µs supply ramp | 15.7 mV | 15.9 mV | 18.2 mV | record |
 
-Not run: temperature sweeps within a corner, mismatch at other corners, PTAT references in place of the ideal ones, and the buffer within the full macro.
+At fast_hot the leakage is −5.2 nA with the bus at 0 V and +4.7 nA at vdd, which is the off current of the output devices. The first cut loaded the bus with 10 to 11 pF, coupled the supply ramp onto it (up to 0.99 V) and kicked it by −40 to −56 mV at disable.
 
-## 6 Design Notes
+## 5 Wake-Up
 
-### 6.1 Enable bench charged the bus before enable
+The wake-up records below come from the margin bench, which enables the macro at 2 µs with the bus of 10 pF and 2 pF discharged. The supply peak is drawn about 11 ns after the en edge, while the enable lines and the switch gates charge, and lasts a few nanoseconds. With the free plates held at vss, neither output device turns on before the bias exists when the bus starts at 0 V.
 
-A transient started with initial conditions at zero put the output PMOS gate at 0 V, so the bus charged to 1.58 V before en rose. The bench now starts from an operating point with en low and the bus held at 0 V.
+| Record, 3.0 / 3.6 V | tt | slow_cold | fast_hot |
+|---------------------|----|-----------|----------|
+| Supply peak after en | 1.25 / 1.77 mA | 1.34 / 1.91 mA | 1.08 / 1.52 mA |
+| Core mirror current, peak over final | 2.83 / 3.77 | 3.92 / 5.78 | 1.83 / 2.21 |
+| vtap peak | 2.42 / 2.92 V | 2.48 / 3.01 V | 2.31 / 2.71 V |
+| vout peak | 1.227 / 1.218 V | 0.938 / 0.945 V | 1.643 / 1.635 V |
 
-### 6.2 Slow bias node at enable
+The core current is the sum of the drain currents of the core's three PMOS mirror units. The output overshoots its final value by 20 to 28 mV, while the tap overshoots to between 2.3 and 3.0 V.
 
-The ibp node carried about 970 µm² of gate and needed 0.35 µs to charge from 5 µA, which made enable-to-settle 1.31 µs at tt. The sinks went from W = 44 µm at gm/ID 7 to W = 20 µm at gm/ID 5 (L = 8 µm), with the same offset share, and the figure fell to 1.14 µs.
+## 6 Design Failures
 
-### 6.3 Output quiescent current high
+### 6.1 Fold cascodes in triode when hot
 
-With matched translinear copies the output drew 38.8 µA, because the floating PMOS took only 4.7 of the 9.8 µA in its branch. The floating PMOS and its replica were narrowed from 10 to 8 µm, which gives 35.5 µA.
+The first cut's fixed cascode gates left the NMOS cascodes at −0.18 V of Vds − Vdsat and the PMOS cascodes at −0.10 V at ff, 3.0 V and 125 °C. With the sinks at W = 20 µm their Vdsat alone was 0.45 V of the 0.69 V under gate_n. The replica bias, sinks three times wider, NMOS cascodes of W/L = 96 and PMOS cascodes of W/L = 80 fixed it.
 
-### 6.4 Phase margin at the fast corner
+### 6.2 Replica bias with too steep a temperature slope
 
-With a nulling resistor of 2.6 kΩ (about 1/gm) the margin at ff, 3.0 V, 125 °C and 20 pF was 57.4°, because gm of the output devices falls when hot. A resistor of 4.2 kΩ moves the zero into the left half-plane and raises the margin to 63.8°. The unity-gain frequency at slow_cold then reached 2.58 MHz, so each Miller capacitor went from 5.05 to 5.4 pF.
+With the cascode replica at four times the density and the sink replica at 6/7, the sinks had −5 mV of margin at slow_cold and the NMOS cascodes 69 mV at fast_hot. The fold voltage rose by 0.19 V from slow_cold to fast_hot while the sink Vdsat rose by 0.115 V, so no replica ratio gave both ends 100 mV under a gate_n of 0.69 V. The output NMOS went from L = 1 µm to 2.5 µm, which adds 0.13 V to gate_n at fast_hot, and the replicas were retuned (xnrs 16 µm, xnc 0.6 µm, xpc 2.9 µm).
 
-### 6.5 Gain-margin measure failed
+### 6.3 Self-biased sink replica
 
-With the zero in the left half-plane the phase no longer reaches −180° at some corners, and a measure of the −180° point stopped the run. Gain margin is now taken from the written loop-gain table and reported as absent when the phase never crosses.
+A sink replica with its gate on vnc was tried, so that vnc would not rise to vdd while ibp is still low at enable. Its slope over temperature was steeper still (88 mV at fast_hot for 104 mV at slow_cold) and it was dropped. With the sink replica on ibp, vnc stands near vdd for about 0.2 µs while ibp rises and lets the tail current into gate_n. The wakeup bench meets its row with it.
+
+### 6.4 Enable through a floating Miller plate
+
+With the free plates left floating, the PMOS-side plate sat at vdd, and closing the switches on a bus at 0 V pulled gate_p to 2.06 V and gate_n to 1.86 V at fast_hot. Both output devices conducted about 1 mA until the bias came up, and the bus was driven to 1.94 V. The plates are now held at vss while disabled.
+
+### 6.5 Bus charged during the supply ramp
+
+With the plate held at vss, gate_p carried 5.4 pF to a fixed node, the 2 µm park switch lagged the supply ramp by 0.5 V, and the output PMOS charged a floating bus to 1.67 V at fast_hot. The park switch xoffgp is now 8 µm wide, and the bus moves by 18 mV.
+
+### 6.6 Phase margin after the cascode fix
+
+Once the cascodes left triode at fast_hot, the first stage's transconductance reached the output and the unity-gain frequency rose from 2.0 to 2.7 MHz, which cut the margin to 56.4° at 20 pF. A nulling resistor of 6.2 kΩ, with the switch in series, raised it to 67.0°.
+
+### 6.7 Margin bench stopped at the enable edge
+
+At slow_cold the margin bench stopped with a time step too small in a Q1 unit at the enable edge when the bus started from its disabled operating point. The bench now starts the bus at 0 V (`.ic v(vout) = 0`), as the wakeup bench does.
+
+### 6.8 Names read as constants
+
+The first disabled-bench functions used parameters named c and i, which the ngspice control language reads as the speed of light and the imaginary unit, and the leakage read 3·10⁸ nA. The parameters were renamed, and the known-answer cases of tests/test_disabled.py catch it.

@@ -4,17 +4,18 @@
 
 The core forces the tops of Q1 (8 npn13G2 units) and of R1 over Q8 (64 units) to the same voltage through the NMOS pair xmna and xmnb, whose gates are tied at node x. The pair runs at gm/ID 20 with 2000 µm² a device. NMOS cascodes xmnca and xmncb share one gate (vbnc), so the pair drains da and db sit at the same voltage. A cascoded PMOS mirror (W = 28 µm, L = 8 µm units at gm/ID 4 with W = 28 µm, L = 2 µm cascodes) closes the loop. Its diode-connected side faces xmncb on the R1 side, and the diode-connected NMOS side on Q1 faces the high-impedance PMOS side. A third mirror unit with its cascode sources I_PTAT out of iout.
 
-The cascode bias draws about 5 µA from two copies of the mirror. Node vbnc is one npn13G2 Vbe plus one NMOS diode, so it tracks q1 over temperature. Node vbpc comes from a stack of a mirror replica (xmpv1) and a cascode replica (xmpv2). The replica runs in triode at 6/7 of its saturation current, so the mirror's Vds follows its own overdrive across corners.
+The cascode bias draws about 5 µA from two copies of the mirror. Node vbnc is one npn13G2 Vbe plus one NMOS diode (xmnd), so it tracks q1 over temperature, and it places the pair drains 0.20 V above q1 at slow_cold and 0.33 V at fast_hot. Node vbpc comes from a stack of a mirror replica (xmpv1) and a cascode replica (xmpv2) fed by xmnv, a copy of xmnd. The mirror replica runs in triode at 6/7 of its saturation current and the cascode replica at 7.5 times the cascode density, so the mirror's Vds follows its own overdrive across corners (0.37 V at slow_cold, 0.72 V at fast_hot). The NMOS cascodes are 72 µm wide, so their Vdsat (0.10 to 0.18 V) leaves the pair room under x at every corner.
 
-The main sizes and operating currents are listed below (schematic, tt, 3.3 V, 27 °C, from a block testbench of the first cut that is not kept in the repository).
+The main sizes and operating currents are listed below (currents at tt, 3.3 V, 27 °C, from a block testbench of the first cut that is not kept in the repository).
 
 | Device          | Size (W/L, µm)      | Current  | Role                       |
 |-----------------|---------------------|----------|----------------------------|
 | xmna, xmnb      | 400/5, 20 fingers   | 11.75 µA | pair, gm/ID 20             |
-| xmnca, xmncb    | 24/2                | 11.75 µA | NMOS cascodes              |
+| xmnca, xmncb    | 72/2, 6 fingers     | 11.75 µA | NMOS cascodes              |
 | mirror units    | 28/8                | 11.75 µA | gm/ID 4                    |
 | PMOS cascodes   | 28/2                | 11.75 µA | low-voltage cascode        |
-| xmpn, xmnd, xmnv | 6/8, 3.5/8, 3.5/8  | 2.5 µA each | cascode bias            |
+| xmpn, xmnd, xmnv | 6/8, 4.3/8, 4.3/8  | 2.5 µA each | cascode bias            |
+| xmpv1, xmpv2    | 7/8, 0.8/2          | 2.5 µA   | mirror and cascode replicas |
 | xr1             | rppd 2/36           | 11.75 µA | R1                         |
 
 ## 2 Start-up
@@ -57,7 +58,20 @@ The remaining figures are listed below.
 | Power-down supply current                      | fast_hot, 125 °C, en low             | 2.8 nA            |
 | Copy without xmsx, xmsc, xmsp, xmsv and xck    | every corner, en edge and 1 µs ramp  | no start in 40 µs |
 
-Every device of the core is saturated at slow_cold (3.0 V, −40 °C) and at fast_hot (3.6 V, 125 °C), with at least 80 mV between Vds and the model's saturation voltage. The exceptions are the triode devices xmpv1, xmsu1 and xmsd, which are meant to be in triode. At fast_hot the 109 kΩ load puts iout at 1.88 V, above the string's 1.78 V.
+At fast_hot the 109 kΩ load puts iout at 1.88 V, above the string's 1.78 V.
+
+### 3.1 Saturation margin in the macro
+
+The margins below come from the margin bench (`signoff sim signoff/tsense.toml margin --corner tt,slow_cold,fast_hot -j 2`, schematic of the whole macro, 3.0 and 3.6 V at each corner). They are the smallest Vds − Vdsat (the model's vdss) of each group at 3.0 V. At each corner the smallest margin of the macro at 3.6 V lies within 0.4 mV of that at 3.0 V.
+
+| Devices            | tt       | slow_cold | fast_hot |
+|--------------------|----------|-----------|----------|
+| NMOS pair          | 130.0 mV | 109.6 mV  | 171.8 mV |
+| NMOS cascodes      | 389.8 mV | 573.3 mV  | 112.2 mV |
+| PMOS mirror units  | 168.2 mV | 119.2 mV  | 252.6 mV |
+| PMOS cascodes      | 449.0 mV | 624.0 mV  | 191.7 mV |
+
+The start-up source xmsx delivers a peak of 31.6 µA into x at tt, 40.3 µA at slow_cold and 22.1 µA at ff, 3.0 V and 125 °C (fast_hot corner at 3.0 V), and 61.1 µA at slow_cold with 3.6 V (margin bench records). The wake-up budget's 50 µA is therefore not met at every corner, and the wakeup row is met with the current that it gives.
 
 ## 4 Limits of This Cut
 
@@ -88,3 +102,11 @@ A single diode for vbpc gave the mirror 0.33 V at slow_cold and 0.98 V at fast_h
 ### 5.5 Failed operating point at 60 °C
 
 The power-down operating point failed near 60 °C at tt, with the npn13G2 units at zero current. The benches use `.options rshunt=1e12`, which adds about 1 pA a node. The product netlist is unchanged.
+
+### 5.6 Mirror and pair margin at slow_cold
+
+In the macro the mirror units had 88 mV of Vds − Vdsat and the NMOS pair 83 mV at slow_cold, while the NMOS cascode xmnca had 108 mV at fast_hot, so the drains da and db could not move without failing one end. The NMOS cascodes went from 24 to 72 µm, which lowers their Vdsat at fast_hot from 0.22 to 0.18 V, xmnd and xmnv from 3.5 to 4.3 µm, and xmpv2 from 1 to 0.8 µm. The smallest margin is now 109.6 mV (pair, slow_cold).
+
+### 5.7 Replica pushed into saturation
+
+Raising xmnv to 4.5 µm against xmnd at 3.5 µm fed xmpv1 more than its saturation current. The mirror Vds rose from 0.34 to 0.77 V at slow_cold and xmpcb fell to −16 mV of margin at fast_hot. A smaller step (4.3 against 4.0 µm) left xmpv1 close to saturation, and the wakeup bench gave 2.40 µs at fast_hot, against 1.46 µs once xmnv matched xmnd again. xmnv now matches xmnd, and the extra mirror margin comes from the narrower xmpv2.
