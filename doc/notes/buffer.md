@@ -48,7 +48,7 @@ The figures of the enabled buffer are listed below.
 | Output quiescent current, 3.0 / 3.6 V | 35.6 / 37.3 µA | 25.0 / 26.5 µA | 52.0 / 54.0 µA | margin |
 | Macro supply current, 3.0 / 3.6 V | 152.0 / 154.4 µA | 107.3 / 109.5 µA | 222.8 / 225.4 µA | margin |
 
-The smallest margin of the buffer alone is 110 mV (PMOS mirror, slow_cold, 3.0 V) and 113 mV (PMOS cascode of the output branch, fast_hot, 3.0 V). The smallest of the macro belongs to the core's NMOS pair at slow_cold. The output quiescent current follows the PTAT bias.
+Over mismatch seeds 1 to 30 at tt the offset sigma is 1.80 mV (buffer_offset bench, `--samples 30`), against 1.57 mV in the first cut. The smallest margin of the buffer alone is 110 mV (PMOS mirror, slow_cold, 3.0 V) and 113 mV (PMOS cascode of the output branch, fast_hot, 3.0 V). The smallest of the macro belongs to the core's NMOS pair at slow_cold. The output quiescent current follows the PTAT bias.
 
 The figures of the disabled output are listed below (disabled bench). The bus driver is a source through 1 kΩ and a kit transmission gate, and a 0 V source between the bus and vout reads the current into the macro.
 
@@ -64,7 +64,7 @@ At fast_hot the leakage is −5.2 nA with the bus at 0 V and +4.7 nA at vdd, whi
 
 ## 5 Wake-Up
 
-The wake-up records below come from the margin bench, which enables the macro at 2 µs with the bus of 10 pF and 2 pF discharged. The supply peak is drawn about 11 ns after the en edge, while the enable lines and the switch gates charge, and lasts a few nanoseconds. With the free plates held at vss, neither output device turns on before the bias exists when the bus starts at 0 V.
+The wake-up records below come from the margin bench, which enables the macro at 2 µs with the bus of 10 pF and 2 pF discharged. The supply peak is drawn about 11 ns after the en edge, while the enable lines and the switch gates charge, and the current stays above 0.5 mA for 1.3 ns (fast_hot, 3.6 V, from the wakeup bench's deck with the supply current saved). With the free plates held at vss, neither output device turns on before the bias exists when the bus starts at 0 V.
 
 | Record, 3.0 / 3.6 V | tt | slow_cold | fast_hot |
 |---------------------|----|-----------|----------|
