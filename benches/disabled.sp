@@ -7,7 +7,9 @@
 .param ton   = 2u
 .param toff  = 10u
 .param tjoin = 12u
+.param vbus0 = 0
 .csparam vdd_v = {vdd}
+.csparam vbus0_v = {vbus0}
 
 * host enable, high from ton to toff, 20 ns edges through 1 kOhm
 ven    enh   0     pwl(0 0 {ton} 0 {ton+20n} {vdd} {toff} {vdd} {toff+20n} 0)
@@ -28,16 +30,16 @@ xdrvp  drvr  joinp bus vdd sg13_hv_pmos w=40u l=0.4u  as=13.6p ad=13.6p ps=80.7u
 vjoinn joinn 0     pwl(0 0 {tjoin} 0 {tjoin+2n} {vdd})
 vjoinp joinp 0     pwl(0 {vdd} {tjoin} {vdd} {tjoin+2n} 0)
 
-* bus: wire and sampler, discharged; vmeas reads the current into the macro
+* bus: wire and sampler, floating at vbus0 until tjoin; vmeas reads the current into the macro
 cwire  bus   0     10p
 csamp  bus   0     2p
 vmeas  bus   vout  0
-.ic v(bus) = 0 v(vout) = 0
+.ic v(bus) = {vbus0} v(vout) = {vbus0}
 
-.save v(vout) i(vmeas) v(xdut.xopen.vtap) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(tdie)
+.save v(vout) i(vmeas) i(vsup) v(xdut.xopen.vtap) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(tdie)
 .control
 tran 5n 40u 0 5n
-linearize v(vout) vmeas#branch v(xdut.xopen.vtap) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(tdie)
+linearize v(vout) vmeas#branch vsup#branch v(xdut.xopen.vtap) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(tdie)
 let into = vmeas#branch
 
 * the part works before it is disabled
@@ -47,8 +49,10 @@ let tap    = window_mean(v(xdut.xopen.vtap), time, 9.8u, 9.9u)
 let fails  = part_fails(across, v(tdie)[0], out, tap)
 print across out tap fails
 
-* records: bus after the supply ramp, bus kick at disable
-let ramp_mv = window_mean(v(vout), time, 1.8u, 1.9u) * 1e3
+* records: bus moved by the supply ramp, supply peak after the en edge's
+* own 20 ns, bus kick at disable
+let ramp_mv = (window_mean(v(vout), time, 1.8u, 1.9u) - vbus0_v) * 1e3
+let enable_peak_ua = vecmax(-vsup#branch * (time ge 2.05u) * (time lt 4u)) * 1e6
 let kick_mv = (window_mean(v(vout), time, 11.9u, 12u) - out) * 1e3
 
 * leakage at 0 V, 1.6 V and vdd
@@ -71,6 +75,7 @@ let cap_pf   = cap_pf * (1 - fails) + 1000 * fails
 let swing_pf = largest_of(up_pc, down_pc, 0) / vdd_v * (1 - fails) + 1000 * fails
 let kick_mv  = kick_mv * (1 - fails) + 1000 * fails
 print ramp_mv
+print enable_peak_ua
 print kick_mv
 print leak_na
 print cap_pf
