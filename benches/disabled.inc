@@ -9,6 +9,9 @@
 * mean of a waveform over ta <= time < tb
 define window_mean(wave, ts, ta, tb) mean(wave * (ts ge ta) * (ts lt tb)) / mean((ts ge ta) * (ts lt tb))
 
+* largest value over the window of a waveform that is positive there
+define window_peak(wave, ts, ta, tb) vecmax(wave * (ts ge ta) * (ts lt tb))
+
 * charge that a current delivers over the window, in pC
 define window_charge_pc(cur, ts, ta, tb) window_mean(cur, ts, ta, tb) * (tb - ta) * 1e12
 

@@ -52,7 +52,7 @@ print across out tap fails
 * records: bus moved by the supply ramp, supply peak after the en edge's
 * own 20 ns, bus kick at disable
 let ramp_mv = (window_mean(v(vout), time, 1.8u, 1.9u) - vbus0_v) * 1e3
-let enable_peak_ua = vecmax(-vsup#branch * (time ge 2.05u) * (time lt 4u)) * 1e6
+let enable_peak_ua = window_peak(-vsup#branch, time, 2.05u, 4u) * 1e6
 let kick_mv = (window_mean(v(vout), time, 11.9u, 12u) - out) * 1e3
 
 * leakage at 0 V, 1.6 V and vdd

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 """ngspice must be on PATH. Without it these tests fail, they are not skipped."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -41,6 +42,13 @@ def test_capacitor_known_answer():
     assert figures["down_pc"] == pytest.approx(-LOAD_F * VDD * 1e12, rel=0.01), log
     assert abs(figures["leak_na"]) < 1e-3, log
 
+
+
+def test_window_peak_known_answer():
+    # 0.5 V at 1 MHz drives 2 pi f C A into the capacitor; the 1.6 V ramp in 1 us drives C dV/dt.
+    figures, log = run("disabled_capacitor.sp")
+    assert figures["sine_peak_ua"] == pytest.approx(2 * math.pi * 1e6 * LOAD_F * 0.5 * 1e6, rel=0.01), log
+    assert figures["ramp_peak_ua"] == pytest.approx(LOAD_F * 1.6 / 1e-6 * 1e6, rel=0.01), log
 
 # resistor: leakage picked in both orders, no capacitance
 

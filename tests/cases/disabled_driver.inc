@@ -20,9 +20,12 @@ let cap_pf       = capacitance_pf(into, v(out), time, 1e6, 27u, 31u)
 let up_pc        = window_charge_pc(into, time, 33u, 37u)
 let down_pc      = window_charge_pc(into, time, 37u, 40u)
 let swing_pf     = largest_of(up_pc, down_pc, 0) / 3.3
+let sine_peak_ua = window_peak(into, time, 27u, 31u) * 1e6
+let ramp_peak_ua = window_peak(into, time, 16u, 18u) * 1e6
 print leak_low_na leak_mid_na leak_high_na
 print leak_na
 print cap_pf
 print up_pc down_pc
 print swing_pf
+print sine_peak_ua ramp_peak_ua
 .endc
