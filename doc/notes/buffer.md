@@ -44,6 +44,10 @@ The figures of the enabled buffer are listed below.
 | Phase margin, 20 pF bus | 70.7° | 72.5° | 67.0° | loop |
 | Unity-gain frequency, 20 pF bus | 2.31 MHz | 1.90 MHz | 2.73 MHz | loop |
 | Kick recovery to 1 mV | 0.222 µs | 0.254 µs | 0.192 µs | kick |
+| Macro wake-up to 0.5 °C, bus from 0 V | 1.665 µs | 1.868 µs | 1.771 µs | wakeup |
+| Macro start-up, worse of 1 µs and 100 µs ramps | 1.344 µs | 1.590 µs | 1.083 µs | startup |
+| Macro active current, corner supply | 153.2 µA | 107.3 µA | 225.4 µA | supply |
+| Macro power-down current, bus at 0 V | 3.3 nA | 2.9 nA | 22.6 nA | supply |
 | Smallest Vds − Vdsat, 3.0 / 3.6 V | 130.0 / 130.3 mV | 109.6 / 109.8 mV | 112.2 / 111.8 mV | margin |
 | Output quiescent current, 3.0 / 3.6 V | 35.6 / 37.3 µA | 25.0 / 26.5 µA | 52.0 / 54.0 µA | margin |
 | Macro supply current, 3.0 / 3.6 V | 152.0 / 154.4 µA | 107.3 / 109.5 µA | 222.8 / 225.4 µA | margin |
@@ -60,7 +64,7 @@ The figures of the disabled output are listed below (disabled bench). The bus dr
 | Bus step at disable, 12 pF floating | −8.9 mV | −7.9 mV | −5.8 mV | record |
 | Floating bus after the 1 µs supply ramp | 15.7 mV | 15.9 mV | 18.2 mV | record |
 
-At fast_hot the leakage is −5.2 nA with the bus at 0 V and +4.7 nA at vdd, which is the off current of the output devices. The first cut loaded the bus with 10 to 11 pF, coupled the supply ramp onto it (up to 0.99 V) and kicked it by −40 to −56 mV at disable.
+The largest leakage flows at fast_hot, −5.2 nA with the bus at 0 V and +4.7 nA at vdd. The first cut loaded the bus with 10 to 11 pF, coupled the supply ramp onto it (up to 0.99 V) and kicked it by −40 to −56 mV at disable.
 
 ## 5 Wake-Up
 
@@ -72,6 +76,8 @@ The wake-up records below come from the margin bench, which enables the macro at
 | Core mirror current, peak over final | 2.83 / 3.77 | 3.92 / 5.78 | 1.83 / 2.21 |
 | vtap peak | 2.42 / 2.92 V | 2.48 / 3.01 V | 2.31 / 2.71 V |
 | vout peak | 1.227 / 1.218 V | 0.938 / 0.945 V | 1.643 / 1.635 V |
+
+The disabled bench records the largest supply current from 50 ns to 2 µs after the en edge, which leaves out the charging of the enable lines. It is 258 µA at tt, 205 µA at slow_cold and 286 µA at fast_hot with the bus at 0 V. With the bus left floating at 1.2 V before power-up (`--at vbus0=1.2`, fast_hot), the bus has fallen to 0.74 V by the end of the supply ramp and the peak is 295 µA. Neither case shows the milliampere current through both output devices that floating Miller plates gave (section 6.4).
 
 The core current is the sum of the drain currents of the core's three PMOS mirror units. The output overshoots its final value by 20 to 28 mV, while the tap overshoots to between 2.3 and 3.0 V.
 
