@@ -218,7 +218,14 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     cells = devices(Path(netlist).read_text())
-    found, starters = match(cells), match(cells, STARTUP_ROLES)
+    found = match(cells)
+
+    # A netlist without the start-up branch still gets its margins judged.
+    try:
+        starters = match(cells, STARTUP_ROLES)
+    except NetlistError as error:
+        print(f"margin: no start-up record, {error}")
+        starters = []
     probes = sorted({probe(cell, instance, kind) for cell, _, instance, kind in found + starters})
 
     session = Session(log=lambda line: print(line, flush=True))
@@ -256,9 +263,10 @@ def main():
         currents = [session.last(f"{names[cell, instance]}[ids]") for found_cell, found_role, instance, _ in found
                     if (found_cell, found_role) == (cell, role)]
         records[role.replace(" ", "_").lower() + "_ua"] = sum(currents) * 1e6
-    start = [sum(currents) for currents in zip(*[session.vector(f"{names[cell, instance]}[ids]")
-                                                  for cell, _, instance, _ in starters])]
-    records["startup_peak_ua"] = max(start) * 1e6
+    if starters:
+        start = [sum(currents) for currents in zip(*[session.vector(f"{names[cell, instance]}[ids]")
+                                                      for cell, _, instance, _ in starters])]
+        records["startup_peak_ua"] = max(start) * 1e6
     for name, value in records.items():
         print(f"{name} = {value:.4g}")
 
