@@ -107,14 +107,4 @@ xoffan vab_n   enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p
 xoffpp plate_p enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at vss, so gate_p stays off at enable
 xoffpn plate_n enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at vss
 
-* ---------------------------------------------------------------------------
-* Wire load estimates
-* ---------------------------------------------------------------------------
-
-cwout  out    vss    30f
-cwgp   gate_p vss    15f
-cwgn   gate_n vss    15f
-cwbp   ibp    vss    20f
-cwbn   ibn    vss    20f
-
 .ends buffer

@@ -68,24 +68,28 @@ def snap(value):
 # NWell and NWell tie on the group's bulk net:
 #   plain        each instance's units in turn
 #   interdigit   A B A B ... with one dummy at each end
+#   interdigit2  the same in two lines, half of each instance a line, the
+#                second line in the other order
 #   centroid     two rows mirrored (A B B A / B A A B), dummies at both ends
 # The rows are listed from the bottom up. Every instance of the subcircuit
 # must appear exactly once.
 
 ROWS = [
     ("output_n",  "nmos",    [("interdigit", ["xoutn"])]),
-    ("sinks",     "nmos",    [("interdigit", ["xsinkl", "xsinkr"])]),
+    ("sinks",     "nmos",    [("interdigit2", ["xsinkl", "xsinkr"])]),
     ("cascode_n", "nmos",    [("interdigit", ["xcasnl", "xcasnr"]),
-                              ("plain", ["xnref", "xnpc", "xsabp", "xnc"]),
-                              ("plain", ["xd1n", "xd2n", "xabn", "xrabn"]),
-                              ("plain", ["xoffgn", "xoffbn", "xoffcn", "xoffan"])]),
+                              ("plain", ["xswpn", "xswnn"])]),
+    ("bias_n",    "nmos",    [("plain", ["xnref", "xnpc", "xsabp", "xnc", "xnrs"])]),
+    ("stack_n",   "nmos",    [("plain", ["xd1n", "xd2n", "xabn", "xrabn"]),
+                              ("plain", ["xoffgn", "xoffbn", "xoffcn", "xoffan", "xoffpp", "xoffpn"])]),
     ("passives",  "passive", [("plain", ["xccp", "xrzp", "xrzn", "xccn"])]),
-    ("floating",  "pmos",    [("plain", ["xd2p"]), ("plain", ["xabp"]), ("plain", ["xrabp"])]),
+    ("floating",  "pmos",    [("plain", ["xd2p"]), ("plain", ["xabp"]), ("plain", ["xrabp"]),
+                              ("plain", ["xswpp", "xswnp"])]),
     ("cascode_p", "pmos",    [("interdigit", ["xcaspl", "xcaspr"])]),
     ("mirror",    "pmos",    [("interdigit", ["xtopl", "xtopr"])]),
     ("pair",      "pmos",    [("centroid", ["xinp", "xinn"])]),
-    ("tail",      "pmos",    [("interdigit", ["xtail"]),
-                              ("plain", ["xpref", "xpnc", "xsabn", "xpc", "xd1p"]),
+    ("tail",      "pmos",    [("interdigit", ["xtail"])]),
+    ("bias_p",    "pmos",    [("plain", ["xpref", "xpnc", "xsabn", "xpc", "xprs", "xd1p"]),
                               ("plain", ["xoffgp", "xoffbp", "xoffm", "xoffcp", "xoffap"])]),
     ("output_p",  "pmos",    [("interdigit", ["xoutp"])]),
 ]
@@ -381,14 +385,23 @@ def arrange(style, names, devices):
     def dummy(like):
         return mos_unit(like.kind, devices[like.name], dummy_net=bulk)
 
-    if style == "interdigit":
-        queues = [list(per_device[name]) for name in names]
+    def interleave(queues):
         order = []
         while any(queues):
             for queue in queues:
                 if queue:
                     order.append(queue.pop())
-        return [[dummy(order[0])] + order + [dummy(order[-1])]]
+        return [dummy(order[0])] + order + [dummy(order[-1])]
+
+    if style == "interdigit":
+        return [interleave([list(per_device[name]) for name in names])]
+    if style == "interdigit2":
+        # two lines, each device half in each, the second line in the other order
+        halves = [(units[:len(units) // 2], units[len(units) // 2:]) for units in per_device.values()]
+        if any(not first or not second for first, second in halves):
+            raise SystemExit(f"Error: the two-line group {names} needs at least two units a device")
+        return [interleave([list(first) for first, _ in halves]),
+                interleave([list(second) for _, second in reversed(halves)])]
     if style == "centroid":
         pools = {"A": list(per_device[names[0]]), "B": list(per_device[names[1]])}
         count = len(pools["A"])
