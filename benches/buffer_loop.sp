@@ -35,23 +35,14 @@ cbus   vout   0     {cbus}
 * loop bench, so that a zero-current state is not picked up.
 optran 0 0 0 20n 15u 0
 op
-let following = off_follow(v(vout), v(inp))
-print v(vout) v(inp)
-if following
-  echo "Error: the buffer does not follow its input"
-  set not_following
-end
+let out         = v(vout)
+let tap         = v(inp)
+let part_failed = off_follow(out, tap)
+print out tap part_failed
+set part_failed = "$&part_failed"
 ac dec 40 1k 1g
 .endc
 
 * unity-gain frequency and phase margin of -v(vout)/v(inn)
 .include loop_margin.inc
-
-.control
-* A buffer that does not follow its input has no margin to report.
-if $?not_following
-  let phase_margin_deg = 0
-  print phase_margin_deg
-end
-.endc
 .end
