@@ -17,7 +17,9 @@ moves the supply to the other ends of its range in 1 us each, because the
 enabled macro has no operating point that ngspice finds directly: its core
 has a zero-current state, and Newton iteration from zero does not converge.
 Each reading waits 4 us after a supply move, since the output takes about
-3 us to settle to 0.1 mV after one at slow_cold and -40 degC."""
+3 us to settle to 0.1 mV after one at slow_cold and -40 degC. The first
+reading waits 7 us after the en edge, because at fast_hot and -40 degC the
+output still moves by up to 0.25 mV until about 6 us after it."""
 
 import csv
 import math
@@ -37,7 +39,7 @@ TEMPS_C        = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 SUPPLIES_V     = [3.0, 3.6]
 TRAMP_US       = 1.0
 TON_US         = 2.0
-START_US       = 7.0
+START_US       = 9.0
 STEP_US        = 5.0
 SETTLE_US      = 0.5
 SETTLED_MV     = 0.2

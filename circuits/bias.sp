@@ -8,12 +8,12 @@ xinputn  first  en     vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps
 xinputp  first  en     vdd vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ light load on the host pin
 xsecondn enable first  vss vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ taper, drives two stages
 xsecondp enable first  vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u    $ taper, drives two stages
-xdriven  enb_i  enable vss vss sg13_hv_nmos w=3u   l=0.6u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ 1 pF edge under 20 ns, long channel for leakage
-xdrivep  enb_i  enable vdd vdd sg13_hv_pmos w=7u   l=0.6u as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ 1 pF edge under 20 ns, long channel for leakage
+xdriven  enb_i  enable vss vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ long channel for leakage, slows the 1 pF edge at ff and -40 C
+xdrivep  enb_i  enable vdd vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ long channel for leakage, slows the 1 pF edge at ff and -40 C
 xthirdn  second enable vss vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ taper
 xthirdp  second enable vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u    $ taper
-xdrivebn en_i   second vss vss sg13_hv_nmos w=3u   l=0.6u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ 1 pF edge under 20 ns, long channel for leakage
-xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=0.6u as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ 1 pF edge under 20 ns, long channel for leakage
+xdrivebn en_i   second vss vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ long channel for leakage, slows the 1 pF edge at ff and -40 C
+xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ long channel for leakage, slows the 1 pF edge at ff and -40 C
 
 * ibp source
 xunitp   sourcep   vbp   vdd       vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C

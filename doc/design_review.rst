@@ -159,8 +159,8 @@ with NMOS cascodes from its first cut (finding DR8).
        changed by hand for that one run).
      - row powerdown_current
 
-3 Findings of the First-Cut Review
-==================================
+3 Findings of the First-Cut and Changed-Plan Reviews
+====================================================
 
 The first cut of the whole macro was reviewed by reading its netlists and
 benches and by rerunning its decks, some of them with the start-up fault
@@ -264,6 +264,97 @@ that covers it.
        core_offset_sigma and phase_margin, faults no_startup_active_current
        and no_startup_buffer_offset, the known answers of
        tests/test_measures.py, section 3.1
+
+The findings on the circuit are listed below in the same form. The rows
+named stand in signoff/tsense.toml as project rows, and every figure comes
+from the sign-off run (``signoff run signoff/tsense.toml``) on the
+extracted buffer, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC5
+     - The buffer's folded cascodes leave saturation when hot: -0.17 V of
+       Vds - Vdsat on the NMOS cascodes and -0.10 V on the PMOS cascodes at
+       fast_hot, -0.18 V at ff, 3.0 V and 125 degC, because fixed cascode
+       gates and PTAT sink overdrive move apart with temperature.
+     - serious
+     - Cascode gates from replicas that track temperature: a triode sink
+       replica under a dense cascode replica for vnc, a triode mirror
+       replica under a dense cascode replica for vpc. The operating-point
+       bench margin reads Vds - Vdsat of every device that must saturate,
+       found by its nets so that it also reads the extracted buffer.
+     - project row saturation_margin (at least 100 mV at every corner at
+       3.0 and 3.6 V), tests/test_margin.py
+   * - FC6
+     - The disabled macro loads the shared bus with 10 to 11 pF through its
+       Miller capacitors, couples the supply ramp onto a floating bus and
+       kicks it by -40 to -56 mV when disabled.
+     - serious
+     - A full transmission gate between the output and each Miller
+       capacitor opens while en is low. The free plates are held at vss,
+       the output gates at the rails.
+     - project rows disabled_leakage, disabled_capacitance and
+       disabled_charge at every corner, the bench disabled with its kick
+       record, tests/test_disabled.py
+   * - FC7
+     - The output quiescent current follows the PTAT bias (25 to 56 uA)
+       and the supply draws 227 uA at fast_hot, while the comments state
+       35 uA.
+     - moderate
+     - The quiescent current is left PTAT. The README states it, and the
+       supply current, at each corner, from the margin bench's records.
+     - the margin bench's records output_pmos_ua and supply_ua
+   * - FC8
+     - The core's PMOS mirror has 88 mV of margin at slow_cold, and the
+       start-up source gives 44.6 uA at slow_cold and 25.3 uA at ff, 3.0 V,
+       125 degC against the 50 uA of its comment.
+     - moderate
+     - Wider NMOS cascodes in the core and a retuned cascode replica give
+       the mirror more than 100 mV. The size comments state the measured
+       operating points, the start-up source as 22 to 61 uA.
+     - project row saturation_margin, the margin bench's startup_peak_ua
+       record
+   * - FC9
+     - The core overshoots at wake-up: its current peaks above its final
+       value and the tap and the output rise above their final values
+       before they settle.
+     - moderate
+     - The peaks are stated in the README at each corner. The start-up
+       branch is unchanged.
+     - the margin bench's records, row wakeup
+   * - CP1
+     - A Miller switch on the gate side leaves the capacitor's free plate
+       following the bus with its stored voltage, so a bus driven to vdd or
+       0 V forward-biases the switch's junctions.
+     - serious
+     - The switch is a full transmission gate on the bus side, and the
+       free plate is held at vss while disabled.
+     - project rows disabled_charge and disabled_leakage
+   * - CP2
+     - No cascode bias gives both NMOS fold devices 100 mV under the output
+       NMOS's Vgs of about 0.70 V at ff and 125 degC.
+     - serious
+     - Sinks three times wider at L = 8 um and cascodes of 48 um, with the
+       output NMOS at L = 2.5 um, which lifts gate_n by about 0.1 V at
+       fast_hot. The larger gate area on ibp is covered by the wake-up row.
+     - project row saturation_margin, rows wakeup and phase_margin
+   * - CP4
+     - A single-device switch stops conducting over part of the gate's
+       range, and enabling with both capacitors discharged could turn both
+       output devices on before the bias exists.
+     - minor
+     - Full transmission gates. The plates held at vss keep the output
+       PMOS off at the enable edge. The supply current after the en edge is
+       recorded by the disabled bench.
+     - the disabled bench's records, project row saturation_margin at 3.0
+       and 3.6 V
 
 3.1 Runs with the Start-Up Fault
 --------------------------------

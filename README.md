@@ -4,7 +4,7 @@
 
 tsense is a temperature sensor macro for a processor's thermal loop, built on the IHP SG13G2 PDK. It wakes on an enable pin and drives 4.000 mV/K, referred to absolute zero (0.9326 V at −40 °C to 1.5926 V at 125 °C), onto a shared analog monitor bus that an on-die SAR ADC samples. The bus carries 10 pF of wire and a 2 pF sampling capacitor. While the macro is disabled its output is high impedance. One gain trim at 60 °C sets it to ±3 °C from −40 to 125 °C.
 
-A 1:8 pair of diode-connected npn13G2 transistors (8 units against 64, each a separate instance) gives ΔVbe, which an NMOS pair with cascoded drains forces across R1. A cascoded PMOS mirror copies the resulting PTAT current into a string of 477 short rppd units, and a 6-level tree of transmission gates hands one of 64 taps to a unity-gain class-AB buffer. The npn13G2 emission coefficient rises with temperature, so ΔVbe/T rises 2.8 % from −40 to 125 °C (design run `make dr1`, doc/design_runs.md). R1 is one long rppd unit and the string is made of short units, whose head resistance has a different temperature coefficient, so the string-to-R1 ratio falls by about as much and the output at a fixed code stays within 0.05 °C of a straight line.
+A 1:8 pair of diode-connected npn13G2 transistors (8 units against 64, each a separate instance) gives ΔVbe, which an NMOS pair with cascoded drains forces across R1. A cascoded PMOS mirror copies the resulting PTAT current into a string of 477 short rppd units, and a 6-level tree of transmission gates hands one of 64 taps to a unity-gain class-AB buffer. The buffer's folded cascodes are biased from replicas that track temperature, and each Miller capacitor reaches the output through a transmission gate that opens while the macro is disabled, so a disabled macro shows the shared bus only switch and drain junctions. The buffer is drawn by a script (build/gds/buffer.gds, shown in doc/buffer_layout.png), and every row of the macro simulates its Magic extraction. The npn13G2 emission coefficient rises with temperature, so ΔVbe/T rises 2.8 % from −40 to 125 °C (design run `make dr1`, doc/design_runs.md). R1 is one long rppd unit and the string is made of short units, whose head resistance has a different temperature coefficient, so the string-to-R1 ratio falls by about as much and the output at a fixed code stays within 0.05 °C of a straight line.
 
 The block diagram is shown below.
 
@@ -25,8 +25,9 @@ The blocks are listed below.
 | ptat_core   | circuits/ptat_core.sp   | npn pair, NMOS pair with cascodes, R1, PMOS cascode mirror and its bias, output branch, start-up branch, power-down switches |
 | trim_string | circuits/trim_string.sp | rppd string, transmission-gate tree, trim inverters (typed out by scripts/gen_trim_string.py) |
 | bias        | circuits/bias.sp        | enable buffer, PTAT bias currents for the buffer, power-down switches |
-| buffer      | circuits/buffer.sp      | PMOS input pair, folded cascode, floating class-AB control, push-pull output, Miller compensation with nulling resistors, disable switches |
-| tsense      | circuits/tsense.sp      | top level with the unity feedback wire from vout to the buffer's inn |
+| buffer      | circuits/buffer.sp      | PMOS input pair, folded cascode with replica cascode bias, floating class-AB control, push-pull output, Miller compensation with nulling resistors and bus-side transmission gates, disable switches (drawn by scripts/draw_buffer.py) |
+| tsense_open | circuits/tsense.sp      | the four blocks with their wire load estimates, the buffer's inn a pin |
+| tsense      | circuits/tsense.sp      | top level, tsense_open with the unity feedback wire from vout to inn |
 
 ## 2 Pins
 

@@ -90,3 +90,7 @@ The block has not been run with the real core and buffer, with mismatch samples,
 ### 4.6 Load on ibp
 
 The buffer's sinks are three times wider than in the first cut, so ibp now carries about 1450 µm² of gate, against 440 µm². Run in the macro at fast_hot (the wakeup bench's deck with ibp saved), ibp rises from 0.13 V to 0.78 V between 0.4 and 0.6 µs after the en edge, once the core current has risen, and the wakeup row is met (1.77 µs at fast_hot). The bias block is unchanged.
+
+### 4.7 Enable drivers too fast at ff and −40 °C
+
+At the fast corner and −40 °C the enable drivers (L = 0.6 µm) switched the enable lines fast enough that ngspice stopped with a timestep too small at the en edge in most mismatch samples of the trim bench. The drivers now have L = 2 µm, which slows the edges on en_i and enb_i and the current that charges them (integration notes, section 2.15).

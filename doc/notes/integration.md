@@ -63,3 +63,11 @@ With the start-up branch removed, the wakeup bench at slow_cold and the startup 
 ### 2.14 Control-language pitfalls in the checked measurements
 
 Four behaviours of ngspice's control language were met while the checks were written, each in a known-answer deck of tests/cases. A comparison passed bare as an argument of a user function (`checked(5, one gt 0, 1000)`) makes ngspice miscount the arguments, so such arguments stand in parentheses. A `meas ac ... find ... at=` a frequency of 1e99 crashed ngspice (exit 139), so the loop margin looks up a missed crossing at 0 Hz, where the measure fails cleanly. A `meas tran ... avg` over a window past the end of the run returned 0 with no error, so the supply bench replaces such an average by the unmeasured value. A vector set after the operating point is not visible after the ac analysis, which opens a plot of its own, so the loop bench passes part_failed to the margin as a variable.
+
+### 2.15 Timestep too small at the enable edge at fast_hot and −40 °C
+
+After the buffer gained its Miller switches and replica cascode bias, the trim bench stopped with a timestep too small on the first Q1 unit or on vdd, 10 ns into the en edge, at −40 °C at the fast_hot corner, in the nominal run and 16 of its 20 mismatch samples (sign-off run on the extracted buffer). The other corners and temperatures ran. The failing transient of sample 5, rerun by hand, passed with reltol=5e-5, with trapezoidal integration or with a 100 ns en edge, and each gave the same output within 0.1 µV (0.93290 V), so the circuit settles where it should. A dump of the failed run showed the bias block's enable chain switching at that instant, its inner nodes moving 0.8 V in 60 ps at ff and −40 °C, as the drivers charged the enable lines. Halving reltol in the trim bench alone still left 8 of the 20 samples failing. The four drivers of en_i and enb_i now have L = 2 µm instead of 0.6 µm, which slows the edges on the enable lines and the current that charges them, and sample 5 and the whole fast_hot trim run then pass at the project's reltol.
+
+### 2.16 Output not settled at the first reading at fast_hot and cold
+
+Once the trim bench ran at fast_hot through −40 °C, 6 of its 20 mismatch samples failed the max − min check of the first reading at −40, −15 or 10 °C: the output moved 0.20 to 0.25 mV in the 0.5 µs before the reading, 5 µs after the en edge. Sample 15, rerun by hand at −40 °C to 20 µs, lay within 0.13 mV of its final value from 4.5 µs after the edge, moved by about 0.17 mV between 4.5 and 5 µs after it, and stayed within 2 µV from 6 µs on. The wake-up row's band of 2 mV is met well before. The first reading now waits 7 µs after the en edge, and the settling bound of 0.2 mV is kept.
