@@ -360,8 +360,13 @@ extracted buffer, with the other blocks as schematics.
 --------------------------------
 
 The runs below were made on a copy of the project with
-tests/faults/no_startup.patch applied, on the schematic, each from the
-copy's root. Each figure fails its row.
+tests/faults/no_startup.patch applied, each from the copy's root. The four
+wakeup and startup runs are of the present design, with the buffer
+extracted from its layout (``make layout`` in the copy first). The last
+three were made before the buffer repairs, on the schematic. The sign-off
+run's faults check plants the same patch against function_typical, wakeup,
+startup, active_current and buffer_offset_sigma on the present design, and
+each row fails there. Each figure below fails its row.
 
 .. list-table::
    :header-rows: 1
@@ -370,14 +375,14 @@ copy's root. Each figure fails its row.
    * - Command
      - Figure
    * - ``signoff sim signoff/tsense.toml wakeup --corner slow_cold``
-     - settle_us = 1000 (output -0.85 mV, -0.51 nV across R1)
+     - settle_us = 1000 (output 15.2 mV, -0.5 nV across R1)
    * - ``signoff sim signoff/tsense.toml wakeup --corner fast_hot``
-     - settle_us = 1000 (output 2.4 mV, 0.67 uV across R1)
+     - settle_us = 1000 (output 20.1 mV, 2.3 uV across R1)
    * - ``signoff sim signoff/tsense.toml startup --corner slow_cold``
-     - settle_us = 1000 (output 1.406 V, 1.0 to 1.1 nV across R1)
+     - settle_us = 1000 (output 1.604 V, 1.2 nV across R1)
    * - ``signoff sim signoff/tsense.toml startup --corner fast_hot``
-     - settle_us = 1000 (output 1.703 to 1.708 V, inside the line window,
-       7.7 to 9.3 uV across R1)
+     - settle_us = 1000 (output 1.977 to 1.998 V, 8.9 to 10.7 uV across
+       R1)
    * - ``signoff sim signoff/tsense.toml supply --corner tt``
      - active_ua = 1000, off_na = 1000
    * - ``signoff sim signoff/tsense.toml buffer_offset --corner tt

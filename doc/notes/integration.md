@@ -71,3 +71,7 @@ After the buffer gained its Miller switches and replica cascode bias, the trim b
 ### 2.16 Output not settled at the first reading at fast_hot and cold
 
 Once the trim bench ran at fast_hot through −40 °C, 6 of its 20 mismatch samples failed the max − min check of the first reading at −40, −15 or 10 °C: the output moved 0.20 to 0.25 mV in the 0.5 µs before the reading, 5 µs after the en edge. Sample 15, rerun by hand at −40 °C to 20 µs, lay within 0.13 mV of its final value from 4.5 µs after the edge, moved by about 0.17 mV between 4.5 and 5 µs after it, and stayed within 2 µV from 6 µs on. The wake-up row's band of 2 mV is met well before. The first reading now waits 7 µs after the en edge, and the settling bound of 0.2 mV is kept.
+
+### 2.17 Loop bench's pseudo-transient at −40 °C
+
+With the slower enable drivers of section 2.15, the loop bench's pseudo-transient (optran) stopped with a timestep too small on the first Q1 unit at slow_cold, and at the crossing corner with ss transistors and bcs passives, at both bus loads. Its step of 20 ns, then 50 ns, 100 ns and 200 ns each failed at one or more of the sixteen cases of the three sign-off corners and five crossing corners at 10 and 20 pF, while 30 ns passed the case that was tried and 40 ns passed all sixteen (runs of the loop decks by hand, with only the optran line changed). Every run that finished gave the same margin to 0.01°, so the step changes only the path to the operating point. The loop bench now uses 40 ns. The failure lies in ngspice's pseudo-transient from all nodes at 0 V, whose path the VBIC model of the npn units makes fragile in the cold, and a later change to the circuit can bring it back.
