@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tsense.checks import expected_r1_volts, off_follow, off_ptat  # noqa: E402
+from tsense.harness import macro_deck  # noqa: E402
 from tsense.session import Session, SimulationError  # noqa: E402
 
 TON_US     = 2.0
@@ -196,22 +197,8 @@ def failure(across, temp_c, out, tap):
 # Bench
 # ---------------------------------------------------------------------------
 def deck(header, netlist, vdd, probes):
-    return "\n".join([
-        "* tsense margin bench",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/tsense.sp",
-        f".include {ROOT}/benches/harness.inc",
-        f".param vdd = {vdd}",
-        f"ven enh 0 pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
-        "ren enh en 1k",
-        "cwire vout 0 10p",
-        "csamp vout 0 2p",
-        ".ic v(vout) = 0",
-        ".save " + " ".join(CHECKS),
-        *[f".save {name}[vds] {name}[vdss] {name}[ids]" for name in probes],
-        ".end",
-    ])
+    saves = [".save " + " ".join(CHECKS)] + [f".save {name}[vds] {name}[vdss] {name}[ids]" for name in probes]
+    return macro_deck("tsense margin bench", header, netlist, vdd, TON_US, saves, extra=[".ic v(vout) = 0"])
 
 
 def main():

@@ -32,6 +32,7 @@ sys.path.insert(0, str(ROOT))
 
 from tsense import trim                      # noqa: E402
 from tsense.checks import expected_r1_volts, off_follow, off_ptat  # noqa: E402
+from tsense.harness import macro_deck  # noqa: E402
 from tsense.session import Session, SimulationError  # noqa: E402
 
 TRIM_TEMP_C    = 60.0
@@ -50,20 +51,7 @@ PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)",
 
 
 def deck(header, netlist, vdd):
-    return "\n".join([
-        "* tsense trim bench",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/tsense.sp",
-        f".include {ROOT}/benches/harness.inc",
-        f".param vdd = {vdd}",
-        f"ven enh 0 pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
-        "ren enh en 1k",
-        "cwire vout 0 10p",
-        "csamp vout 0 2p",
-        ".save " + " ".join(PROBES),
-        ".end",
-    ])
+    return macro_deck("tsense trim bench", header, netlist, vdd, TON_US, [".save " + " ".join(PROBES)])
 
 
 def at(times, values, time):

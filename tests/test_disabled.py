@@ -4,32 +4,14 @@
 """ngspice must be on PATH. Without it these tests fail, they are not skipped."""
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-CASES  = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+from spice_cases import run
+
 VDD    = 3.3
 LOAD_F = 0.5e-12
 LOAD_R = 100e6
-
-
-def run(name):
-    """Runs one case deck and returns (figures, log)."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    result = subprocess.run([ngspice, "-b", name], cwd=CASES, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, log
 
 
 # capacitor

@@ -4,30 +4,12 @@
 """ngspice must be on PATH. Without it these tests fail, they are not skipped."""
 
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+from spice_cases import run
+
 TAU_US = 1.0
-
-
-def run(name):
-    """Runs one case deck and returns (figures, log)."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    result = subprocess.run([ngspice, "-b", name], cwd=CASES, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, log
 
 
 # settling

@@ -82,57 +82,78 @@ At tt the trimmed output and its error are listed below (from `make main`, the t
 
 The code stays at 32 at tt, since the error of −0.22 °C at 60 °C is less than half a code step.
 
-## 4 Use
+## 4 Layout
+
+LAYOUT_PLACEHOLDER
+
+## 5 Use
 
 The project needs the `signoff` command of this machine, which runs the benches and judges them. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. Two commands do all the set-up on a fresh machine:
 
 ```
 make main    # the whole macro at typical, trimmed at 60 degC: output and error against temperature
-make test    # unit tests, then signoff run signoff/tsense.toml
+make test    # the buffer drawn, its rule check, unit tests, then signoff run of signoff/buffer.toml and signoff/tsense.toml
 ```
 
-The main job prints a table of the output and its error at eight temperatures and three supplies. The test command is what CI runs (.ci/run), after it installs what it uses. Other targets are listed below.
+The main job prints a table of the output and its error at eight temperatures and three supplies. The test command is what CI runs (.ci/run), after it installs what it uses. Both sign-off configurations run whole even when the first fails. Other targets are listed below.
 
-| Target      | What it does |
-|-------------|--------------|
-| make gmid   | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
-| make strings| types out circuits/trim_string.sp again |
-| make dr1    | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
-| make dr8    | design run: NMOS pair drains and source difference at −40, 60 and 125 °C, 3.0 and 3.6 V, at each corner |
+| Target         | What it does |
+|----------------|--------------|
+| make layout    | draws the buffer as build/gds/buffer.gds (scripts/draw_buffer.py, kit PCells made in $PYTHON_EXE) |
+| make rules     | measures rule LU.b and the wide-metal spacing rules on the drawn buffer (scripts/check_rules.py) |
+| make buffer    | signoff run signoff/buffer.toml alone |
+| make picture   | redraws doc/buffer_layout.png from the layout (scripts/plot_layout.py) |
+| make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
+| make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
+| make strings   | types out circuits/trim_string.sp again |
+| make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
+| make dr8       | design run: NMOS pair drains and source difference at −40, 60 and 125 °C, 3.0 and 3.6 V, at each corner |
 
-## 5 Tests
+## 6 Tests
 
 The unit tests (`make unit`, part of `make test`) are listed below.
 
 | File | What it tests |
 |------|---------------|
 | tests/test_trim.py | the production trim module: the nominal line, readings whole steps high and low in both orders, clamping at 0 and 63, garbled readings that must raise |
-| tests/test_trim_bench.py | the trim bench's own measurements: interpolation, the settling and operating-point checks, the worst error and supply shift picked in both orders, garbled readings |
-| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases |
+| tests/test_trim_bench.py | the trim bench's own measurements: interpolation, the max − min settling window, the core and follower checks, the worst error and supply shift picked in both orders, garbled readings |
+| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases, among them the floating outputs of a dead core at −40 and 125 °C |
+| tests/test_margin.py | the margin bench's matching of devices to roles by their nets (schematic and extracted netlists), the smallest margin and its device in both orders, garbled netlists |
+| tests/test_disabled.py | the disabled bench's leakage, capacitance and charge measurements on a resistor and a capacitor with known answers, garbled input |
+| tests/test_rules.py | the rule script on small GDS cases that the test writes: each rule met and missed by a small amount, the worst picked in both orders, missing and garbled files |
 | tests/test_generated.py | circuits/trim_string.sp equals what its generator writes, with the right unit and gate counts |
 
-The planted fault tests/faults/no_startup.patch, a deliberate test bug that removes the core's start-up branch, is a [[fault]] entry of signoff/tsense.toml: the sign-off run applies it to a copy and requires function_typical to fail.
+The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
-## 6 Production Trim
+| Patch | Fault | Must fail |
+|-------|-------|-----------|
+| tests/faults/no_startup.patch | the core's start-up branch is removed | function_typical, wakeup, startup, active_current and buffer_offset_sigma (five entries of signoff/tsense.toml) |
+| tests/faults/vdd_ties.patch | the layout script wires the buffer's substrate ties to vdd | lvs of signoff/buffer.toml |
+
+## 7 Production Trim
 
 The module tsense/trim.py turns one output reading at a known die temperature into a code. The output is I_PTAT·R_unit·(414 + code), so the code that puts the reading on the nominal line is (414 + k)·V_line(T)/V_measured − 414 for a reading taken at code k, rounded and clamped to 0 to 63. A clamped result is reported as such, and a reading that is not a positive finite voltage, or a temperature outside −40 to 125 °C, raises an error. From the command line: `python3 -m tsense.trim 1.3326 60 --code 32`.
 
-## 7 Simulation Conditions
+## 8 Simulation Conditions
 
-Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. The trim bench moves the supply to the other ends of its range in 1 µs and reads the output 4 µs later. The reasons are given in doc/notes/integration.md.
+Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads the output 7 µs after the en edge, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. The loop benches take their operating point from a pseudo-transient. The reasons are given in doc/notes/integration.md.
 
-## 8 Limitations
+## 9 Limitations
 
 - Gates driven to 3.6 V exceed the 3.3 V maximum of the process specification.
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
-- A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
-- The buffer is not drawn yet, so no figure comes from an extracted layout, and there is no Verilog-A model yet. Both are listed in signoff/pending.
+- A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
+- Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and the macro's area is not known.
+- There is no Verilog-A model yet, so model_agreement is not measured. It stands in signoff/pending with the other parts still to come.
+- The loop benches' pseudo-transient from all nodes at 0 V is fragile in the cold, and its step was chosen by runs (integration notes, section 2.17).
 
-## 9 Documents
+## 10 Documents
 
 | Document | Contents |
 |----------|----------|
-| doc/design_review.rst | findings of the plan reviews, with the test or run that covers each |
+| doc/design_review.rst | findings of the plan reviews and of the first-cut review, with the test or run that covers each |
+| doc/crossings.md | the block benches at the corner crossings, with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
-| doc/notes/*.md | block notes and the design failures met, with cause and fix |
+| doc/notes/*.md | block notes, the layout notes and the design failures met, with cause and fix |
+| doc/buffer_layout.png | the drawn buffer (scripts/plot_layout.py) |
 | doc/gmid_tables.md | gm/ID tables (generated by scripts/gmid.py) |

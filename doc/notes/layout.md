@@ -12,6 +12,7 @@ The placement styles are listed below.
 |-------|-----------|
 | plain | the fingers of each instance in turn |
 | interdigit | fingers of the instances alternated (A B A B), with one dummy at each end |
+| interdigit2 | the same in two lines, half of each instance's fingers a line, the second line in the other order |
 | centroid | two rows, A B B A and B A A B, with one dummy at each end of each row |
 
 A dummy has the width and length of its neighbour, and its gate, source and drain are tied to the group's bulk net, so LVS drops it. Every group in a PMOS row gets its own NWell, 0.9 µm beyond its devices, and NWell ties on its bulk net (the input pair sits in a well on tail). Ties stand at both ends of each group and after every 24 µm of devices, which keeps every N+ area within LU.b and every P+ area within LU.a. Each MOS row is covered by one ThickGateOx rectangle.
@@ -23,14 +24,17 @@ The rows are listed below from the bottom of the cell up.
 | Row | Groups |
 |-----|--------|
 | output_n | xoutn, interdigitated with dummies |
-| sinks | xsinkl and xsinkr, interdigitated with dummies |
-| cascode_n | xcasnl and xcasnr interdigitated with dummies; bias diodes; class-AB NMOS; NMOS power-down switches |
+| sinks, sinks_1 | xsinkl and xsinkr in two lines, interdigitated with dummies, the second line in the other order |
+| cascode_n | xcasnl and xcasnr interdigitated with dummies; the NMOS halves of the Miller switches |
+| bias_n | NMOS reference diode, cascode bias sources and the sink replica |
+| stack_n | class-AB NMOS stack and floating NMOS; NMOS power-down switches and plate clamps |
 | passives | xccp, xrzp, xrzn, xccn, mirrored about the centre |
-| floating | xd2p, xabp, xrabp, each in its own NWell |
+| floating | xd2p, xabp, xrabp, each in its own NWell; the PMOS halves of the Miller switches |
 | cascode_p | xcaspl and xcaspr, interdigitated with dummies |
 | mirror | xtopl and xtopr, interdigitated with dummies |
 | pair, pair_1 | xinp and xinn in a common-centroid array with dummies |
-| tail | xtail with dummies; PMOS bias diodes and mirrors; PMOS power-down switches |
+| tail | xtail with dummies |
+| bias_p | PMOS bias diodes, mirrors and the mirror replica; PMOS power-down switches |
 | output_p | xoutp, interdigitated with dummies |
 
 A new device is drawn by adding its instance name to a group of the ROWS table at the head of the script, or a new group or row. The script stops with an error when an instance of the subcircuit is placed twice or not at all, when a group mixes bulk nets, and when a common-centroid pair does not have a multiple of four fingers each. New nets need no entry, since channels, tracks and trunks follow from the netlist. A model other than sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim needs a branch in units_of and its own terminal and drawing functions.
