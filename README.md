@@ -43,48 +43,93 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` (the README's test command), on the schematic with estimated wire loads. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in a run of .ci/run (the README's test command) on a clean clone of this change. Every row simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for each of them. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
+| Row | Limit | Worst | Where | Corners | Source | Status |
+|-----|-------|-------|-------|---------|--------|--------|
+| function_typical: trimmed error, no mismatch | ≤ 3 °C | 0.32 °C | tt | tt | extracted buffer | met |
+| function_corners: trimmed error, no mismatch | ≤ 3 °C | 0.83 °C | fast_hot | all three | extracted buffer | met |
+| temperature_error: trimmed error with mismatch | ≤ 3 °C | 1.36 °C | slow_cold, seed 9 | all three, 20 seeds | extracted buffer | met |
+| temperature_error_stretch | ≤ 1.5 °C | 1.36 °C | slow_cold, seed 9 | all three, 20 seeds | extracted buffer | met (stretch) |
+| core_offset_sigma: core offset referred to ΔVbe | σ ≤ 0.3 mV | σ = 0.217 mV | tt | tt, 30 seeds | extracted buffer | met |
+| buffer_offset_sigma: vout − vtap in the macro | σ ≤ 2 mV | σ = 1.52 mV | tt | tt, 30 seeds | extracted buffer | met |
+| wakeup: en to within 0.5 °C, bus from 0 V | ≤ 5 µs | 1.85 µs | slow_cold | all three | extracted buffer | met |
+| wakeup_stretch | ≤ 2 µs | 1.85 µs | slow_cold | all three | extracted buffer | met (stretch) |
+| kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.25 µs | slow_cold | all three | extracted buffer | met |
+| phase_margin: buffer loop in the macro, 10 and 20 pF bus | ≥ 55° | 61.8° | fast_hot, 20 pF | all three | extracted buffer | met |
+| startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.57 µs | slow_cold | all three | extracted buffer | met |
+| active_current | ≤ 180 µA | 153.2 µA | tt | tt | extracted buffer | met |
+| powerdown_current: bus held at 0 V | ≤ 200 nA | 19.8 nA | fast_hot | fast_hot | extracted buffer | met |
+| model_agreement: Verilog-A model against transistors | ≤ 0.5 °C | none | | tt | model | not measured, pending |
+| buffer_phase_margin: the buffer alone, 10 and 20 pF bus (signoff/buffer.toml) | ≥ 55° | 60.5° | fast_hot, 20 pF | all three | extracted buffer | met |
+
+The project's own rows, held in signoff/tsense.toml, are listed below with the same sources.
+
 | Row | Limit | Worst | Where | Corners | Status |
 |-----|-------|-------|-------|---------|--------|
-| function_typical: trimmed error, no mismatch | ≤ 3 °C | 0.31 °C | tt | tt | met |
-| function_corners: trimmed error, no mismatch | ≤ 3 °C | 0.80 °C | fast_hot | all three | met |
-| temperature_error: trimmed error with mismatch | ≤ 3 °C | 1.40 °C | slow_cold, seed 10 | all three, 20 seeds | met |
-| temperature_error_stretch | ≤ 1.5 °C | 1.40 °C | slow_cold, seed 10 | all three, 20 seeds | met (stretch) |
-| supply_shift: output shift from 3.0 to 3.6 V after trim (project row) | ≤ 0.25 °C | 0.16 °C | slow_cold, seed 10 | all three, 20 seeds | met |
-| core_offset_sigma: core offset referred to ΔVbe | σ ≤ 0.3 mV | σ = 0.217 mV | tt | tt, 30 seeds | met |
-| buffer_offset_sigma: buffer input offset | σ ≤ 2 mV | σ = 1.57 mV | tt | tt, 30 seeds | met |
-| wakeup: en to within 0.5 °C, bus from 0 V | ≤ 5 µs | 1.86 µs | slow_cold | all three | met |
-| wakeup_stretch | ≤ 2 µs | 1.86 µs | slow_cold | all three | met (stretch) |
-| kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.26 µs | slow_cold | all three | met |
-| phase_margin: buffer loop, 10 and 20 pF bus | ≥ 55° | 65.2° | fast_hot, 20 pF | all three | met |
-| startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.56 µs | slow_cold | all three | met |
-| active_current | ≤ 180 µA | 154.0 µA | tt | tt | met |
-| powerdown_current: bus held at 0 V | ≤ 200 nA | 19.3 nA | fast_hot | fast_hot | met |
-| model_agreement: Verilog-A model against transistors | ≤ 0.5 °C | none | | tt | not measured, pending |
+| supply_shift: output shift when the supply moves to 3.0 or 3.6 V after trim | ≤ 0.25 °C | 0.248 °C | slow_cold, seed 10 | all three, 20 seeds | met |
+| saturation_margin: smallest Vds − Vdsat of the devices that must saturate | ≥ 100 mV | 109.6 mV | slow_cold, 3.0 V, core NMOS pair | all three, at 3.0 and 3.6 V | met |
+| disabled_leakage: DC current into vout with the bus at 0 V, 1.6 V and vdd | ≤ 10 nA | 4.51 nA | fast_hot | all three | met |
+| disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.386 pF | fast_hot | all three | met |
+| disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.398 pF | fast_hot | all three | met |
 
-The sign-off run ends SIGNOFF OPEN, not PASS, because the model is not written yet and the buffer is not drawn, and signoff/pending lists both with the other parts still to come. Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.9 °C (fast_hot). The whole CI run (.ci/run, with set-up and unit tests) took 16 minutes (960 s) on 8 cores.
+The sign-off run of signoff/buffer.toml ends SIGNOFF PASS. The run of signoff/tsense.toml ends SIGNOFF OPEN, not PASS, because the Verilog-A model is not written yet, and signoff/pending lists it with the other parts still to come. The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The whole CI run (.ci/run, with set-up, layout, rule check, unit tests and both sign-off runs) took 37 minutes (2241 s) on 8 cores, above the 30 minutes aimed at. The spec check of signoff/tsense.toml, dominated by the 63 trim runs on the extracted buffer, took 31 minutes of it and the planted faults 6 minutes.
 
-At tt the trimmed output and its error are listed below (from `make main`, the trim bench at tt without mismatch, schematic).
+The output quiescent current follows the PTAT bias, and the supply current with it. The figures below come from the margin bench of the same run, at the end of a start-up transient without mismatch.
+
+| Corner | Output quiescent current, 3.0 / 3.6 V | Supply current, 3.0 / 3.6 V |
+|--------|---------------------------------------|-----------------------------|
+| tt | 35.6 / 37.3 µA | 152.0 / 154.4 µA |
+| slow_cold | 25.0 / 26.5 µA | 107.3 / 109.5 µA |
+| fast_hot | 52.0 / 54.0 µA | 222.8 / 225.4 µA |
+
+The core overshoots at wake-up before it settles, and the tap and the output with it. The peaks below come from the margin bench of the same run, with the bus of 10 pF and 2 pF starting at 0 V. The supply peak is drawn about 11 ns after the en edge, while the enable lines charge.
+
+| Corner, supply | Core current, peak over final | vtap peak | vout peak | Supply peak |
+|----------------|-------------------------------|-----------|-----------|-------------|
+| tt, 3.0 / 3.6 V | 2.83 / 3.77 | 2.41 / 2.90 V | 1.248 / 1.238 V | 458 / 671 µA |
+| slow_cold, 3.0 / 3.6 V | 3.92 / 5.77 | 2.47 / 3.00 V | 0.951 / 0.952 V | 521 / 766 µA |
+| fast_hot, 3.0 / 3.6 V | 1.84 / 2.22 | 2.31 / 2.70 V | 1.679 / 1.669 V | 386 / 566 µA |
+
+The disabled bench of the same run records the bus as other drivers see it. When the enabled macro is disabled with the bus floating on 12 pF, the bus steps by −26.8 mV at tt, −22.8 mV at slow_cold and −27.6 mV at fast_hot. The largest supply current from 50 ns to 2 µs after the en edge is 259, 197 and 278 µA.
+
+At tt the trimmed output and its error are listed below (the trim bench at tt without mismatch in the same run, which `make main` repeats).
 
 | T (°C) | vout at 3.3 V (V) | Error at 3.0 / 3.3 / 3.6 V (°C) |
 |--------|-------------------|---------------------------------|
-| −40    | 0.93147           | −0.310 / −0.283 / −0.257        |
-| −15    | 1.03159           | −0.277 / −0.251 / −0.228        |
-| 10     | 1.13169           | −0.251 / −0.227 / −0.205        |
-| 35     | 1.23174           | −0.238 / −0.215 / −0.194        |
-| 60     | 1.33173           | −0.239 / −0.217 / −0.198        |
-| 85     | 1.43166           | −0.256 / −0.236 / −0.217        |
-| 110    | 1.53159           | −0.274 / −0.253 / −0.235        |
-| 125    | 1.59171           | −0.246 / −0.223 / −0.203        |
+| −40    | 0.93141           | −0.319 / −0.298 / −0.278        |
+| −15    | 1.03153           | −0.287 / −0.267 / −0.249        |
+| 10     | 1.13162           | −0.262 / −0.244 / −0.227        |
+| 35     | 1.23167           | −0.250 / −0.233 / −0.217        |
+| 60     | 1.33165           | −0.253 / −0.237 / −0.222        |
+| 85     | 1.43157           | −0.272 / −0.257 / −0.242        |
+| 110    | 1.53149           | −0.294 / −0.278 / −0.263        |
+| 125    | 1.59159           | −0.271 / −0.252 / −0.235        |
 
-The code stays at 32 at tt, since the error of −0.22 °C at 60 °C is less than half a code step.
+The code stays at 32 at tt, since the error of −0.24 °C at 60 °C is less than half a code step.
 
 ## 4 Layout
 
-LAYOUT_PLACEHOLDER
+The buffer is drawn by scripts/draw_buffer.py with the kit's PCells, one finger a cell, in rows with a routing channel on each side: the input pair as a common-centroid array with dummies, the sinks, cascodes, mirrors and output devices interdigitated with dummies, the Miller capacitors and nulling resistors mirrored about the centre, and substrate and NWell ties every 24 µm. The placement, wiring and design failures of the layout are described in doc/notes/layout.md. The figures below come from the sign-off run of signoff/buffer.toml in the CI run of this change (SIGNOFF PASS), and from `make rules` in the same run.
+
+| Figure | Value |
+|--------|-------|
+| Cell | 169.4 × 319.9 µm (54187 µm²) |
+| KLayout DRC, kit deck | 0 violations (density and antenna rules not run) |
+| netgen LVS against circuits/buffer.sp | match |
+| Extracted wiring capacitance (Magic, capacitance only) | 2404 fF |
+| LU.b, worst distance from N+ to a substrate tie | 11.27 µm (limit 20 µm) |
+| Wide-metal spacing, smallest margin | 6.40 µm (M5.f, between the capacitor plates) |
+
+The row buffer_phase_margin of the extracted buffer alone (bench buffer_loop, bias lines fed from 5 µA sources with 10 MΩ in parallel, inp at 1.2 V) is listed below.
+
+| Corner | 10 pF bus | 20 pF bus | Unity-gain frequency, 20 pF |
+|--------|-----------|-----------|-----------------------------|
+| tt | 80.5° | 68.3° | 2.40 MHz |
+| slow_cold | 88.2° | 75.6° | 2.61 MHz |
+| fast_hot | 72.4° | 60.5° | 2.11 MHz |
 
 ## 5 Use
 

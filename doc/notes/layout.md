@@ -54,27 +54,26 @@ The worst LU.b point is found by branch and bound over rectangles, to 0.5 nm. Th
 
 ## 4 Results
 
-The figures below come from `signoff run signoff/buffer.toml -j 2` on the extracted layout (Magic, capacitance only) and from `make rules`.
+The figures below come from the sign-off run of signoff/buffer.toml in the CI run of this change, on the extracted layout (Magic, capacitance only), and from `make rules` in the same run. The run ends SIGNOFF PASS.
 
 | Check | Result |
 |-------|--------|
 | KLayout DRC | 0 violations |
-| LVS | fails only because circuits/buffer.sp still holds the five wire load capacitors (cwout, cwgp, cwgn, cwbp, cwbn), which are ideal elements |
-| LVS against a copy of circuits/buffer.sp without those five lines | match |
-| Extracted wiring capacitance | 1538 fF |
-| Cell size | 147.6 × 247.3 µm (36489 µm²) |
-| lu_b_worst_um | 12.56 µm |
+| LVS | match |
+| Extracted wiring capacitance | 2404 fF |
+| Cell size | 169.4 × 319.9 µm (54187 µm²) |
+| lu_b_worst_um | 11.27 µm |
 | wide_spacing_margin_um | 6.40 µm (M5.f, between the two capacitor plates) |
 
 The phase margin of the extracted buffer in the buffer_loop testbench is listed below (inp at 1.2 V, 5 µA bias sources with 10 MΩ in parallel).
 
 | Corner | 10 pF bus | 20 pF bus | Unity-gain frequency, 20 pF |
 |--------|-----------|-----------|-----------------------------|
-| tt | 78.2° | 68.1° | 2.36 MHz |
-| slow_cold | 83.4° | 73.2° | 2.50 MHz |
-| fast_hot | 71.7° | 61.5° | 2.10 MHz |
+| tt | 80.5° | 68.3° | 2.40 MHz |
+| slow_cold | 88.2° | 75.6° | 2.61 MHz |
+| fast_hot | 72.4° | 60.5° | 2.11 MHz |
 
-The planted fault tests/faults/vdd_ties.patch wires the substrate ties to vdd. On a copy of the layout with it, LVS against the copy without wire load capacitors reported 17 NMOS bodies on vdd instead of vss. In the sign-off run the fault entry is not caught yet, because LVS already fails on the clean layout.
+The planted fault tests/faults/vdd_ties.patch wires the substrate ties to vdd. The sign-off run's faults check catches it by LVS, which reports 22 NMOS bodies on vdd instead of vss.
 
 ## 5 Limitations
 
