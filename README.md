@@ -75,7 +75,7 @@ The project's own rows, held in signoff/tsense.toml, are listed below with the s
 | disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.386 pF | fast_hot | all three | met |
 | disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.398 pF | fast_hot | all three | met |
 
-The sign-off run of signoff/buffer.toml ends SIGNOFF PASS. The run of signoff/tsense.toml ends SIGNOFF OPEN, not PASS, because the Verilog-A model is not written yet, and signoff/pending lists it with the other parts still to come. The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The whole CI run (.ci/run, with set-up, layout, rule check, unit tests and both sign-off runs) took 37 minutes (2241 s) on 8 cores, above the 30 minutes aimed at. The spec check of signoff/tsense.toml, dominated by the 63 trim runs on the extracted buffer, took 31 minutes of it and the planted faults 6 minutes.
+The sign-off run of signoff/buffer.toml ends SIGNOFF PASS. The run of signoff/tsense.toml ends SIGNOFF OPEN, not PASS, because the Verilog-A model is not written yet, and signoff/pending lists it with the other parts still to come. The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The whole CI run (.ci/run, with set-up, layout, rule check, unit tests and both sign-off runs) took 35 minutes (2113 s) on 8 cores, above the 30 minutes aimed at. The spec check of signoff/tsense.toml, dominated by the 63 trim runs on the extracted buffer, took 29 minutes of it and the planted faults 5 minutes.
 
 The output quiescent current follows the PTAT bias, and the supply current with it. The figures below come from the margin bench of the same run, at the end of a start-up transient without mismatch.
 
