@@ -31,8 +31,7 @@ vinj   inn    vout  dc 0 ac 1
 cbus   vout   0     {cbus}
 
 .control
-* Take the operating point from a pseudo-transient start, as in the macro's
-* loop bench, so that a zero-current state is not picked up.
+* operating point from a pseudo-transient start, as in the macro's loop bench
 optran 0 0 0 20n 15u 0
 op
 let out         = v(vout)
