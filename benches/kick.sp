@@ -22,7 +22,7 @@ vsgn   sgn   0    pwl(0 0 {tkick} 0 {tkick+2n} {vdd})
 vsgp   sgp   0    pwl(0 {vdd} {tkick} {vdd} {tkick+2n} 0)
 .ic v(samp) = 0
 
-.save v(vout) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
+.save v(vout) v(sgn) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
 .control
 tran 2n 14u 0 5n
 let last       = length(time) - 1
@@ -32,7 +32,26 @@ let line       = 4m * (tdie + 273.15)
 let across     = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q8)[last]
 let tap        = v(xdut.xopen.vtap)[last]
 let recover_us = checked_settle_us(time, v(vout), vfinal, 1m, tkick, tdie, across, tap)
+let dip_mv     = dip_below_mv(time, v(vout), vfinal, tkick)
 print vfinal line across tap
 print recover_us
+print dip_mv
+
+* waveforms for the datasheet, 2 ns apart from 0.1 us before the kick
+let wave_from = tkick - 0.1u
+let wave_to   = tkick + 1.1u
+set waves     = $curplot
+set wave_from = "$&wave_from"
+set wave_to   = "$&wave_to"
+setplot new
+compose time start=$wave_from stop=$wave_to lin=601
+setscale time
+let gate  = interpolate({$waves}.v(sgn))
+let vout  = interpolate({$waves}.v(vout))
+let final = vout * 0 + {$waves}.vfinal
+set wr_singlescale
+set wr_vecnames
+set numdgt = 7
+wrdata kick_wave.dat gate vout final
 .endc
 .end

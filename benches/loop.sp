@@ -49,4 +49,12 @@ ac dec 40 1k 1g
 
 * unity-gain frequency and phase margin of -v(vout)/v(inn)
 .include loop_margin.inc
+
+* loop gain and phase for the datasheet
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 7
+wrdata loop_gain.dat loop_db loop_deg
+.endc
 .end

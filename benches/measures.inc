@@ -18,6 +18,14 @@ define worse_of(a, b) a * (a ge b) + b * (b gt a)
 define off_line(final, tdie) abs(final - 4m * (tdie + 273.15)) gt 0.4m * (tdie + 273.15)
 
 * ---------------------------------------------------------------------------
+* Peaks
+* ---------------------------------------------------------------------------
+* The highest value of x from t0 on, and the depth in mV of its lowest value
+* from t0 on below final. The points before t0 are moved 1000 V out of reach.
+define peak_after(t, x, t0) vecmax(x - 1000 * (t lt t0))
+define dip_below_mv(t, x, final, t0) (final - vecmin(x + 1000 * (t lt t0))) * 1e3
+
+* ---------------------------------------------------------------------------
 * Operating state
 * ---------------------------------------------------------------------------
 * dVbe of the 1:8 npn pair at tdie degC, with the emission coefficient's rise

@@ -207,8 +207,27 @@ def test_worse_of_in_both_orders():
 @pytest.mark.parametrize("case, figure", [("settle_missing_vector.sp", "missing_us"),
                                           ("checked_settle_missing.sp", "missing_us"),
                                           ("loop_unchecked.sp", "phase_margin_deg"),
-                                          ("core_offset_no_current.sp", "dead")])
+                                          ("core_offset_no_current.sp", "dead"),
+                                          ("peaks_missing_vector.sp", "missing_v"),
+                                          ("peaks_missing_vector.sp", "missing_mv")])
 def test_garbled_input_fails(case, figure):
     figures, log = run(case)
     assert figure not in figures, log
     assert "Error" in log
+
+
+# peaks for the datasheet
+
+def test_peak_after_the_edge_ignores_what_came_before_in_both_orders():
+    figures, log = run("peaks.sp")
+    assert figures["big_after_2us"] == pytest.approx(1.3, abs=1e-6), log
+    assert figures["big_from_0us"] == pytest.approx(2.0, abs=1e-6), log
+    assert figures["small_after_2us"] == pytest.approx(2.0, abs=1e-6), log
+
+
+def test_dip_is_the_depth_below_the_final_value_after_the_edge():
+    figures, log = run("peaks.sp")
+    assert figures["deep_dip_2us_mv"] == pytest.approx(30, abs=1e-3), log
+    assert figures["deep_dip_0us_mv"] == pytest.approx(500, abs=1e-3), log
+    assert figures["shallow_dip_2us_mv"] == pytest.approx(500, abs=1e-3), log
+    assert figures["over_dip_2us_mv"] == pytest.approx(0, abs=1e-6), log
