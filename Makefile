@@ -8,7 +8,7 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff layout rules buffer picture gmid strings dr1 dr8 crossings
+.PHONY: all setup main test unit signoff layout rules buffer picture plots gmid strings dr1 dr8 crossings
 
 all: test
 
@@ -17,7 +17,7 @@ all: test
 # ---------------------------------------------------------------------------
 $(VENV)/ready: Makefile
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet pytest numpy gdstk
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest numpy gdstk matplotlib
 	touch $@
 
 setup: $(VENV)/ready
@@ -55,6 +55,12 @@ buffer: layout
 
 picture: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/buffer.gds doc/buffer_layout.png
+
+# ---------------------------------------------------------------------------
+# Datasheet plots from the sign-off run
+# ---------------------------------------------------------------------------
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/tsense --out doc/plots
 
 # ---------------------------------------------------------------------------
 # Generated sources

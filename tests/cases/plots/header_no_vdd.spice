@@ -1,0 +1,3 @@
+* tt
+.option seed=1
+.temp 27

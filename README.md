@@ -148,11 +148,14 @@ The main job prints a table of the output and its error at eight temperatures an
 | make rules     | measures rule LU.b and the wide-metal spacing rules on the drawn buffer (scripts/check_rules.py) |
 | make buffer    | signoff run signoff/buffer.toml alone |
 | make picture   | redraws doc/buffer_layout.png from the layout (scripts/plot_layout.py) |
+| make plots     | draws the datasheet plots doc/plots/*.png from the sign-off run in build/signoff/tsense (scripts/plot_datasheet.py) |
 | make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
 | make dr8       | design run: NMOS pair drains and source difference at −40, 60 and 125 °C, 3.0 and 3.6 V, at each corner |
+
+The plot script reads the trim sweeps and the waveform files of the wakeup, kick and loop benches (section 8), and fails without drawing anything when a file is missing or garbled or a corner of the specification has no nominal run. Each plot names its run folder and which cells were simulated as extracted. For trial runs, `--trim`, `--wakeup`, `--kick` and `--loop` each take another run folder, such as build/signoff/tsense.sim.wakeup of `signoff sim`, and `--corners tt` narrows the corners that must be present.
 
 ## 6 Tests
 
@@ -167,6 +170,7 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_disabled.py | the disabled bench's leakage, capacitance and charge measurements on a resistor and a capacitor with known answers, garbled input |
 | tests/test_rules.py | the rule script on small GDS cases that the test writes: each rule met and missed by a small amount, the worst picked in both orders, missing and garbled files |
 | tests/test_generated.py | circuits/trim_string.sp equals what its generator writes, with the right unit and gate counts |
+| tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
@@ -182,6 +186,14 @@ The module tsense/trim.py turns one output reading at a known die temperature in
 ## 8 Simulation Conditions
 
 Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads the output 7 µs after the en edge, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. The loop benches take their operating point from a pseudo-transient. The reasons are given in doc/notes/integration.md.
+
+The wakeup, kick and loop benches also write their waveforms into their run folders for the datasheet plots, and print the peaks of the transients as figures that no row judges. The files and figures are listed below. The waveforms are interpolated onto an even time grid to keep the files small, and the peaks are measured on the simulator's own time points.
+
+| Bench  | File            | Columns                                   | Extra figures |
+|--------|-----------------|-------------------------------------------|---------------|
+| wakeup | wakeup_wave.dat | time, en, vout, line (4 mV/K at the die temperature), 20 ns apart from 0.2 µs before the en edge to the end | peak_v (highest vout after the en edge), overshoot_mv (peak_v over the final vout) |
+| kick   | kick_wave.dat   | time, gate (the sampler switch's gate), vout, final (the settled bus), 2 ns apart from 0.1 µs before to 1.1 µs after the kick | dip_mv (depth of the lowest vout after the kick below the settled bus) |
+| loop   | loop_gain.dat   | frequency, loop_db, loop_deg (the loop gain −v(vout)/v(inn) at the run's cbus) | none |
 
 ## 9 Limitations
 
