@@ -11,11 +11,15 @@ before trim is read at 60 degC and, at the other temperatures, taken from the
 trimmed output scaled by the string's unit ratio, since the taps divide one
 string current.
 
-Each temperature point is one transient that ramps the supply up from 0 V
-with the chosen code on the trim pins, starts the macro with en and then
-moves the supply to the other ends of its range in 1 us each, because the
-enabled macro has no operating point that ngspice finds directly: its core
-has a zero-current state, and Newton iteration from zero does not converge.
+Each temperature point is one transient that starts from the disabled
+macro's operating point at the corner's supply with the chosen code on the
+trim pins, starts the macro with en and then moves the supply to the other
+ends of its range in 1 us each, because the enabled macro has no operating
+point that ngspice finds directly: its core has a zero-current state, and
+Newton iteration from zero does not converge. The transient starts at the
+supply rather than ramping it up, since a ramp from 0 V stalled the
+simulator in the npn units of some mismatch samples once the step was
+allowed to reach 100 ns.
 Each reading waits 4 us after a supply move, since the output takes about
 3 us to settle to 0.1 mV after one at slow_cold and -40 degC. The first
 reading waits 7 us after the en edge, because at fast_hot and -40 degC the
@@ -38,7 +42,6 @@ from tsense.session import Session, SimulationError  # noqa: E402
 TRIM_TEMP_C    = 60.0
 TEMPS_C        = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 SUPPLIES_V     = [3.0, 3.6]
-TRAMP_US       = 1.0
 TON_US         = 2.0
 START_US       = 9.0
 STEP_US        = 5.0
@@ -102,11 +105,13 @@ def failure(volts, across, tap, temp_c):
 
 
 def pwl(levels):
-    """A supply that ramps up from 0 V to the first level, then steps to each next one, STEP_US apart after START_US."""
-    points = ["0 0", f"{TRAMP_US}u {levels[0]}"]
+    """A supply that holds the first level, then steps to each next one, STEP_US apart after START_US."""
+    points = ["0 " + f"{levels[0]}", f"{START_US}u {levels[0]}"]
     for index, level in enumerate(levels[1:]):
         time = START_US + index * STEP_US
-        points += [f"{time}u {levels[index]}", f"{time + EDGE_US}u {level}"]
+        if index > 0:
+            points.append(f"{time}u {levels[index]}")
+        points.append(f"{time + EDGE_US}u {level}")
     return "[ " + " ".join(points) + " ]"
 
 
@@ -120,7 +125,7 @@ def windows(session, temp_c, vdd, code):
         session.command(f"alter {name} dc = {vdd * (code >> (5 - bit) & 1)}")
     session.command(f"alter @vsup[pwl] = {pwl([vdd] + supplies)}")
     session.command(f"option temp={temp_c:g}")
-    session.command(f"tran 10n {START_US + len(supplies) * STEP_US}u 0 20n")
+    session.command(f"tran 10n {START_US + len(supplies) * STEP_US}u 0 100n")
     ends = [START_US + index * STEP_US for index in range(1 + len(supplies))]
     trimmed = settled(session, ends[0], f"code {code} at {temp_c:g} degC")
     shifted = [(supply, *settled(session, end, f"code {code} at {temp_c:g} degC, {supply:g} V"))
@@ -180,8 +185,9 @@ def main():
     session.load(deck(header, netlist, vdd))
 
     # start-up at the trim temperature, nominal code
+    session.command(f"alter @vsup[pwl] = {pwl([vdd])}")
     session.command(f"option temp={TRIM_TEMP_C:g}")
-    session.command(f"tran 10n {START_US}u 0 20n")
+    session.command(f"tran 10n {START_US}u 0 100n")
     measured, across, tap = settled(session, START_US, "start-up at 60 degC")
     reason = failure(measured, across, tap, TRIM_TEMP_C)
     if reason is not None:

@@ -50,11 +50,15 @@ def test_at_past_the_end_raises():
         bench.at([0.0, 1.0], [0.0, 1.0], 2.0)
 
 
-def test_pwl_ramps_then_steps():
+def test_pwl_holds_then_steps():
     text = bench.pwl([3.3, 3.0, 3.6])
     start, step, edge = bench.START_US, bench.STEP_US, bench.EDGE_US
-    assert text == (f"[ 0 0 {bench.TRAMP_US}u 3.3 {start}u 3.3 {start + edge}u 3.0 "
+    assert text == (f"[ 0 3.3 {start}u 3.3 {start + edge}u 3.0 "
                     f"{start + step}u 3.0 {start + step + edge}u 3.6 ]")
+
+
+def test_pwl_of_one_level_holds_it():
+    assert bench.pwl([3.0]) == f"[ 0 3.0 {bench.START_US}u 3.0 ]"
 
 
 # the settling, follower and core checks

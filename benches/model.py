@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py: Verilog-A model parameters and agreement with the transistors
+# ---------------------------------------------------------------------------
+"""Command bench. Block runs of the core, bias and buffer (with the string
+replaced by a source at its top voltage) and of the string alone give the
+model's parameters at -40, 60 and 125 degC, and its dynamics at the corner's
+temperature. The macro on transistors is then trimmed once at 60 degC and
+read over the trim bench's temperatures at the chosen code, and the model,
+compiled in the run folder, is read at the same code and temperatures."""
+
+import csv
+import importlib.util
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tsense import model, trim                               # noqa: E402
+from tsense.checks import off_follow, off_ptat               # noqa: E402
+from tsense.harness import macro_deck                        # noqa: E402
+from tsense.session import Session, SimulationError          # noqa: E402
+
+_SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(trim_bench)
+
+TON_US       = 2.0
+READ_US      = 9.0
+SMALL_STEP_V = 10e-3
+LARGE_STEP_V = -0.3
+SMALL_US     = 10.0
+LARGE_US     = 14.0
+RETURN_US    = 18.0
+DYNAMIC_US   = 22.0
+BUS_F        = 12e-12
+BAND_C       = 0.5
+FAILED_C     = 1000.0
+TOP_CODE     = 63
+CORE         = "xcore"
+MACRO        = "xdut.xopen"
+MACRO_PROBES = ["v(vout)", f"v({MACRO}.xcore.ra)", f"v({MACRO}.xcore.q8)", f"v({MACRO}.xcore.q1)",
+                f"v({MACRO}.vtap)", "i(vsup)"]
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def blocks_deck(header, netlist, vdd):
+    """Core, bias and buffer; the string is a source at its top voltage, the buffer input a source through 1 kOhm."""
+    return "\n".join([
+        "* tsense model bench, core, bias and buffer blocks",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vdd = {vdd}",
+        f"vsup  vsrc  0     dc {vdd}",
+        "rsup  vsrc  vdd   1",
+        f"ven   enh   0     pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
+        "ren   enh   en    1k",
+        "xbias vdd 0 en en_i enb_i vbp vbpc ibp ibn bias",
+        "xcore vdd 0 en_i enb_i vbp vbpc iout ptat_core",
+        "vstring iout 0 dc 1.3",
+        "vin   inh   0     dc 1.3 pwl(0 1.3 1 1.3)",
+        "rin   inh   inp   1k",
+        "xbuf  vdd 0 inp out out en_i enb_i ibp ibn buffer",
+        "cwire out   0     10p",
+        "csamp out   0     2p",
+        ".save v(out) v(inp) v(xcore.q1) v(xcore.q8) v(xcore.ra) i(vstring) i(vsup)",
+        ".end",
+    ])
+
+
+def string_deck(header, netlist, vdd):
+    """The string alone, fed by a current source, at code 0."""
+    return "\n".join([
+        "* tsense model bench, string block",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vdd = {vdd}",
+        f"vsup  vdd   0     {vdd}",
+        "istring 0   iin   10u",
+        *[f"v{bit} {bit} 0 0" for bit in model.BITS],
+        "xstring vdd 0 iin " + " ".join(model.BITS) + " vtap trim_string",
+        ".end",
+    ])
+
+
+def top_volts(temp_c):
+    """The string's top at the nominal line and code, where the core's output sits in the macro."""
+    return trim.line_volts(temp_c) * (trim.FIXED_UNITS + TOP_CODE) / (trim.FIXED_UNITS + trim.NOMINAL_CODE)
+
+
+# ---------------------------------------------------------------------------
+# Readings
+# ---------------------------------------------------------------------------
+def spread_ok(times, values, end, span, bound, what):
+    """The last value of a waveform at end, after checking that it moved less than bound over the span before it."""
+    window = trim_bench.window(times, values, end - span, end)
+    if max(window) - min(window) > bound:
+        raise SimulationError(f"{what} moved {(max(window) - min(window)):.3g} in the last {span * 1e6:g} us")
+    return window[-1]
+
+
+def crossing(times, values, level, start, rising=True):
+    """The first time after start at which a waveform crosses level, linearly interpolated."""
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise SimulationError(f"the waveform never crosses {level:.4g} after {start * 1e6:g} us")
+
+
+def settle_time(times, values, final, band, start):
+    """Time after start to the last point outside final +- band."""
+    last = start
+    for time, value in zip(times, values):
+        if time > start and abs(value - final) > band:
+            last = time
+    return last - start
+
+
+def steepest(times, values, start, end, rising):
+    """The largest slope of a waveform between start and end in one direction, V/s, positive."""
+    sign = 1.0 if rising else -1.0
+    slope = 0.0
+    for index in range(1, len(times)):
+        if start < times[index - 1] and times[index] < end and times[index] > times[index - 1]:
+            slope = max(slope, sign * (values[index] - values[index - 1]) / (times[index] - times[index - 1]))
+    if slope <= 0:
+        raise SimulationError(f"the output never {'rises' if rising else 'falls'} between {start * 1e6:g} and {end * 1e6:g} us")
+    return slope
+
+
+def block_point(session, temp_c, unit_ohm, fixed_units):
+    """The core, bias and buffer settled at one temperature."""
+    session.command(f"alter vstring dc = {top_volts(temp_c):.6f}")
+    session.command(f"alter vin dc = {trim.line_volts(temp_c):.6f}")
+    session.command(f"alter @vin[pwl] = [ 0 {trim.line_volts(temp_c):.6f} 1 {trim.line_volts(temp_c):.6f} ]")
+    session.command(f"option temp={temp_c:g}")
+    session.command(f"tran 10n {READ_US}u 0 100n")
+    times = session.vector("time")
+    end = READ_US * 1e-6
+    where = f"block run at {temp_c:g} degC"
+    out = spread_ok(times, session.vector("v(out)"), end, 0.5e-6, 0.2e-3, f"{where}: the output")
+    inp = trim_bench.at(times, session.vector("v(inp)"), end)
+    q1 = trim_bench.at(times, session.vector("v(xcore.q1)"), end)
+    q8 = trim_bench.at(times, session.vector("v(xcore.q8)"), end)
+    ra = trim_bench.at(times, session.vector("v(xcore.ra)"), end)
+    current = spread_ok(times, session.vector("i(vstring)"), end, 0.5e-6, 1e-9, f"{where}: the string current")
+    reason = off_ptat(ra - q8, temp_c) or off_follow(out, inp)
+    if reason is not None:
+        return None, reason
+    point = model.BlockPoint(temp_c, q1 - q8, current, unit_ohm, fixed_units, out - inp)
+    return point, None
+
+
+def dynamics(session, temp_c, vdd):
+    """Core time constant, buffer gm and slew current, active and off supply current at the corner's temperature."""
+    line = trim.line_volts(temp_c)
+    session.command(f"alter vstring dc = {top_volts(temp_c):.6f}")
+    session.command(f"alter vin dc = {line:.6f}")
+    session.command(f"alter @vin[pwl] = [ 0 {line:.6f} {SMALL_US}u {line:.6f} {SMALL_US + 0.02}u {line + SMALL_STEP_V:.6f} "
+                    f"{LARGE_US}u {line + SMALL_STEP_V:.6f} {LARGE_US + 0.02}u {line + LARGE_STEP_V:.6f} "
+                    f"{RETURN_US}u {line + LARGE_STEP_V:.6f} {RETURN_US + 0.02}u {line + SMALL_STEP_V:.6f} ]")
+    session.command(f"option temp={temp_c:g}")
+    session.command(f"tran 5n {DYNAMIC_US}u 0 10n")
+    times = session.vector("time")
+    current = session.vector("i(vstring)")
+    out = session.vector("v(out)")
+    ton = (TON_US + 0.01) * 1e-6
+
+    # The core's time constant is the one that reaches the 0.5 degC band
+    # when the string current does, since its overshoot and tail are not
+    # those of one pole.
+    final = trim_bench.at(times, current, SMALL_US * 1e-6)
+    band = BAND_C / (temp_c + model.KELVIN)
+    early = [(time, value) for time, value in zip(times, current) if time <= SMALL_US * 1e-6]
+    core_settle = settle_time([time for time, _ in early], [value for _, value in early], final, band * final, ton)
+    if core_settle <= 0:
+        raise SimulationError("the string current never left its final band after the en edge")
+    core_tau = core_settle / math.log(1 / band)
+
+    before = trim_bench.at(times, out, SMALL_US * 1e-6)
+    after = trim_bench.at(times, out, LARGE_US * 1e-6)
+    if abs(after - before - SMALL_STEP_V) > 0.2 * SMALL_STEP_V:
+        raise SimulationError(f"the buffer moved {(after - before) * 1e3:.2f} mV for a {SMALL_STEP_V * 1e3:g} mV step")
+    small_tau = crossing(times, out, before + (after - before) * (1 - math.exp(-1)), (SMALL_US + 0.01) * 1e-6) - (SMALL_US + 0.01) * 1e-6
+    falling = steepest(times, out, LARGE_US * 1e-6, RETURN_US * 1e-6, rising=False)
+    rising = steepest(times, out, RETURN_US * 1e-6, DYNAMIC_US * 1e-6, rising=True)
+    supply = trim_bench.at(times, session.vector("i(vsup)"), SMALL_US * 1e-6)
+
+    # op takes each source's dc value, so en is low
+    session.command("op")
+    off = session.last("i(vsup)")
+    return {
+        "core_tau":       core_tau,
+        "buffer_gm":      BUS_F / small_tau,
+        "source_current": BUS_F * rising,
+        "sink_current":   BUS_F * falling,
+        "active_current": abs(supply),
+        "off_current":    abs(off),
+    }
+
+
+def string_units(session, temp_c, vdd):
+    """One unit and the units below tap 0, from the tap at codes 0 and 63 with 10 uA in."""
+    session.command(f"option temp={temp_c:g}")
+    taps = []
+    for code in (0, TOP_CODE):
+        for index, bit in enumerate(model.BITS):
+            session.command(f"alter v{bit} dc = {vdd * (code >> (5 - index) & 1)}")
+        session.command("op")
+        taps.append(session.last("v(vtap)"))
+    unit = (taps[1] - taps[0]) / (TOP_CODE * 10e-6)
+    if not unit > 0:
+        raise SimulationError(f"the string's tap does not rise with the code at {temp_c:g} degC: {taps}")
+    return unit, taps[0] / (10e-6 * unit)
+
+
+# ---------------------------------------------------------------------------
+# Macro on transistors
+# ---------------------------------------------------------------------------
+def macro_reading(session, temp_c):
+    times = session.vector("time")
+    end = READ_US * 1e-6
+    volts = spread_ok(times, session.vector("v(vout)"), end, 0.5e-6, 0.2e-3, f"macro at {temp_c:g} degC: the output")
+    value = lambda name: trim_bench.at(times, session.vector(name), end)  # noqa: E731
+    across = value(f"v({MACRO}.xcore.ra)") - value(f"v({MACRO}.xcore.q8)")
+    tap = value(f"v({MACRO}.vtap)")
+    reading = {
+        "temp_c":    temp_c,
+        "vout":      volts,
+        "tap":       tap,
+        "delta_vbe": value(f"v({MACRO}.xcore.q1)") - value(f"v({MACRO}.xcore.q8)"),
+        "supply":    abs(value("i(vsup)")),
+    }
+    return reading, trim_bench.failure(volts, across, tap, temp_c)
+
+
+def macro_sweep(session, vdd, temps_c):
+    """Start-up at 60 degC and the nominal code, the production trim, then the chosen code at each temperature.
+
+    Each transient starts from the disabled macro's operating point at the
+    corner's supply, as the trim bench does."""
+    session.command(f"alter @vsup[pwl] = [ 0 {vdd} {READ_US}u {vdd} ]")
+    session.command(f"option temp={model.TRIM_TEMP_C:g}")
+    session.command(f"tran 10n {READ_US}u 0 100n")
+    first, reason = macro_reading(session, model.TRIM_TEMP_C)
+    if reason is not None:
+        return None, [], reason
+    chosen = trim.code_for(first["vout"], model.TRIM_TEMP_C, trim.NOMINAL_CODE)
+    print(f"model: transistors {chosen.report}")
+
+    for index, name in enumerate(trim_bench.BITS):
+        session.command(f"alter {name} dc = {vdd * (chosen.code >> (5 - index) & 1)}")
+    readings = []
+    for temp_c in temps_c:
+        session.command(f"option temp={temp_c:g}")
+        session.command(f"tran 10n {READ_US}u 0 100n")
+        reading, reason = macro_reading(session, temp_c)
+        if reason is not None:
+            return chosen, readings, reason
+        print(f"model: transistors at {temp_c:g} degC, code {chosen.code}: vout {reading['vout']:.6f} V")
+        readings.append(reading)
+    return chosen, readings, None
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+def model_wakeup(osdi, parameters, vdd, code, temp_c, folder):
+    """The model's enable-to-settle time into the loaded bus, from 0 V."""
+    bits = [vdd * (code >> (5 - index) & 1) for index in range(6)]
+    text = "\n".join([
+        "* tsense model, wake-up",
+        model.model_card(parameters),
+        f"vsup vdd 0 {vdd}",
+        f"ven enh 0 pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
+        "ren enh en 1k",
+        *[f"v{name} {name} 0 {level}" for name, level in zip(model.BITS, bits)],
+        "nmodel vdd 0 en " + " ".join(model.BITS) + " vout tsm",
+        "cwire vout 0 10p",
+        "csamp vout 0 2p",
+        ".ic v(vout)=0",
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        ".control",
+        "set num_threads=1",
+        f"option temp={temp_c:g}",
+        f"tran 5n {READ_US}u 0 10n uic",
+        "wrdata model_wakeup.txt v(vout)",
+        ".endc",
+        ".end",
+    ])
+    model.run_deck(text, folder, "model_wakeup")
+    times, volts = model.read_columns(Path(folder) / "model_wakeup.txt", 1)
+    return settle_time(times, volts, volts[-1], BAND_C * trim.SLOPE_V_PER_K, (TON_US + 0.01) * 1e-6)
+
+
+def compare(readings, volts):
+    """The largest difference between model and transistors, in degC."""
+    if len(readings) != len(volts) or not readings:
+        raise SimulationError(f"{len(readings)} transistor readings against {len(volts)} model readings")
+    return max(abs(model_v - reading["vout"]) / trim.SLOPE_V_PER_K for reading, model_v in zip(readings, volts))
+
+
+def trimmed_error(volts, temps_c):
+    """The largest error against the nominal line, in degC."""
+    if len(volts) != len(temps_c) or not volts:
+        raise SimulationError(f"{len(volts)} model readings for {len(temps_c)} temperatures")
+    return max(abs(trim.error_c(value, temp_c)) for value, temp_c in zip(volts, temps_c))
+
+
+def fail(reason):
+    print(f"model: the part fails, {reason}")
+    print(f"error_c = {FAILED_C:.4f}")
+    print(f"trimmed_error_c = {FAILED_C:.4f}")
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    session = Session(log=lambda line: print(line, flush=True))
+
+    # string block
+    session.load(string_deck(header, netlist, vdd))
+    units = {temp_c: string_units(session, temp_c, vdd) for temp_c in model.FIT_TEMPS_C}
+
+    # core, bias and buffer blocks
+    session.load(blocks_deck(header, netlist, vdd))
+    points = []
+    for temp_c in model.FIT_TEMPS_C:
+        point, reason = block_point(session, temp_c, *units[temp_c])
+        if reason is not None:
+            fail(f"block run at {temp_c:g} degC: {reason}")
+            return
+        points.append(point)
+    figures = dynamics(session, corner_temp, vdd)
+    parameters = model.fit(points, figures)
+
+    # transistors
+    session.load(macro_deck("tsense model bench, macro", header, netlist, vdd, TON_US, [".save " + " ".join(MACRO_PROBES)]))
+    temps_c = trim_bench.TEMPS_C
+    chosen, readings, reason = macro_sweep(session, vdd, temps_c)
+    if reason is not None:
+        fail(f"macro: {reason}")
+        return
+
+    # model
+    osdi = model.compile_model(folder)
+    volts = model.sweep(osdi, parameters, vdd, chosen.code, temps_c, folder, "model_sweep")
+    for temp_c, value in zip(temps_c, volts):
+        own = model.output_volts(parameters, temp_c, chosen.code)
+        if abs(own - value) > 1e-6:
+            raise SimulationError(f"the compiled model gives {value:.6f} V at {temp_c:g} degC, its equations {own:.6f} V")
+    own_trim, _ = model.self_trim(osdi, parameters, vdd, folder)
+    fine_c = [float(temp) for temp in range(-40, 126)]
+    fine = model.sweep(osdi, parameters, vdd, own_trim.code, fine_c, folder, "model_linearity")
+    model_wake = model_wakeup(osdi, parameters, vdd, chosen.code, corner_temp, folder)
+
+    # records of the run
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+    with open(folder / "model_compare.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["temp_c", "code", "transistor_v", "model_v", "difference_c", "transistor_tap_v",
+                        "transistor_delta_vbe_v", "model_delta_vbe_v", "transistor_supply_a"])
+        for reading, value in zip(readings, volts):
+            temp_c = reading["temp_c"]
+            delta = temp_c - model.REFERENCE_C
+            n = parameters["emission_coefficient"] * (1 + parameters["emission_tc1"] * delta + parameters["emission_tc2"] * delta ** 2)
+            model_vbe = n * model.BOLTZMANN_Q * (temp_c + model.KELVIN) * math.log(parameters["area_ratio"])
+            table.writerow([temp_c, chosen.code, reading["vout"], value, (value - reading["vout"]) / trim.SLOPE_V_PER_K,
+                            reading["tap"], reading["delta_vbe"], model_vbe, reading["supply"]])
+    for reading, value in zip(readings, volts):
+        print(f"point {reading['temp_c']:7.1f} degC code {chosen.code:2d}: transistors {reading['vout']:.5f} V, "
+              f"model {value:.5f} V, {(value - reading['vout']) / trim.SLOPE_V_PER_K:+.3f} degC")
+    print(f"model: own trim {own_trim.report}")
+
+    print(f"emission_coefficient = {parameters['emission_coefficient']:.5f}")
+    print(f"emission_tc1_ppm = {parameters['emission_tc1'] * 1e6:.2f}")
+    print(f"r1_kohm = {parameters['r1_ohm'] * 1e-3:.4f}")
+    print(f"r1_tc1_ppm = {parameters['r1_tc1'] * 1e6:.2f}")
+    print(f"unit_ohm = {parameters['unit_ohm']:.3f}")
+    print(f"unit_tc1_ppm = {parameters['unit_tc1'] * 1e6:.2f}")
+    print(f"fixed_units = {parameters['fixed_units']:.3f}")
+    print(f"offset_mv = {parameters['offset_volts'] * 1e3:.3f}")
+    print(f"core_tau_us = {parameters['core_tau'] * 1e6:.4f}")
+    print(f"buffer_gm_ms = {parameters['buffer_gm'] * 1e3:.4f}")
+    print(f"source_current_ua = {parameters['source_current'] * 1e6:.2f}")
+    print(f"sink_current_ua = {parameters['sink_current'] * 1e6:.2f}")
+    print(f"active_ua = {parameters['active_current'] * 1e6:.2f}")
+    print(f"off_na = {parameters['off_current'] * 1e9:.3f}")
+    print(f"wakeup_us = {model_wake * 1e6:.4f}")
+    print(f"transistor_code = {chosen.code}")
+    print(f"code = {own_trim.code}")
+    print(f"trimmed_error_c = {trimmed_error(fine, fine_c):.4f}")
+    print(f"error_c = {compare(readings, volts):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, model.ModelError, trim.TrimError, KeyError) as error:
+        print(f"Error: model bench: {error}", flush=True)
+        sys.exit(1)
