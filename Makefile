@@ -8,7 +8,7 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff layout rules buffer picture plots gmid strings dr1 dr8 crossings
+.PHONY: all setup main test unit signoff layout rules buffer picture area plots gmid strings dr1 dr8 crossings
 
 all: test
 
@@ -55,6 +55,10 @@ buffer: layout
 
 picture: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/buffer.gds doc/buffer_layout.png
+
+# The blocks not drawn yet are scaled by the drawn buffer's packing factor.
+area: layout
+	$(PYTHON) scripts/estimate_area.py build/gds/buffer.gds
 
 # ---------------------------------------------------------------------------
 # Datasheet plots from the sign-off run
