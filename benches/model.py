@@ -37,6 +37,7 @@ SMALL_US     = 10.0
 LARGE_US     = 14.0
 RETURN_US    = 18.0
 DYNAMIC_US   = 22.0
+OFF_US       = 60.0
 BUS_F        = 12e-12
 BAND_C       = 0.5
 FAILED_C     = 1000.0
@@ -57,7 +58,7 @@ def blocks_deck(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         f".param vdd = {vdd}",
-        f"vsup  vsrc  0     dc {vdd}",
+        f"vsup  vsrc  0     dc {vdd} pwl(0 0 1u {vdd})",
         "rsup  vsrc  vdd   1",
         f"ven   enh   0     pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
         "ren   enh   en    1k",
@@ -138,6 +139,15 @@ def steepest(times, values, start, end, rising):
     return slope
 
 
+def mean(times, values, start, end):
+    """The time average of a waveform from start to end."""
+    window = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(window) < 2 or window[-1][0] - window[0][0] < 0.5 * (end - start):
+        raise SimulationError(f"too few points from {start * 1e6:g} to {end * 1e6:g} us to average")
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(window, window[1:]))
+    return area / (window[-1][0] - window[0][0])
+
+
 def block_point(session, temp_c, unit_ohm, fixed_units):
     """The core, bias and buffer settled at one temperature."""
     session.command(f"alter vstring dc = {top_volts(temp_c):.6f}")
@@ -154,15 +164,16 @@ def block_point(session, temp_c, unit_ohm, fixed_units):
     q8 = trim_bench.at(times, session.vector("v(xcore.q8)"), end)
     ra = trim_bench.at(times, session.vector("v(xcore.ra)"), end)
     current = spread_ok(times, session.vector("i(vstring)"), end, 0.5e-6, 1e-9, f"{where}: the string current")
+    supply = abs(trim_bench.at(times, session.vector("i(vsup)"), end))
     reason = off_ptat(ra - q8, temp_c) or off_follow(out, inp)
     if reason is not None:
         return None, reason
-    point = model.BlockPoint(temp_c, q1 - q8, current, unit_ohm, fixed_units, out - inp)
+    point = model.BlockPoint(temp_c, q1 - q8, current, unit_ohm, fixed_units, out - inp, supply)
     return point, None
 
 
 def dynamics(session, temp_c, vdd):
-    """Core time constant, buffer gm and slew current, active and off supply current at the corner's temperature."""
+    """Core time constant, buffer gm and slew currents, and the off supply current, at the corner's temperature."""
     line = trim.line_volts(temp_c)
     session.command(f"alter vstring dc = {top_volts(temp_c):.6f}")
     session.command(f"alter vin dc = {line:.6f}")
@@ -194,17 +205,19 @@ def dynamics(session, temp_c, vdd):
     small_tau = crossing(times, out, before + (after - before) * (1 - math.exp(-1)), (SMALL_US + 0.01) * 1e-6) - (SMALL_US + 0.01) * 1e-6
     falling = steepest(times, out, LARGE_US * 1e-6, RETURN_US * 1e-6, rising=False)
     rising = steepest(times, out, RETURN_US * 1e-6, DYNAMIC_US * 1e-6, rising=True)
-    supply = trim_bench.at(times, session.vector("i(vsup)"), SMALL_US * 1e-6)
 
-    # op takes each source's dc value, so en is low
-    session.command("op")
-    off = session.last("i(vsup)")
+    # The leakage of the disabled macro takes tens of microseconds to settle
+    # after the supply ramp, so it is averaged late in a long quiet run.
+    session.command(f"alter @ven[pwl] = [ 0 0 {OFF_US}u 0 ]")
+    session.command(f"tran 100n {OFF_US}u 0 1u")
+    times = session.vector("time")
+    off = mean(times, session.vector("i(vsup)"), (OFF_US - 10) * 1e-6, OFF_US * 1e-6)
+    session.command(f"alter @ven[pwl] = [ 0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd} ]")
     return {
         "core_tau":       core_tau,
         "buffer_gm":      BUS_F / small_tau,
         "source_current": BUS_F * rising,
         "sink_current":   BUS_F * falling,
-        "active_current": abs(supply),
         "off_current":    abs(off),
     }
 
@@ -247,9 +260,8 @@ def macro_reading(session, temp_c):
 def macro_sweep(session, vdd, temps_c):
     """Start-up at 60 degC and the nominal code, the production trim, then the chosen code at each temperature.
 
-    Each transient starts from the disabled macro's operating point at the
-    corner's supply, as the trim bench does."""
-    session.command(f"alter @vsup[pwl] = [ 0 {vdd} {READ_US}u {vdd} ]")
+    Each transient ramps the supply up as the trim bench does."""
+    session.command(f"alter @vsup[pwl] = {trim_bench.pwl([vdd])}")
     session.command(f"option temp={model.TRIM_TEMP_C:g}")
     session.command(f"tran 10n {READ_US}u 0 100n")
     first, reason = macro_reading(session, model.TRIM_TEMP_C)
@@ -338,6 +350,7 @@ def main():
 
     # core, bias and buffer blocks
     session.load(blocks_deck(header, netlist, vdd))
+    session.command(f"alter @vsup[pwl] = {trim_bench.pwl([vdd])}")
     points = []
     for temp_c in model.FIT_TEMPS_C:
         point, reason = block_point(session, temp_c, *units[temp_c])
@@ -372,15 +385,16 @@ def main():
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
     with open(folder / "model_compare.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["temp_c", "code", "transistor_v", "model_v", "difference_c", "transistor_tap_v",
-                        "transistor_delta_vbe_v", "model_delta_vbe_v", "transistor_supply_a"])
+        table.writerow(["temp_c", "code", "transistor_v", "model_v", "difference_c",
+                        "transistor_delta_vbe_v", "model_delta_vbe_v", "transistor_tap_v", "model_tap_v",
+                        "transistor_offset_v", "model_offset_v", "transistor_supply_a", "model_supply_a"])
         for reading, value in zip(readings, volts):
             temp_c = reading["temp_c"]
-            delta = temp_c - model.REFERENCE_C
-            n = parameters["emission_coefficient"] * (1 + parameters["emission_tc1"] * delta + parameters["emission_tc2"] * delta ** 2)
-            model_vbe = n * model.BOLTZMANN_Q * (temp_c + model.KELVIN) * math.log(parameters["area_ratio"])
             table.writerow([temp_c, chosen.code, reading["vout"], value, (value - reading["vout"]) / trim.SLOPE_V_PER_K,
-                            reading["tap"], reading["delta_vbe"], model_vbe, reading["supply"]])
+                            reading["delta_vbe"], model.delta_vbe(parameters, temp_c),
+                            reading["tap"], model.tap_volts(parameters, temp_c, chosen.code),
+                            reading["vout"] - reading["tap"], model.offset_volts(parameters, temp_c),
+                            reading["supply"], model.supply_amps(parameters, temp_c)])
     for reading, value in zip(readings, volts):
         print(f"point {reading['temp_c']:7.1f} degC code {chosen.code:2d}: transistors {reading['vout']:.5f} V, "
               f"model {value:.5f} V, {(value - reading['vout']) / trim.SLOPE_V_PER_K:+.3f} degC")
@@ -399,6 +413,7 @@ def main():
     print(f"source_current_ua = {parameters['source_current'] * 1e6:.2f}")
     print(f"sink_current_ua = {parameters['sink_current'] * 1e6:.2f}")
     print(f"active_ua = {parameters['active_current'] * 1e6:.2f}")
+    print(f"active_tc1_ppm = {parameters['active_tc1'] * 1e6:.1f}")
     print(f"off_na = {parameters['off_current'] * 1e9:.3f}")
     print(f"wakeup_us = {model_wake * 1e6:.4f}")
     print(f"transistor_code = {chosen.code}")

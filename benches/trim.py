@@ -11,15 +11,16 @@ before trim is read at 60 degC and, at the other temperatures, taken from the
 trimmed output scaled by the string's unit ratio, since the taps divide one
 string current.
 
-Each temperature point is one transient that starts from the disabled
-macro's operating point at the corner's supply with the chosen code on the
-trim pins, starts the macro with en and then moves the supply to the other
-ends of its range in 1 us each, because the enabled macro has no operating
-point that ngspice finds directly: its core has a zero-current state, and
-Newton iteration from zero does not converge. The transient starts at the
-supply rather than ramping it up, since a ramp from 0 V stalled the
-simulator in the npn units of some mismatch samples once the step was
-allowed to reach 100 ns.
+Each temperature point is one transient that ramps the supply up from 0 V
+with the chosen code on the trim pins, starts the macro with en and then
+moves the supply to the other ends of its range in 1 us each, because the
+enabled macro has no operating point that ngspice finds directly: its core
+has a zero-current state, and Newton iteration from zero does not converge.
+The disabled macro's operating point at full supply did not converge in
+every mismatch sample either, so the transient starts from 0 V. The ramp
+is given in 20 ns pieces, because with the 100 ns step limit of the settled
+stretches a plain ramp stalled the simulator in the npn units of some
+samples.
 Each reading waits 4 us after a supply move, since the output takes about
 3 us to settle to 0.1 mV after one at slow_cold and -40 degC. The first
 reading waits 7 us after the en edge, because at fast_hot and -40 degC the
@@ -42,6 +43,8 @@ from tsense.session import Session, SimulationError  # noqa: E402
 TRIM_TEMP_C    = 60.0
 TEMPS_C        = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 SUPPLIES_V     = [3.0, 3.6]
+TRAMP_US       = 1.0
+RAMP_STEPS     = 50
 TON_US         = 2.0
 START_US       = 9.0
 STEP_US        = 5.0
@@ -105,13 +108,15 @@ def failure(volts, across, tap, temp_c):
 
 
 def pwl(levels):
-    """A supply that holds the first level, then steps to each next one, STEP_US apart after START_US."""
-    points = ["0 " + f"{levels[0]}", f"{START_US}u {levels[0]}"]
+    """A supply that ramps up from 0 V to the first level in RAMP_STEPS straight pieces, then steps to each next one, STEP_US apart after START_US.
+
+    Each piece's corner is a breakpoint, where the simulator cuts its step,
+    so the ramp is crossed in short steps while the settled stretches may
+    take long ones."""
+    points = [f"{TRAMP_US * index / RAMP_STEPS:.6g}u {levels[0] * index / RAMP_STEPS:.6g}" for index in range(RAMP_STEPS + 1)]
     for index, level in enumerate(levels[1:]):
         time = START_US + index * STEP_US
-        if index > 0:
-            points.append(f"{time}u {levels[index]}")
-        points.append(f"{time + EDGE_US}u {level}")
+        points += [f"{time}u {levels[index]}", f"{time + EDGE_US}u {level}"]
     return "[ " + " ".join(points) + " ]"
 
 

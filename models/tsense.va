@@ -39,6 +39,8 @@ module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout
     // wake-up and supply
     parameter real core_tau             = 0.5e-6;
     parameter real active_current       = 150.0e-6;
+    parameter real active_tc1           = 0.0;
+    parameter real active_tc2           = 0.0;
     parameter real off_current          = 20.0e-9;
 
     // operating point of the fit
@@ -100,6 +102,6 @@ module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout
         I(vout, vss) <+ output_capacitance * ddt(V(vout, vss));
 
         // supply current
-        I(vdd, vss) <+ off_current + enabled * active_current;
+        I(vdd, vss) <+ off_current + enabled * active_current * (1.0 + active_tc1 * delta + active_tc2 * delta * delta);
     end
 endmodule

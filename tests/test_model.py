@@ -23,7 +23,7 @@ PARAMETERS = {
     "r1_ohm": 4700.0, "r1_tc1": 0.0, "r1_tc2": 0.0, "unit_ohm": 230.0, "unit_tc1": 0.0, "unit_tc2": 0.0,
     "fixed_units": 414.0, "offset_volts": 0.0, "offset_tc1": 0.0, "offset_tc2": 0.0, "reference_kelvin": 333.15,
     "core_tau": 0.4e-6, "buffer_gm": 0.2e-3, "source_current": 40e-6, "sink_current": 20e-6,
-    "active_current": 150e-6, "off_current": 2e-9,
+    "active_current": 150e-6, "active_tc1": 3e-3, "active_tc2": 0.0, "off_current": 2e-9,
 }
 
 
@@ -67,9 +67,9 @@ def test_fit_recovers_the_part():
     for temp in model.FIT_TEMPS_C:
         n = 1.03 * (1 + 1.6e-4 * (temp - 60))
         delta_vbe = n * model.BOLTZMANN_Q * (temp + model.KELVIN) * math.log(8)
-        points.append(model.BlockPoint(temp, delta_vbe, delta_vbe / 4700.0, 230.0, 414.0, 1e-3 + 1e-6 * (temp - 60)))
-    dynamics = {name: PARAMETERS[name] for name in ("core_tau", "buffer_gm", "source_current", "sink_current",
-                                                    "active_current", "off_current")}
+        points.append(model.BlockPoint(temp, delta_vbe, delta_vbe / 4700.0, 230.0, 414.0, 1e-3 + 1e-6 * (temp - 60),
+                                       150e-6 * (1 + 3e-3 * (temp - 60))))
+    dynamics = {name: PARAMETERS[name] for name in ("core_tau", "buffer_gm", "source_current", "sink_current", "off_current")}
     fitted = model.fit(points, dynamics)
     assert fitted["emission_coefficient"] == pytest.approx(1.03, rel=1e-9)
     assert fitted["emission_tc1"] == pytest.approx(1.6e-4, rel=1e-6)
@@ -77,6 +77,9 @@ def test_fit_recovers_the_part():
     assert fitted["r1_tc1"] == pytest.approx(0.0, abs=1e-12)
     assert fitted["offset_volts"] == pytest.approx(1e-3, rel=1e-9)
     assert fitted["offset_tc1"] == pytest.approx(1e-6, rel=1e-6)
+    assert fitted["active_current"] == pytest.approx(150e-6, rel=1e-9)
+    assert fitted["active_tc1"] == pytest.approx(3e-3, rel=1e-6)
+    assert model.supply_amps(fitted, 125) == pytest.approx(2e-9 + 150e-6 * (1 + 3e-3 * 65), rel=1e-9)
     for temp in (-40, 0, 60, 100, 125):
         n = 1.03 * (1 + 1.6e-4 * (temp - 60))
         wanted = n * model.BOLTZMANN_Q * (temp + model.KELVIN) * math.log(8) / 4700 * 230 * (414 + 32)
@@ -84,7 +87,7 @@ def test_fit_recovers_the_part():
 
 
 def test_fit_needs_the_three_temperatures():
-    point = model.BlockPoint(60.0, 0.06, 12e-6, 230.0, 414.0, 0.0)
+    point = model.BlockPoint(60.0, 0.06, 12e-6, 230.0, 414.0, 0.0, 150e-6)
     with pytest.raises(model.ModelError):
         model.fit([point, point, point], {})
 
@@ -204,3 +207,13 @@ def test_trimmed_error_known_answer_in_both_orders(order):
 
 def test_top_volts_is_above_the_line():
     assert bench.top_volts(60.0) == pytest.approx(trim.line_volts(60.0) * 477 / 446, rel=1e-12)
+
+
+def test_mean_known_answer():
+    ramp = [time * 1e6 for time in TIMES]                  # 1 V/us from 0 to 10 us
+    assert bench.mean(TIMES, ramp, 2e-6, 4e-6) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_mean_of_too_short_a_run_fails():
+    with pytest.raises(SimulationError):
+        bench.mean(TIMES, TIMES, 9.95e-6, 20e-6)

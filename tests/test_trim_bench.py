@@ -50,15 +50,22 @@ def test_at_past_the_end_raises():
         bench.at([0.0, 1.0], [0.0, 1.0], 2.0)
 
 
-def test_pwl_holds_then_steps():
+def test_pwl_ramps_then_steps():
     text = bench.pwl([3.3, 3.0, 3.6])
     start, step, edge = bench.START_US, bench.STEP_US, bench.EDGE_US
-    assert text == (f"[ 0 3.3 {start}u 3.3 {start + edge}u 3.0 "
-                    f"{start + step}u 3.0 {start + step + edge}u 3.6 ]")
+    assert text.startswith("[ 0u 0 0.02u 0.066 ")
+    assert text.endswith(f" 0.98u 3.234 1u 3.3 {start}u 3.3 {start + edge}u 3.0 "
+                         f"{start + step}u 3.0 {start + step + edge}u 3.6 ]")
+    assert len(text.split()) == 2 + 2 * (bench.RAMP_STEPS + 1) + 8
 
 
-def test_pwl_of_one_level_holds_it():
-    assert bench.pwl([3.0]) == f"[ 0 3.0 {bench.START_US}u 3.0 ]"
+def test_pwl_ramp_is_straight():
+    fields = bench.pwl([3.0]).strip("[] ").split()
+    times = [float(value.rstrip("u")) for value in fields[0::2]]
+    volts = [float(value) for value in fields[1::2]]
+    for time, volt in zip(times, volts):
+        assert volt == pytest.approx(3.0 * time / bench.TRAMP_US, abs=1e-6)
+    assert times == sorted(times) and volts[-1] == 3.0
 
 
 # the settling, follower and core checks

@@ -79,6 +79,7 @@ class BlockPoint:
     unit_ohm: float         # one string unit
     fixed_units: float      # units below tap 0
     offset_volts: float     # buffer output minus input
+    supply_current: float   # A, core, bias, buffer and string enabled
 
 
 def fit(points, dynamics):
@@ -89,6 +90,7 @@ def fit(points, dynamics):
     r1 = quadratic([(point.temp_c, point.delta_vbe / point.string_current) for point in points])
     unit = quadratic([(point.temp_c, point.unit_ohm) for point in points])
     offset = _offset_fit([(point.temp_c, point.offset_volts) for point in points])
+    supply = quadratic([(point.temp_c, point.supply_current) for point in points])
     fixed = [point.fixed_units for point in points if point.temp_c == REFERENCE_C][0]
     parameters = {
         "area_ratio":           AREA_RATIO,
@@ -105,9 +107,12 @@ def fit(points, dynamics):
         "offset_volts":         offset[0],
         "offset_tc1":           offset[1],
         "offset_tc2":           offset[2],
+        "active_current":       supply[0],
+        "active_tc1":           supply[1],
+        "active_tc2":           supply[2],
         "reference_kelvin":     REFERENCE_C + KELVIN,
     }
-    for name in ("core_tau", "buffer_gm", "source_current", "sink_current", "active_current", "off_current"):
+    for name in ("core_tau", "buffer_gm", "source_current", "sink_current", "off_current"):
         parameters[name] = _finite(dynamics[name], name)
     return parameters
 
@@ -126,15 +131,37 @@ def _offset_fit(points):
     return c, b, a
 
 
+def _poly(parameters, name, temp_c):
+    delta = temp_c - REFERENCE_C
+    return 1 + parameters[name + "_tc1"] * delta + parameters[name + "_tc2"] * delta * delta
+
+
+def delta_vbe(parameters, temp_c):
+    """dVbe of the pair in the model."""
+    n = parameters["emission_coefficient"] * _poly(parameters, "emission", temp_c)
+    return n * BOLTZMANN_Q * (temp_c + KELVIN) * math.log(parameters["area_ratio"])
+
+
+def tap_volts(parameters, temp_c, code):
+    """The string's tap in the model."""
+    current = delta_vbe(parameters, temp_c) / (parameters["r1_ohm"] * _poly(parameters, "r1", temp_c))
+    return current * parameters["unit_ohm"] * _poly(parameters, "unit", temp_c) * (parameters["fixed_units"] + code)
+
+
+def offset_volts(parameters, temp_c):
+    """The buffer's offset in the model."""
+    delta = temp_c - REFERENCE_C
+    return parameters["offset_volts"] + parameters["offset_tc1"] * delta + parameters["offset_tc2"] * delta * delta
+
+
+def supply_amps(parameters, temp_c):
+    """The enabled macro's supply current in the model."""
+    return parameters["off_current"] + parameters["active_current"] * _poly(parameters, "active", temp_c)
+
+
 def output_volts(parameters, temp_c, code):
     """The model's settled output, the same equations as models/tsense.va."""
-    delta = temp_c - REFERENCE_C
-    poly = lambda name: 1 + parameters[name + "_tc1"] * delta + parameters[name + "_tc2"] * delta * delta  # noqa: E731
-    n = parameters["emission_coefficient"] * poly("emission")
-    delta_vbe = n * BOLTZMANN_Q * (temp_c + KELVIN) * math.log(parameters["area_ratio"])
-    current = delta_vbe / (parameters["r1_ohm"] * poly("r1"))
-    tap = current * parameters["unit_ohm"] * poly("unit") * (parameters["fixed_units"] + code)
-    return tap + parameters["offset_volts"] + parameters["offset_tc1"] * delta + parameters["offset_tc2"] * delta * delta
+    return tap_volts(parameters, temp_c, code) + offset_volts(parameters, temp_c)
 
 
 # ---------------------------------------------------------------------------
