@@ -18,9 +18,9 @@ enabled macro has no operating point that ngspice finds directly: its core
 has a zero-current state, and Newton iteration from zero does not converge.
 The disabled macro's operating point at full supply did not converge in
 every mismatch sample either, so the transient starts from 0 V. The ramp
-is given in 20 ns pieces, because with the 100 ns step limit of the settled
-stretches a plain ramp stalled the simulator in the npn units of some
-samples.
+is given in 100 ns pieces, because with the 100 ns step limit of the
+settled stretches a plain ramp stalled the simulator in the npn units of
+some samples.
 Each reading waits 4 us after a supply move, since the output takes about
 3 us to settle to 0.1 mV after one at slow_cold and -40 degC. The first
 reading waits 7 us after the en edge, because at fast_hot and -40 degC the
@@ -44,7 +44,7 @@ TRIM_TEMP_C    = 60.0
 TEMPS_C        = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0, 110.0, 125.0]
 SUPPLIES_V     = [3.0, 3.6]
 TRAMP_US       = 1.0
-RAMP_STEPS     = 50
+RAMP_STEPS     = 10
 TON_US         = 2.0
 START_US       = 9.0
 STEP_US        = 5.0

@@ -53,8 +53,8 @@ def test_at_past_the_end_raises():
 def test_pwl_ramps_then_steps():
     text = bench.pwl([3.3, 3.0, 3.6])
     start, step, edge = bench.START_US, bench.STEP_US, bench.EDGE_US
-    assert text.startswith("[ 0u 0 0.02u 0.066 ")
-    assert text.endswith(f" 0.98u 3.234 1u 3.3 {start}u 3.3 {start + edge}u 3.0 "
+    assert text.startswith("[ 0u 0 0.1u 0.33 ")
+    assert text.endswith(f" 0.9u 2.97 1u 3.3 {start}u 3.3 {start + edge}u 3.0 "
                          f"{start + step}u 3.0 {start + step + edge}u 3.6 ]")
     assert len(text.split()) == 2 + 2 * (bench.RAMP_STEPS + 1) + 8
 
