@@ -12,7 +12,15 @@
 .param bit0   = {code - 2*floor(code/2)}
 
 * host supply with its source impedance
-vsup   vsrc   0     dc {vdd} pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+* The ramp is given in ten straight pieces, whose corners are breakpoints
+* where ngspice cuts its step, so that a bench with a long step limit still
+* crosses the ramp in short steps.
+vsup   vsrc   0     dc {vdd} pwl(0 {vdd*(1-ramp)}
++                   {0.1*tramp} {vdd*(1-0.9*ramp)} {0.2*tramp} {vdd*(1-0.8*ramp)}
++                   {0.3*tramp} {vdd*(1-0.7*ramp)} {0.4*tramp} {vdd*(1-0.6*ramp)}
++                   {0.5*tramp} {vdd*(1-0.5*ramp)} {0.6*tramp} {vdd*(1-0.4*ramp)}
++                   {0.7*tramp} {vdd*(1-0.3*ramp)} {0.8*tramp} {vdd*(1-0.2*ramp)}
++                   {0.9*tramp} {vdd*(1-0.1*ramp)} {tramp} {vdd})
 rsup   vsrc   vddl  1
 lsup   vddl   vdd   2n
 
