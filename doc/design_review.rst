@@ -30,7 +30,9 @@ result is recorded in doc/design_runs.md.
        R1 of one long unit (near 0.7 %), so the string-to-R1 ratio falls by
        about 160 ppm/K.
      - run ``make dr1`` (dVbe/T at -40, 60 and 125 degC in the macro), rows
-       function_typical, function_corners and temperature_error
+       function_typical, function_corners and temperature_error, and the
+       planted fault r1_short_units against row model_trimmed_error
+       (section 3.2)
    * - DR2
      - One npn unit against eight gives a 5.1 % gain sigma against a code
        range of -7.2 to +7.0 %, so about one sample in five pins the code.
@@ -391,3 +393,25 @@ each row fails there. Each figure below fails its row.
    * - ``signoff sim signoff/tsense.toml loop --corner tt -j 2``
      - phase_margin_deg = 0 at 10 and 20 pF (4.9 nV across R1, output
        1.546 V, tap 49 uV)
+
+3.2 Runs with the R1 Geometry Fault
+-----------------------------------
+
+The run below was made on a copy of the project with
+tests/faults/r1_short_units.patch applied, which draws R1 as 21 short rppd
+units in the string's own geometry, with the buffer extracted from its
+layout. The model bench takes the core's changed temperature coefficient
+from its block runs, so the model still agrees with the transistors, and
+both are trimmed to code 41 at 60 degC. The sign-off run's faults check
+plants the same patch against the project row model_trimmed_error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Command
+     - Figure
+   * - ``signoff sim signoff/tsense.toml model --corner tt``
+     - trimmed_error_c = 4.29 (limit 3), r1_tc1_ppm = 21.42 against
+       187.12 without the fault, error_c = 0.035, code = 41
+

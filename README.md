@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in a run of .ci/run (the README's test command) on a clean clone of this change. Every row simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for each of them. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` of 2026-12-25 on commit 4e72dae (run S of the datasheet), which ends SIGNOFF PASS. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
@@ -62,53 +62,23 @@ The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold 
 | startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.57 µs | slow_cold | all three | extracted buffer | met |
 | active_current | ≤ 180 µA | 153.2 µA | tt | tt | extracted buffer | met |
 | powerdown_current: bus held at 0 V | ≤ 200 nA | 19.8 nA | fast_hot | fast_hot | extracted buffer | met |
-| model_agreement: Verilog-A model against transistors | ≤ 0.5 °C | none | | tt | model | not measured, pending |
-| buffer_phase_margin: the buffer alone, 10 and 20 pF bus (signoff/buffer.toml) | ≥ 55° | 60.5° | fast_hot, 20 pF | all three | extracted buffer | met |
+| model_agreement: Verilog-A model against transistors, eight temperatures | ≤ 0.5 °C | 0.034 °C | tt, 110 °C | tt | model | met |
+| buffer_phase_margin: the buffer alone, 10 and 20 pF bus (signoff/buffer.toml, SIGNOFF PASS) | ≥ 55° | 60.5° | fast_hot, 20 pF | all three | extracted buffer | met |
 
 The project's own rows, held in signoff/tsense.toml, are listed below with the same sources.
 
 | Row | Limit | Worst | Where | Corners | Status |
 |-----|-------|-------|-------|---------|--------|
 | supply_shift: output shift when the supply moves to 3.0 or 3.6 V after trim | ≤ 0.25 °C | 0.248 °C | slow_cold, seed 10 | all three, 20 seeds | met |
+| model_trimmed_error: the model trimmed on its own, −40 to 125 °C in 1 °C steps | ≤ 3 °C | 0.298 °C | tt | tt | met (model) |
 | saturation_margin: smallest Vds − Vdsat of the devices that must saturate | ≥ 100 mV | 109.6 mV | slow_cold, 3.0 V, core NMOS pair | all three, at 3.0 and 3.6 V | met |
 | disabled_leakage: DC current into vout with the bus at 0 V, 1.6 V and vdd | ≤ 10 nA | 4.51 nA | fast_hot | all three | met |
 | disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.386 pF | fast_hot | all three | met |
 | disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.398 pF | fast_hot | all three | met |
 
-The sign-off run of signoff/buffer.toml ends SIGNOFF PASS. The run of signoff/tsense.toml ends SIGNOFF OPEN, not PASS, because the Verilog-A model is not written yet, and signoff/pending lists it with the other parts still to come. The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The whole CI run (.ci/run, with set-up, layout, rule check, unit tests and both sign-off runs) took 35 minutes (2113 s) on 8 cores, above the 30 minutes aimed at. The spec check of signoff/tsense.toml, dominated by the 63 trim runs on the extracted buffer, took 29 minutes of it and the planted faults 5 minutes.
+The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The six planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
-The output quiescent current follows the PTAT bias, and the supply current with it. The figures below come from the margin bench of the same run, at the end of a start-up transient without mismatch.
-
-| Corner | Output quiescent current, 3.0 / 3.6 V | Supply current, 3.0 / 3.6 V |
-|--------|---------------------------------------|-----------------------------|
-| tt | 35.6 / 37.3 µA | 152.0 / 154.4 µA |
-| slow_cold | 25.0 / 26.5 µA | 107.3 / 109.5 µA |
-| fast_hot | 52.0 / 54.0 µA | 222.8 / 225.4 µA |
-
-The core overshoots at wake-up before it settles, and the tap and the output with it. The peaks below come from the margin bench of the same run, with the bus of 10 pF and 2 pF starting at 0 V. The supply peak is drawn about 11 ns after the en edge, while the enable lines charge.
-
-| Corner, supply | Core current, peak over final | vtap peak | vout peak | Supply peak |
-|----------------|-------------------------------|-----------|-----------|-------------|
-| tt, 3.0 / 3.6 V | 2.83 / 3.77 | 2.41 / 2.90 V | 1.248 / 1.238 V | 458 / 671 µA |
-| slow_cold, 3.0 / 3.6 V | 3.92 / 5.77 | 2.47 / 3.00 V | 0.951 / 0.952 V | 521 / 766 µA |
-| fast_hot, 3.0 / 3.6 V | 1.84 / 2.22 | 2.31 / 2.70 V | 1.679 / 1.669 V | 386 / 566 µA |
-
-The disabled bench of the same run records the bus as other drivers see it. When the enabled macro is disabled with the bus floating on 12 pF, the bus steps by −26.8 mV at tt, −22.8 mV at slow_cold and −27.6 mV at fast_hot. The largest supply current from 50 ns to 2 µs after the en edge is 259, 197 and 278 µA.
-
-At tt the trimmed output and its error are listed below (the trim bench at tt without mismatch in the same run, which `make main` repeats).
-
-| T (°C) | vout at 3.3 V (V) | Error at 3.0 / 3.3 / 3.6 V (°C) |
-|--------|-------------------|---------------------------------|
-| −40    | 0.93141           | −0.319 / −0.298 / −0.278        |
-| −15    | 1.03153           | −0.287 / −0.267 / −0.249        |
-| 10     | 1.13162           | −0.262 / −0.244 / −0.227        |
-| 35     | 1.23167           | −0.250 / −0.233 / −0.217        |
-| 60     | 1.33165           | −0.253 / −0.237 / −0.222        |
-| 85     | 1.43157           | −0.272 / −0.257 / −0.242        |
-| 110    | 1.53149           | −0.294 / −0.278 / −0.263        |
-| 125    | 1.59159           | −0.271 / −0.252 / −0.235        |
-
-The code stays at 32 at tt, since the error of −0.24 °C at 60 °C is less than half a code step.
+@CI@
 
 ## 4 Layout
 
@@ -149,6 +119,7 @@ The main job prints a table of the output and its error at eight temperatures an
 | make buffer    | signoff run signoff/buffer.toml alone |
 | make picture   | redraws doc/buffer_layout.png from the layout (scripts/plot_layout.py) |
 | make plots     | draws the datasheet plots doc/plots/*.png from the sign-off run in build/signoff/tsense (scripts/plot_datasheet.py) |
+| make area      | the drawn buffer's area and an estimate of the blocks not drawn yet, scaled by the buffer's packing factor (scripts/estimate_area.py) |
 | make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
@@ -170,6 +141,8 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_disabled.py | the disabled bench's leakage, capacitance and charge measurements on a resistor and a capacitor with known answers, garbled input |
 | tests/test_rules.py | the rule script on small GDS cases that the test writes: each rule met and missed by a small amount, the worst picked in both orders, missing and garbled files |
 | tests/test_generated.py | circuits/trim_string.sp equals what its generator writes, with the right unit and gate counts |
+| tests/test_model.py | the model's fits through three points (known answers, either order, bad points), the compiled model against its own equations at several temperatures and at each trim pin, a broken model source that must fail, the model bench's crossing, settling, slope, average and worst-difference readings with known answers in both orders |
+| tests/test_estimate_area.py | the area estimate on small netlists and GDS cells with known device areas and packing factors, the kit's MOS and rppd extensions and the npn13G2 footprint read from its PCells, unknown devices and garbled netlists that must fail |
 | tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
@@ -177,6 +150,7 @@ The planted faults are listed below. Each is a patch whose first lines say that 
 | Patch | Fault | Must fail |
 |-------|-------|-----------|
 | tests/faults/no_startup.patch | the core's start-up branch is removed | function_typical, wakeup, startup, active_current and buffer_offset_sigma (five entries of signoff/tsense.toml) |
+| tests/faults/r1_short_units.patch | R1 is drawn as 21 short rppd units, the string's own geometry, so the string-to-R1 ratio loses its temperature coefficient | model_trimmed_error (the model's own trimmed error, from block runs of the changed core) |
 | tests/faults/vdd_ties.patch | the layout script wires the buffer's substrate ties to vdd | lvs of signoff/buffer.toml |
 
 ## 7 Production Trim
@@ -185,7 +159,7 @@ The module tsense/trim.py turns one output reading at a known die temperature in
 
 ## 8 Simulation Conditions
 
-Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads the output 7 µs after the en edge, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. The loop benches take their operating point from a pseudo-transient. The reasons are given in doc/notes/integration.md.
+Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads the output 7 µs after the en edge, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. The trim and model benches ramp the supply in ten straight pieces of 100 ns and limit the step to 100 ns, which crosses the ramp in short steps and the settled stretches in long ones (integration notes, section 2.18). The loop benches take their operating point from a pseudo-transient. The reasons are given in doc/notes/integration.md.
 
 The wakeup, kick and loop benches also write their waveforms into their run folders for the datasheet plots, and print the peaks of the transients as figures that no row judges. The files and figures are listed below. The waveforms are interpolated onto an even time grid to keep the files small, and the peaks are measured on the simulator's own time points.
 
@@ -200,8 +174,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - Gates driven to 3.6 V exceed the 3.3 V maximum of the process specification.
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
-- Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and the macro's area is not known.
-- There is no Verilog-A model yet, so model_agreement is not measured. It stands in signoff/pending with the other parts still to come.
+- Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`).
 - The loop benches' pseudo-transient from all nodes at 0 V is fragile in the cold, and its step was chosen by runs (integration notes, section 2.17).
 
 ## 10 Documents
@@ -211,6 +184,8 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 | doc/design_review.rst | findings of the plan reviews and of the first-cut review, with the test or run that covers each |
 | doc/crossings.md | the block benches at the corner crossings, with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
-| doc/notes/*.md | block notes, the layout notes and the design failures met, with cause and fix |
+| doc/datasheet.md | the datasheet: characteristics over corners, transfer line and trim, accuracy, dynamics, currents, the disabled output, area, the model, limitations |
+| doc/records.md | the records too long for CI, with their commands |
+| doc/notes/*.md | block notes (each opening with its governing equation and the model against the macro), the model notes, the layout notes and the design failures met, with cause and fix |
 | doc/buffer_layout.png | the drawn buffer (scripts/plot_layout.py) |
 | doc/gmid_tables.md | gm/ID tables (generated by scripts/gmid.py) |

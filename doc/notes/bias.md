@@ -1,6 +1,20 @@
 # Bias
 
-## 1 Design
+## 1 Governing Equation
+
+Each bias line carries a scaled copy of the core's current:
+
+    I_bias = (12/28) · I_PTAT
+
+so the buffer's currents, and with them the macro's supply current, follow temperature. The model holds the enabled supply current as a quadratic in temperature through block runs at −40, 60 and 125 °C. The supply current of the model and of the enabled macro is listed below, from the model bench at tt in the sign-off run `signoff run signoff/tsense.toml` (model_compare.csv in build/signoff/tsense/spec/model/tt).
+
+| T (°C) | Supply, macro (µA) | Supply, model (µA) |
+|--------|--------------------|--------------------|
+| −40 | 119.49 | 119.49 |
+| 60 | 169.58 | 169.58 |
+| 125 | 201.43 | 201.43 |
+
+## 2 Design
 
 The bias block buffers the enable pin and copies the core's PTAT current into the two bias lines of the buffer.
 
@@ -10,7 +24,7 @@ Each bias line starts from a copy of the core's cascoded mirror unit, with both 
 
 In power-down a PMOS power switch (2 µm / 1 µm) in the drain of each copy is held off with its gate at vdd by enb_i, and an NMOS clamp pulls the sink gate to vss. Every path from vdd is then cut by an off device with its gate at a rail. The switches sit in the drain rather than the source, so the copies see the same source voltage as the core's unit.
 
-## 2 Ports
+## 3 Ports
 
 The ports are listed below.
 
@@ -24,7 +38,7 @@ The ports are listed below.
 | ibp       | output    | about 5 µA PTAT sourced into the buffer                   |
 | ibn       | output    | about 5 µA PTAT sunk out of the buffer                    |
 
-## 3 Results
+## 4 Results
 
 The figures below come from schematic block testbenches of the first cut, which are not kept in the repository. The core is stood in for by a diode-connected 28 µm / 8 µm unit under its 28 µm / 2 µm cascode, fed by an ideal 11.7 µA scaled with absolute temperature, and by a diode-connected PMOS on an ideal 5 µA for vbpc. The loads are diode-connected devices like the buffer's (NMOS 2 µm / 2 µm on ibp, PMOS 7 µm / 2 µm on ibn), 1 pF on each enable output and a 1 kΩ host source with 20 ns edges.
 
@@ -65,32 +79,32 @@ The currents held at the limits of the buffer's diode voltages are given below f
 
 The smallest source-drain voltage of the ibp cascode is 0.553 V (slow_cold, 125 °C, ibp at 1.2 V), so it stays in saturation.
 
-## 4 Notes
+## 5 Notes
 
-### 4.1 Parameterised inverter cell
+### 5.1 Parameterised inverter cell
 
 A first netlist used one inverter subcircuit with a channel-length parameter named ln. ngspice reads ln as its logarithm function, and every instance failed to elaborate. The inverters are now written out as plain instances.
 
-### 4.2 Power switch of ibp runs saturated
+### 5.2 Power switch of ibp runs saturated
 
 The ibp switch has its gate at vss and its drain at the buffer's diode voltage, so it is not in triode and takes about 0.5 V as a second cascode. The stack still leaves the cascode at least 0.55 V, because the core's cascode sets the current.
 
-### 4.3 ibn runs 2 % above ibp
+### 5.3 ibn runs 2 % above ibp
 
 The sink's drain sits 1.6 V above its diode, and channel-length modulation of the 4 µm devices adds about 2.3 % to ibn at typical. A cascode on the sink would remove it if the buffer needs closer matching.
 
-### 4.4 Load on the core's gate lines
+### 5.4 Load on the core's gate lines
 
 The copies add 192 µm² of gate to vbp and 48 µm² to vbpc, about 30 % of the core's own mirror gate area on vbp. The core's gate node time constant must count it.
 
-### 4.5 Not yet run
+### 5.5 Not yet run
 
 The block has not been run with the real core and buffer, with mismatch samples, at the crossings of corner and supply, or with the core powered down at slow_cold.
 
-### 4.6 Load on ibp
+### 5.6 Load on ibp
 
 The buffer's sinks are three times wider than in the first cut, so ibp now carries about 1450 µm² of gate, against 440 µm². Run in the macro at fast_hot (the wakeup bench's deck with ibp saved), ibp rises from 0.13 V to 0.78 V between 0.4 and 0.6 µs after the en edge, once the core current has risen, and the wakeup row is met (1.77 µs at fast_hot). The bias block is unchanged.
 
-### 4.7 Enable drivers too fast at ff and −40 °C
+### 5.7 Enable drivers too fast at ff and −40 °C
 
 At the fast corner and −40 °C the enable drivers (L = 0.6 µm) switched the enable lines fast enough that ngspice stopped with a timestep too small at the en edge in most mismatch samples of the trim bench. The drivers now have L = 2 µm, which slows the edges on en_i and enb_i and the current that charges them (integration notes, section 2.15).

@@ -1,6 +1,20 @@
 # Output Buffer
 
-## 1 Design
+## 1 Governing Equation
+
+The buffer follows its input at unity gain:
+
+    V_out = V_tap + V_os(T)
+
+with V_os its offset, and it settles into the bus with a small-signal pole of gm/C_bus and a slew rate of its limited current over C_bus. The offset of the model and of the buffer in the macro (vout − vtap, no mismatch) is listed below, from the model bench at tt in the sign-off run `signoff run signoff/tsense.toml` (model_compare.csv in build/signoff/tsense/spec/model/tt). The model takes V_os from the buffer fed by a source in a block run, and gm and the slew currents from steps at the corner's temperature (model notes, section 2).
+
+| T (°C) | V_os, macro (µV) | V_os, model (µV) |
+|--------|------------------|------------------|
+| −40 | 0.899 | 0.870 |
+| 60 | 1.049 | 1.049 |
+| 125 | 1.025 | 1.024 |
+
+## 2 Design
 
 The buffer is a two-stage op amp used at unity gain. A PMOS pair (W = 56 µm, L = 0.5 µm, 10 µA each) drives a folded cascode summing circuit. Its NMOS sinks carry 20 µA each, and a low-voltage cascoded PMOS mirror of 10 µA a side closes the fold. The output branch of the summing circuit holds a floating class-AB source (one PMOS and one NMOS in parallel) between the gates of the push-pull output devices. A replica of the floating source sits in the mirror branch, so both branches see the same drain voltages.
 
@@ -12,7 +26,7 @@ Miller compensation is taken around the second stage only. Each output gate has 
 
 All currents derive from the two 5 µA references. The ibp diode (NMOS, L = 8 µm) feeds the sinks, the sink replica, the PMOS cascode bias and the PMOS stack. The ibn diode (PMOS, L = 2 µm) feeds the tail, the NMOS cascode bias and the NMOS stack. Node ibp carries 1450 µm² of gate (440 µm² in the first cut), and the wake-up figures below include it.
 
-## 2 Ports
+## 3 Ports
 
 The subcircuit ports are listed below.
 
@@ -26,13 +40,13 @@ The subcircuit ports are listed below.
 | ibp | input | 5 µA sunk to vss through the NMOS reference diode |
 | ibn | input | 5 µA sourced from vdd through the PMOS reference diode |
 
-## 3 Power-Down
+## 4 Power-Down
 
 While en is low, every bias line is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held at vss by a small NMOS. The PMOS-side capacitor then holds the supply, so the output PMOS stays off when the switches close on a bus at 0 V, as in the first cut. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
 
 A switch on the gate side would leave the free plate at the bus with its stored voltage, and a bus driven to vdd or 0 V by another driver would push it past the rails. On the bus side, no node of the buffer follows the bus.
 
-## 4 Results
+## 5 Results
 
 The figures below come from the sign-off benches on the schematic of the whole macro with estimated wire loads, run one bench at a time with `signoff sim signoff/tsense.toml BENCH --corner tt,slow_cold,fast_hot -j 2` (margin at 3.0 and 3.6 V, as its row requires). No mismatch is applied.
 
@@ -66,7 +80,7 @@ The figures of the disabled output are listed below (disabled bench). The bus dr
 
 The largest leakage flows at fast_hot, −5.2 nA with the bus at 0 V and +4.7 nA at vdd. The first cut loaded the bus with 10 to 11 pF, coupled the supply ramp onto it (up to 0.99 V) and kicked it by −40 to −56 mV at disable.
 
-## 5 Wake-Up
+## 6 Wake-Up
 
 The wake-up records below come from the margin bench, which enables the macro at 2 µs with the bus of 10 pF and 2 pF discharged. The supply peak is drawn about 11 ns after the en edge, while the enable lines and the switch gates charge, and the current stays above 0.5 mA for 1.3 ns (fast_hot, 3.6 V, from the wakeup bench's deck with the supply current saved). With the free plates held at vss, neither output device turns on before the bias exists when the bus starts at 0 V.
 
@@ -77,40 +91,40 @@ The wake-up records below come from the margin bench, which enables the macro at
 | vtap peak | 2.42 / 2.92 V | 2.48 / 3.01 V | 2.31 / 2.71 V |
 | vout peak | 1.227 / 1.218 V | 0.938 / 0.945 V | 1.643 / 1.635 V |
 
-The disabled bench records the largest supply current from 50 ns to 2 µs after the en edge, which leaves out the charging of the enable lines. It is 258 µA at tt, 205 µA at slow_cold and 286 µA at fast_hot with the bus at 0 V. With the bus left floating at 1.2 V before power-up (`--at vbus0=1.2`, fast_hot), the bus has fallen to 0.74 V by the end of the supply ramp and the peak is 295 µA. Neither case shows the milliampere current through both output devices that floating Miller plates gave (section 6.4).
+The disabled bench records the largest supply current from 50 ns to 2 µs after the en edge, which leaves out the charging of the enable lines. It is 258 µA at tt, 205 µA at slow_cold and 286 µA at fast_hot with the bus at 0 V. With the bus left floating at 1.2 V before power-up (`--at vbus0=1.2`, fast_hot), the bus has fallen to 0.74 V by the end of the supply ramp and the peak is 295 µA. Neither case shows the milliampere current through both output devices that floating Miller plates gave (section 7.4).
 
 The core current is the sum of the drain currents of the core's three PMOS mirror units. The output overshoots its final value by 20 to 28 mV, while the tap overshoots to between 2.3 and 3.0 V.
 
-## 6 Design Failures
+## 7 Design Failures
 
-### 6.1 Fold cascodes in triode when hot
+### 7.1 Fold cascodes in triode when hot
 
 The first cut's fixed cascode gates left the NMOS cascodes at −0.18 V of Vds − Vdsat and the PMOS cascodes at −0.10 V at ff, 3.0 V and 125 °C. With the sinks at W = 20 µm their Vdsat alone was 0.45 V of the 0.69 V under gate_n. The replica bias, sinks three times wider, NMOS cascodes of W/L = 96 and PMOS cascodes of W/L = 80 fixed it.
 
-### 6.2 Replica bias with too steep a temperature slope
+### 7.2 Replica bias with too steep a temperature slope
 
 With the cascode replica at four times the density and the sink replica at 6/7, the sinks had −5 mV of margin at slow_cold and the NMOS cascodes 69 mV at fast_hot. The fold voltage rose by 0.19 V from slow_cold to fast_hot while the sink Vdsat rose by 0.115 V, so no replica ratio gave both ends 100 mV under a gate_n of 0.69 V. The output NMOS went from L = 1 µm to 2.5 µm, which adds 0.13 V to gate_n at fast_hot, and the replicas were retuned (xnrs 16 µm, xnc 0.6 µm, xpc 2.9 µm).
 
-### 6.3 Self-biased sink replica
+### 7.3 Self-biased sink replica
 
 A sink replica with its gate on vnc was tried, so that vnc would not rise to vdd while ibp is still low at enable. Its slope over temperature was steeper still (88 mV at fast_hot for 104 mV at slow_cold) and it was dropped. With the sink replica on ibp, vnc stands near vdd for about 0.2 µs while ibp rises and lets the tail current into gate_n. The wakeup bench meets its row with it.
 
-### 6.4 Enable through a floating Miller plate
+### 7.4 Enable through a floating Miller plate
 
 With the free plates left floating, the PMOS-side plate sat at vdd, and closing the switches on a bus at 0 V pulled gate_p to 2.06 V and gate_n to 1.86 V at fast_hot. Both output devices conducted about 1 mA until the bias came up, and the bus was driven to 1.94 V. The plates are now held at vss while disabled.
 
-### 6.5 Bus charged during the supply ramp
+### 7.5 Bus charged during the supply ramp
 
 With the plate held at vss, gate_p carried 5.4 pF to a fixed node, the 2 µm park switch lagged the supply ramp by 0.5 V, and the output PMOS charged a floating bus to 1.67 V at fast_hot. The park switch xoffgp is now 8 µm wide, and the bus moves by 18 mV.
 
-### 6.6 Phase margin after the cascode fix
+### 7.6 Phase margin after the cascode fix
 
 Once the cascodes left triode at fast_hot, the first stage's transconductance reached the output and the unity-gain frequency rose from 2.0 to 2.7 MHz, which cut the margin to 56.4° at 20 pF. A nulling resistor of 6.2 kΩ, with the switch in series, raised it to 67.0°.
 
-### 6.7 Margin bench stopped at the enable edge
+### 7.7 Margin bench stopped at the enable edge
 
 At slow_cold the margin bench stopped with a time step too small in a Q1 unit at the enable edge when the bus started from its disabled operating point. The bench now starts the bus at 0 V (`.ic v(vout) = 0`), as the wakeup bench does.
 
-### 6.8 Names read as constants
+### 7.8 Names read as constants
 
 The first disabled-bench functions used parameters named c and i, which the ngspice control language reads as the speed of light and the imaginary unit, and the leakage read 3·10⁸ nA. The parameters were renamed, and the known-answer cases of tests/test_disabled.py catch it.

@@ -75,3 +75,7 @@ Once the trim bench ran at fast_hot through −40 °C, 6 of its 20 mismatch samp
 ### 2.17 Loop bench's pseudo-transient at −40 °C
 
 With the slower enable drivers of section 2.15, the loop bench's pseudo-transient (optran) stopped with a timestep too small on the first Q1 unit at slow_cold, and at the crossing corner with ss transistors and bcs passives, at both bus loads. Its step of 20 ns, then 50 ns, 100 ns and 200 ns each failed at one or more of the sixteen cases of the three sign-off corners and five crossing corners at 10 and 20 pF, while 30 ns passed the case that was tried and 40 ns passed all sixteen (runs of the loop decks by hand, with only the optran line changed). Every run that finished gave the same margin to 0.01°, so the step changes only the path to the operating point. The loop bench now uses 40 ns. The failure lies in ngspice's pseudo-transient from all nodes at 0 V, whose path the VBIC model of the npn units makes fragile in the cold, and a later change to the circuit can bring it back.
+
+### 2.18 Trim bench too slow for the CI budget
+
+The 63 trim runs took 11526 s in the CI run of the drawn buffer, about 180 s a run, and set a CI time of 35 minutes. A count of the time points of one run at tt (the bench's transients rerun by hand with a counter) gave about 12700 points: 150 to 175 in each 1 µs supply ramp, 350 to 390 in the microsecond after each en edge, and 50 a microsecond in the settled stretches, where the 20 ns step limit held the step. With the limit raised to 100 ns, 4 of the first 8 mismatch samples at tt stopped with a timestep too small on the first Q1 unit, 0.16 µs into the supply ramp. Starting each transient at the full supply instead, from the disabled macro's operating point, passed those samples, but the operating point itself then failed to converge at fast_hot (sample 1, 35 °C), as the README's simulation conditions (section 8) warn. The supply ramp is now given as ten straight pieces of 100 ns, whose corners are breakpoints where ngspice cuts its step, and the step limit is 100 ns. Samples 3, 4 and 6 at tt, which had stopped, then pass, and a run takes about 7500 points, 41 % fewer. A ramp of 50 pieces of 20 ns (about 9000 points) gave the same code in all 63 runs of the sign-off run as the 20 ns bench, with the trimmed error within 0.1 mdegC and the supply shift within 0.7 mdegC. @TRIM10@

@@ -1,6 +1,20 @@
 # PTAT Core Design Notes
 
-## 1 Design
+## 1 Governing Equation
+
+The pair forces ΔVbe of 8 npn13G2 units against 64 across R1, and the mirror copies the resulting current into the string:
+
+    I_PTAT = n(T) · (kT/q) · ln 8 / R1(T)
+
+The emission coefficient n rises with temperature, so ΔVbe/T rises too, and the string-to-R1 ratio is given the opposite coefficient (trim string notes, section 2). The behavioural model (model notes) holds this equation with n and R1 fitted through block runs at −40, 60 and 125 °C. ΔVbe of the model and of the core in the macro is listed below, from the model bench at tt in the sign-off run `signoff run signoff/tsense.toml` (model_compare.csv in build/signoff/tsense/spec/model/tt), code 32.
+
+| T (°C) | ΔVbe, macro (mV) | ΔVbe, model (mV) |
+|--------|------------------|------------------|
+| −40 | 42.313359 | 42.313359 |
+| 60 | 61.483118 | 61.483118 |
+| 125 | 74.287210 | 74.287210 |
+
+## 2 Design
 
 The core forces the tops of Q1 (8 npn13G2 units) and of R1 over Q8 (64 units) to the same voltage through the NMOS pair xmna and xmnb, whose gates are tied at node x. The pair runs at gm/ID 20 with 2000 µm² a device. NMOS cascodes xmnca and xmncb share one gate (vbnc), so the pair drains da and db sit at the same voltage. A cascoded PMOS mirror (W = 28 µm, L = 8 µm units at gm/ID 4 with W = 28 µm, L = 2 µm cascodes) closes the loop. Its diode-connected side faces xmncb on the R1 side, and the diode-connected NMOS side on Q1 faces the high-impedance PMOS side. A third mirror unit with its cascode sources I_PTAT out of iout.
 
@@ -18,11 +32,11 @@ The main sizes and operating currents are listed below (currents at tt, 3.3 V, 2
 | xmpv1, xmpv2    | 7/8, 0.8/2          | 2.5 µA   | mirror and cascode replicas |
 | xr1             | rppd 2/36           | 11.75 µA | R1                         |
 
-## 2 Start-up
+## 3 Start-up
 
 Node s is pulled up by two W = 1 µm, L = 40 µm PMOS devices (about 1 µA) and lifted by a 7 × 7 µm cap_cmim from en at the enable edge. While s is high, xmsx sources current into x, xmsc lifts vbnc, and xmsp and xmsv pull vbp and vbpc down. The detector xmsd, a replica of xmna on its own npn13G2 unit, pulls s down to ns once x nears its operating value. Then xmsx and xmsc see a negative gate-source voltage, and xmsp and xmsv, which return to ns, see almost none. In power-down, s is held at vss and the pull-up is off.
 
-## 3 Results
+## 4 Results
 
 All figures below come from the schematic, started with en through 1 kΩ and 20 ns edges at 1 µs, with iout loaded by 109 kΩ and one mirror unit with cascode on vbp and vbpc standing in for the bias block. The block testbenches of the first cut that made them are not kept in the repository; the macro's figures in the datasheet come from the sign-off benches. Settling times are counted from the enable edge to the last point outside the band around the value at 12 µs.
 
@@ -60,7 +74,7 @@ The remaining figures are listed below.
 
 At fast_hot the 109 kΩ load puts iout at 1.88 V, above the string's 1.78 V.
 
-### 3.1 Saturation margin in the macro
+### 4.1 Saturation margin in the macro
 
 The margins below come from the margin bench (`signoff sim signoff/tsense.toml margin --corner tt,slow_cold,fast_hot -j 2`, schematic of the whole macro, 3.0 and 3.6 V at each corner). They are the smallest Vds − Vdsat (the model's vdss) of each group at 3.0 V. At each corner the smallest margin of the macro at 3.6 V lies within 0.4 mV of that at 3.0 V.
 
@@ -73,7 +87,7 @@ The margins below come from the margin bench (`signoff sim signoff/tsense.toml m
 
 The start-up source xmsx delivers a peak of 31.6 µA into x at tt, 40.3 µA at slow_cold and 22.1 µA at ff, 3.0 V and 125 °C (fast_hot corner at 3.0 V), and 61.1 µA at slow_cold with 3.6 V (margin bench records). The wake-up budget's 50 µA is therefore not met at every corner, and the wakeup row is met with the current that it gives.
 
-## 4 Limits of This Cut
+## 5 Limits of This Cut
 
 Settling to 0.1 % takes 2.03 µs at slow_cold, and 2.2 to 2.6 µs at −40 °C with 3.6 V at tt and fast_hot. The tail is the closed loop with a time constant of about 0.21 to 0.26 µs, after an overshoot to about twice the final current, because the start-up releases late.
 
@@ -81,32 +95,32 @@ The time constants of x and vbp were not measured. From the device capacitances 
 
 Mismatch, the bias block's real load and the string as a load were not simulated.
 
-## 5 Design Failures
+## 6 Design Failures
 
-### 5.1 Cascode gates stuck at zero
+### 6.1 Cascode gates stuck at zero
 
 The NMOS cascode bias is fed from the mirror, so at zero current vbnc stayed at 0 V and the core could not start. The start-up now lifts vbnc through xmsc.
 
-### 5.2 Slow cascode gate at start-up
+### 6.2 Slow cascode gate at start-up
 
 Node vbpc was discharged by the 2.5 µA bias alone, so the PMOS cascodes stayed off for about 0.6 µs after x had risen. The start-up now pulls vbpc and vbp down through xmsv and xmsp.
 
-### 5.3 Late rise of s
+### 6.3 Late rise of s
 
 Node s rose at about 1 V/0.1 µs from the 1 µA pull-up, and the 200 µm detector loaded x. The detector is now W = 40 µm, L = 1 µm, and a cap_cmim from en kicks s at the enable edge.
 
-### 5.4 Mirror out of saturation
+### 6.4 Mirror out of saturation
 
 A single diode for vbpc gave the mirror 0.33 V at slow_cold and 0.98 V at fast_hot, so it fell out of saturation at one end and the diode-side cascode at the other. The replica stack xmpv1 and xmpv2 holds the margin at both corners.
 
-### 5.5 Failed operating point at 60 °C
+### 6.5 Failed operating point at 60 °C
 
 The power-down operating point failed near 60 °C at tt, with the npn13G2 units at zero current. The benches use `.options rshunt=1e12`, which adds about 1 pA a node. The product netlist is unchanged.
 
-### 5.6 Mirror and pair margin at slow_cold
+### 6.6 Mirror and pair margin at slow_cold
 
 In the macro the mirror units had 88 mV of Vds − Vdsat and the NMOS pair 83 mV at slow_cold, while the NMOS cascode xmnca had 108 mV at fast_hot, so the drains da and db could not move without failing one end. The NMOS cascodes went from 24 to 72 µm, which lowers their Vdsat at fast_hot from 0.22 to 0.18 V, xmnd and xmnv from 3.5 to 4.3 µm, and xmpv2 from 1 to 0.8 µm. The smallest margin is now 109.6 mV (pair, slow_cold).
 
-### 5.7 Replica pushed into saturation
+### 6.7 Replica pushed into saturation
 
 Raising xmnv to 4.5 µm against xmnd at 3.5 µm fed xmpv1 more than its saturation current. The mirror Vds rose from 0.34 to 0.77 V at slow_cold and xmpcb fell to −16 mV of margin at fast_hot. A smaller step (4.3 against 4.0 µm) left xmpv1 close to saturation, and the wakeup bench gave 2.40 µs at fast_hot, against 1.46 µs once xmnv matched xmnd again. xmnv now matches xmnd, and the extra mirror margin comes from the narrower xmpv2.
