@@ -8,7 +8,8 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff layout rules buffer picture plots gmid strings dr1 dr8 crossings
+.PHONY: all setup main test unit signoff layout rules buffer picture plots gmid strings dr1 dr8 crossings \
+        record-model-linearity record-model-corners record-mismatch
 
 all: test
 
@@ -93,3 +94,44 @@ crossings: setup layout
 	$(CROSS) loop       --corner $(CORNERS) -j 6
 	$(CROSS) margin     --corner $(CORNERS) -j 6
 	$(CROSS) disabled   --corner $(CORNERS) -j 6
+
+# ---------------------------------------------------------------------------
+# Records too long for CI, recorded in doc/records.md
+# ---------------------------------------------------------------------------
+# Each record stamps the commit, runs signoff sim into its own folder and
+# writes its section to build/records/NAME.md. A sim that fails still gets
+# its section, since the summary lists the runs that failed; the summary's
+# own status ends the recipe.
+RECORDS := build/records
+
+record-model-linearity: setup layout
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m tsense.records stamp $(RECORDS)/linearity.stamp
+	status=0; $(SIM) model --corner tt --out $(RECORDS)/linearity \
+	    > $(RECORDS)/linearity.log 2>&1 || status=$$?; \
+	cat $(RECORDS)/linearity.log; \
+	$(PYTHON) scripts/record_linearity.py $(RECORDS)/linearity/spec/model/tt --work $(RECORDS)/linearity_sweeps \
+	    --stamp $(RECORDS)/linearity.stamp --command "make $@" --status $$status > $(RECORDS)/linearity.md; \
+	summary=$$?; cat $(RECORDS)/linearity.md; exit $$summary
+
+record-model-corners: setup layout
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m tsense.records stamp $(RECORDS)/corners.stamp
+	status=0; $(SIM) model --corner tt,slow_cold,fast_hot --samples 5 -j 3 --out $(RECORDS)/corners \
+	    > $(RECORDS)/corners.log 2>&1 || status=$$?; \
+	cat $(RECORDS)/corners.log; \
+	$(PYTHON) scripts/record_corners.py $(RECORDS)/corners/spec/model --corners tt,slow_cold,fast_hot --samples 5 \
+	    --stamp $(RECORDS)/corners.stamp --sim-log $(RECORDS)/corners.log --command "make $@" --status $$status \
+	    > $(RECORDS)/corners.md; \
+	summary=$$?; cat $(RECORDS)/corners.md; exit $$summary
+
+record-mismatch: setup layout
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m tsense.records stamp $(RECORDS)/mismatch.stamp
+	status=0; $(SIM) trim --corner tt --samples 100 -j 3 --out $(RECORDS)/mismatch \
+	    > $(RECORDS)/mismatch.log 2>&1 || status=$$?; \
+	cat $(RECORDS)/mismatch.log; \
+	$(PYTHON) scripts/record_mismatch.py $(RECORDS)/mismatch/spec/trim --corner tt --samples 100 \
+	    --stamp $(RECORDS)/mismatch.stamp --sim-log $(RECORDS)/mismatch.log --command "make $@" --status $$status \
+	    > $(RECORDS)/mismatch.md; \
+	summary=$$?; cat $(RECORDS)/mismatch.md; exit $$summary
