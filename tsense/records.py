@@ -106,14 +106,14 @@ def read_run(folder, corner, seed, names, failed_part=()):
 
 
 def read_runs(spec_folder, corners, samples, names, nominal=True, failed_part=()):
-    """Every run asked for under spec_folder (spec/BENCH), in order; extra sample folders are an error too."""
+    """Every run asked for under spec_folder (spec/BENCH), in order; a sample folder not asked for is an error too."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise RecordError(f"{spec_folder}: the bench's run folder is missing")
     wanted = expected_runs(corners, samples, nominal)
     names_wanted = {folder_name(corner, seed) for corner, seed in wanted}
     extra = sorted(path.name for path in spec_folder.iterdir()
-                   if path.is_dir() and path.name not in names_wanted and path.name.split("_sample_")[0] in corners)
+                   if path.is_dir() and path.name not in names_wanted and "_sample_" in path.name)
     if extra:
         raise RecordError(f"{spec_folder}: runs that were not asked for: {', '.join(extra[:5])}")
     return [read_run(spec_folder / folder_name(corner, seed), corner, seed, names, failed_part) for corner, seed in wanted]

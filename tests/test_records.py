@@ -1,0 +1,257 @@
+# ---------------------------------------------------------------------------
+# test_records.py: run folder readers and summaries of the long records
+# ---------------------------------------------------------------------------
+import importlib.util
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tsense import records, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "records"
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+linearity = script("record_linearity")
+corners = script("record_corners")
+mismatch = script("record_mismatch")
+
+
+def run_folders(tmp_path, bench, logs):
+    """spec/BENCH with one folder a run, each holding a log of tests/cases/records as command.log."""
+    spec = tmp_path / "spec" / bench
+    for name, log in logs.items():
+        (spec / name).mkdir(parents=True)
+        shutil.copy(CASES / log, spec / name / records.LOG)
+    return spec
+
+
+def mismatch_args(spec, samples, tmp_path):
+    return [str(spec), "--corner", "tt", "--samples", str(samples), "--stamp", str(CASES / "stamp.json"),
+            "--sim-log", str(CASES / "sim.log"), "--command", "make record-mismatch", "--status", "0"]
+
+
+# ---------------------------------------------------------------------------
+# Figures and runs
+# ---------------------------------------------------------------------------
+def test_figures_known_answer():
+    text = (CASES / "trim_low.log").read_text()
+    found = records.figures(text, mismatch.NAMES, "case")
+    assert found == {"code": 30, "clamped": 0, "measured_v": 1.3352, "untrimmed_error_c": 5.0,
+                     "supply_shift_c": 0.1, "error_c": 0.5}
+
+
+@pytest.mark.parametrize("log", ["trim_garbled.log", "trim_twice.log"])
+def test_figures_garbled_or_repeated_fail(log):
+    with pytest.raises(records.RecordError):
+        records.figures((CASES / log).read_text(), mismatch.NAMES, log)
+
+
+def test_run_missing_figure_fails(tmp_path):
+    spec = run_folders(tmp_path, "trim", {"tt_sample_1": "trim_missing_figure.log"})
+    with pytest.raises(records.RecordError, match="supply_shift_c"):
+        records.read_run(spec / "tt_sample_1", "tt", 1, mismatch.NAMES, mismatch.FAILED_PART)
+
+
+def test_run_without_log_or_folder_fails(tmp_path):
+    (tmp_path / "tt_sample_1").mkdir()
+    with pytest.raises(records.RecordError, match="command.log"):
+        records.read_run(tmp_path / "tt_sample_1", "tt", 1, mismatch.NAMES)
+    with pytest.raises(records.RecordError, match="missing"):
+        records.read_run(tmp_path / "tt_sample_2", "tt", 2, mismatch.NAMES)
+
+
+def test_failed_run_and_failed_part_are_told_apart(tmp_path):
+    spec = run_folders(tmp_path, "trim", {"tt_sample_1": "trim_failed_run.log", "tt_sample_2": "trim_failed_part.log"})
+    failed = records.read_run(spec / "tt_sample_1", "tt", 1, mismatch.NAMES, mismatch.FAILED_PART)
+    part = records.read_run(spec / "tt_sample_2", "tt", 2, mismatch.NAMES, mismatch.FAILED_PART)
+    assert failed.failure.startswith("Error: trim bench: code 30 at -40 degC")
+    assert not part.failure and part.figures["error_c"] == 1000
+
+
+def test_fewer_samples_than_asked_fail(tmp_path):
+    spec = run_folders(tmp_path, "trim", {"tt_sample_1": "trim_low.log", "tt_sample_2": "trim_high.log"})
+    with pytest.raises(records.RecordError, match="tt_sample_3"):
+        records.read_runs(spec, ["tt"], 3, mismatch.NAMES, nominal=False)
+
+
+def test_more_samples_than_asked_fail(tmp_path):
+    spec = run_folders(tmp_path, "trim", {"tt_sample_1": "trim_low.log", "tt_sample_2": "trim_high.log"})
+    with pytest.raises(records.RecordError, match="not asked for"):
+        records.read_runs(spec, ["tt"], 1, mismatch.NAMES, nominal=False)
+
+
+def test_header_volts(tmp_path):
+    shutil.copy(CASES / "header.spice", tmp_path / "header.spice")
+    assert records.header_volts(tmp_path) == 3.3
+    shutil.copy(CASES / "header_no_vdd.spice", tmp_path / "header.spice")
+    with pytest.raises(records.RecordError):
+        records.header_volts(tmp_path)
+
+
+def test_stamp_garbled_fails():
+    assert "0123456789ab" in records.stamp_line(CASES / "stamp.json", "make x", 0)
+    with pytest.raises(records.RecordError):
+        records.read_stamp(CASES / "stamp_garbled.json")
+    with pytest.raises(records.RecordError):
+        records.read_stamp(CASES / "no_such_stamp.json")
+
+
+# ---------------------------------------------------------------------------
+# Statistics
+# ---------------------------------------------------------------------------
+def test_mean_sigma_known_answer():
+    assert records.mean_sigma([0.5, 1.8]) == pytest.approx((1.15, 1.3 / math.sqrt(2)))
+    with pytest.raises(records.RecordError):
+        records.mean_sigma([1.0])
+
+
+def test_worst_in_both_orders():
+    assert records.worst([(0.5, 1), (1.8, 2)]) == (1.8, 2)
+    assert records.worst([(1.8, 2), (0.5, 1)]) == (1.8, 2)
+    with pytest.raises(records.RecordError):
+        records.worst([])
+
+
+def test_histogram_bins():
+    bins = records.histogram([0, 7, 8, 63])
+    assert bins[0] == (0, 7, 2) and bins[1] == (8, 15, 1) and bins[-1] == (56, 63, 1)
+    assert sum(count for _, _, count in bins) == 4
+    with pytest.raises(records.RecordError):
+        records.histogram([64])
+
+
+def test_nonlinearity_known_answer():
+    # y = x + x^2 at -1, 0, 1: the line is y = x + 2/3, and the point at 0 lies 2/3 below it
+    slope, deviation = records.nonlinearity_c([-1.0, 0.0, 1.0], [0.0, 0.0, 2.0])
+    assert slope == pytest.approx(1.0) and deviation == pytest.approx(2 / 3)
+    slope, deviation = records.nonlinearity_c([-1.0, 0.0, 1.0], [0.0, 0.0, 4.0])
+    assert slope == pytest.approx(2.0) and deviation == pytest.approx(2 / 3)
+    with pytest.raises(records.RecordError):
+        records.nonlinearity_c([0.0, 1.0], [1.0, 0.5])
+
+
+def test_signed_uses_a_minus_sign():
+    assert records.signed(-0.25, 2) == "\u22120.25" and records.signed(0.25, 2) == "+0.25"
+
+
+# ---------------------------------------------------------------------------
+# Linearity
+# ---------------------------------------------------------------------------
+def ideal(code, gain_error=0.0):
+    """A PTAT output with a gain error, straight in temperature."""
+    scale = (trim.FIXED_UNITS + code) / (trim.FIXED_UNITS + trim.NOMINAL_CODE) * (1 + gain_error)
+    return [trim.line_volts(temp) * scale for temp in linearity.TEMPS_C]
+
+
+def test_code_rows_known_answer():
+    rows = linearity.code_rows({code: ideal(code) for code in (0, 32, 63)})
+    by_code = {row[0]: row for row in rows}
+    assert by_code[32][1] == pytest.approx(4.0) and by_code[32][3] == pytest.approx(0, abs=1e-9)
+    assert by_code[0][1] == pytest.approx(4.0 * 414 / 446)
+    assert by_code[63][3] == pytest.approx((60 + trim.KELVIN) * 31 / 446)
+    assert all(row[2] == pytest.approx(0, abs=1e-9) for row in rows)
+    # low codes read low: the error at 60 degC has the sign of the gain error
+    assert by_code[0][3] < 0 < by_code[63][3]
+
+
+def test_code_rows_short_sweep_fails():
+    with pytest.raises(records.RecordError):
+        linearity.code_rows({32: ideal(32)[:-1]})
+
+
+def test_linearity_section_needs_every_code():
+    run = records.Run("tt", "tt", None, {"code": 32, "trimmed_error_c": 0.0, "transistor_code": 32, "error_c": 0.0})
+    rows = linearity.code_rows({code: ideal(code) for code in linearity.CODES})
+    text = linearity.section(rows, run, 3.3, "folder", "1", "stamp.")
+    assert "| 32 | 4.0000 |" in text and "| 63 |" in text and "| 1 |" not in text
+    with pytest.raises(records.RecordError, match="63 codes"):
+        linearity.section(rows[:-1], run, 3.3, "folder", "1", "stamp.")
+
+
+# ---------------------------------------------------------------------------
+# Model corners
+# ---------------------------------------------------------------------------
+def corner_args(spec, samples):
+    return [str(spec), "--corners", "tt", "--samples", str(samples), "--stamp", str(CASES / "stamp.json"),
+            "--sim-log", str(CASES / "sim.log"), "--command", "make record-model-corners", "--status", "0"]
+
+
+@pytest.mark.parametrize("order", [("model_same_code.log", "model_other_code.log"),
+                                   ("model_other_code.log", "model_same_code.log")])
+def test_corners_worst_in_both_orders(tmp_path, capsys, order):
+    spec = run_folders(tmp_path, "model", {"tt": order[0], "tt_sample_1": order[1], "tt_sample_2": "model_failed_part.log"})
+    assert corners.main(corner_args(spec, 2)) == 0
+    text = capsys.readouterr().out
+    worst_seed = "no mismatch" if order[0] == "model_other_code.log" else "seed 1"
+    assert f"trimmed error is at most 0.9100 °C (tt, {worst_seed})" in text
+    assert "at most 0.0343 °C" in text and "in 1 of 2 runs and at most 2 codes apart" in text
+    assert "the part failed" in text and "tt, seed 2" in text
+
+
+def test_corners_failed_run_is_reported_and_fails(tmp_path, capsys):
+    spec = run_folders(tmp_path, "model", {"tt": "model_same_code.log", "tt_sample_1": "trim_failed_run.log",
+                                           "tt_sample_2": "model_other_code.log"})
+    assert corners.main(corner_args(spec, 2)) == 1
+    captured = capsys.readouterr()
+    assert "1 of 3 runs failed to run: tt, seed 1 (Error: trim bench" in captured.out
+    assert "failed to run" in captured.err
+
+
+def test_corners_missing_run_fails(tmp_path, capsys):
+    spec = run_folders(tmp_path, "model", {"tt": "model_same_code.log", "tt_sample_1": "model_other_code.log"})
+    assert corners.main(corner_args(spec, 2)) == 2
+    assert "tt_sample_2" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Mismatch
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [("trim_low.log", "trim_high.log"), ("trim_high.log", "trim_low.log")])
+def test_mismatch_known_answer_in_both_orders(tmp_path, capsys, order):
+    spec = run_folders(tmp_path, "trim", {"tt": "trim_low.log", "tt_sample_1": order[0], "tt_sample_2": order[1]})
+    assert mismatch.main(mismatch_args(spec, 2, tmp_path)) == 0
+    text = capsys.readouterr().out
+    seed = 1 if order[0] == "trim_high.log" else 2
+    sigma = 1.3 / math.sqrt(2)
+    assert f"mean of 1.150 °C and a sigma of {sigma:.3f} °C" in text
+    assert f"its worst is 1.800 °C (seed {seed})" in text
+    assert f"| Error before trim (°C) | 8.500 | {7 / math.sqrt(2):.3f} | 12.000 | {seed} |" in text
+    assert f"three sigma is {1.15 + 3 * sigma:.3f} °C" in text
+    assert "0 samples lie above 3 °C and 1 above 1.5 °C" in text
+    assert "| 24 to 31 | 1 |" in text and "| 40 to 47 | 1 |" in text and "none was clamped" in text
+    assert "without mismatch in the same command gave 0.500 °C at code 30" in text
+
+
+def test_mismatch_failed_run_and_part_are_listed(tmp_path, capsys):
+    spec = run_folders(tmp_path, "trim", {"tt_sample_1": "trim_low.log", "tt_sample_2": "trim_failed_run.log",
+                                          "tt_sample_3": "trim_high.log", "tt_sample_4": "trim_failed_part.log",
+                                          "tt_sample_5": "trim_clamped.log"})
+    assert mismatch.main(mismatch_args(spec, 5, tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert "3 gave figures, 1 failed their core or follower check, and 1 failed to run" in captured.out
+    assert "seed 2 (Error: trim bench" in captured.out and "seeds 4." in captured.out
+    assert "2 samples lie above 3 °C and 3 above 1.5 °C" in captured.out
+    assert "1 were clamped (seeds 5)" in captured.out
+    assert "1 of 5 samples failed to run" in captured.err
+
+
+@pytest.mark.parametrize("log", ["trim_missing_figure.log", "trim_garbled.log", "trim_twice.log"])
+def test_mismatch_bad_log_fails(tmp_path, capsys, log):
+    spec = run_folders(tmp_path, "trim", {"tt_sample_1": "trim_low.log", "tt_sample_2": log, "tt_sample_3": "trim_high.log"})
+    assert mismatch.main(mismatch_args(spec, 3, tmp_path)) == 2
+    assert "tt_sample_2" in capsys.readouterr().err
+
+
+def test_mismatch_missing_folder_fails(tmp_path, capsys):
+    assert mismatch.main(mismatch_args(tmp_path / "spec" / "trim", 2, tmp_path)) == 2
+    assert "missing" in capsys.readouterr().err
