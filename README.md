@@ -150,6 +150,9 @@ The main job prints a table of the output and its error at eight temperatures an
 | make picture   | redraws doc/buffer_layout.png from the layout (scripts/plot_layout.py) |
 | make plots     | draws the datasheet plots doc/plots/*.png from the sign-off run in build/signoff/tsense (scripts/plot_datasheet.py) |
 | make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
+| make record-model-linearity | the model bench at tt, then the model's line at every code from −40 to 125 °C in 1 °C steps (recorded in doc/records.md) |
+| make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
+| make record-mismatch | the trim bench at tt with 100 mismatch samples, about 70 minutes on 3 cores (recorded in doc/records.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
@@ -171,6 +174,7 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_rules.py | the rule script on small GDS cases that the test writes: each rule met and missed by a small amount, the worst picked in both orders, missing and garbled files |
 | tests/test_generated.py | circuits/trim_string.sp equals what its generator writes, with the right unit and gate counts |
 | tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
+| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
@@ -210,6 +214,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 |----------|----------|
 | doc/design_review.rst | findings of the plan reviews and of the first-cut review, with the test or run that covers each |
 | doc/crossings.md | the block benches at the corner crossings, with their commands |
+| doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds), with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
 | doc/notes/*.md | block notes, the layout notes and the design failures met, with cause and fix |
 | doc/buffer_layout.png | the drawn buffer (scripts/plot_layout.py) |
