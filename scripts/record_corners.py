@@ -39,7 +39,7 @@ def corner_summary(corner, runs):
     return (f"At {corner} the model's trimmed error is at most {trimmed[0]:.4f} °C ({trimmed[1]}) and its agreement "
             f"with the transistors at most {agreement[0]:.4f} °C ({agreement[1]}). The model's trim chose "
             f"{', '.join(map(str, codes))}, the same code as the transistors in {same} of {len(working)} runs"
-            + (f" and at most {int(apart)} codes apart." if apart else "."))
+            + (f" and at most {records.count(int(apart), 'code')} apart." if apart else "."))
 
 
 def section(runs, corners, samples, number, stamp_text, rows):
@@ -65,12 +65,12 @@ def section(runs, corners, samples, number, stamp_text, rows):
                      f"{cell(run, 'trimmed_error_c', 4)} | {cell(run, 'error_c', 4)} |")
     lines.append("")
     if failed:
-        lines.append(f"{len(failed)} of {len(runs)} runs failed to run: "
+        lines.append(f"{len(failed)} of {len(runs)} runs failed to run, with these first error lines: "
                      + "; ".join(f"{run.label} ({run.failure})" for run in failed) + ".")
     else:
         lines.append(f"Every one of the {len(runs)} runs finished.")
     if parts:
-        lines.append(f"In {len(parts)} runs the part failed its core or follower check and printed "
+        lines.append(f"In {records.count(len(parts), 'run')} the part failed its core or follower check and printed "
                      f"{records.FAILED_PART:g} °C: {', '.join(run.label for run in parts)}.")
     if rows:
         lines += ["", "`signoff sim` judged the model rows as follows.", ""]

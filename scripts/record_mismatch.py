@@ -24,6 +24,10 @@ def is_failed_part(run):
     return not run.failure and run.figures["error_c"] >= records.FAILED_PART
 
 
+def seeds(numbers):
+    return ("seed " if len(numbers) == 1 else "seeds ") + ", ".join(map(str, numbers))
+
+
 def summary(runs):
     """The record's figures from the sample runs, as a dict."""
     failed = [run for run in runs if run.failure]
@@ -61,7 +65,8 @@ def section(result, nominal, corner, samples, number, stamp_text, rows):
         f"Of the {result['read']} samples, {len(working)} gave figures, {len(parts)} failed their core or follower check, "
         f"and {len(failed)} failed to run. The trimmed error has a mean of {mean:.3f} °C and a sigma of {sigma:.3f} °C, "
         f"and its worst is {worst:.3f} °C (seed {seed}). The mean plus three sigma is {result['three_sigma']:.3f} °C. "
-        f"{result['above_limit']} samples lie above 3 °C and {result['above_stretch']} above 1.5 °C.",
+        f"The trimmed error exceeds 3 °C in {records.count(result['above_limit'], 'sample')} and 1.5 °C in "
+        f"{records.count(result['above_stretch'], 'sample')}.",
     ]
     if nominal is not None and not nominal.failure:
         lines[-1] += (f" The run without mismatch in the same command gave {nominal.figures['error_c']:.3f} °C at code "
@@ -74,20 +79,19 @@ def section(result, nominal, corner, samples, number, stamp_text, rows):
         lines.append(f"| {title} | {mean:.3f} | {sigma:.3f} | {worst:.3f} | {seed} |")
     codes = result["codes"]
     lines += ["", f"The chosen codes range from {min(codes)} to {max(codes)}, and "
-              + (f"{len(result['clamped'])} were clamped (seeds {', '.join(map(str, result['clamped']))})."
+              + (f"{records.count(len(result['clamped']), 'was', 'were')} clamped ({seeds(result['clamped'])})."
                  if result["clamped"] else "none was clamped.")
               + " Their distribution is listed below.", "",
               "| Codes | Samples |", "|-------|---------|"]
     lines += [f"| {first} to {last} | {count} |" for first, last, count in result["histogram"]]
     lines.append("")
     if failed:
-        lines.append(f"{len(failed)} samples failed to run: "
+        lines.append(f"{records.count(len(failed), 'sample')} failed to run, with these first error lines: "
                      + "; ".join(f"seed {run.seed} ({run.failure})" for run in failed) + ".")
     else:
         lines.append(f"Every one of the {result['read']} samples finished.")
     if parts:
-        lines.append(f"The samples whose part failed, and which count above 3 °C, are seeds "
-                     f"{', '.join(str(run.seed) for run in parts)}.")
+        lines.append(f"The samples whose part failed, which count above 3 °C, are {seeds([run.seed for run in parts])}.")
     if rows:
         lines += ["", "`signoff sim` judged the rows of the trim bench as follows.", ""]
         lines += [f"- {row}" for row in rows]

@@ -195,7 +195,7 @@ def test_corners_worst_in_both_orders(tmp_path, capsys, order):
     worst_seed = "no mismatch" if order[0] == "model_other_code.log" else "seed 1"
     assert f"trimmed error is at most 0.9100 °C (tt, {worst_seed})" in text
     assert "at most 0.0343 °C" in text and "in 1 of 2 runs and at most 2 codes apart" in text
-    assert "the part failed" in text and "tt, seed 2" in text
+    assert "In 1 run the part failed" in text and "tt, seed 2" in text
 
 
 def test_corners_failed_run_is_reported_and_fails(tmp_path, capsys):
@@ -203,7 +203,7 @@ def test_corners_failed_run_is_reported_and_fails(tmp_path, capsys):
                                            "tt_sample_2": "model_other_code.log"})
     assert corners.main(corner_args(spec, 2)) == 1
     captured = capsys.readouterr()
-    assert "1 of 3 runs failed to run: tt, seed 1 (Error: trim bench" in captured.out
+    assert "1 of 3 runs failed to run, with these first error lines: tt, seed 1 (Error: trim bench" in captured.out
     assert "failed to run" in captured.err
 
 
@@ -227,7 +227,7 @@ def test_mismatch_known_answer_in_both_orders(tmp_path, capsys, order):
     assert f"its worst is 1.800 °C (seed {seed})" in text
     assert f"| Error before trim (°C) | 8.500 | {7 / math.sqrt(2):.3f} | 12.000 | {seed} |" in text
     assert f"three sigma is {1.15 + 3 * sigma:.3f} °C" in text
-    assert "0 samples lie above 3 °C and 1 above 1.5 °C" in text
+    assert "exceeds 3 °C in 0 samples and 1.5 °C in 1 sample." in text
     assert "| 24 to 31 | 1 |" in text and "| 40 to 47 | 1 |" in text and "none was clamped" in text
     assert "without mismatch in the same command gave 0.500 °C at code 30" in text
 
@@ -239,9 +239,9 @@ def test_mismatch_failed_run_and_part_are_listed(tmp_path, capsys):
     assert mismatch.main(mismatch_args(spec, 5, tmp_path)) == 1
     captured = capsys.readouterr()
     assert "3 gave figures, 1 failed their core or follower check, and 1 failed to run" in captured.out
-    assert "seed 2 (Error: trim bench" in captured.out and "seeds 4." in captured.out
-    assert "2 samples lie above 3 °C and 3 above 1.5 °C" in captured.out
-    assert "1 were clamped (seeds 5)" in captured.out
+    assert "seed 2 (Error: trim bench" in captured.out and "are seed 4." in captured.out
+    assert "exceeds 3 °C in 2 samples and 1.5 °C in 3 samples." in captured.out
+    assert "1 was clamped (seed 5)" in captured.out
     assert "1 of 5 samples failed to run" in captured.err
 
 

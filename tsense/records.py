@@ -190,6 +190,11 @@ def nonlinearity_c(temps_c, volts):
     return slope, deviation / slope
 
 
+def count(number, noun, plural=None):
+    """A count with its noun, singular for one."""
+    return f"{number} {noun if number == 1 else plural or noun + 's'}"
+
+
 def signed(value, digits):
     """A number with its sign, a true minus sign for negatives, as the documents print them."""
     return f"{value:+.{digits}f}".replace("-", "\u2212")
