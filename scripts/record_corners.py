@@ -20,10 +20,14 @@ def is_failed_part(run):
 
 
 def cell(run, name, digits=None):
-    if run.failure or is_failed_part(run):
-        return "n/a"
+    if is_failed_part(run):
+        return "part fails"
     value = run.figures[name]
     return f"{int(value)}" if digits is None else f"{value:.{digits}f}"
+
+
+def listed(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def corner_summary(corner, runs):
@@ -48,7 +52,7 @@ def section(runs, corners, samples, number, stamp_text, rows):
     lines = [
         f"## {number} Model Trim Over Corners and Samples",
         "",
-        f"The model bench ran at {', '.join(corners)}, each without mismatch and with {samples} mismatch samples "
+        f"The model bench ran at {listed(corners)}, each without mismatch and with {samples} mismatch samples "
         f"(seeds 1 to {samples}), {len(runs)} runs in all. {stamp_text} In each run the bench fits the model to block "
         "runs of the same corner and sample, trims the transistors once at 60 °C (the transistor code), and lets the "
         "model trim itself from its own output at 60 °C (the model code). The trimmed error is the model's largest "
@@ -61,6 +65,9 @@ def section(runs, corners, samples, number, stamp_text, rows):
               "| Run | Transistor code | Model code | Model trimmed error (°C) | Agreement (°C) |",
               "|-----|-----------------|------------|--------------------------|----------------|"]
     for run in runs:
+        if run.failure:
+            lines.append(f"| {run.label} | failed to run | | | |")
+            continue
         lines.append(f"| {run.label} | {cell(run, 'transistor_code')} | {cell(run, 'code')} | "
                      f"{cell(run, 'trimmed_error_c', 4)} | {cell(run, 'error_c', 4)} |")
     lines.append("")

@@ -18,6 +18,8 @@ TEMPS_C   = [float(temp) for temp in range(-40, 126)]
 CODES     = list(range(trim.CODE_MIN, trim.CODE_MAX + 1))
 SHOWN     = 4
 AGREE_C   = 1e-3
+SAME_C    = 1e-5
+SAME_STEP = 5e-7
 
 
 def code_rows(sweeps):
@@ -46,6 +48,16 @@ def section(rows, run, vdd, folder, number, stamp_text):
     gains = [row[1] for row in rows]
     steps = [later - earlier for earlier, later in zip(gains, gains[1:])]
     nonlinear = records.worst([(row[2], row[0]) for row in rows])
+    smallest = min(rows, key=lambda row: (row[2], row[0]))
+    if max(steps) - min(steps) < SAME_STEP:
+        step_text = f"by {steps[0] * 1e3:.3f} µV/K a code"
+    else:
+        step_text = f"by {min(steps) * 1e3:.3f} to {max(steps) * 1e3:.3f} µV/K a code"
+    if nonlinear[0] - smallest[2] < SAME_C:
+        deviation_text = f"is {nonlinear[0]:.5f} °C at every code (within {SAME_C:g} °C)"
+    else:
+        deviation_text = (f"is largest at code {nonlinear[1]} ({nonlinear[0]:.5f} °C) and smallest at code "
+                          f"{smallest[0]} ({smallest[2]:.5f} °C)")
     closest = min(rows, key=lambda row: (abs(row[3]), row[0]))
     lines = [
         f"## {number} Model Linearity at Every Code",
@@ -54,9 +66,8 @@ def section(rows, run, vdd, folder, number, stamp_text):
         f"{len(CODES)} codes, at {vdd:g} V, with the parameters and the compiled model (tsense.osdi) of the model bench's run "
         f"at {run.corner} in {folder}. {stamp_text}",
         "",
-        f"The gain rises from {gains[0]:.4f} mV/K at code 0 to {gains[-1]:.4f} mV/K at code 63, by "
-        f"{min(steps) * 1e3:.3f} to {max(steps) * 1e3:.3f} µV/K a code. The largest deviation from a code's own least-squares "
-        f"line is {nonlinear[0]:.5f} °C (code {nonlinear[1]}), and the smallest {min(row[2] for row in rows):.5f} °C. "
+        f"The gain rises from {gains[0]:.4f} mV/K at code 0 to {gains[-1]:.4f} mV/K at code 63, {step_text}. "
+        f"The largest deviation of the output from its code's own least-squares line {deviation_text}. "
         f"The error at 60 °C against the nominal line is smallest at code {closest[0]} ({records.signed(closest[3], 3)} °C), and the "
         f"model's own trim in the same run chose code {own}, whose largest error over the range is "
         f"{by_code[own][4]:.4f} °C. Codes 0 and 63 are {records.signed(by_code[0][3], 2)} and {records.signed(by_code[63][3], 2)} °C "

@@ -174,6 +174,7 @@ def test_linearity_section_needs_every_code():
     rows = linearity.code_rows({code: ideal(code) for code in linearity.CODES})
     text = linearity.section(rows, run, 3.3, "folder", "1", "stamp.")
     assert "| 32 | 4.0000 |" in text and "| 63 |" in text and "| 1 |" not in text
+    assert "0.00000 °C at every code" in text and "by 8.969 µV/K a code" in text
     with pytest.raises(records.RecordError, match="63 codes"):
         linearity.section(rows[:-1], run, 3.3, "folder", "1", "stamp.")
 
@@ -205,6 +206,7 @@ def test_corners_failed_run_is_reported_and_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "1 of 3 runs failed to run, with these first error lines: tt, seed 1 (Error: trim bench" in captured.out
     assert "failed to run" in captured.err
+    assert "| tt, seed 1 | failed to run | | | |" in captured.out
 
 
 def test_corners_missing_run_fails(tmp_path, capsys):
@@ -255,3 +257,12 @@ def test_mismatch_bad_log_fails(tmp_path, capsys, log):
 def test_mismatch_missing_folder_fails(tmp_path, capsys):
     assert mismatch.main(mismatch_args(tmp_path / "spec" / "trim", 2, tmp_path)) == 2
     assert "missing" in capsys.readouterr().err
+
+
+def test_linearity_section_names_the_worst_code():
+    run = records.Run("tt", "tt", None, {"code": 32, "trimmed_error_c": 0.0, "transistor_code": 32, "error_c": 0.0})
+    sweeps = {code: ideal(code) for code in linearity.CODES}
+    # a bow of 1 mV at the middle of the range at code 40 only
+    sweeps[40] = [value + 1e-3 * (1 - ((temp - 42.5) / 82.5) ** 2) for temp, value in zip(linearity.TEMPS_C, sweeps[40])]
+    text = linearity.section(linearity.code_rows(sweeps), run, 3.3, "folder", "1", "stamp.")
+    assert "is largest at code 40 (" in text and "0.00000 °C)" in text
