@@ -98,6 +98,12 @@ def test_header_volts(tmp_path):
         records.header_volts(tmp_path)
 
 
+def test_stamp_names_this_commit(tmp_path):
+    records.stamp(tmp_path / "stamp.json", ROOT)
+    commit, changed, started = records.read_stamp(tmp_path / "stamp.json")
+    assert len(commit) == 40 and int(commit, 16) >= 0 and isinstance(changed, bool) and started.endswith("UTC")
+
+
 def test_stamp_garbled_fails():
     assert "0123456789ab" in records.stamp_line(CASES / "stamp.json", "make x", 0)
     with pytest.raises(records.RecordError):

@@ -75,3 +75,11 @@ Once the trim bench ran at fast_hot through −40 °C, 6 of its 20 mismatch samp
 ### 2.17 Loop bench's pseudo-transient at −40 °C
 
 With the slower enable drivers of section 2.15, the loop bench's pseudo-transient (optran) stopped with a timestep too small on the first Q1 unit at slow_cold, and at the crossing corner with ss transistors and bcs passives, at both bus loads. Its step of 20 ns, then 50 ns, 100 ns and 200 ns each failed at one or more of the sixteen cases of the three sign-off corners and five crossing corners at 10 and 20 pF, while 30 ns passed the case that was tried and 40 ns passed all sixteen (runs of the loop decks by hand, with only the optran line changed). Every run that finished gave the same margin to 0.01°, so the step changes only the path to the operating point. The loop bench now uses 40 ns. The failure lies in ngspice's pseudo-transient from all nodes at 0 V, whose path the VBIC model of the npn units makes fragile in the cold, and a later change to the circuit can bring it back.
+
+### 2.18 Model bench runs with mismatch stopped with a timestep too small
+
+The model bench at tt, slow_cold and fast_hot with 5 mismatch samples each (`make record-model-corners`, tsense Records Outside CI, section 2) lost 6 of its 15 mismatch runs. Seed 1 at tt and at slow_cold stopped in the block run of the core, bias and buffer about 4 ns after the en edge, on the npn unit xq1_1 or its node q1. Seeds 1, 2, 4 and 5 at fast_hot stopped at the operating point of the macro's first transient, with the macro disabled at the corner's supply, also on xq1_1. Every run without mismatch finished, and the trim bench at tt with the same seeds ran. The cause was not established and nothing was changed, so the model bench with mismatch stays a record outside CI, and no row uses its samples.
+
+### 2.19 Model parameters with mismatch miss the macro's buffer offset
+
+In the same record the model agreed with the transistors within 0.044 °C without mismatch but only within 0.26 to 1.11 °C in the mismatch samples that finished, and its own trim chose up to 2 codes below the transistors' code. The buffer offset of the block run is positive in every such sample (0.36 to 2.05 mV), while vout − vtap of the macro is negative (−0.10 to −2.44 mV), and the model's tap differs from the macro's by up to 1.4 mV. The block runs and the macro are separate decks in one ngspice session, and the figures fit a mismatch that is drawn differently in the two, which was not checked. Nothing was changed. The model_agreement row is judged at tt without mismatch only, where it is met.
