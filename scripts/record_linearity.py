@@ -54,7 +54,7 @@ def section(rows, run, vdd, folder, number, stamp_text):
     else:
         step_text = f"by {min(steps) * 1e3:.3f} to {max(steps) * 1e3:.3f} µV/K a code"
     if nonlinear[0] - smallest[2] < SAME_C:
-        deviation_text = f"is {nonlinear[0]:.5f} °C at every code (within {SAME_C:g} °C)"
+        deviation_text = f"is {nonlinear[0]:.5f} °C at every code (within {SAME_C:.5f} °C)"
     else:
         deviation_text = (f"is largest at code {nonlinear[1]} ({nonlinear[0]:.5f} °C) and smallest at code "
                           f"{smallest[0]} ({smallest[2]:.5f} °C)")
