@@ -83,3 +83,7 @@ The model bench at tt, slow_cold and fast_hot with 5 mismatch samples each (`mak
 ### 2.19 Model parameters with mismatch miss the macro's buffer offset
 
 In the same record the model agreed with the transistors within 0.044 °C without mismatch but only within 0.26 to 1.11 °C in the mismatch samples that finished, and its own trim chose up to 2 codes below the transistors' code. The buffer offset of the block run is positive in every such sample (0.36 to 2.05 mV), while vout − vtap of the macro is negative (−0.10 to −2.44 mV), and the model's tap differs from the macro's by up to 1.4 mV. The block runs and the macro are separate decks in one ngspice session, and the figures fit a mismatch that is drawn differently in the two, which was not checked. Nothing was changed. The model_agreement row is judged at tt without mismatch only, where it is met.
+
+### 2.20 Trim bench sample stopped after the supply move at −40 °C
+
+In the first 42 seeds of the trim bench at tt with mismatch (tsense Records Outside CI, section 3), seed 28 stopped at −40 °C and code 40 with a timestep too small in the npn unit xq1_1, 18.2 µs into the transient and 3.2 µs after the supply had moved to 3.6 V. The other 41 seeds finished. The cause was not established and nothing was changed. The sign-off rows run 20 seeds, so this seed is outside them.
