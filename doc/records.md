@@ -74,7 +74,7 @@ The figures of every run are listed below.
 
 `signoff sim` accepted slow_cold and fast_hot for the model bench with `--corner`, and drew 5 samples at each corner although no row of the model bench has samples, so no separate records configuration was needed. It ended with exit status 1 because 6 of the 18 runs failed, and the summary script ends with status 1 for the same reason.
 
-The failed runs stopped at two places. At tt and slow_cold, seed 1 stopped in the block run of the core, bias and buffer about 4 ns after the en edge, with a timestep too small in the npn unit xq1_1. At fast_hot, seeds 1, 2, 4 and 5 stopped at the operating point of the first transient of the macro, with the disabled macro at the corner's supply, again in the npn unit xq1_1. Seed 3 at fast_hot and every run without mismatch finished. The trim bench starts the macro from the same operating point, so its runs at fast_hot with mismatch may meet the same failure. They were not run here.
+The failed runs stopped at two places. At tt and slow_cold, seed 1 stopped in the block run of the core, bias and buffer about 4 ns after the en edge, with a timestep too small in the npn unit xq1_1. At fast_hot, seeds 1, 2, 4 and 5 stopped at the operating point of the first transient of the macro, with the disabled macro at the corner's supply, again in the npn unit xq1_1. Seed 3 at fast_hot and every run without mismatch finished. The trim bench of the same commit starts the macro from the same operating point, so its runs at fast_hot with mismatch may meet the same failure. They were not run here.
 
 Without mismatch the model agrees with the transistors within 0.044 °C and its own trim chooses the transistors' code at every corner. With mismatch the agreement is 0.26 to 1.11 °C, above the 0.5 °C that the model_agreement row allows at tt without mismatch, and the model's code lies up to 2 codes below the transistors' code. The parameters do not hold the sample's own buffer offset. In every finished sample the buffer offset of the block run (offset_mv, 0.36 to 2.05 mV) is positive while vout − vtap of the macro at 60 °C is negative (−0.10 to −2.44 mV), and the two are of similar size in seed 2 (2.05 and −2.44 mV at tt) and seed 4 (0.86 and −0.94 mV). The model's tap also differs from the macro's by up to 1.4 mV. The block runs and the macro run are separate decks of one session, and these figures fit mismatch that is drawn differently in the two, but the cause was not established.
 
