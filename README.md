@@ -121,6 +121,9 @@ The main job prints a table of the output and its error at eight temperatures an
 | make plots     | draws the datasheet plots doc/plots/*.png from the sign-off run in build/signoff/tsense (scripts/plot_datasheet.py) |
 | make area      | the drawn buffer's area and an estimate of the blocks not drawn yet, scaled by the buffer's packing factor (scripts/estimate_area.py) |
 | make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
+| make record-model-linearity | the model bench at tt, then the model's line at every code from −40 to 125 °C in 1 °C steps (recorded in doc/records.md) |
+| make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
+| make record-mismatch | the trim bench at tt with 100 mismatch samples, about 70 minutes on 3 cores (recorded in doc/records.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
@@ -144,6 +147,7 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_model.py | the model's fits through three points (known answers, either order, bad points), the compiled model against its own equations at several temperatures and at each trim pin, a broken model source that must fail, the model bench's crossing, settling, slope, average and worst-difference readings with known answers in both orders |
 | tests/test_estimate_area.py | the area estimate on small netlists and GDS cells with known device areas and packing factors, the kit's MOS and rppd extensions and the npn13G2 footprint read from its PCells, unknown devices and garbled netlists that must fail |
 | tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
+| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
@@ -183,6 +187,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 |----------|----------|
 | doc/design_review.rst | findings of the plan reviews and of the first-cut review, with the test or run that covers each |
 | doc/crossings.md | the block benches at the corner crossings, with their commands |
+| doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds), with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
 | doc/datasheet.md | the datasheet: characteristics over corners, transfer line and trim, accuracy, dynamics, currents, the disabled output, area, the model, limitations |
 | doc/records.md | the records too long for CI, with their commands |

@@ -79,3 +79,15 @@ With the slower enable drivers of section 2.15, the loop bench's pseudo-transien
 ### 2.18 Trim bench too slow for the CI budget
 
 The 63 trim runs took 11526 s in the CI run of the drawn buffer, about 180 s a run, and set a CI time of 35 minutes. A count of the time points of one run at tt (the bench's transients rerun by hand with a counter) gave about 12700 points: 150 to 175 in each 1 µs supply ramp, 350 to 390 in the microsecond after each en edge, and 50 a microsecond in the settled stretches, where the 20 ns step limit held the step. With the limit raised to 100 ns, 4 of the first 8 mismatch samples at tt stopped with a timestep too small on the first Q1 unit, 0.16 µs into the supply ramp. Starting each transient at the full supply instead, from the disabled macro's operating point, passed those samples, but the operating point itself then failed to converge at fast_hot (sample 1, 35 °C), as the README's simulation conditions (section 8) warn. The supply ramp is now given as ten straight pieces of 100 ns, whose corners are breakpoints where ngspice cuts its step, and the step limit is 100 ns. Samples 3, 4 and 6 at tt, which had stopped, then pass, and a run takes about 7500 points, 41 % fewer. A ramp of 50 pieces of 20 ns (about 9000 points) gave the same code in all 63 runs of the sign-off run as the 20 ns bench, with the trimmed error within 0.1 mdegC and the supply shift within 0.7 mdegC. @TRIM10@
+
+### 2.19 Model bench runs with mismatch stopped with a timestep too small
+
+The model bench at tt, slow_cold and fast_hot with 5 mismatch samples each (`make record-model-corners`, tsense Records Outside CI, section 2) lost 6 of its 15 mismatch runs. Seed 1 at tt and at slow_cold stopped in the block run of the core, bias and buffer about 4 ns after the en edge, on the npn unit xq1_1 or its node q1. Seeds 1, 2, 4 and 5 at fast_hot stopped at the operating point of the macro's first transient, with the macro disabled at the corner's supply, also on xq1_1. Every run without mismatch finished, and the trim bench at tt with the same seeds ran. The cause was not established and nothing was changed, so the model bench with mismatch stays a record outside CI, and no row uses its samples.
+
+### 2.20 Model parameters with mismatch miss the macro's buffer offset
+
+In the same record the model agreed with the transistors within 0.044 °C without mismatch but only within 0.26 to 1.11 °C in the mismatch samples that finished, and its own trim chose up to 2 codes below the transistors' code. The buffer offset of the block run is positive in every such sample (0.36 to 2.05 mV), while vout − vtap of the macro is negative (−0.10 to −2.44 mV), and the model's tap differs from the macro's by up to 1.4 mV. The block runs and the macro are separate decks in one ngspice session, and the figures fit a mismatch that is drawn differently in the two, which was not checked. Nothing was changed. The model_agreement row is judged at tt without mismatch only, where it is met.
+
+### 2.21 Trim bench sample stopped after the supply move at −40 °C
+
+In the first 42 seeds of the trim bench at tt with mismatch (tsense Records Outside CI, section 3), seed 28 stopped at −40 °C and code 40 with a timestep too small in the npn unit xq1_1, 18.2 µs into the transient and 3.2 µs after the supply had moved to 3.6 V. The other 41 seeds finished. The cause was not established and nothing was changed. The sign-off rows run 20 seeds, so this seed is outside them.
