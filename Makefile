@@ -107,6 +107,7 @@ crossings: setup layout
 # its section, since the summary lists the runs that failed; the summary's
 # own status ends the recipe.
 RECORDS := build/records
+JOBS    ?= 3
 
 record-model-linearity: setup layout
 	mkdir -p $(RECORDS)
@@ -121,7 +122,7 @@ record-model-linearity: setup layout
 record-model-corners: setup layout
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m tsense.records stamp $(RECORDS)/corners.stamp
-	status=0; $(SIM) model --corner tt,slow_cold,fast_hot --samples 5 -j 3 --out $(RECORDS)/corners \
+	status=0; $(SIM) model --corner tt,slow_cold,fast_hot --samples 5 -j $(JOBS) --out $(RECORDS)/corners \
 	    > $(RECORDS)/corners.log 2>&1 || status=$$?; \
 	cat $(RECORDS)/corners.log; \
 	$(PYTHON) scripts/record_corners.py $(RECORDS)/corners/spec/model --corners tt,slow_cold,fast_hot --samples 5 \
@@ -132,7 +133,7 @@ record-model-corners: setup layout
 record-mismatch: setup layout
 	mkdir -p $(RECORDS)
 	$(PYTHON) -m tsense.records stamp $(RECORDS)/mismatch.stamp
-	status=0; $(SIM) trim --corner tt --samples 100 -j 3 --out $(RECORDS)/mismatch \
+	status=0; $(SIM) trim --corner tt --samples 100 -j $(JOBS) --out $(RECORDS)/mismatch \
 	    > $(RECORDS)/mismatch.log 2>&1 || status=$$?; \
 	cat $(RECORDS)/mismatch.log; \
 	$(PYTHON) scripts/record_mismatch.py $(RECORDS)/mismatch/spec/trim --corner tt --samples 100 \

@@ -78,7 +78,7 @@ With the slower enable drivers of section 2.15, the loop bench's pseudo-transien
 
 ### 2.18 Trim bench too slow for the CI budget
 
-The 63 trim runs took 11526 s in the CI run of the drawn buffer, about 180 s a run, and set a CI time of 35 minutes. A count of the time points of one run at tt (the bench's transients rerun by hand with a counter) gave about 12700 points: 150 to 175 in each 1 µs supply ramp, 350 to 390 in the microsecond after each en edge, and 50 a microsecond in the settled stretches, where the 20 ns step limit held the step. With the limit raised to 100 ns, 4 of the first 8 mismatch samples at tt stopped with a timestep too small on the first Q1 unit, 0.16 µs into the supply ramp. Starting each transient at the full supply instead, from the disabled macro's operating point, passed those samples, but the operating point itself then failed to converge at fast_hot (sample 1, 35 °C), as the README's simulation conditions (section 8) warn. The supply ramp is now given as ten straight pieces of 100 ns, whose corners are breakpoints where ngspice cuts its step, and the step limit is 100 ns. Samples 3, 4 and 6 at tt, which had stopped, then pass, and a run takes about 7500 points, 41 % fewer. A ramp of 50 pieces of 20 ns (about 9000 points) gave the same code in all 63 runs of the sign-off run as the 20 ns bench, with the trimmed error within 0.1 mdegC and the supply shift within 0.7 mdegC. @TRIM10@
+The 63 trim runs took 11526 s in the CI run of the drawn buffer, about 180 s a run, and set a CI time of 35 minutes. A count of the time points of one run at tt (the bench's transients rerun by hand with a counter) gave about 12700 points: 150 to 175 in each 1 µs supply ramp, 350 to 390 in the microsecond after each en edge, and 50 a microsecond in the settled stretches, where the 20 ns step limit held the step. With the limit raised to 100 ns, 4 of the first 8 mismatch samples at tt stopped with a timestep too small on the first Q1 unit, 0.16 µs into the supply ramp. Starting each transient at the full supply instead, from the disabled macro's operating point, passed those samples, but the operating point itself then failed to converge at fast_hot (sample 1, 35 °C), as the README's simulation conditions (section 8) warn. The supply ramp is now given as ten straight pieces of 100 ns, whose corners are breakpoints where ngspice cuts its step, and the step limit is 100 ns. Samples 3, 4 and 6 at tt, which had stopped, then pass, and a run takes about 7500 points, 41 % fewer. A ramp of 50 pieces of 20 ns (about 9000 points) gave the same code in all 63 runs of the sign-off run as the 20 ns bench, with the trimmed error within 0.1 mdegC and the supply shift within 0.7 mdegC. The whole trim bench at the three corners with 20 samples each (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot -j 8`, with other simulations on the machine for part of its first five minutes) took 1263 s on 8 cores and 9775 s of run time in all. It chose the same code in all 63 runs as the CI run of the 20 ns bench, with the trimmed error within 0.1 mdegC and the supply shift within 0.7 mdegC (0.2483 against 0.2476 °C in seed 10 at slow_cold). The plain decks of the core and buffer offsets now ramp the supply in the same ten pieces (benches/harness.inc) and step up to 100 ns, and their 30 samples each give the same offsets within 0.04 µV, in 54 s each on 8 cores. The other benches keep their step limits, and the breakpoints of the ramp moved their settling figures by at most 1.1 % (the start-up time at fast_hot, 1.093 to 1.082 µs).
 
 ### 2.19 Model bench runs with mismatch stopped with a timestep too small
 
