@@ -12,7 +12,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 GRID = 0.005
 
 # ---------------------------------------------------------------------------
@@ -152,17 +151,10 @@ def to_um(text):
 # ---------------------------------------------------------------------------
 def make_pcell(kind, params, out):
     """Runs inside $PYTHON_EXE: writes one SG13_dev PCell to a GDS file."""
-    base = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from kit import open_pcell
 
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"Error: SG13_dev has no PCell {kind}")
-    cell.flatten(True)
+    db, layout, cell = open_pcell(kind, params)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     options.select_cell(cell.cell_index())

@@ -51,3 +51,21 @@ def run(deck, folder, name="run"):
     if done.returncode or bad:
         raise RuntimeError(f"ngspice failed in {path}: {bad[:2] or done.returncode}")
     return log
+
+
+def open_pcell(kind, params):
+    """Runs inside $PYTHON_EXE: one flattened SG13_dev PCell of the kit, with its layout and klayout.db."""
+    import sys
+    base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"Error: SG13_dev has no PCell {kind}")
+    cell.flatten(True)
+    return db, layout, cell
+

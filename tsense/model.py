@@ -39,14 +39,20 @@ class ModelError(RuntimeError):
 # ---------------------------------------------------------------------------
 def quadratic(points, reference_c=REFERENCE_C):
     """(y0, tc1, tc2) with y = y0 * (1 + tc1 * d + tc2 * d^2), d = T - T_ref, through three (temp_c, y) points."""
+    square, linear, constant = _parabola(points, reference_c)
+    if constant == 0:
+        raise ModelError("the fitted value at the reference temperature is zero")
+    return constant, linear / constant, square / constant
+
+
+def _parabola(points, reference_c=REFERENCE_C):
+    """(a, b, c) with y = a * d^2 + b * d + c, d = T - T_ref, through three (temp_c, y) points, in Lagrange form."""
     if len(points) != 3:
         raise ModelError(f"a quadratic needs three points, not {len(points)}")
     temps = [_finite(temp, "a fit temperature") - reference_c for temp, _ in points]
     values = [_finite(value, "a fitted value") for _, value in points]
     if len({round(temp, 9) for temp in temps}) != 3:
         raise ModelError(f"the fit temperatures must differ: {[temp + reference_c for temp in temps]}")
-
-    # Lagrange form, then expanded about the reference
     a = b = c = 0.0
     for index in range(3):
         others = [temps[other] for other in range(3) if other != index]
@@ -54,9 +60,7 @@ def quadratic(points, reference_c=REFERENCE_C):
         a += scale
         b -= scale * (others[0] + others[1])
         c += scale * others[0] * others[1]
-    if c == 0:
-        raise ModelError("the fitted value at the reference temperature is zero")
-    return c, b / c, a / c
+    return a, b, c
 
 
 def evaluate(fit, temp_c, reference_c=REFERENCE_C):
@@ -119,16 +123,8 @@ def fit(points, dynamics):
 
 def _offset_fit(points):
     """An additive quadratic (V, V/K, V/K^2) through three points, since the offset may cross zero."""
-    temps = [temp - REFERENCE_C for temp, _ in points]
-    values = [value for _, value in points]
-    a = b = c = 0.0
-    for index in range(3):
-        others = [temps[other] for other in range(3) if other != index]
-        scale = values[index] / ((temps[index] - others[0]) * (temps[index] - others[1]))
-        a += scale
-        b -= scale * (others[0] + others[1])
-        c += scale * others[0] * others[1]
-    return c, b, a
+    square, linear, constant = _parabola(points)
+    return constant, linear, square
 
 
 def _poly(parameters, name, temp_c):
