@@ -2,12 +2,16 @@
 # ---------------------------------------------------------------------------
 # model.py: Verilog-A model parameters and agreement with the transistors
 # ---------------------------------------------------------------------------
-"""Command bench. Block runs of the core, bias and buffer (with the string
-replaced by a source at its top voltage) and of the string alone give the
+"""Command bench. Block runs of the core, bias, string and buffer give the
 model's parameters at -40, 60 and 125 degC, and its dynamics at the corner's
 temperature. The macro on transistors is then trimmed once at 60 degC and
 read over the trim bench's temperatures at the chosen code, and the model,
-compiled in the run folder, is read at the same code and temperatures."""
+compiled in the run folder, is read at the same code and temperatures.
+
+The block deck holds the blocks in the order in which tsense_open holds
+them, because ngspice draws each device's mismatch in the order of the
+devices in the deck, so that under mismatch the block runs see the same
+die as the macro."""
 
 import csv
 import importlib.util
@@ -42,6 +46,7 @@ BUS_F        = 12e-12
 BAND_C       = 0.5
 FAILED_C     = 1000.0
 TOP_CODE     = 63
+STRING_A     = 10e-6
 CORE         = "xcore"
 MACRO        = "xdut.xopen"
 MACRO_PROBES = ["v(vout)", f"v({MACRO}.xcore.ra)", f"v({MACRO}.xcore.q8)", f"v({MACRO}.xcore.q1)",
@@ -52,9 +57,13 @@ MACRO_PROBES = ["v(vout)", f"v({MACRO}.xcore.ra)", f"v({MACRO}.xcore.q8)", f"v({
 # Decks
 # ---------------------------------------------------------------------------
 def blocks_deck(header, netlist, vdd):
-    """Core, bias and buffer; the string is a source at its top voltage, the buffer input a source through 1 kOhm."""
+    """Bias, core, string and buffer in the order of tsense_open.
+
+    The core's output runs into a source at the string's top voltage and the
+    string is fed by its own current source, so each block is read alone.
+    The buffer's input is a source through 1 kOhm."""
     return "\n".join([
-        "* tsense model bench, core, bias and buffer blocks",
+        "* tsense model bench, bias, core, string and buffer blocks",
         f".include {header}",
         f".include {netlist}",
         f".param vdd = {vdd}",
@@ -65,27 +74,15 @@ def blocks_deck(header, netlist, vdd):
         "xbias vdd 0 en en_i enb_i vbp vbpc ibp ibn bias",
         "xcore vdd 0 en_i enb_i vbp vbpc iout ptat_core",
         "vstring iout 0 dc 1.3",
+        f"istring 0 top {STRING_A}",
+        *[f"v{bit} {bit} 0 0" for bit in model.BITS],
+        "xstring vdd 0 top " + " ".join(model.BITS) + " tap trim_string",
         "vin   inh   0     dc 1.3 pwl(0 1.3 1 1.3)",
         "rin   inh   inp   1k",
         "xbuf  vdd 0 inp out out en_i enb_i ibp ibn buffer",
         "cwire out   0     10p",
         "csamp out   0     2p",
-        ".save v(out) v(inp) v(xcore.q1) v(xcore.q8) v(xcore.ra) i(vstring) i(vsup)",
-        ".end",
-    ])
-
-
-def string_deck(header, netlist, vdd):
-    """The string alone, fed by a current source, at code 0."""
-    return "\n".join([
-        "* tsense model bench, string block",
-        f".include {header}",
-        f".include {netlist}",
-        f".param vdd = {vdd}",
-        f"vsup  vdd   0     {vdd}",
-        "istring 0   iin   10u",
-        *[f"v{bit} {bit} 0 0" for bit in model.BITS],
-        "xstring vdd 0 iin " + " ".join(model.BITS) + " vtap trim_string",
+        ".save v(out) v(inp) v(xcore.q1) v(xcore.q8) v(xcore.ra) i(vstring) i(vsup) v(top) v(xstring.t0)",
         ".end",
     ])
 
@@ -148,8 +145,11 @@ def mean(times, values, start, end):
     return area / (window[-1][0] - window[0][0])
 
 
-def block_point(session, temp_c, unit_ohm, fixed_units):
-    """The core, bias and buffer settled at one temperature."""
+def block_point(session, temp_c):
+    """The blocks settled at one temperature.
+
+    One string unit and the units below tap 0 come from the string's top and
+    its tap 0 with STRING_A in."""
     session.command(f"alter vstring dc = {top_volts(temp_c):.6f}")
     session.command(f"alter vin dc = {trim.line_volts(temp_c):.6f}")
     session.command(f"alter @vin[pwl] = [ 0 {trim.line_volts(temp_c):.6f} 1 {trim.line_volts(temp_c):.6f} ]")
@@ -165,10 +165,15 @@ def block_point(session, temp_c, unit_ohm, fixed_units):
     ra = trim_bench.at(times, session.vector("v(xcore.ra)"), end)
     current = spread_ok(times, session.vector("i(vstring)"), end, 0.5e-6, 1e-9, f"{where}: the string current")
     supply = abs(trim_bench.at(times, session.vector("i(vsup)"), end))
+    top = trim_bench.at(times, session.vector("v(top)"), end)
+    tap0 = trim_bench.at(times, session.vector("v(xstring.t0)"), end)
+    unit_ohm = (top - tap0) / (TOP_CODE * STRING_A)
+    if not unit_ohm > 0:
+        raise SimulationError(f"{where}: the string's top {top:.4f} V is not above its tap 0 {tap0:.4f} V")
     reason = off_ptat(ra - q8, temp_c) or off_follow(out, inp)
     if reason is not None:
         return None, reason
-    point = model.BlockPoint(temp_c, q1 - q8, current, unit_ohm, fixed_units, out - inp, supply)
+    point = model.BlockPoint(temp_c, q1 - q8, current, unit_ohm, tap0 / (STRING_A * unit_ohm), out - inp, supply)
     return point, None
 
 
@@ -220,21 +225,6 @@ def dynamics(session, temp_c, vdd):
         "sink_current":   BUS_F * falling,
         "off_current":    abs(off),
     }
-
-
-def string_units(session, temp_c, vdd):
-    """One unit and the units below tap 0, from the tap at codes 0 and 63 with 10 uA in."""
-    session.command(f"option temp={temp_c:g}")
-    taps = []
-    for code in (0, TOP_CODE):
-        for index, bit in enumerate(model.BITS):
-            session.command(f"alter v{bit} dc = {vdd * (code >> (5 - index) & 1)}")
-        session.command("op")
-        taps.append(session.last("v(vtap)"))
-    unit = (taps[1] - taps[0]) / (TOP_CODE * 10e-6)
-    if not unit > 0:
-        raise SimulationError(f"the string's tap does not rise with the code at {temp_c:g} degC: {taps}")
-    return unit, taps[0] / (10e-6 * unit)
 
 
 # ---------------------------------------------------------------------------
@@ -344,16 +334,12 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     session = Session(log=lambda line: print(line, flush=True))
 
-    # string block
-    session.load(string_deck(header, netlist, vdd))
-    units = {temp_c: string_units(session, temp_c, vdd) for temp_c in model.FIT_TEMPS_C}
-
-    # core, bias and buffer blocks
+    # blocks
     session.load(blocks_deck(header, netlist, vdd))
     session.command(f"alter @vsup[pwl] = {trim_bench.pwl([vdd])}")
     points = []
     for temp_c in model.FIT_TEMPS_C:
-        point, reason = block_point(session, temp_c, *units[temp_c])
+        point, reason = block_point(session, temp_c)
         if reason is not None:
             fail(f"block run at {temp_c:g} degC: {reason}")
             return

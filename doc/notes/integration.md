@@ -84,9 +84,9 @@ The 63 trim runs took 11526 s in the CI run of the drawn buffer, about 180 s a r
 
 The model bench at tt, slow_cold and fast_hot with 5 mismatch samples each (`make record-model-corners`, tsense Records Outside CI, section 2) lost 6 of its 15 mismatch runs. Seed 1 at tt and at slow_cold stopped in the block run of the core, bias and buffer about 4 ns after the en edge, on the npn unit xq1_1 or its node q1. Seeds 1, 2, 4 and 5 at fast_hot stopped at the operating point of the macro's first transient, with the macro disabled at the corner's supply, also on xq1_1. Every run without mismatch finished, and the trim bench at tt with the same seeds ran. The cause was not established and nothing was changed, so the model bench with mismatch stays a record outside CI, and no row uses its samples.
 
-### 2.20 Model parameters with mismatch miss the macro's buffer offset
+### 2.20 Model parameters with mismatch missed the macro's buffer offset
 
-In the same record the model agreed with the transistors within 0.044 °C without mismatch but only within 0.26 to 1.11 °C in the mismatch samples that finished, and its own trim chose up to 2 codes below the transistors' code. The buffer offset of the block run is positive in every such sample (0.36 to 2.05 mV), while vout − vtap of the macro is negative (−0.10 to −2.44 mV), and the model's tap differs from the macro's by up to 1.4 mV. The block runs and the macro are separate decks in one ngspice session, and the figures fit a mismatch that is drawn differently in the two, which was not checked. Nothing was changed. The model_agreement row is judged at tt without mismatch only, where it is met.
+In the same record the model agreed with the transistors within 0.044 °C without mismatch but only within 0.26 to 1.11 °C in the mismatch samples, because its block runs and the macro drew different mismatch. The cause and the fix are in the model notes (section 5.4).
 
 ### 2.21 Trim bench sample stopped after the supply move at −40 °C
 

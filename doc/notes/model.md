@@ -16,14 +16,13 @@ The command bench benches/model.py takes the parameters from block runs of the t
 
 | Block run | Circuit | Parameters |
 |-----------|---------|------------|
-| string | trim_string alone, 10 µA into iin, tap at codes 0 and 63 (operating points at −40, 60 and 125 °C) | R_unit and its coefficients, N0 |
-| core, bias and buffer | bias, ptat_core and buffer, the string replaced by a source at the string top (the line at code 63), the buffer input fed by a source through 1 kΩ at the line, bus of 10 pF and 2 pF, read 7 µs after en at −40, 60 and 125 °C | n, R1, V_os and the supply current with their coefficients |
+| blocks | bias, ptat_core, trim_string and buffer in the order of tsense_open; the core's output into a source at the string top (the line at code 63), the string fed by 10 µA of its own, the buffer input fed by a source through 1 kΩ at the line, bus of 10 pF and 2 pF, read 7 µs after en at −40, 60 and 125 °C | n, R1, V_os and the supply current with their coefficients, and R_unit and N0 from the string's top and its tap 0 |
 | dynamics | the same circuit at the corner's temperature, en edge, then a 10 mV and a −0.3 V input step and back | core_tau (the pole that reaches the 0.5 °C band when the string current does), buffer_gm (12 pF over the 63 % time of the small step), source_current and sink_current (12 pF times the steepest rise and fall) |
 | disabled | the same circuit with en low, supply current averaged over 50 to 60 µs | off_current |
 
-Each quadratic passes exactly through the three block readings. The output capacitance (0.4 pF) and the disabled conductance (1 pS) are fixed values of the model and are not taken from a run.
+ngspice draws each device's mismatch in the order in which the devices stand in the deck, so the block deck holds the four blocks in the order of tsense_open, and under mismatch its blocks are the same die as the macro of the same sample. Each quadratic passes exactly through the three block readings. The output capacitance (0.4 pF) and the disabled conductance (1 pS) are fixed values of the model and are not taken from a run.
 
-The parameters at tt are listed below (model bench of the sign-off run `signoff run signoff/tsense.toml`, run folder build/signoff/tsense/spec/model/tt, file model_parameters.json).
+The parameters at tt are listed below (model bench of the sign-off run of .ci/run on a clean clone of commit 2e5c7d7, run folder build/signoff/tsense/spec/model/tt, file model_parameters.json).
 
 | Parameter | Value at 60 °C | tc1 | tc2 |
 |-----------|----------------|-----|-----|
@@ -78,3 +77,8 @@ The model's sweep ran `dc temp` from the first to the last temperature in the st
 ### 5.3 Wake-up time constant from the 63 % point
 
 With core_tau taken from the time at which the string current reaches 63 % of its final value (0.38 µs), the model's wake-up was 2.52 µs against 1.65 µs on transistors, because one pole needs ln(600) time constants to reach the 0.5 °C band, while the core overshoots and then settles fast. The time constant is now the one that reaches the band when the string current does, and the model's wake-up agrees within 0.01 µs at tt.
+
+### 5.4 Block runs and macro were different dies under mismatch
+
+The first bench read the string in a deck of its own and the core, bias and buffer in a second one. Without mismatch the model agreed within 0.044 °C at every corner, but with 5 mismatch samples a corner it agreed only within 0.26 to 1.11 °C, and the buffer offset of the block run had the opposite sign to vout − vtap of the macro (`make record-model-corners`). A check deck loaded twice with one seed gave every device the same draw, and a device put in front of the others took the first device's draw, so ngspice draws mismatch in the order of the devices in a deck. The block deck lacked the string's 753 devices ahead of the buffer, and the string deck began where the macro's bias does. The block deck now holds all four blocks in the order of tsense_open, and the string is read from its own nodes in the same transient. With mismatch at tt (seeds 1 to 3, `signoff sim signoff/tsense.toml model --corner tt --samples 3`) the model then agreed within 0.031 to 0.085 °C and chose the transistors' code in each sample, and the block run's buffer offset in seed 2 (−2.443 mV) matched the macro's vout − vtap (−2.44 mV).
+
