@@ -50,10 +50,15 @@ START_US       = 9.0
 STEP_US        = 5.0
 SETTLE_US      = 0.5
 SETTLED_MV     = 0.2
+MOVING_MV      = 10.0
 EDGE_US        = 1.0
 FAILED_C       = 1000.0
 BITS           = ["vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)", "v(xdut.xopen.vtap)"]
+
+
+class PartFails(Exception):
+    """The part does not work at a reading, which fails its rows rather than the run."""
 
 
 def deck(header, netlist, vdd):
@@ -79,11 +84,16 @@ def settled(session, time_us, where):
     """The output, the voltage across R1 and the tap at the end of a window, after checking that the output has settled.
 
     The output must stay within SETTLED_MV over the whole last SETTLE_US, so
-    that an oscillation whose period divides the window does not pass."""
+    that an oscillation whose period divides the window does not pass. An
+    output that moves by more than the follower check allows (MOVING_MV) is
+    a part that fails, while a smaller movement is a reading taken too early
+    and stops the run."""
     times = session.vector("time")
     end, start = time_us * 1e-6, (time_us - SETTLE_US) * 1e-6
     output = window(times, session.vector("v(vout)"), start, end)
     spread = max(output) - min(output)
+    if spread > MOVING_MV * 1e-3:
+        raise PartFails(f"{where}: the output moved {spread * 1e3:.3f} mV in the last {SETTLE_US} us, so the part oscillates")
     if spread > SETTLED_MV * 1e-3:
         raise SimulationError(f"{where}: the output moved {spread * 1e3:.3f} mV in the last {SETTLE_US} us")
     across = at(times, session.vector("v(xdut.xopen.xcore.ra)"), end) - at(times, session.vector("v(xdut.xopen.xcore.q8)"), end)
@@ -193,21 +203,24 @@ def main():
     session.command(f"alter @vsup[pwl] = {pwl([vdd])}")
     session.command(f"option temp={TRIM_TEMP_C:g}")
     session.command(f"tran 10n {START_US}u 0 100n")
-    measured, across, tap = settled(session, START_US, "start-up at 60 degC")
+    try:
+        measured, across, tap = settled(session, START_US, "start-up at 60 degC")
+    except PartFails as reason:
+        return report_failed(reason)
     reason = failure(measured, across, tap, TRIM_TEMP_C)
     if reason is not None:
-        print(f"trim: the part fails, {reason}")
-        print(f"measured_v = {measured:.6f}")
-        print(f"untrimmed_error_c = {abs(trim.error_c(measured, TRIM_TEMP_C)):.4f}")
-        print(f"error_c = {FAILED_C:.4f}")
-        return
+        return report_failed(reason, measured)
 
     # production trim
     chosen = trim.code_for(measured, TRIM_TEMP_C, trim.NOMINAL_CODE)
     print(f"trim: {chosen.report}")
 
     # sweep
-    readings = [(temp_c, *windows(session, temp_c, vdd, chosen.code)) for temp_c in TEMPS_C]
+    try:
+        readings = [(temp_c, *windows(session, temp_c, vdd, chosen.code)) for temp_c in TEMPS_C]
+    except PartFails as reason:
+        print(f"code = {chosen.code}")
+        return report_failed(reason, measured)
     rows, worst, untrimmed, supply_shift = figures(readings, measured, vdd, chosen.code)
 
     with open(folder / "trim_sweep.csv", "w", newline="") as stream:
@@ -223,6 +236,16 @@ def main():
     print(f"untrimmed_error_c = {untrimmed:.4f}")
     print(f"supply_shift_c = {supply_shift:.4f}")
     print(f"error_c = {worst:.4f}")
+
+
+def report_failed(reason, measured=None):
+    """The figures of a part that does not work, each failing its row."""
+    print(f"trim: the part fails, {reason}")
+    if measured is not None:
+        print(f"measured_v = {measured:.6f}")
+        print(f"untrimmed_error_c = {abs(trim.error_c(measured, TRIM_TEMP_C)):.4f}")
+    print(f"supply_shift_c = {FAILED_C:.4f}")
+    print(f"error_c = {FAILED_C:.4f}")
 
 
 if __name__ == "__main__":

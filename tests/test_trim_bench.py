@@ -94,6 +94,18 @@ def test_settled_rejects_a_moving_output():
         bench.settled(waveforms(-0.1, -0.3, bench.expected_r1_volts(60.0)), 7.0, "test")
 
 
+@pytest.mark.parametrize("middle_mv, late_mv", [(5.0, 10.5), (-5.0, -10.5), (10.5, 0.0), (-10.5, 0.0)])
+def test_settled_fails_a_part_whose_output_swings_beyond_the_follower_bound(middle_mv, late_mv):
+    with pytest.raises(bench.PartFails, match="oscillates"):
+        bench.settled(waveforms(middle_mv, late_mv, bench.expected_r1_volts(60.0)), 7.0, "test")
+
+
+@pytest.mark.parametrize("middle_mv, late_mv", [(5.0, 9.9), (-9.9, 0.0)])
+def test_settled_stops_the_run_for_a_swing_under_the_follower_bound(middle_mv, late_mv):
+    with pytest.raises(SimulationError, match="moved 9.900 mV"):
+        bench.settled(waveforms(middle_mv, late_mv, bench.expected_r1_volts(60.0)), 7.0, "test")
+
+
 @pytest.mark.parametrize("middle_mv", [0.3, -0.3])
 def test_settled_rejects_an_excursion_inside_the_window(middle_mv):
     # equal ends 0.5 us apart, as an oscillation whose period divides the window gives
