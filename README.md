@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` of 2026-12-25 on commit 4e72dae (run S of the datasheet), which ends SIGNOFF PASS. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 2e5c7d7 on 2026-12-25 (run S of the datasheet), which ends SIGNOFF PASS. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
@@ -57,7 +57,7 @@ The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold 
 | buffer_offset_sigma: vout − vtap in the macro | σ ≤ 2 mV | σ = 1.52 mV | tt | tt, 30 seeds | extracted buffer | met |
 | wakeup: en to within 0.5 °C, bus from 0 V | ≤ 5 µs | 1.85 µs | slow_cold | all three | extracted buffer | met |
 | wakeup_stretch | ≤ 2 µs | 1.85 µs | slow_cold | all three | extracted buffer | met (stretch) |
-| kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.25 µs | slow_cold | all three | extracted buffer | met |
+| kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.26 µs | slow_cold | all three | extracted buffer | met |
 | phase_margin: buffer loop in the macro, 10 and 20 pF bus | ≥ 55° | 61.8° | fast_hot, 20 pF | all three | extracted buffer | met |
 | startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.57 µs | slow_cold | all three | extracted buffer | met |
 | active_current | ≤ 180 µA | 153.2 µA | tt | tt | extracted buffer | met |
@@ -78,7 +78,7 @@ The project's own rows, held in signoff/tsense.toml, are listed below with the s
 
 The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The six planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
-@CI@
+The whole CI run (.ci/run on a clean clone of commit 2e5c7d7 with an empty HOME: set-up, layout, rule check, 318 unit tests and both sign-off runs) took 27.4 minutes (1645 s) on 8 cores, within the 30 minutes aimed at. The spec check of signoff/tsense.toml took 22.3 minutes (1338 s), most of it the 63 trim runs, and its six planted faults 4.2 minutes (254 s).
 
 ## 4 Layout
 
@@ -123,7 +123,7 @@ The main job prints a table of the output and its error at eight temperatures an
 | make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
 | make record-model-linearity | the model bench at tt, then the model's line at every code from −40 to 125 °C in 1 °C steps (recorded in doc/records.md) |
 | make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
-| make record-mismatch | the trim bench at tt with 100 mismatch samples, about 70 minutes on 3 cores (recorded in doc/records.md) |
+| make record-mismatch | the trim bench at tt with 100 mismatch samples, about 80 minutes with 3 runs at once (`JOBS=8` runs 8, recorded in doc/records.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
@@ -179,6 +179,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`).
+- In 3 of 100 mismatch samples at tt (`make record-mismatch`, doc/records.md) the start-up branch fires again at −40 °C once the supply reaches 3.6 V, and the core and the output swing by up to 0.75 V about every 2 µs (integration notes, section 2.22). It is not yet repaired and stands in signoff/pending. The 20 samples a corner of the sign-off rows do not meet it.
 - The loop benches' pseudo-transient from all nodes at 0 V is fragile in the cold, and its step was chosen by runs (integration notes, section 2.17).
 
 ## 10 Documents
@@ -190,7 +191,6 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 | doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds), with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
 | doc/datasheet.md | the datasheet: characteristics over corners, transfer line and trim, accuracy, dynamics, currents, the disabled output, area, the model, limitations |
-| doc/records.md | the records too long for CI, with their commands |
 | doc/notes/*.md | block notes (each opening with its governing equation and the model against the macro), the model notes, the layout notes and the design failures met, with cause and fix |
 | doc/buffer_layout.png | the drawn buffer (scripts/plot_layout.py) |
 | doc/gmid_tables.md | gm/ID tables (generated by scripts/gmid.py) |

@@ -53,8 +53,8 @@ Every figure below was made by one of the runs listed here. The macro's runs sim
 
 | Run | Command | Made |
 |-----|---------|------|
-| S | `signoff run signoff/tsense.toml` (SIGNOFF PASS) | 2026-12-25, commit 4e72dae, run folder build/signoff/tsense |
-| B | `signoff run signoff/buffer.toml` (SIGNOFF PASS) | 2026-12-25, commit 4e72dae, run folder build/signoff/buffer |
+| S | `signoff run signoff/tsense.toml` in .ci/run on a clean clone (SIGNOFF PASS) | 2026-12-25, commit 2e5c7d7, run folder build/signoff/tsense |
+| B | `signoff run signoff/buffer.toml` in the same run of .ci/run (SIGNOFF PASS) | 2026-12-25, commit 2e5c7d7, run folder build/signoff/buffer |
 | A | `make area` | 2026-12-25, commit 4e72dae |
 
 The characteristics are listed below. Minimum and maximum are taken over the three corners without mismatch, and typical is the tt figure, unless the Conditions column names mismatch samples, whose extremes are then taken over every sample. The limits are the specification's, and those marked (project) are the project's own rows.
@@ -71,8 +71,8 @@ The characteristics are listed below. Minimum and maximum are taken over the thr
 | Buffer offset (vout − vtap), sigma | tt, 30 mismatch samples | | 1.52 | | mV | ≤ 2 | extraction | S |
 | Wake-up, en to within 0.5 °C | bus of 10 pF and 2 pF from 0 V | 1.65 | 1.65 | 1.85 | µs | ≤ 5 (stretch ≤ 2) | extraction | S |
 | Wake-up overshoot of vout | as above | 33.0 | 49.9 | 54.2 | mV | | extraction | S |
-| Start-up, supply ramp to within 0.5 °C | en high, 1 µs and 100 µs ramps | 1.09 | 1.35 | 1.57 | µs | ≤ 5 | extraction | S |
-| Kick recovery to within 1 mV | discharged 2 pF joins the settled bus | 0.183 | 0.217 | 0.254 | µs | ≤ 1 | extraction | S |
+| Start-up, supply ramp to within 0.5 °C | en high, 1 µs and 100 µs ramps | 1.08 | 1.34 | 1.57 | µs | ≤ 5 | extraction | S |
+| Kick recovery to within 1 mV | discharged 2 pF joins the settled bus | 0.183 | 0.217 | 0.256 | µs | ≤ 1 | extraction | S |
 | Kick dip | as above | 149.5 | 180.5 | 221.2 | mV | | extraction | S |
 | Phase margin | 10 pF bus | 74.2 | 77.3 | 78.8 | ° | ≥ 55 | extraction | S |
 | Phase margin | 20 pF bus | 61.8 | 65.6 | 67.7 | ° | ≥ 55 | extraction | S |
@@ -119,7 +119,7 @@ The largest errors are listed below for each corner (run S, trim bench).
 | slow_cold | 38 | 23 to 50 | 4.99 °C | 14.50 °C (seed 10) | 0.48 °C | 1.36 °C (seed 9) | 0.248 °C (seed 10) |
 | fast_hot | 25 | 11 to 37 | 5.54 °C | 18.78 °C (seed 2) | 0.83 °C | 1.30 °C (seed 19) | 0.054 °C (seed 18) |
 
-The model's trimmed error in 1 °C steps, its linearity at every code and a 100-seed mismatch run of the trim bench at tt are in the records (doc/records.md).
+The model's trimmed error in 1 °C steps, its linearity at every code and a 100-seed mismatch run of the trim bench at tt are in the records (doc/records.md). In that run 97 of the 100 samples gave a trimmed error with a mean of 0.545 °C, a sigma of 0.280 °C and a worst of 1.625 °C (seed 85), and 3 samples failed at −40 °C and 3.6 V (section 13).
 
 ## 7 Wake-Up and Kick
 
@@ -131,9 +131,9 @@ The output overshoots its final value during wake-up, because the core's current
 
 | Corner | Wake-up time | vout peak | Overshoot | Core current peak over final, 3.0 / 3.6 V | vtap peak, 3.0 / 3.6 V | Supply peak, 3.0 / 3.6 V |
 |--------|--------------|-----------|-----------|-------------------------------------------|------------------------|--------------------------|
-| tt | 1.65 µs | 1.250 V | 49.9 mV | 2.83 / 3.77 | 2.41 / 2.90 V | 458 / 671 µA |
+| tt | 1.65 µs | 1.250 V | 49.9 mV | 2.83 / 3.77 | 2.41 / 2.90 V | 459 / 670 µA |
 | slow_cold | 1.85 µs | 0.951 V | 33.0 mV | 3.92 / 5.77 | 2.46 / 3.00 V | 521 / 766 µA |
-| fast_hot | 1.79 µs | 1.669 V | 54.2 mV | 1.83 / 2.22 | 2.31 / 2.69 V | 386 / 566 µA |
+| fast_hot | 1.80 µs | 1.669 V | 54.2 mV | 1.83 / 2.22 | 2.31 / 2.69 V | 386 / 565 µA |
 
 The kick waveforms below show a discharged 2 pF cap_cmim joining the settled bus through a kit switch (run S, kick bench).
 
@@ -144,7 +144,7 @@ The dip and the recovery to within 1 mV are listed below (run S, kick bench).
 | Corner | Dip below the settled bus | Recovery to within 1 mV |
 |--------|---------------------------|-------------------------|
 | tt | 180.5 mV | 0.217 µs |
-| slow_cold | 149.5 mV | 0.254 µs |
+| slow_cold | 149.5 mV | 0.256 µs |
 | fast_hot | 221.2 mV | 0.183 µs |
 
 ## 8 Loop Gain and Phase
@@ -226,5 +226,6 @@ The model agrees with the transistors within 0.034 °C over the trim bench's eig
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C), and the output settles to 0.1 mV about 3 µs after the supply stops. No row covers supply transients, so the ADC should not sample during a supply move.
 - The supply current peaks at 386 to 766 µA about 11 ns after the en edge, while the enable lines charge, and the core current overshoots before it settles (section 7). The supply must carry these peaks at each wake-up.
 - The output overshoots during wake-up (section 7), so a sample taken before the wake-up time reads high.
+- In 3 of 100 mismatch samples at tt (doc/records.md, section 3) the start-up branch fires again at −40 °C once the supply reaches 3.6 V, and the core and the output swing by up to 0.75 V about every 2 µs. The start-up detector does not hold its node down against the pull-up there. This is not yet repaired and stands in signoff/pending. The sign-off rows, with 20 samples a corner, do not meet it.
 - The noise of the output was not simulated. ngspice has no periodic noise analysis and its devices are silent in transient.
 - The remote-diode input mux for hot-spot sensing is a later step and is not designed (signoff/pending).

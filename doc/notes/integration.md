@@ -90,4 +90,8 @@ In the same record the model agreed with the transistors within 0.044 °C withou
 
 ### 2.21 Trim bench sample stopped after the supply move at −40 °C
 
-In the first 42 seeds of the trim bench at tt with mismatch (tsense Records Outside CI, section 3), seed 28 stopped at −40 °C and code 40 with a timestep too small in the npn unit xq1_1, 18.2 µs into the transient and 3.2 µs after the supply had moved to 3.6 V. The other 41 seeds finished. The cause was not established and nothing was changed. The sign-off rows run 20 seeds, so this seed is outside them.
+In the first 42 seeds of the trim bench at tt with mismatch, seed 28 stopped at −40 °C and code 40 with a timestep too small in the npn unit xq1_1, 18.2 µs into the transient and 3.2 µs after the supply had moved to 3.6 V. The same seed stopped again with the final bench of the 100-seed record (tsense Records Outside CI, section 3), 1.2 µs after the supply reached 3.6 V. A rerun of that transient by hand with the bench's own functions shows the start-up node s rising from 0.79 V to 1.62 V before the stop, the start of the failure of section 2.22.
+
+### 2.22 Start-up branch fires again at −40 °C and 3.6 V
+
+In the 100-seed record of the trim bench at tt (`make record-mismatch`), seeds 63 and 71 failed their reading at −40 °C after the supply moved from 3.0 to 3.6 V: the output moved 754 and 539 mV in the 0.5 µs before the reading. The transient of each, rerun by hand with the bench's own functions and the start-up nodes saved, shows why. At 3.3 V and 3.0 V node s rests at 0.78 to 0.87 V, 20 to 100 mV above ns, held down by the detector xmsd. Once the supply reaches 3.6 V the two long PMOS of the pull-up carry more current than xmsd sinks at −40 °C with its gate at x (0.82 V above ns), so s rises to 1.5 to 2.3 V. Then xmsx and xmsc turn on, the core current surges (the voltage across R1 rises from 40 mV to 70 mV and the tap to 2.2 V), x rises, xmsd pulls s down again, and the cycle repeats about every 2.1 µs. Seed 28 (section 2.21) starts the same way. The trim bench now reports such a part as failing (1000 °C), not as a failed run. None of the 20 seeds of the sign-off rows at tt, slow_cold or fast_hot meets it. The start-up branch has not been changed: its detector must win against the pull-up with margin at −40 °C and 3.6 V, at every corner and sample, and the case must be kept as a row. It stands in signoff/pending.
