@@ -397,13 +397,13 @@ each row fails there. Each figure below fails its row.
 3.2 Runs with the R1 Geometry Fault
 -----------------------------------
 
-The run below was made on a copy of the project with
-tests/faults/r1_short_units.patch applied, which draws R1 as 21 short rppd
-units in the string's own geometry, with the buffer extracted from its
-layout. The model bench takes the core's changed temperature coefficient
-from its block runs, so the model still agrees with the transistors, and
-both are trimmed to code 41 at 60 degC. The sign-off run's faults check
-plants the same patch against the project row model_trimmed_error.
+The run below is the sign-off run's faults check in .ci/run on a clean
+clone of commit 0ccd22c, which applies tests/faults/r1_short_units.patch to
+a copy of the project and runs the row model_trimmed_error there. The patch
+draws R1 as 21 short rppd units in the string's own geometry, and the
+buffer is extracted from its layout. The model bench takes the core's
+changed temperature coefficient from its block runs, so the model still
+agrees with the transistors, and both are trimmed to code 41 at 60 degC.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +411,7 @@ plants the same patch against the project row model_trimmed_error.
 
    * - Command
      - Figure
-   * - ``signoff sim signoff/tsense.toml model --corner tt``
+   * - ``signoff run signoff/tsense.toml``, fault r1_short_units
      - trimmed_error_c = 4.29 (limit 3), r1_tc1_ppm = 21.42 against
-       187.12 without the fault, error_c = 0.035, code = 41
+       187.12 without the fault, error_c = 0.033, code = 41
 

@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 2e5c7d7 on 2026-12-25 (run S of the datasheet), which ends SIGNOFF PASS. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 0ccd22c on 2026-12-25 (run S of the datasheet), which ends SIGNOFF PASS. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
@@ -62,7 +62,7 @@ The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold 
 | startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.57 µs | slow_cold | all three | extracted buffer | met |
 | active_current | ≤ 180 µA | 153.2 µA | tt | tt | extracted buffer | met |
 | powerdown_current: bus held at 0 V | ≤ 200 nA | 19.8 nA | fast_hot | fast_hot | extracted buffer | met |
-| model_agreement: Verilog-A model against transistors, eight temperatures | ≤ 0.5 °C | 0.034 °C | tt, 110 °C | tt | model | met |
+| model_agreement: Verilog-A model against transistors, eight temperatures | ≤ 0.5 °C | 0.033 °C | tt, 110 °C | tt | model | met |
 | buffer_phase_margin: the buffer alone, 10 and 20 pF bus (signoff/buffer.toml, SIGNOFF PASS) | ≥ 55° | 60.5° | fast_hot, 20 pF | all three | extracted buffer | met |
 
 The project's own rows, held in signoff/tsense.toml, are listed below with the same sources.
@@ -78,7 +78,7 @@ The project's own rows, held in signoff/tsense.toml, are listed below with the s
 
 The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The six planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
-The whole CI run (.ci/run on a clean clone of commit 2e5c7d7 with an empty HOME: set-up, layout, rule check, 318 unit tests and both sign-off runs) took 27.4 minutes (1645 s) on 8 cores, within the 30 minutes aimed at. The spec check of signoff/tsense.toml took 22.3 minutes (1338 s), most of it the 63 trim runs, and its six planted faults 4.2 minutes (254 s).
+The whole CI run (.ci/run on a clean clone of commit 0ccd22c with an empty HOME: set-up, layout, rule check, 324 unit tests and both sign-off runs) took 26.7 minutes (1604 s) on 8 cores, within the 30 minutes aimed at. The spec check of signoff/tsense.toml took 22.1 minutes (1326 s), most of it the 63 trim runs, and its six planted faults 3.5 minutes (210 s).
 
 ## 4 Layout
 

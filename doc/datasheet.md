@@ -53,8 +53,8 @@ Every figure below was made by one of the runs listed here. The macro's runs sim
 
 | Run | Command | Made |
 |-----|---------|------|
-| S | `signoff run signoff/tsense.toml` in .ci/run on a clean clone (SIGNOFF PASS) | 2026-12-25, commit 2e5c7d7, run folder build/signoff/tsense |
-| B | `signoff run signoff/buffer.toml` in the same run of .ci/run (SIGNOFF PASS) | 2026-12-25, commit 2e5c7d7, run folder build/signoff/buffer |
+| S | `signoff run signoff/tsense.toml` in .ci/run on a clean clone (SIGNOFF PASS) | 2026-12-25, commit 0ccd22c, run folder build/signoff/tsense |
+| B | `signoff run signoff/buffer.toml` in the same run of .ci/run (SIGNOFF PASS) | 2026-12-25, commit 0ccd22c, run folder build/signoff/buffer |
 | A | `make area` | 2026-12-25, commit 4e72dae |
 
 The characteristics are listed below. Minimum and maximum are taken over the three corners without mismatch, and typical is the tt figure, unless the Conditions column names mismatch samples, whose extremes are then taken over every sample. The limits are the specification's, and those marked (project) are the project's own rows.
@@ -86,7 +86,7 @@ The characteristics are listed below. Minimum and maximum are taken over the thr
 | Disabled output capacitance | 1 MHz | 0.382 | 0.382 | 0.386 | pF | ≤ 1 (project) | extraction | S |
 | Disabled output charge per volt | bus swung 0 V to vdd or back in 1 µs | 0.392 | 0.394 | 0.398 | pF | ≤ 1 (project) | extraction | S |
 | Saturation margin, smallest Vds − Vdsat | every corner at 3.0 and 3.6 V | 109.6 | 130.0 | 130.3 | mV | ≥ 100 (project) | extraction | S |
-| Model against transistors | tt, eight temperatures, chosen code | | 0.034 | | °C | ≤ 0.5 | model | S |
+| Model against transistors | tt, eight temperatures, chosen code | | 0.033 | | °C | ≤ 0.5 | model | S |
 | Model's own trimmed error | tt, −40 to 125 °C in 1 °C steps | | 0.298 | | °C | ≤ 3 (project) | model | S |
 | Area of the drawn buffer | 169.4 × 319.9 µm | | 54187 | | µm² | | layout | B |
 | Area of the macro | drawn buffer and estimated core, string and bias | | 119610 | | µm² | | estimate | A |
@@ -207,16 +207,16 @@ with n, R1, R_unit and the supply current each a quadratic in T − 60 °C and V
 |-----------|----------------|-----|-----|
 | emission_coefficient | 1.02990 | 168.0 ppm/K | 0.019 ppm/K² |
 | r1_ohm | 4713.5 Ω | 187.1 ppm/K | 0.392 ppm/K² |
-| unit_ohm | 228.909 Ω | 21.7 ppm/K | 0.345 ppm/K² |
+| unit_ohm | 228.909 Ω | 21.6 ppm/K | 0.344 ppm/K² |
 | fixed_units | 413.978 | | |
 | offset_volts | 1.05 µV | 0.48 nV/K | −0.013 nV/K² |
-| active_current | 169.58 µA | 2915 ppm/K | −0.384 ppm/K² |
+| active_current | 169.58 µA | 2915 ppm/K | −0.383 ppm/K² |
 | core_tau | 0.246 µs (at 27 °C) | | |
 | buffer_gm | 0.182 mS (at 27 °C) | | |
 | source_current, sink_current | 21.08 µA, 21.25 µA (at 27 °C) | | |
-| off_current | 1.75 nA (at 27 °C) | | |
+| off_current | 4.05 nA (at 27 °C) | | |
 
-The model agrees with the transistors within 0.034 °C over the trim bench's eight temperatures at tt (model.error_c, limit 0.5 °C), trims itself to the same code, and its own trimmed error from −40 to 125 °C in 1 °C steps is 0.298 °C. Its wake-up is 1.647 µs against 1.654 µs on transistors at tt. The model holds no supply dependence, mismatch, noise or wake-up overshoot. The equations, the block runs and the comparison are described in the model notes (doc/notes/model.md).
+The model agrees with the transistors within 0.033 °C over the trim bench's eight temperatures at tt (model.error_c, limit 0.5 °C), trims itself to the same code, and its own trimmed error from −40 to 125 °C in 1 °C steps is 0.298 °C. Its wake-up is 1.647 µs against 1.654 µs on transistors at tt. The model holds no supply dependence, mismatch, noise or wake-up overshoot. The equations, the block runs and the comparison are described in the model notes (doc/notes/model.md).
 
 ## 13 Limitations
 

@@ -6,13 +6,13 @@ Each bias line carries a scaled copy of the core's current:
 
     I_bias = (12/28) · I_PTAT
 
-so the buffer's currents, and with them the macro's supply current, follow temperature. The model holds the enabled supply current as a quadratic in temperature through block runs at −40, 60 and 125 °C. The supply current of the model and of the enabled macro is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 2e5c7d7 (model_compare.csv in build/signoff/tsense/spec/model/tt).
+so the buffer's currents, and with them the macro's supply current, follow temperature. The model holds the enabled supply current as a quadratic in temperature through block runs at −40, 60 and 125 °C. The supply current of the model and of the enabled macro is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 0ccd22c (model_compare.csv in build/signoff/tsense/spec/model/tt).
 
 | T (°C) | Supply, macro (µA) | Supply, model (µA) |
 |--------|--------------------|--------------------|
-| −40 | 119.49 | 119.49 |
+| −40 | 119.49 | 119.50 |
 | 60 | 169.58 | 169.58 |
-| 125 | 201.43 | 201.43 |
+| 125 | 201.43 | 201.44 |
 
 ## 2 Design
 

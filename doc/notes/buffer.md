@@ -6,7 +6,7 @@ The buffer follows its input at unity gain:
 
     V_out = V_tap + V_os(T)
 
-with V_os its offset, and it settles into the bus with a small-signal pole of gm/C_bus and a slew rate of its limited current over C_bus. The offset of the model and of the buffer in the macro (vout − vtap, no mismatch) is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 2e5c7d7 (model_compare.csv in build/signoff/tsense/spec/model/tt). The model takes V_os from the buffer fed by a source in a block run, and gm and the slew currents from steps at the corner's temperature (model notes, section 2).
+with V_os its offset, and it settles into the bus with a small-signal pole of gm/C_bus and a slew rate of its limited current over C_bus. The offset of the model and of the buffer in the macro (vout − vtap, no mismatch) is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 0ccd22c (model_compare.csv in build/signoff/tsense/spec/model/tt). The model takes V_os from the buffer fed by a source in a block run, and gm and the slew currents from steps at the corner's temperature (model notes, section 2).
 
 | T (°C) | V_os, macro (µV) | V_os, model (µV) |
 |--------|------------------|------------------|

@@ -82,7 +82,7 @@ The 63 trim runs took 11526 s in the CI run of the drawn buffer, about 180 s a r
 
 ### 2.19 Model bench runs with mismatch stopped with a timestep too small
 
-The model bench at tt, slow_cold and fast_hot with 5 mismatch samples each (`make record-model-corners`, tsense Records Outside CI, section 2) lost 6 of its 15 mismatch runs. Seed 1 at tt and at slow_cold stopped in the block run of the core, bias and buffer about 4 ns after the en edge, on the npn unit xq1_1 or its node q1. Seeds 1, 2, 4 and 5 at fast_hot stopped at the operating point of the macro's first transient, with the macro disabled at the corner's supply, also on xq1_1. Every run without mismatch finished, and the trim bench at tt with the same seeds ran. The cause was not established and nothing was changed, so the model bench with mismatch stays a record outside CI, and no row uses its samples.
+The first run of the model bench at tt, slow_cold and fast_hot with 5 mismatch samples each (`make record-model-corners`) lost 6 of its 15 mismatch runs. Seed 1 at tt and at slow_cold stopped in the block run of the core, bias and buffer about 4 ns after the en edge, on the npn unit xq1_1 or its node q1. Seeds 1, 2, 4 and 5 at fast_hot stopped at the operating point of the macro's first transient, with the macro disabled at the corner's supply, also on xq1_1. That version of the bench started the macro's transients at the full supply, from the disabled macro's operating point. With the supply ramp of section 2.18 a second run lost only seed 1 at fast_hot, in its block run at the en edge, and with the block runs in one deck in the order of tsense_open (model notes, section 5.4) every run of the record finished (tsense Records Outside CI, section 2).
 
 ### 2.20 Model parameters with mismatch missed the macro's buffer offset
 

@@ -22,20 +22,20 @@ The command bench benches/model.py takes the parameters from block runs of the t
 
 ngspice draws each device's mismatch in the order in which the devices stand in the deck, so the block deck holds the four blocks in the order of tsense_open, and under mismatch its blocks are the same die as the macro of the same sample. Each quadratic passes exactly through the three block readings. The output capacitance (0.4 pF) and the disabled conductance (1 pS) are fixed values of the model and are not taken from a run.
 
-The parameters at tt are listed below (model bench of the sign-off run of .ci/run on a clean clone of commit 2e5c7d7, run folder build/signoff/tsense/spec/model/tt, file model_parameters.json).
+The parameters at tt are listed below (model bench of the sign-off run of .ci/run on a clean clone of commit 0ccd22c, run folder build/signoff/tsense/spec/model/tt, file model_parameters.json).
 
 | Parameter | Value at 60 °C | tc1 | tc2 |
 |-----------|----------------|-----|-----|
 | emission_coefficient | 1.02990 | 168.0 ppm/K | 0.019 ppm/K² |
 | r1_ohm | 4713.5 Ω | 187.1 ppm/K | 0.392 ppm/K² |
-| unit_ohm | 228.909 Ω | 21.7 ppm/K | 0.345 ppm/K² |
+| unit_ohm | 228.909 Ω | 21.6 ppm/K | 0.344 ppm/K² |
 | fixed_units | 413.978 | | |
 | offset_volts | 1.05 µV | 0.48 nV/K | −0.013 nV/K² |
-| active_current | 169.58 µA | 2915 ppm/K | −0.384 ppm/K² |
+| active_current | 169.58 µA | 2915 ppm/K | −0.383 ppm/K² |
 | core_tau | 0.246 µs (at 27 °C) | | |
 | buffer_gm | 0.182 mS (at 27 °C) | | |
 | source_current, sink_current | 21.08 µA, 21.25 µA (at 27 °C) | | |
-| off_current | 1.75 nA (at 27 °C) | | |
+| off_current | 4.05 nA (at 27 °C) | | |
 
 The string-to-R1 ratio therefore falls by 165 ppm/K at 60 °C, while the emission coefficient rises by 168 ppm/K, which is the curvature compensation of the design.
 
@@ -48,15 +48,15 @@ The output of the model and of the transistors at tt, code 32, is listed below (
 | T (°C) | Transistors (V) | Model (V) | Difference (°C) |
 |--------|-----------------|-----------|-----------------|
 | −40    | 0.931408 | 0.931410 | +0.000 |
-| −15    | 1.031530 | 1.031497 | −0.008 |
-| 10     | 1.131623 | 1.131572 | −0.013 |
-| 35     | 1.231668 | 1.231627 | −0.010 |
+| −15    | 1.031530 | 1.031498 | −0.008 |
+| 10     | 1.131623 | 1.131574 | −0.012 |
+| 35     | 1.231668 | 1.231628 | −0.010 |
 | 60     | 1.331653 | 1.331655 | +0.000 |
-| 85     | 1.431573 | 1.431654 | +0.020 |
-| 110    | 1.531487 | 1.531624 | +0.034 |
-| 125    | 1.591591 | 1.591593 | +0.000 |
+| 85     | 1.431573 | 1.431652 | +0.020 |
+| 110    | 1.531487 | 1.531619 | +0.033 |
+| 125    | 1.591591 | 1.591585 | −0.001 |
 
-The model agrees within 0.034 °C (model.error_c), at 110 °C, where the quadratics through −40, 60 and 125 °C depart most from the transistors. At the three fit temperatures the block runs and the macro give the same ΔVbe within 1 pV, so the core, bias and buffer behave in the block run as in the macro. The model trims itself to code 32, as the transistors do, and its trimmed error is 0.298 °C (model.trimmed_error_c). Its wake-up from a bus at 0 V to within 0.5 °C is 1.647 µs (model.wakeup_us), against 1.654 µs of the wakeup bench on transistors at tt.
+The model agrees within 0.033 °C (model.error_c), at 110 °C, where the quadratics through −40, 60 and 125 °C depart most from the transistors. At the three fit temperatures the block runs and the macro give the same ΔVbe within 3 pV, so the core, bias and buffer behave in the block run as in the macro. The model trims itself to code 32, as the transistors do, and its trimmed error is 0.298 °C (model.trimmed_error_c). Its wake-up from a bus at 0 V to within 0.5 °C is 1.647 µs (model.wakeup_us), against 1.654 µs of the wakeup bench on transistors at tt.
 
 ## 4 Limits of the Model
 

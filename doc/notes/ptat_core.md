@@ -6,7 +6,7 @@ The pair forces ΔVbe of 8 npn13G2 units against 64 across R1, and the mirror co
 
     I_PTAT = n(T) · (kT/q) · ln 8 / R1(T)
 
-The emission coefficient n rises with temperature, so ΔVbe/T rises too, and the string-to-R1 ratio is given the opposite coefficient (trim string notes, section 2). The behavioural model (model notes) holds this equation with n and R1 fitted through block runs at −40, 60 and 125 °C. ΔVbe of the model and of the core in the macro is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 2e5c7d7 (model_compare.csv in build/signoff/tsense/spec/model/tt), code 32.
+The emission coefficient n rises with temperature, so ΔVbe/T rises too, and the string-to-R1 ratio is given the opposite coefficient (trim string notes, section 2). The behavioural model (model notes) holds this equation with n and R1 fitted through block runs at −40, 60 and 125 °C. ΔVbe of the model and of the core in the macro is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 0ccd22c (model_compare.csv in build/signoff/tsense/spec/model/tt), code 32.
 
 | T (°C) | ΔVbe, macro (mV) | ΔVbe, model (mV) |
 |--------|------------------|------------------|

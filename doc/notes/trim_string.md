@@ -6,13 +6,13 @@ The tap of code k is the string current times the units below it:
 
     V_tap = I_PTAT · R_unit(T) · (N0 + k),  N0 = 414
 
-The tap of the model and of the string in the macro is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 2e5c7d7 (model_compare.csv in build/signoff/tsense/spec/model/tt), code 32. The model takes R_unit and N0 from the string alone at codes 0 and 63, and I_PTAT from the core with the string replaced by a source.
+The tap of the model and of the string in the macro is listed below, from the model bench at tt in the sign-off run of .ci/run on a clean clone of commit 0ccd22c (model_compare.csv in build/signoff/tsense/spec/model/tt), code 32. The model takes R_unit and N0 from the string alone at codes 0 and 63, and I_PTAT from the core with the string replaced by a source.
 
 | T (°C) | V_tap, macro (V) | V_tap, model (V) | Model − macro (µV) |
 |--------|------------------|------------------|--------------------|
-| −40 | 0.931407 | 0.931409 | +1.6 |
-| 60 | 1.331652 | 1.331654 | +1.5 |
-| 125 | 1.591590 | 1.591592 | +1.8 |
+| −40 | 0.931407 | 0.931409 | +1.7 |
+| 60 | 1.331652 | 1.331654 | +1.7 |
+| 125 | 1.591590 | 1.591584 | −5.7 |
 
 ## 2 Design
 
