@@ -50,7 +50,7 @@ When the benches' measurements were moved into functions of benches/measures.inc
 
 ### 2.11 Planted start-up fault reported as a void run
 
-With the start-up branch removed, the trim bench found no voltage across R1 at 60 °C and exited with an error, so the sign-off run counted function_typical as not measured rather than failed, and the planted fault was not caught. A core that does not start is a part that fails, not a failed simulation. The bench now reports such a part, and any reading with the core outside its window or with an output that is not positive, as an error of 1000 °C, as the settling benches report 1000 µs for an output off the line. Only a simulator failure, an output still moving at a reading, or a reading that is not a finite number ends the run with an error. Under the fault at tt and 60 °C the output rests at 1.01 V, 81 °C below the line (run `signoff sim signoff/tsense.toml trim --corner tt --samples 0` on a copy of the circuits with the fault's patch applied). A transient of the same netlist, run by hand, shows vbp at the supply and vtap at 8 µV. The bias block mirrors vbp, so the buffer has no current and its output floats near 1 V, a reading that an ADC can't tell from a cold die. At tt this output lies 24 % below the line, but an unbiased output is not held to any value, and at the temperature ends it can float into the 10 % line window, so the line check alone does not catch a dead core (section 2.13).
+With the start-up branch removed, the trim bench found no voltage across R1 at 60 °C and exited with an error, so the sign-off run counted function_typical as not measured rather than failed, and the planted fault was not caught. A core that does not start is a part that fails, not a failed simulation. The bench now reports such a part, and any reading with the core outside its window or with an output that is not positive, as an error of 1000 °C, as the settling benches report 1000 µs for an output off the line. Only a simulator failure, an output still moving at a reading by less than the follower check allows (a larger swing fails the part, section 2.22), or a reading that is not a finite number ends the run with an error. Under the fault at tt and 60 °C the output rests at 1.01 V, 81 °C below the line (run `signoff sim signoff/tsense.toml trim --corner tt --samples 0` on a copy of the circuits with the fault's patch applied). A transient of the same netlist, run by hand, shows vbp at the supply and vtap at 8 µV. The bias block mirrors vbp, so the buffer has no current and its output floats near 1 V, a reading that an ADC can't tell from a cold die. At tt this output lies 24 % below the line, but an unbiased output is not held to any value, and at the temperature ends it can float into the 10 % line window, so the line check alone does not catch a dead core (section 2.13).
 
 ### 2.12 Loop bench's pseudo-transient with a source ramp did not finish
 
