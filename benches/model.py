@@ -250,8 +250,8 @@ def macro_reading(session, temp_c):
 def macro_sweep(session, vdd, temps_c):
     """Start-up at 60 degC and the nominal code, the production trim, then the chosen code at each temperature.
 
-    Each transient ramps the supply up as the trim bench does."""
-    session.command(f"alter @vsup[pwl] = {trim_bench.pwl([vdd])}")
+    Each transient ramps the supply up on the harness's ramp, as the trim
+    bench's start-up does."""
     session.command(f"option temp={model.TRIM_TEMP_C:g}")
     session.command(f"tran 10n {READ_US}u 0 100n")
     first, reason = macro_reading(session, model.TRIM_TEMP_C)

@@ -199,8 +199,7 @@ def main():
     session = Session(log=lambda line: print(line, flush=True))
     session.load(deck(header, netlist, vdd))
 
-    # start-up at the trim temperature, nominal code
-    session.command(f"alter @vsup[pwl] = {pwl([vdd])}")
+    # start-up at the trim temperature, nominal code, on the harness's ramp
     session.command(f"option temp={TRIM_TEMP_C:g}")
     session.command(f"tran 10n {START_US}u 0 100n")
     try:
