@@ -12,6 +12,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from kit import pcell_python                   # noqa: E402
+
 GRID = 0.005
 
 # ---------------------------------------------------------------------------
@@ -173,8 +177,7 @@ def kit_cell(library, kind, params):
     path = ROOT / "build/gds/cells" / f"{key}.gds"
     if not path.exists():
         path.parent.mkdir(parents=True, exist_ok=True)
-        python = os.environ.get("PYTHON_EXE", "python3")
-        done = subprocess.run([python, __file__, "--pcell", kind, json.dumps(params), str(path)],
+        done = subprocess.run([pcell_python(), __file__, "--pcell", kind, json.dumps(params), str(path)],
                               capture_output=True, text=True)
         if done.returncode or not path.exists():
             raise SystemExit(f"Error: PCell {kind} {params} failed:\n{done.stdout}{done.stderr}")
@@ -583,6 +586,7 @@ def main():
     parser.add_argument("--cell", default="buffer")
     parser.add_argument("--out", default=str(ROOT / "build/gds/buffer.gds"))
     args = parser.parse_args()
+    pcell_python()
     top = draw(args.netlist, args.cell, args.out)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{args.out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 """Runs plain ngspice decks on the kit's models, outside sign-off."""
 
+import functools
 import os
 import re
 import subprocess
@@ -51,6 +52,21 @@ def run(deck, folder, name="run"):
     if done.returncode or bad:
         raise RuntimeError(f"ngspice failed in {path}: {bad[:2] or done.returncode}")
     return log
+
+
+@functools.lru_cache(maxsize=None)
+def pcell_python():
+    """$PYTHON_EXE, checked to import klayout.db, since the kit's PCells run only in a Python that has it."""
+    python = os.environ.get("PYTHON_EXE", "")
+    if not python:
+        raise SystemExit("Error: PYTHON_EXE is not set; the kit's PCells need a Python with the klayout module")
+    try:
+        done = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True, timeout=300)
+    except OSError as error:
+        raise SystemExit(f"Error: PYTHON_EXE ({python}) does not run: {error}") from None
+    if done.returncode:
+        raise SystemExit(f"Error: PYTHON_EXE ({python}) has no klayout module, which the kit's PCells need")
+    return python
 
 
 def open_pcell(kind, params):

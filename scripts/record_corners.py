@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # record_corners.py: the model's own trim at each corner and sample
 # ---------------------------------------------------------------------------
-import argparse
 import sys
 from pathlib import Path
 
@@ -71,30 +70,19 @@ def section(runs, corners, samples, number, stamp_text, rows):
         lines.append(f"| {run.label} | {cell(run, 'transistor_code')} | {cell(run, 'code')} | "
                      f"{cell(run, 'trimmed_error_c', 4)} | {cell(run, 'error_c', 4)} |")
     lines.append("")
-    if failed:
-        lines.append(f"{len(failed)} of {len(runs)} runs failed to run, with these first error lines: "
-                     + "; ".join(f"{run.label} ({run.failure})" for run in failed) + ".")
-    else:
-        lines.append(f"Every one of the {len(runs)} runs finished.")
+    lines.append(records.failed_runs(failed, len(runs)))
     if parts:
         lines.append(f"In {records.count(len(parts), 'run')} the part failed its core or follower check and printed "
                      f"{records.FAILED_PART:g} °C: {', '.join(run.label for run in parts)}.")
-    if rows:
-        lines += ["", "`signoff sim` judged the model rows as follows.", ""]
-        lines += [f"- {row}" for row in rows]
+    lines += records.judged_rows(rows, "the model rows")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the model's own trim at each corner and sample")
+    parser = records.parser("the model's own trim at each corner and sample", "2")
     parser.add_argument("spec", help="the model bench's folder, spec/model")
     parser.add_argument("--corners", required=True, help="corners with commas between them")
     parser.add_argument("--samples", required=True, type=int, help="mismatch samples at each corner")
-    parser.add_argument("--stamp", required=True, help="the stamp written before the run")
-    parser.add_argument("--sim-log", required=True, help="what signoff sim printed")
-    parser.add_argument("--command", required=True, help="the command that made the record")
-    parser.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
-    parser.add_argument("--section", default="2", help="section number")
     args = parser.parse_args(argv)
     corners = [corner for corner in args.corners.split(",") if corner]
     try:

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # record_linearity.py: the model's line at every trim code
 # ---------------------------------------------------------------------------
-import argparse
 import csv
 import json
 import sys
@@ -86,13 +85,9 @@ def section(rows, run, vdd, folder, number, stamp_text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the model's linearity at every trim code")
+    parser = records.parser("the model's linearity at every trim code", "1", sim_log=False)
     parser.add_argument("run", help="the model bench's run folder, spec/model/CORNER")
     parser.add_argument("--work", required=True, help="folder for the sweeps and linearity.csv")
-    parser.add_argument("--stamp", required=True, help="the stamp written before the run")
-    parser.add_argument("--command", required=True, help="the command that made the record")
-    parser.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
-    parser.add_argument("--section", default="1", help="section number")
     args = parser.parse_args(argv)
     try:
         folder = Path(args.run)

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # record_mismatch.py: the trim bench over many mismatch seeds
 # ---------------------------------------------------------------------------
-import argparse
 import sys
 from pathlib import Path
 
@@ -85,29 +84,18 @@ def section(result, nominal, corner, samples, number, stamp_text, rows):
               "| Codes | Samples |", "|-------|---------|"]
     lines += [f"| {first} to {last} | {count} |" for first, last, count in result["histogram"]]
     lines.append("")
-    if failed:
-        lines.append(f"{records.count(len(failed), 'sample')} failed to run, with these first error lines: "
-                     + "; ".join(f"seed {run.seed} ({run.failure})" for run in failed) + ".")
-    else:
-        lines.append(f"Every one of the {result['read']} samples finished.")
+    lines.append(records.failed_runs(failed, result["read"], "sample", lambda run: f"seed {run.seed}"))
     if parts:
         lines.append(f"The samples whose part failed, which count above 3 °C, are {seeds([run.seed for run in parts])}.")
-    if rows:
-        lines += ["", "`signoff sim` judged the rows of the trim bench as follows.", ""]
-        lines += [f"- {row}" for row in rows]
+    lines += records.judged_rows(rows, "the rows of the trim bench")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the trim bench over many mismatch seeds")
+    parser = records.parser("the trim bench over many mismatch seeds", "3")
     parser.add_argument("spec", help="the trim bench's folder, spec/trim")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--samples", required=True, type=int, help="mismatch samples asked for")
-    parser.add_argument("--stamp", required=True, help="the stamp written before the run")
-    parser.add_argument("--sim-log", required=True, help="what signoff sim printed")
-    parser.add_argument("--command", required=True, help="the command that made the record")
-    parser.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
-    parser.add_argument("--section", default="3", help="section number")
     args = parser.parse_args(argv)
     try:
         runs = records.read_runs(args.spec, [args.corner], args.samples, NAMES, nominal=False, failed_part=FAILED_PART)

@@ -272,3 +272,24 @@ def test_linearity_section_names_the_worst_code():
     sweeps[40] = [value + 1e-3 * (1 - ((temp - 42.5) / 82.5) ** 2) for temp, value in zip(linearity.TEMPS_C, sweeps[40])]
     text = linearity.section(linearity.code_rows(sweeps), run, 3.3, "folder", "1", "stamp.")
     assert "is largest at code 40 (" in text and "0.00000 °C)" in text
+
+
+def test_shared_record_options_and_judged_rows():
+    options = records.parser("a record", "4").parse_args(
+        ["--stamp", "s.json", "--sim-log", "sim.log", "--command", "make x", "--status", "1"])
+    assert (options.stamp, options.sim_log, options.command, options.status, options.section) == \
+        ("s.json", "sim.log", "make x", 1, "4")
+    with pytest.raises(SystemExit):
+        records.parser("a record", "4").parse_args(["--stamp", "s.json", "--command", "make x", "--status", "0"])
+    assert not hasattr(records.parser("a record", "1", sim_log=False).parse_args(
+        ["--stamp", "s", "--command", "c", "--status", "0"]), "sim_log")
+    assert records.judged_rows([], "the rows") == []
+    assert records.judged_rows(["row a, met: 1"], "the rows") == \
+        ["", "`signoff sim` judged the rows as follows.", "", "- row a, met: 1"]
+
+
+def test_failed_runs_sentence():
+    failed = [records.Run("tt_sample_3", "tt", 3, {}, "Error: x")]
+    assert records.failed_runs([], 5, "sample") == "Every one of the 5 samples finished."
+    assert records.failed_runs(failed, 5, "sample", lambda run: f"seed {run.seed}") == \
+        "1 of 5 samples failed to run, with these first error lines: seed 3 (Error: x)."

@@ -6,6 +6,7 @@ of the records made outside CI. A run folder is spec/BENCH/CORNER, or
 spec/BENCH/CORNER_sample_SEED for a mismatch sample, and holds the bench's
 command.log with its figures printed as "name = number"."""
 
+import argparse
 import dataclasses
 import datetime
 import json
@@ -244,6 +245,36 @@ def sim_rows(log_path):
     if not path.is_file():
         raise RecordError(f"{path}: the log of signoff sim is missing")
     return [line.strip() for line in path.read_text(errors="replace").split("\n") if line.startswith("row ")]
+
+
+# ---------------------------------------------------------------------------
+# Record scripts
+# ---------------------------------------------------------------------------
+def parser(description, section, sim_log=True):
+    """The options every record script shares: stamp, command, exit status, section number and, where rows are judged, the sim log."""
+    options = argparse.ArgumentParser(description=description)
+    options.add_argument("--stamp", required=True, help="the stamp written before the run")
+    if sim_log:
+        options.add_argument("--sim-log", required=True, help="what signoff sim printed")
+    options.add_argument("--command", required=True, help="the command that made the record")
+    options.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
+    options.add_argument("--section", default=section, help="section number")
+    return options
+
+
+def judged_rows(rows, what):
+    """The lines that list the rows `signoff sim` judged, none when it judged none."""
+    if not rows:
+        return []
+    return ["", f"`signoff sim` judged {what} as follows.", "", *[f"- {row}" for row in rows]]
+
+
+def failed_runs(failed, total, noun="run", label=lambda run: run.label):
+    """The sentence that lists the runs that failed to run with their first error lines, or says that all finished."""
+    if not failed:
+        return f"Every one of the {total} {noun}s finished."
+    return (f"{len(failed)} of {count(total, noun)} failed to run, with these first error lines: "
+            + "; ".join(f"{label(run)} ({run.failure})" for run in failed) + ".")
 
 
 def main(argv):
