@@ -415,3 +415,140 @@ agrees with the transistors, and both are trimmed to code 41 at 60 degC.
      - trimmed_error_c = 4.29 (limit 3), r1_tc1_ppm = 21.42 against
        187.12 without the fault, error_c = 0.033, code = 41
 
+
+4 Findings of the Start-Up Record and the Later Reviews
+=======================================================
+
+The plan's sections on the start-up hold, the remote-diode mode, CI time
+and the whole macro drawn were reviewed by reading and arithmetic, the
+drawn buffer by reading its script, its GDS and its extracted capacitance,
+and the wake-up onto a charged bus by runs of the landed design with the
+extracted buffer at tt and fast_hot. The start-up failure itself was found
+by the project's own 100-seed record. Each finding is listed below with the
+case that fails, its severity, the fix and the row or run that covers it.
+A finding whose part is not built yet is marked planned, and its row
+stands in signoff/pending until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SU1
+     - In 3 of 100 mismatch seeds at tt (``make record-mismatch``), the
+       start-up branch fires again at -40 degC once the supply reaches
+       3.6 V, and the output swings by up to 0.75 V about every 2 us. The
+       detector compared the core's gate voltage with one npn unit, while
+       the pull-up of the start-up node grew with the supply and in the
+       cold, so it had almost no margin anywhere in the cold.
+     - serious
+     - The detector compares currents: a copy of the core's current is
+       held against a pull-up at least four times smaller, and the start-up
+       node is restored by a stage with hysteresis, whose output also tells
+       the buffer that the core runs.
+     - rows startup_hold (every corner at -40 and 125 degC) and
+       startup_hold_samples (20 seeds at tt, -40 degC), the planted fault
+       hold_copy_narrow against startup_hold, and the records
+       ``make record-startup-hold`` and ``make record-mismatch``
+   * - WK1
+     - An enable onto a bus still charged to about 1.2 V kicks gate_p
+       0.65 V above the supply at tt, because the free plate of the
+       PMOS-side Miller capacitor is held at vss and steps by the bus
+       voltage when the bus-side switches close. The buffer then follows a
+       tap still at 0 V and pulls the bus to 0.09 V before it recovers.
+     - serious
+     - The free plates are held while disabled at levels that keep every
+       node inside the rails when the switches close, and the buffer stays
+       disabled until the restored start-up node says that the core runs.
+     - row charged_wakeup (bus charged to 0.93 and 1.59 V, every corner)
+   * - RM1
+     - A channel change while enabled reads the new channel with the old
+       trim code, about 11 codes (8 degC at 60 degC) apart at one sigma.
+     - serious
+     - The channel and its code change together while en is low, so every
+       channel change passes through a wake-up.
+     - planned: row channel_wakeup
+   * - RM2
+     - Interference of 1 V at 100 MHz through 10 fF into one remote leg is
+       rectified into 1 to 2 degC of error at -40 degC on a bare anode.
+     - serious
+     - A cap_cmim of several pF on each anode of the pair cell, shielded
+       routing, and a budget line of 0.2 degC.
+     - planned: a recorded design run of the interference case, with the
+       wakeup and kick rows rerun with the added capacitance
+   * - RM3
+     - With leg 1 shorted or leg 8 open the core has no state that carries
+       current, the start-up branch cycles, and vout floats inside the line
+       window.
+     - serious
+     - A fault latch, set by a check of the core's state after the enable,
+       turns the buffer off and pulls vout to vss. en low clears it.
+     - planned: row open_diode, with the wakeup, startup and trim rows
+       against false trips
+   * - RM4
+     - The new rows do not fit CI. A start-up hold row over 100 seeds at six
+       conditions, its fault and the remote rows add about 11,700 s of run
+       time, and seeds do not carry over to a changed netlist.
+     - serious
+     - The start-up hold row is a deterministic ratio on a short bench of
+       the core and the bias, the 100-seed sweeps are recorded make
+       targets, and the trim bench shrinks before rows are added.
+     - rows startup_hold and startup_hold_samples, the trim bench's run-time
+       comparison (integration notes) and the README's run-time table
+   * - RM5
+     - The NMOS cascode gate is referred to the local npn, so a 20 mV ground
+       lift on a remote pair takes the NMOS pair from 109.6 to about 88 mV
+       of saturation margin at slow_cold.
+     - moderate
+     - The cascode bias follows the selected leg, or the pair gains the
+       margin.
+     - planned: row saturation_margin on channel A with the lift
+   * - RM6
+     - An area target of 0.05 mm2 does not fit the devices of the plan.
+     - minor
+     - The target is about 0.06 mm2.
+     - planned: the area of the whole macro drawn
+   * - LR1
+     - Tracks of the drawn buffer are sorted by net name, so 90 % of the
+       signal coupling lies between nets that are neighbours only by name
+       (fold_l to fold_r 116 fF, en beside out for 241 um, matched nets
+       loaded unequally).
+     - serious
+     - Local wiring inside each device group, matched nets mirrored about
+       the group's axis with a supply line between them, en and enb away
+       from out.
+     - planned: the redrawn buffer and its extraction in every row
+   * - LR2
+     - The buffer is 169 x 320 um for 10,643 um2 of devices, a packing
+       factor of 5.1.
+     - serious
+     - Multi-finger devices with shared diffusion, the capacitors side by
+       side over one device block, about 15,000 um2.
+     - planned: the redrawn buffer's area
+   * - LR3
+     - The mirrors and cascodes are ABAB rows with centroids 2 to 4 um
+       apart, and the replicas sit 25 to 77 um from what they copy.
+     - moderate
+     - ABBA or two-row arrays for every matched pair, replicas as extra
+       fingers.
+     - planned: the redrawn buffer, buffer_offset_sigma on its extraction
+   * - LR4
+     - Supplies and the output are 0.3 um tracks carrying up to 1.9 mA at
+       wake-up, the output devices are 300 um apart, and no guard ring
+       surrounds the input pair or the output devices.
+     - serious
+     - Supply rails and a strap grid, an output 2 to 3 um wide between
+       adjacent output devices, guard rings.
+     - planned: the redrawn buffer
+   * - LR5
+     - The cell's densities are far below the global minima, so chip-level
+       fill lands beside the matched devices, and the extraction holds
+       capacitance only.
+     - moderate
+     - Fill-exclusion markers over the matched devices, density judged on
+       the finished cell, wire resistance counted where it matters.
+     - planned: the redrawn blocks
