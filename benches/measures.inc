@@ -101,4 +101,22 @@ define drawn_na(current) -current * 1e9
 define reading_fails(across, tdie, out, tap) (part_fails(across, tdie, out, tap) + missed(across) + missed(out) + missed(tap)) gt 0
 define checked_ua(average, across, tdie, out, tap) checked(drawn_ua(average), ((reading_fails(across, tdie, out, tap) + missed(average)) gt 0), 1000)
 define checked_na(average, across, tdie, out, tap) checked(drawn_na(average), ((reading_fails(across, tdie, out, tap) + missed(average)) gt 0), 1000)
+* ---------------------------------------------------------------------------
+* Start-up hold
+* ---------------------------------------------------------------------------
+* The detector's copy current over its pull-up current, and the smaller of
+* two figures.
+define hold_ratio(copy, pull) copy / pull
+define lesser_of(a, b) a * (a le b) + b * (b lt a)
+
+* The largest distance in percent of x from its settled value from t0 on.
+define excursion_pct(t, x, settled, t0) vecmax(abs(x - settled) * (t ge t0)) / abs(settled) * 100
+
+* The smallest ratio of three readings (copy and pull-up at each supply
+* level), or 0 where a reading is missing, R1 is off its PTAT point at the
+* first reading, or R1 moves more than 2 % from it afterwards.
+define least_ratio(cl, pl, ch, ph, cb, pb) lesser_of(lesser_of(hold_ratio(cl, pl), hold_ratio(ch, ph)), hold_ratio(cb, pb))
+define readings_missed(cl, pl, ch, ph, cb, pb) (missed(cl) + missed(pl) + missed(ch) + missed(ph) + missed(cb) + missed(pb)) gt 0
+define hold_fails(settled, moved_pct, tdie) (missed(settled) + off_ptat(settled, tdie) + (moved_pct gt 2)) gt 0
+define checked_hold_ratio(cl, pl, ch, ph, cb, pb, settled, moved_pct, tdie) checked(least_ratio(cl, pl, ch, ph, cb, pb), ((readings_missed(cl, pl, ch, ph, cb, pb) + hold_fails(settled, moved_pct, tdie)) gt 0), 0)
 .endc

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * ptat_core.sp: 8:64 npn PTAT core with cascode mirror
 * ---------------------------------------------------------------------------
-.subckt ptat_core vdd vss en enb vbp vbpc iout
+.subckt ptat_core vdd vss en enb vbp vbpc iout run
 
 * ---------------------------------------------------------------------------
 * Bipolar pair and R1
@@ -119,17 +119,55 @@ xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                  
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* xmsp and xmsv return to ns, not vss, so that their gate-source voltage
-* is near zero once xmsd holds s down; their residual stays in the fA range.
-xmsu1  su    enb   vdd   vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu2
-xmsu2  s     enb   su    vdd   sg13_hv_pmos w=1u   l=40u ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ 1 uA pull-up with xmsu1
-xmsd   s     x     ns    vss   sg13_hv_nmos w=40u  l=1u  ng=2  as=20.4p ad=13.6p ps=82.0u  pd=40.7u  $ 4x xmna's W/L per npn unit, trips below the operating point
-xqs    ns    ns    vss   vss   npn13G2 selft=0                                                       $ replica of one Q1 unit
-xck    s     en    cap_cmim     w=7u   l=7u                                                  $ about 75 fF, kick lifts s at the enable edge
-xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ 22 to 61 uA peak into x, ff at 3.0 V and 125 C to slow_cold at 3.6 V
+* s is a logic level: high while en is high and the detector sees no core
+* current. xmsp and xmsv return to the npn xqs, which limits their pull on
+* vbp and vbpc while s is high and leaves them at zero gate-source voltage
+* once s is low.
+xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ charges x and the pair gates
 xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates
 xmsp   vbp   s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the mirror on
 xmsv   vbpc  s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the PMOS cascodes on
+xqs    ns    ns    vss   vss   npn13G2 selft=0                                                       $ one Vbe under xmsp and xmsv
+
+* ---------------------------------------------------------------------------
+* Start-up detector
+* ---------------------------------------------------------------------------
+* The copy of the core current holds detect low against the pull-up. While
+* the core carries no current the pull-up wins, detect rises and the trigger
+* turns the branch on. The copy also reads the branch's own pull on vbp, so
+* the branch releases early and fires again until the core holds.
+xmhc   copymid vbp  vdd   vdd  sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ quarter of a mirror unit, 2.2 to 3.9 uA
+xmhcc  copy  vbpc  copymid vdd sg13_hv_pmos w=7u   l=2u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ cascode at the mirror's density
+xmhd   copy  copy  vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ diode, copy at about 1 V
+xmhm   detect copy vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ 1:1 with xmhd, holds detect low
+xmhu1  pullmid1 vss vdd      vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, six in series, 0.25 to 0.3 uA at -40 C and 3.6 V
+xmhu2  pullmid2 vss pullmid1 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
+xmhu3  pullmid3 vss pullmid2 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
+xmhu4  pullmid4 vss pullmid3 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
+xmhu5  pullmid5 vss pullmid4 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
+xmhu6  detect   vss pullmid5 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
+
+* Schmitt trigger: running is high while detect is held low
+xmhtp1 trigp  detect vdd  vdd   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ slow input, small devices
+xmhtp2 running detect trigp vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ slow input, small devices
+xmhtn2 running detect trign vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ slow input, small devices
+xmhtn1 trign  detect vss  vss   sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ slow input, small devices
+xmhtfp trigp  running vss vdd   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ feedback, sets the lower threshold
+xmhtfn trign  running vdd vss   sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ feedback, sets the upper threshold
+
+* s = NOR(running, enb). Its devices are long so that s swings in a few ns.
+* Minimum-length devices moved s by 3 V in 0.3 ns, which coupled into x and
+* stalled the simulator in the npn units at slow_cold and -40 C.
+xmsnp1 snor  enb   vdd   vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series pair, about 5 ns rise on the start-up gates
+xmsnp2 s     running snor vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series pair, about 5 ns rise on the start-up gates
+xmsnn1 s     running vss  vss   sg13_hv_nmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ releases the branch in about 3 ns
+xmsnn2 s     enb   vss   vss   sg13_hv_nmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds s low in power-down
+
+* run = NOR(s, enb)
+xmrnp1 rnor  s     vdd   vdd   sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one gate and 30 fF of wire
+xmrnp2 run   enb   rnor  vdd   sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one gate and 30 fF of wire
+xmrnn1 run   s     vss   vss   sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ one gate and 30 fF of wire
+xmrnn2 run   enb   vss   vss   sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds run low in power-down
 
 * ---------------------------------------------------------------------------
 * Power-down switches
@@ -138,7 +176,8 @@ xmdp   vbp   en    vdd   vdd   sg13_hv_pmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p
 xmdc   vbpc  en    vdd   vdd   sg13_hv_pmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
 xmdx   x     enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
 xmdn   vbnc  enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
-xmds   s     enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+xmdd   detect en    vdd   vdd   sg13_hv_pmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ detect starts high, so the branch fires at the enable edge
+xmdh   copy  enb   vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ keeps xmhm off against xmdd
 
 * ---------------------------------------------------------------------------
 * Wire load estimates

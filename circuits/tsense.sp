@@ -11,7 +11,7 @@
 xbias   vdd vss en en_i enb_i vbp vbpc ibp ibn                   bias
 
 * PTAT core and output branch
-xcore   vdd vss en_i enb_i vbp vbpc iout                         ptat_core
+xcore   vdd vss en_i enb_i vbp vbpc iout run                     ptat_core
 
 * 64-tap gain trim
 xstring vdd vss iout trim5 trim4 trim3 trim2 trim1 trim0 vtap    trim_string
@@ -24,6 +24,7 @@ cw_vtap vtap vss 30f
 cw_vout vout vss 80f
 cw_en   en_i vss 40f
 cw_enb  enb_i vss 40f
+cw_run  run vss 30f
 
 .ends tsense_open
 
