@@ -135,25 +135,33 @@ xqs    ns    ns    vss   vss   npn13G2 selft=0                                  
 * The copy of the core current holds detect low against the pull-up. While
 * the core carries no current the pull-up wins, detect rises and the trigger
 * turns the branch on. The copy also reads the branch's own pull on vbp, so
-* the branch releases early and fires again until the core holds.
-xmhc   copymid vbp  vdd   vdd  sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ quarter of a mirror unit, 2.2 to 3.9 uA
+* the branch releases early and fires again until the core holds. The
+* pull-up gates sit at vss, and in power-down xmdd holds detect at vdd, so
+* the pull-up then carries no current. With enb on the pull-up gates and on
+* the NOR device next to s, the enable edge pulled s 36 mV below vss and the
+* simulator stalled in the npn units at -40 C.
+xmhc   copymid vbp  vdd   vdd  sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ quarter of a mirror unit, 2.1 to 4.3 uA over the corners
 xmhcc  copy  vbpc  copymid vdd sg13_hv_pmos w=7u   l=2u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ cascode at the mirror's density
 xmhd   copy  copy  vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ diode, copy at about 1 V
 xmhm   detect copy vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ 1:1 with xmhd, holds detect low
-xmhu1  pullmid1 vss vdd      vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, six in series, 0.25 to 0.3 uA at -40 C and 3.6 V
+xmhu1  pullmid1 vss vdd      vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, six in series, 0.11 to 0.31 uA, a seventh of the copy or less
 xmhu2  pullmid2 vss pullmid1 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
 xmhu3  pullmid3 vss pullmid2 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
 xmhu4  pullmid4 vss pullmid3 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
 xmhu5  pullmid5 vss pullmid4 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
 xmhu6  detect   vss pullmid5 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
 
-* Schmitt trigger: running is high while detect is held low
-xmhtp1 trigp  detect vdd  vdd   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ slow input, small devices
-xmhtp2 running detect trigp vdd sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ slow input, small devices
-xmhtn2 running detect trign vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ slow input, small devices
-xmhtn1 trign  detect vss  vss   sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ slow input, small devices
-xmhtfp trigp  running vss vdd   sg13_hv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ feedback, sets the lower threshold
-xmhtfn trign  running vdd vss   sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ feedback, sets the upper threshold
+* Schmitt trigger: running is high while detect is held low. Below about
+* 2 V of supply the core cannot run and the branch fires again and again.
+* Without xcr the trigger's edges there stopped the supply ramp of the
+* startup bench with a timestep too small at tt and slow_cold.
+xmhtp1 trigp  detect vdd  vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, so that running swings in a few ns
+xmhtp2 running detect trigp vdd sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, so that running swings in a few ns
+xmhtn2 running detect trign vss sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long, so that running swings in a few ns
+xmhtn1 trign  detect vss  vss   sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long, so that running swings in a few ns
+xmhtfp trigp  running vss vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ feedback, sets the lower threshold
+xmhtfn trign  running vdd vss   sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ feedback, sets the upper threshold
+xcr    running vss  cap_cmim     w=5u   l=5u                                                  $ about 40 fF, slows running to tens of ns
 
 * s = NOR(running, enb). Its devices are long so that s swings in a few ns.
 * Minimum-length devices moved s by 3 V in 0.3 ns, which coupled into x and
