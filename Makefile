@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
 .PHONY: all setup main test unit signoff layout rules buffer picture area plots gmid strings dr1 dr8 crossings \
-        record-model-linearity record-model-corners record-mismatch
+        record-model-linearity record-model-corners record-mismatch record-startup-hold
 
 all: test
 
@@ -140,3 +140,19 @@ record-mismatch: setup layout
 	    --stamp $(RECORDS)/mismatch.stamp --sim-log $(RECORDS)/mismatch.log --command "make $@" --status $$status \
 	    > $(RECORDS)/mismatch.md; \
 	summary=$$?; cat $(RECORDS)/mismatch.md; exit $$summary
+
+# The hold_macro bench has no CI row, so records/startup_hold.toml gives it
+# one with samples. HOLD_SAMPLES=3 makes a short trial of the target.
+HOLD_SAMPLES ?= 100
+HOLD := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/startup_hold.toml
+
+record-startup-hold: setup layout
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m tsense.records stamp $(RECORDS)/startup_hold.stamp
+	status=0; $(HOLD) hold_macro --corner tt --at temp=-40 --samples $(HOLD_SAMPLES) -j $(JOBS) --out $(RECORDS)/startup_hold \
+	    > $(RECORDS)/startup_hold.log 2>&1 || status=$$?; \
+	cat $(RECORDS)/startup_hold.log; \
+	$(PYTHON) scripts/record_startup_hold.py $(RECORDS)/startup_hold/spec/hold_macro --corner tt_temp_-40 --samples $(HOLD_SAMPLES) \
+	    --stamp $(RECORDS)/startup_hold.stamp --sim-log $(RECORDS)/startup_hold.log --command "make $@" --status $$status \
+	    > $(RECORDS)/startup_hold.md; \
+	summary=$$?; cat $(RECORDS)/startup_hold.md; exit $$summary

@@ -118,5 +118,9 @@ define excursion_pct(t, x, settled, t0) vecmax(abs(x - settled) * (t ge t0)) / a
 define least_ratio(cl, pl, ch, ph, cb, pb) lesser_of(lesser_of(hold_ratio(cl, pl), hold_ratio(ch, ph)), hold_ratio(cb, pb))
 define readings_missed(cl, pl, ch, ph, cb, pb) (missed(cl) + missed(pl) + missed(ch) + missed(ph) + missed(cb) + missed(pb)) gt 0
 define hold_fails(settled, moved_pct, tdie) (missed(settled) + off_ptat(settled, tdie) + (moved_pct gt 2)) gt 0
+* 1 when the start-up branch fired again after the first reading: the
+* checked ratio is 0, or the start-up node s rose above 0.5 V, where the
+* branch's pull-downs on vbp and vbpc begin to conduct.
+define branch_fired(ratio, s_peak) ((ratio le 0) + (s_peak gt 0.5)) gt 0
 define checked_hold_ratio(cl, pl, ch, ph, cb, pb, settled, moved_pct, tdie) checked(least_ratio(cl, pl, ch, ph, cb, pb), ((readings_missed(cl, pl, ch, ph, cb, pb) + hold_fails(settled, moved_pct, tdie)) gt 0), 0)
 .endc

@@ -231,3 +231,47 @@ def test_dip_is_the_depth_below_the_final_value_after_the_edge():
     assert figures["deep_dip_0us_mv"] == pytest.approx(500, abs=1e-3), log
     assert figures["shallow_dip_2us_mv"] == pytest.approx(500, abs=1e-3), log
     assert figures["over_dip_2us_mv"] == pytest.approx(0, abs=1e-6), log
+
+
+# start-up hold
+
+def test_hold_ratio_known_answer_and_smallest_in_every_position():
+    figures, log = run("hold_ratio.sp")
+    assert figures["first_less"] == 1.5 and figures["second_less"] == 1.5, log
+    assert figures["single"] == pytest.approx(8.0, rel=1e-9), log
+    for name in ("low_least", "high_least", "back_least"):
+        assert figures[name] == pytest.approx(4.0, rel=1e-9), (name, log)
+
+
+def test_hold_ratio_of_a_working_part_and_of_one_whose_r1_moves():
+    figures, log = run("hold_ratio.sp")
+    assert figures["good"] == pytest.approx(6.0, rel=1e-9), log
+    assert figures["moved_inside"] == pytest.approx(6.0, rel=1e-9), log
+    assert figures["moved_outside"] == 0, log
+
+
+def test_hold_ratio_of_a_dead_core_or_a_missed_reading_is_zero():
+    figures, log = run("hold_ratio.sp")
+    for name in ("dead", "low_core", "unread_copy", "unread_pull", "unread_r1"):
+        assert figures[name] == 0, (name, log)
+
+
+def test_r1_excursion_known_answer_after_the_start():
+    figures, log = run("hold_excursion.sp")
+    assert figures["dip_pct"] == pytest.approx(5.0, abs=1e-3), log
+    assert figures["rise_pct"] == pytest.approx(3.0, abs=1e-3), log
+    assert figures["from_0_pct"] == pytest.approx(20.0, abs=1e-3), log
+
+
+@pytest.mark.parametrize("case, figure", [("hold_no_pull.sp", "dead"),
+                                          ("hold_missing_vector.sp", "missing_pct")])
+def test_hold_garbled_input_fails(case, figure):
+    figures, log = run(case)
+    assert figure not in figures, log
+    assert "Error" in log
+
+
+def test_branch_fired_by_a_moved_r1_or_a_rising_start_up_node():
+    figures, log = run("hold_ratio.sp")
+    assert figures["quiet"] == 0 and figures["s_just_below"] == 0, log
+    assert figures["s_high"] == 1 and figures["r1_moved"] == 1 and figures["both"] == 1, log

@@ -272,3 +272,53 @@ def test_linearity_section_names_the_worst_code():
     sweeps[40] = [value + 1e-3 * (1 - ((temp - 42.5) / 82.5) ** 2) for temp, value in zip(linearity.TEMPS_C, sweeps[40])]
     text = linearity.section(linearity.code_rows(sweeps), run, 3.3, "folder", "1", "stamp.")
     assert "is largest at code 40 (" in text and "0.00000 °C)" in text
+
+
+# ---------------------------------------------------------------------------
+# Start-up hold of the macro
+# ---------------------------------------------------------------------------
+hold = script("record_startup_hold")
+
+
+def hold_args(spec, samples):
+    return [str(spec), "--corner", "tt_temp_-40", "--samples", str(samples), "--stamp", str(CASES / "stamp.json"),
+            "--sim-log", str(CASES / "sim.log"), "--command", "make record-startup-hold", "--status", "0"]
+
+
+@pytest.mark.parametrize("order", [("hold_quiet.log", "hold_low.log"), ("hold_low.log", "hold_quiet.log")])
+def test_hold_known_answer_in_both_orders(tmp_path, capsys, order):
+    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": order[0], "tt_temp_-40_sample_2": order[1]})
+    assert hold.main(hold_args(spec, 2)) == 0
+    text = capsys.readouterr().out
+    low_seed = 2 if order[0] == "hold_quiet.log" else 1
+    assert "at tt and −40 °C with 2 mismatch samples" in text
+    assert "2 finished and 0 failed to run" in text
+    assert "fired again in 0 samples, and the detector's ratio lay below 4 in 0 samples." in text
+    assert f"| Smallest ratio of copy to pull-up current | 5.500 | {low_seed} |" in text
+    assert f"| Largest move of the voltage across R1 (%) | 1.250 | {low_seed} |" in text
+    assert f"| Highest start-up node after the first reading (V) | 0.020 | {low_seed} |" in text
+
+
+def test_hold_fired_part_and_failed_run_are_listed(tmp_path, capsys):
+    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": "hold_quiet.log",
+                                                "tt_temp_-40_sample_2": "hold_fired.log",
+                                                "tt_temp_-40_sample_3": "hold_failed_run.log"})
+    assert hold.main(hold_args(spec, 3)) == 1
+    captured = capsys.readouterr()
+    assert "2 finished and 1 failed to run" in captured.out
+    assert "fired again in 1 sample (seed 2), and the detector's ratio lay below 4 in 1 sample (seed 2)." in captured.out
+    assert "| Smallest ratio of copy to pull-up current | 0.000 | 2 |" in captured.out
+    assert "seed 3 (" in captured.out and "1 of 3 samples failed to run" in captured.err
+
+
+@pytest.mark.parametrize("log", ["hold_garbled.log", "trim_low.log"])
+def test_hold_garbled_or_foreign_log_fails(tmp_path, capsys, log):
+    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": "hold_quiet.log", "tt_temp_-40_sample_2": log})
+    assert hold.main(hold_args(spec, 2)) == 2
+    assert "tt_temp_-40_sample_2" in capsys.readouterr().err
+
+
+def test_hold_missing_sample_fails(tmp_path, capsys):
+    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": "hold_quiet.log"})
+    assert hold.main(hold_args(spec, 2)) == 2
+    assert "tt_temp_-40_sample_2" in capsys.readouterr().err

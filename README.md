@@ -124,6 +124,7 @@ The main job prints a table of the output and its error at eight temperatures an
 | make record-model-linearity | the model bench at tt, then the model's line at every code from −40 to 125 °C in 1 °C steps (recorded in doc/records.md) |
 | make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
 | make record-mismatch | the trim bench at tt with 100 mismatch samples, about 80 minutes with 3 runs at once (`JOBS=8` runs 8, recorded in doc/records.md) |
+| make record-startup-hold | the hold_macro bench (the whole macro enabled at 3.0 V, then moved to 3.6 V and back) at tt and −40 °C with 100 mismatch samples, through records/startup_hold.toml (`HOLD_SAMPLES=3` for a short trial) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
@@ -147,13 +148,14 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_model.py | the model's fits through three points (known answers, either order, bad points), the compiled model against its own equations at several temperatures and at each trim pin, a broken model source that must fail, the model bench's crossing, settling, slope, average and worst-difference readings with known answers in both orders |
 | tests/test_estimate_area.py | the area estimate on small netlists and GDS cells with known device areas and packing factors, the kit's MOS and rppd extensions and the npn13G2 footprint read from its PCells, unknown devices and garbled netlists that must fail |
 | tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
-| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers |
+| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers, the start-up hold record's smallest ratio and fired samples |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
 | Patch | Fault | Must fail |
 |-------|-------|-----------|
 | tests/faults/no_startup.patch | the core's start-up branch is removed | function_typical, wakeup, startup, active_current and buffer_offset_sigma (five entries of signoff/tsense.toml) |
+| tests/faults/hold_copy_narrow.patch | the start-up detector's copy device xmhc is drawn at an eighth of its width | startup_hold |
 | tests/faults/r1_short_units.patch | R1 is drawn as 21 short rppd units, the string's own geometry, so the string-to-R1 ratio loses its temperature coefficient | model_trimmed_error (the model's own trimmed error, from block runs of the changed core) |
 | tests/faults/vdd_ties.patch | the layout script wires the buffer's substrate ties to vdd | lvs of signoff/buffer.toml |
 
@@ -179,7 +181,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`).
-- In 3 of 100 mismatch samples at tt (`make record-mismatch`, doc/records.md) the start-up branch fires again at −40 °C once the supply reaches 3.6 V, and the core and the output swing by up to 0.75 V about every 2 µs (integration notes, section 2.22). It is not yet repaired and stands in signoff/pending. The 20 samples a corner of the sign-off rows do not meet it.
+- In 3 of 100 mismatch samples at tt (`make record-mismatch`, doc/records.md) the first start-up detector let the branch fire again at −40 °C once the supply reached 3.6 V (integration notes, section 2.22). The detector has been replaced and the rows startup_hold and startup_hold_samples hold its margin, but the 100-seed record of the macro (`make record-startup-hold`) has been tried over 3 seeds only and stands in signoff/pending.
 - The loop benches' pseudo-transient from all nodes at 0 V is fragile in the cold, and its step was chosen by runs (integration notes, section 2.17).
 
 ## 10 Documents

@@ -34,7 +34,30 @@ The main sizes and operating currents are listed below (currents at tt, 3.3 V, 2
 
 ## 3 Start-up
 
-Node s is pulled up by two W = 1 µm, L = 40 µm PMOS devices (about 1 µA) and lifted by a 7 × 7 µm cap_cmim from en at the enable edge. While s is high, xmsx sources current into x, xmsc lifts vbnc, and xmsp and xmsv pull vbp and vbpc down. The detector xmsd, a replica of xmna on its own npn13G2 unit, pulls s down to ns once x nears its operating value. Then xmsx and xmsc see a negative gate-source voltage, and xmsp and xmsv, which return to ns, see almost none. In power-down, s is held at vss and the pull-up is off.
+The start-up branch is driven by node s, a logic level. While s is high, xmsx sources current into x, xmsc lifts vbnc, and xmsp and xmsv pull vbp and vbpc down into the npn unit xqs. Once s is low, xmsx and xmsc see a negative gate-source voltage and xmsp and xmsv about none.
+
+### 3.1 Detector
+
+The detector compares currents. A quarter of a mirror unit with its cascode (xmhc and xmhcc, 7/8 and 7/2 µm) copies the core current into the diode xmhd, and xmhm, a 1:1 copy of xmhd, sinks it from node detect. Six PMOS in series (xmhu1 to xmhu6, 0.5/40 µm each, gates at vss) source the pull-up current into detect. The branch stays off while
+
+    I_copy = (7/28) · I_PTAT  >  I_pull
+
+and the design holds the hold ratio I_copy / I_pull at 4 or more at every corner, at −40 and 125 °C and from 3.0 to 3.6 V. The copy follows the PTAT current and is smallest in the cold, while the pull-up current rises with the supply and in the cold, so the worst case is −40 °C and 3.6 V.
+
+A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis and the capacitor xcr on running keep a supply step from toggling it. Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The copy reads vbp and vbpc, which the branch pulls itself, so the branch releases after about 80 ns and fires again until the core holds. Below about 2 V of supply, where the core cannot run, it fires again and again.
+
+The detector's currents are listed below. They come from the hold bench (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot -j 2 --samples 0`, schematics of the core and the bias), read at the end of the first 3.0 V level and of the 3.6 V level.
+
+| Corner | T (°C) | I_copy (µA) | I_pull, 3.0 V (µA) | I_pull, 3.6 V (µA) | Hold ratio | R1 move (%) |
+|--------|--------|-------------|--------------------|--------------------|------------|-------------|
+| tt | −40 | 2.28 | 0.192 | 0.287 | 7.94 | 0.75 |
+| tt | 125 | 3.89 | 0.121 | 0.181 | 21.5 | 0.41 |
+| slow_cold | −40 | 2.07 | 0.177 | 0.267 | 7.75 | 0.81 |
+| slow_cold | 125 | 3.54 | 0.112 | 0.168 | 21.0 | 0.45 |
+| fast_hot | −40 | 2.53 | 0.206 | 0.306 | 8.28 | 0.68 |
+| fast_hot | 125 | 4.31 | 0.130 | 0.193 | 22.4 | 0.37 |
+
+The ratio is smallest at 3.6 V everywhere. Over 20 mismatch samples at tt and −40 °C (`signoff sim signoff/tsense.toml hold --corner tt --samples 20 --at temp=-40 -j 2`) it ranged from 7.66 (seed 10) to 8.19. The residual current of xmsx, xmsc, xmsp and xmsv together at the end of the same runs is at most 0.02 nA (fast_hot, 125 °C).
 
 ## 4 Results
 
@@ -85,7 +108,7 @@ The margins below come from the margin bench (`signoff sim signoff/tsense.toml m
 | PMOS mirror units  | 168.2 mV | 119.2 mV  | 252.6 mV |
 | PMOS cascodes      | 449.0 mV | 624.0 mV  | 191.7 mV |
 
-The start-up source xmsx delivers a peak of 31.6 µA into x at tt, 40.3 µA at slow_cold and 22.1 µA at ff, 3.0 V and 125 °C (fast_hot corner at 3.0 V), and 61.1 µA at slow_cold with 3.6 V (margin bench records). The wake-up budget's 50 µA is therefore not met at every corner, and the wakeup row is met with the current that it gives.
+The peaks below were measured with the first detector, whose node s rose slowly from the pull-up, and were not measured again with the present one. The start-up source xmsx delivers a peak of 31.6 µA into x at tt, 40.3 µA at slow_cold and 22.1 µA at ff, 3.0 V and 125 °C (fast_hot corner at 3.0 V), and 61.1 µA at slow_cold with 3.6 V (margin bench records). The wake-up budget's 50 µA is therefore not met at every corner, and the wakeup row is met with the current that it gives.
 
 ## 5 Limits of This Cut
 
@@ -124,3 +147,20 @@ In the macro the mirror units had 88 mV of Vds − Vdsat and the NMOS pair 83 mV
 ### 6.7 Replica pushed into saturation
 
 Raising xmnv to 4.5 µm against xmnd at 3.5 µm fed xmpv1 more than its saturation current. The mirror Vds rose from 0.34 to 0.77 V at slow_cold and xmpcb fell to −16 mV of margin at fast_hot. A smaller step (4.3 against 4.0 µm) left xmpv1 close to saturation, and the wakeup bench gave 2.40 µs at fast_hot, against 1.46 µs once xmnv matched xmnd again. xmnv now matches xmnd, and the extra mirror margin comes from the narrower xmpv2.
+
+### 6.8 Start-up branch fired again at −40 °C and 3.6 V
+
+The first detector, xmsd on its own npn unit with its gate at x, held s against two long PMOS. In the cold and at 3.6 V the pull-up won in 3 of 100 mismatch samples (integration notes, section 2.22). The detector now compares a copy of the core current with a pull-up current at least four times smaller (section 3.1).
+
+### 6.9 Timestep too small at the enable edge in the cold
+
+The first hold bench stopped at the enable edge at tt and −40 °C, in the npn unit xq1_1, because en_i swung 0.2 V below vss with only its wire load on it. The bench now carries 1 pF on en_i and enb_i for the buffer's enable gates, as in the macro. With enb on the pull-up gates and on the NOR device next to s, the edge still pulled s 36 mV below vss and stopped the run at tt and slow_cold, so the pull-up gates now sit at vss and enb drives the NOR device at vdd.
+
+### 6.10 Timestep too small when s switched fast
+
+With minimum-length NOR devices s moved by 3 V in 0.3 ns when the branch released, and the hold bench stopped there at slow_cold and −40 °C. The NOR devices are now 2 and 4 µm long.
+
+### 6.11 Timestep too small while the branch cycles below 2 V
+
+During the 100 µs supply ramp of the startup bench the branch fires again and again below about 2 V, where the core cannot run. Each time the trigger switched, the run stopped with a timestep too small (slow_cold at 64.6 µs and tt at 50.3 µs of the ramp). The trigger devices are now 2 µm long and a 5 × 5 µm cap_cmim (xcr) on running slows its edges, and the startup bench finishes at tt, slow_cold and fast_hot.
+
