@@ -152,7 +152,7 @@ record-startup-hold: setup layout
 	status=0; $(HOLD) hold_macro --corner tt --at temp=-40 --samples $(HOLD_SAMPLES) -j $(JOBS) --out $(RECORDS)/startup_hold \
 	    > $(RECORDS)/startup_hold.log 2>&1 || status=$$?; \
 	cat $(RECORDS)/startup_hold.log; \
-	$(PYTHON) scripts/record_startup_hold.py $(RECORDS)/startup_hold/spec/hold_macro --corner tt_temp_-40 --samples $(HOLD_SAMPLES) \
+	$(PYTHON) scripts/record_startup_hold.py $(RECORDS)/startup_hold/spec/hold_macro --corner tt_temp_-40.0 --samples $(HOLD_SAMPLES) \
 	    --stamp $(RECORDS)/startup_hold.stamp --sim-log $(RECORDS)/startup_hold.log --command "make $@" --status $$status \
 	    > $(RECORDS)/startup_hold.md; \
 	summary=$$?; cat $(RECORDS)/startup_hold.md; exit $$summary

@@ -102,7 +102,7 @@ def main(argv=None):
     parser.add_argument("--section", default="5", help="section number")
     args = parser.parse_args(argv)
     try:
-        runs = records.read_runs(args.spec, [args.corner], args.samples, NAMES, nominal=False)
+        runs = records.read_runs(args.spec, [args.corner], args.samples, NAMES, nominal=False, log_name=records.DECK_LOG)
         result = summary(runs)
         stamp_text = records.stamp_line(args.stamp, args.command, args.status)
         print(section(result, args.corner, args.samples, args.section, stamp_text, records.sim_rows(args.sim_log)))

@@ -26,12 +26,12 @@ corners = script("record_corners")
 mismatch = script("record_mismatch")
 
 
-def run_folders(tmp_path, bench, logs):
-    """spec/BENCH with one folder a run, each holding a log of tests/cases/records as command.log."""
+def run_folders(tmp_path, bench, logs, log_name=records.LOG):
+    """spec/BENCH with one folder a run, each holding a log of tests/cases/records as command.log or log_name."""
     spec = tmp_path / "spec" / bench
     for name, log in logs.items():
         (spec / name).mkdir(parents=True)
-        shutil.copy(CASES / log, spec / name / records.LOG)
+        shutil.copy(CASES / log, spec / name / log_name)
     return spec
 
 
@@ -280,14 +280,18 @@ def test_linearity_section_names_the_worst_code():
 hold = script("record_startup_hold")
 
 
+def deck_folders(tmp_path, logs):
+    return run_folders(tmp_path, "hold_macro", logs, records.DECK_LOG)
+
+
 def hold_args(spec, samples):
-    return [str(spec), "--corner", "tt_temp_-40", "--samples", str(samples), "--stamp", str(CASES / "stamp.json"),
+    return [str(spec), "--corner", "tt_temp_-40.0", "--samples", str(samples), "--stamp", str(CASES / "stamp.json"),
             "--sim-log", str(CASES / "sim.log"), "--command", "make record-startup-hold", "--status", "0"]
 
 
 @pytest.mark.parametrize("order", [("hold_quiet.log", "hold_low.log"), ("hold_low.log", "hold_quiet.log")])
 def test_hold_known_answer_in_both_orders(tmp_path, capsys, order):
-    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": order[0], "tt_temp_-40_sample_2": order[1]})
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": order[0], "tt_temp_-40.0_sample_2": order[1]})
     assert hold.main(hold_args(spec, 2)) == 0
     text = capsys.readouterr().out
     low_seed = 2 if order[0] == "hold_quiet.log" else 1
@@ -300,9 +304,9 @@ def test_hold_known_answer_in_both_orders(tmp_path, capsys, order):
 
 
 def test_hold_fired_part_and_failed_run_are_listed(tmp_path, capsys):
-    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": "hold_quiet.log",
-                                                "tt_temp_-40_sample_2": "hold_fired.log",
-                                                "tt_temp_-40_sample_3": "hold_failed_run.log"})
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": "hold_quiet.log",
+                                                "tt_temp_-40.0_sample_2": "hold_fired.log",
+                                                "tt_temp_-40.0_sample_3": "hold_failed_run.log"})
     assert hold.main(hold_args(spec, 3)) == 1
     captured = capsys.readouterr()
     assert "2 finished and 1 failed to run" in captured.out
@@ -313,12 +317,19 @@ def test_hold_fired_part_and_failed_run_are_listed(tmp_path, capsys):
 
 @pytest.mark.parametrize("log", ["hold_garbled.log", "trim_low.log"])
 def test_hold_garbled_or_foreign_log_fails(tmp_path, capsys, log):
-    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": "hold_quiet.log", "tt_temp_-40_sample_2": log})
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": "hold_quiet.log", "tt_temp_-40.0_sample_2": log})
     assert hold.main(hold_args(spec, 2)) == 2
-    assert "tt_temp_-40_sample_2" in capsys.readouterr().err
+    assert "tt_temp_-40.0_sample_2" in capsys.readouterr().err
 
 
 def test_hold_missing_sample_fails(tmp_path, capsys):
-    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40_sample_1": "hold_quiet.log"})
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": "hold_quiet.log"})
     assert hold.main(hold_args(spec, 2)) == 2
-    assert "tt_temp_-40_sample_2" in capsys.readouterr().err
+    assert "tt_temp_-40.0_sample_2" in capsys.readouterr().err
+
+
+def test_hold_reads_the_deck_log_not_a_command_log(tmp_path, capsys):
+    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40.0_sample_1": "hold_quiet.log",
+                                                "tt_temp_-40.0_sample_2": "hold_low.log"})
+    assert hold.main(hold_args(spec, 2)) == 2
+    assert "run.log" in capsys.readouterr().err

@@ -4,7 +4,8 @@
 """Readers of the run folders that `signoff sim` leaves, and the arithmetic
 of the records made outside CI. A run folder is spec/BENCH/CORNER, or
 spec/BENCH/CORNER_sample_SEED for a mismatch sample, and holds the bench's
-command.log with its figures printed as "name = number"."""
+log with its figures printed as "name = number": command.log for a command
+bench, run.log for a deck."""
 
 import dataclasses
 import datetime
@@ -16,6 +17,7 @@ import sys
 from pathlib import Path
 
 LOG          = "command.log"
+DECK_LOG     = "run.log"
 FIGURE_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 ERROR_LINE   = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                           r"interrupted due to error|Timestep too small")
@@ -79,7 +81,7 @@ def figures(text, names, where):
     return found
 
 
-def read_run(folder, corner, seed, names, failed_part=()):
+def read_run(folder, corner, seed, names, failed_part=(), log_name=LOG):
     """The run in folder with its figures, a failed run with the first error line of its log, or RecordError.
 
     A run whose log holds an error line failed to run. A part that fails
@@ -87,11 +89,11 @@ def read_run(folder, corner, seed, names, failed_part=()):
     failed_part. Any other run must print every name."""
     folder = Path(folder)
     where = str(folder)
-    log = folder / LOG
+    log = folder / log_name
     if not folder.is_dir():
         raise RecordError(f"{where}: the run folder is missing")
     if not log.is_file():
-        raise RecordError(f"{where}: the run left no {LOG}")
+        raise RecordError(f"{where}: the run left no {log_name}")
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.split("\n") if ERROR_LINE.search(line)]
     if errors:
@@ -101,11 +103,11 @@ def read_run(folder, corner, seed, names, failed_part=()):
         return Run(folder.name, corner, seed, found)
     missing = [name for name in names if name not in found]
     if missing:
-        raise RecordError(f"{where}: {', '.join(missing)} missing from {LOG}, and the log holds no error line")
+        raise RecordError(f"{where}: {', '.join(missing)} missing from {log_name}, and the log holds no error line")
     return Run(folder.name, corner, seed, found)
 
 
-def read_runs(spec_folder, corners, samples, names, nominal=True, failed_part=()):
+def read_runs(spec_folder, corners, samples, names, nominal=True, failed_part=(), log_name=LOG):
     """Every run asked for under spec_folder (spec/BENCH), in order; a sample folder not asked for is an error too."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
@@ -116,7 +118,8 @@ def read_runs(spec_folder, corners, samples, names, nominal=True, failed_part=()
                    if path.is_dir() and path.name not in names_wanted and "_sample_" in path.name)
     if extra:
         raise RecordError(f"{spec_folder}: runs that were not asked for: {', '.join(extra[:5])}")
-    return [read_run(spec_folder / folder_name(corner, seed), corner, seed, names, failed_part) for corner, seed in wanted]
+    return [read_run(spec_folder / folder_name(corner, seed), corner, seed, names, failed_part, log_name)
+            for corner, seed in wanted]
 
 
 def header_volts(folder):

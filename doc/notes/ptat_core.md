@@ -108,7 +108,7 @@ The margins below come from the margin bench (`signoff sim signoff/tsense.toml m
 | PMOS mirror units  | 168.2 mV | 119.2 mV  | 252.6 mV |
 | PMOS cascodes      | 449.0 mV | 624.0 mV  | 191.7 mV |
 
-The peaks below were measured with the first detector, whose node s rose slowly from the pull-up, and were not measured again with the present one. The start-up source xmsx delivers a peak of 31.6 µA into x at tt, 40.3 µA at slow_cold and 22.1 µA at ff, 3.0 V and 125 °C (fast_hot corner at 3.0 V), and 61.1 µA at slow_cold with 3.6 V (margin bench records). The wake-up budget's 50 µA is therefore not met at every corner, and the wakeup row is met with the current that it gives.
+With s at a full logic level, the start-up source xmsx delivers a peak of 163 to 239 µA into x at 3.0 V and 234 to 347 µA at 3.6 V (fast_hot to slow_cold), and the core current peaks at 2.4 to 8.4 times its final value (margin bench at tt, slow_cold and fast_hot, 3.0 and 3.6 V, figures startup_peak_ua and core_peak_ratio). The first detector's s rose slowly from its pull-up and gave 22 to 61 µA, below the wake-up budget's 50 µA at some corners.
 
 ## 5 Limits of This Cut
 
