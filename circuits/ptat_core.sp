@@ -142,7 +142,7 @@ xqs    ns    ns    vss   vss   npn13G2 selft=0                                  
 * simulator stalled in the npn units at -40 C.
 xmhc   copymid vbp  vdd   vdd  sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ quarter of a mirror unit, 2.1 to 4.3 uA over the corners
 xmhcc  copy  vbpc  copymid vdd sg13_hv_pmos w=7u   l=2u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ cascode at the mirror's density
-xmhd   copy  copy  vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ diode, copy at about 1 V
+xmhd   copy  copy  vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ diode at about 1 V, leaves xmhcc saturated
 xmhm   detect copy vss   vss   sg13_hv_nmos w=2u   l=4u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ 1:1 with xmhd, holds detect low
 xmhu1  pullmid1 vss vdd      vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, six in series, 0.11 to 0.31 uA, a seventh of the copy or less
 xmhu2  pullmid2 vss pullmid1 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, in series with xmhu1
@@ -155,10 +155,10 @@ xmhu6  detect   vss pullmid5 vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17
 * 2 V of supply the core cannot run and the branch fires again and again.
 * Without xcr the trigger's edges there stopped the supply ramp of the
 * startup bench with a timestep too small at tt and slow_cold.
-xmhtp1 trigp  detect vdd  vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, so that running swings in a few ns
-xmhtp2 running detect trigp vdd sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long, so that running swings in a few ns
-xmhtn2 running detect trign vss sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long, so that running swings in a few ns
-xmhtn1 trign  detect vss  vss   sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long, so that running swings in a few ns
+xmhtp1 trigp  detect vdd  vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 2 um long, with xcr slows the trigger's edges
+xmhtp2 running detect trigp vdd sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 2 um long, with xcr slows the trigger's edges
+xmhtn2 running detect trign vss sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 2 um long, with xcr slows the trigger's edges
+xmhtn1 trign  detect vss  vss   sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 2 um long, with xcr slows the trigger's edges
 xmhtfp trigp  running vss vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ feedback, sets the lower threshold
 xmhtfn trign  running vdd vss   sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ feedback, sets the upper threshold
 xcr    running vss  cap_cmim     w=5u   l=5u                                                  $ about 40 fF, slows running to tens of ns

@@ -76,6 +76,8 @@ The project's own rows, held in signoff/tsense.toml, are listed below with the s
 | disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.386 pF | fast_hot | all three | met |
 | disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.398 pF | fast_hot | all three | met |
 
+The rows startup_hold (ratio of the start-up detector's copy current to its pull-up current, at least 4, at each corner at −40 and 125 °C) and startup_hold_samples (the same at tt and −40 °C over 20 seeds), and the planted fault hold_copy_narrow, were added after run S and have not been through a sign-off run. Runs of `signoff sim signoff/tsense.toml hold` on schematics of the core and the bias gave a smallest ratio of 7.75 on the nominal die (slow_cold, −40 °C, 3.6 V) and 7.66 over the 20 seeds (seed 10), and 1.09 to 2.95 with the fault applied to a copy of the project. The hold bench takes about 2.4 s a run (14.3 s for its six nominal runs on one core), so the two rows and the fault add about 80 s of run time to CI.
+
 The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The six planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
 The whole CI run (.ci/run on a clean clone of commit 0ccd22c with an empty HOME: set-up, layout, rule check, 324 unit tests and both sign-off runs) took 26.7 minutes (1604 s) on 8 cores, within the 30 minutes aimed at. The spec check of signoff/tsense.toml took 22.1 minutes (1326 s), most of it the 63 trim runs, and its six planted faults 3.5 minutes (210 s).
