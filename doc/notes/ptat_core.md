@@ -44,7 +44,7 @@ The detector compares currents. A quarter of a mirror unit with its cascode (xmh
 
 and the design holds the hold ratio I_copy / I_pull at 4 or more at every corner, at −40 and 125 °C and from 3.0 to 3.6 V. The copy follows the PTAT current and is smallest in the cold, while the pull-up current rises with the supply and in the cold, so the worst case is −40 °C and 3.6 V.
 
-A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis and the capacitor xcr on running keep a supply step from toggling it. Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The copy reads vbp and vbpc, which the branch pulls itself, so the branch releases after about 80 ns and fires again until the core holds. Below about 2 V of supply, where the core cannot run, it fires again and again.
+A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis keeps a step of detect smaller than the threshold gap from toggling it, and the capacitor xcr on running slows its edges (section 6.11). Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The copy reads vbp and vbpc, which the branch pulls itself, so the branch releases early and fires again until the core holds. Below about 2 V of supply, where the core cannot run, it fires again and again.
 
 The detector's currents are listed below. They come from the hold bench (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot -j 2 --samples 0`, schematics of the core and the bias), read at the end of the first 3.0 V level and of the 3.6 V level.
 
