@@ -26,12 +26,12 @@ corners = script("record_corners")
 mismatch = script("record_mismatch")
 
 
-def run_folders(tmp_path, bench, logs):
-    """spec/BENCH with one folder a run, each holding a log of tests/cases/records as command.log."""
+def run_folders(tmp_path, bench, logs, log_name=records.LOG):
+    """spec/BENCH with one folder a run, each holding a log of tests/cases/records as command.log or log_name."""
     spec = tmp_path / "spec" / bench
     for name, log in logs.items():
         (spec / name).mkdir(parents=True)
-        shutil.copy(CASES / log, spec / name / records.LOG)
+        shutil.copy(CASES / log, spec / name / log_name)
     return spec
 
 
@@ -293,3 +293,64 @@ def test_failed_runs_sentence():
     assert records.failed_runs([], 5, "sample") == "Every one of the 5 samples finished."
     assert records.failed_runs(failed, 5, "sample", lambda run: f"seed {run.seed}") == \
         "1 of 5 samples failed to run, with these first error lines: seed 3 (Error: x)."
+
+
+# ---------------------------------------------------------------------------
+# Start-up hold of the macro
+# ---------------------------------------------------------------------------
+hold = script("record_startup_hold")
+
+
+def deck_folders(tmp_path, logs):
+    return run_folders(tmp_path, "hold_macro", logs, records.DECK_LOG)
+
+
+def hold_args(spec, samples):
+    return [str(spec), "--corner", "tt_temp_-40.0", "--samples", str(samples), "--stamp", str(CASES / "stamp.json"),
+            "--sim-log", str(CASES / "sim.log"), "--command", "make record-startup-hold", "--status", "0"]
+
+
+@pytest.mark.parametrize("order", [("hold_quiet.log", "hold_low.log"), ("hold_low.log", "hold_quiet.log")])
+def test_hold_known_answer_in_both_orders(tmp_path, capsys, order):
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": order[0], "tt_temp_-40.0_sample_2": order[1]})
+    assert hold.main(hold_args(spec, 2)) == 0
+    text = capsys.readouterr().out
+    low_seed = 2 if order[0] == "hold_quiet.log" else 1
+    assert "at tt and −40 °C with 2 mismatch samples" in text
+    assert "2 finished and 0 failed to run" in text
+    assert "fired again in 0 samples, and the detector's ratio lay below 4 in 0 samples." in text
+    assert f"| Smallest ratio of copy to pull-up current | 5.500 | {low_seed} |" in text
+    assert f"| Largest move of the voltage across R1 (%) | 1.250 | {low_seed} |" in text
+    assert f"| Highest start-up node after the first reading (V) | 0.020 | {low_seed} |" in text
+
+
+def test_hold_fired_part_and_failed_run_are_listed(tmp_path, capsys):
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": "hold_quiet.log",
+                                                "tt_temp_-40.0_sample_2": "hold_fired.log",
+                                                "tt_temp_-40.0_sample_3": "hold_failed_run.log"})
+    assert hold.main(hold_args(spec, 3)) == 1
+    captured = capsys.readouterr()
+    assert "2 finished and 1 failed to run" in captured.out
+    assert "fired again in 1 sample (seed 2), and the detector's ratio lay below 4 in 1 sample (seed 2)." in captured.out
+    assert "| Smallest ratio of copy to pull-up current | 0.000 | 2 |" in captured.out
+    assert "seed 3 (" in captured.out and "1 of 3 samples failed to run" in captured.err
+
+
+@pytest.mark.parametrize("log", ["hold_garbled.log", "trim_low.log"])
+def test_hold_garbled_or_foreign_log_fails(tmp_path, capsys, log):
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": "hold_quiet.log", "tt_temp_-40.0_sample_2": log})
+    assert hold.main(hold_args(spec, 2)) == 2
+    assert "tt_temp_-40.0_sample_2" in capsys.readouterr().err
+
+
+def test_hold_missing_sample_fails(tmp_path, capsys):
+    spec = deck_folders(tmp_path, {"tt_temp_-40.0_sample_1": "hold_quiet.log"})
+    assert hold.main(hold_args(spec, 2)) == 2
+    assert "tt_temp_-40.0_sample_2" in capsys.readouterr().err
+
+
+def test_hold_reads_the_deck_log_not_a_command_log(tmp_path, capsys):
+    spec = run_folders(tmp_path, "hold_macro", {"tt_temp_-40.0_sample_1": "hold_quiet.log",
+                                                "tt_temp_-40.0_sample_2": "hold_low.log"})
+    assert hold.main(hold_args(spec, 2)) == 2
+    assert "run.log" in capsys.readouterr().err

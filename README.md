@@ -76,6 +76,8 @@ The project's own rows, held in signoff/tsense.toml, are listed below with the s
 | disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.386 pF | fast_hot | all three | met |
 | disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.398 pF | fast_hot | all three | met |
 
+The rows startup_hold (ratio of the start-up detector's copy current to its pull-up current, at least 4, at each corner at −40 and 125 °C) and startup_hold_samples (the same at tt and −40 °C over 20 seeds), and the planted fault hold_copy_narrow, were added after run S and have not been through a sign-off run. Runs of `signoff sim signoff/tsense.toml hold` on schematics of the core and the bias gave a smallest ratio of 7.75 on the nominal die (slow_cold, −40 °C, 3.6 V) and 7.66 over the 20 seeds (seed 10), and 1.09 to 2.95 with the fault applied to a copy of the project. The hold bench takes about 2.4 s a run (14.3 s for its six nominal runs on one core), so the two rows and the fault add about 80 s of run time to CI.
+
 The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The six planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
 The whole CI run (.ci/run on a clean clone of commit 0ccd22c with an empty HOME: set-up, layout, rule check, 324 unit tests and both sign-off runs) took 26.7 minutes (1604 s) on 8 cores, within the 30 minutes aimed at. The spec check of signoff/tsense.toml took 22.1 minutes (1326 s), most of it the 63 trim runs, and its six planted faults 3.5 minutes (210 s).
@@ -124,6 +126,7 @@ The main job prints a table of the output and its error at eight temperatures an
 | make record-model-linearity | the model bench at tt, then the model's line at every code from −40 to 125 °C in 1 °C steps (recorded in doc/records.md) |
 | make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
 | make record-mismatch | the trim bench at tt with 100 mismatch samples, about 80 minutes with 3 runs at once (`JOBS=8` runs 8, recorded in doc/records.md) |
+| make record-startup-hold | the hold_macro bench (the whole macro enabled at 3.0 V, then moved to 3.6 V and back) at tt and −40 °C with 100 mismatch samples, through records/startup_hold.toml (`HOLD_SAMPLES=3` for a short trial) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
@@ -147,13 +150,14 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_model.py | the model's fits through three points (known answers, either order, bad points), the compiled model against its own equations at several temperatures and at each trim pin, a broken model source that must fail, the model bench's crossing, settling, slope, average and worst-difference readings with known answers in both orders |
 | tests/test_estimate_area.py | the area estimate on small netlists and GDS cells with known device areas and packing factors, the kit's MOS and rppd extensions and the npn13G2 footprint read from its PCells, unknown devices and garbled netlists that must fail |
 | tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
-| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers |
+| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers, the start-up hold record's smallest ratio and fired samples |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
 | Patch | Fault | Must fail |
 |-------|-------|-----------|
 | tests/faults/no_startup.patch | the core's start-up branch is removed | function_typical, wakeup, startup, active_current and buffer_offset_sigma (five entries of signoff/tsense.toml) |
+| tests/faults/hold_copy_narrow.patch | the start-up detector's copy device xmhc is drawn at an eighth of its width | startup_hold |
 | tests/faults/r1_short_units.patch | R1 is drawn as 21 short rppd units, the string's own geometry, so the string-to-R1 ratio loses its temperature coefficient | model_trimmed_error (the model's own trimmed error, from block runs of the changed core) |
 | tests/faults/vdd_ties.patch | the layout script wires the buffer's substrate ties to vdd | lvs of signoff/buffer.toml |
 
@@ -179,7 +183,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`).
-- In 3 of 100 mismatch samples at tt (`make record-mismatch`, doc/records.md) the start-up branch fires again at −40 °C once the supply reaches 3.6 V, and the core and the output swing by up to 0.75 V about every 2 µs (integration notes, section 2.22). It is not yet repaired and stands in signoff/pending. The 20 samples a corner of the sign-off rows do not meet it.
+- In 3 of 100 mismatch samples at tt (`make record-mismatch`, doc/records.md) the first start-up detector let the branch fire again at −40 °C once the supply reached 3.6 V (integration notes, section 2.22). The detector has been replaced and the rows startup_hold and startup_hold_samples hold its margin, but the 100-seed record of the macro (`make record-startup-hold`) has been tried over 3 seeds only and stands in signoff/pending.
 - The loop benches' pseudo-transient from all nodes at 0 V is fragile in the cold, and its step was chosen by runs (integration notes, section 2.17).
 
 ## 10 Documents
