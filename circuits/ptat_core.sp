@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * ptat_core.sp: 8:64 npn PTAT core with cascode mirror
 * ---------------------------------------------------------------------------
-.subckt ptat_core vdd vss en enb vbp vbpc iout
+.subckt ptat_core vdd vss en enb vbp vbpc iout run
 
 * ---------------------------------------------------------------------------
 * Bipolar pair and R1
@@ -139,6 +139,27 @@ xmdc   vbpc  en    vdd   vdd   sg13_hv_pmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p
 xmdx   x     enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
 xmdn   vbnc  enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
 xmds   s     enb   vss   vss   sg13_hv_nmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ long channel for leakage
+
+* ---------------------------------------------------------------------------
+* Run flag, stand-in
+* ---------------------------------------------------------------------------
+* Stand-in until the restored start-up detector drives run. A latch is set
+* once s has risen for the start-up and cleared by enb, and run is the NOR of
+* its inverse and s, so run rises only when s falls after the start-up. The s
+* inputs trip near 1.2 V, above the 0.7 to 1.0 V at which s rests once xmsd
+* holds it down.
+xarmp1 armp  armed vdd   vdd   sg13_hv_pmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NOR of s and armed, long channel slows the latch's edges
+xarmp2 armb  s     armp  vdd   sg13_hv_pmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NOR of s and armed
+xarmn1 armb  armed vss   vss   sg13_hv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ NOR of s and armed
+xarmn2 armb  s     vss   vss   sg13_hv_nmos w=1u   l=4u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ L = 4 um lifts the trip point above the resting s
+xclrp1 clrp  enb   vdd   vdd   sg13_hv_pmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NOR of enb and armb, long channel slows the latch's edges
+xclrp2 armed armb  clrp  vdd   sg13_hv_pmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NOR of enb and armb
+xclrn1 armed enb   vss   vss   sg13_hv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears the latch while disabled
+xclrn2 armed armb  vss   vss   sg13_hv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ NOR of enb and armb
+xrunp1 runp  armb  vdd   vdd   sg13_hv_pmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NOR of armb and s, drives one bias gate
+xrunp2 run   s     runp  vdd   sg13_hv_pmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ NOR of armb and s
+xrunn1 run   armb  vss   vss   sg13_hv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds run low until the latch is set
+xrunn2 run   s     vss   vss   sg13_hv_nmos w=1u   l=4u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ L = 4 um lifts the trip point above the resting s
 
 * ---------------------------------------------------------------------------
 * Wire load estimates
