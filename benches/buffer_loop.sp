@@ -24,7 +24,7 @@ ribn   ibn    0     10meg
 * ---------------------------------------------------------------------------
 * Buffer, injection and bus
 * ---------------------------------------------------------------------------
-xdut   vdd 0 inp inn vout en enb ibp ibn buffer
+xdut   vdd 0 inp inn vout en enb ibp ibn 0 0 en enb buffer
 
 * voltage injection in the feedback wire: inn is a gate, vout is low impedance
 vinj   inn    vout  dc 0 ac 1

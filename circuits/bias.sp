@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * bias.sp: enable buffer and PTAT buffer bias
 * ---------------------------------------------------------------------------
-.subckt bias vdd vss en en_i enb_i vbp vbpc ibp ibn
+.subckt bias vdd vss en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n
 
 * enable buffer
 xinputn  first  en     vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ light load on the host pin
@@ -14,6 +14,31 @@ xthirdn  second enable vss vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps
 xthirdp  second enable vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u    $ taper
 xdrivebn en_i   second vss vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ long channel for leakage, slows the 1 pF edge at ff and -40 C
 xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ long channel for leakage, slows the 1 pF edge at ff and -40 C
+
+* buffer enable, en and run
+xholdn1  hold   enable middle vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and run, stacked pair at twice the taper width
+xholdn2  middle run    vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and run
+xholdp1  hold   enable vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and run, light load on run
+xholdp2  hold   run    vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and run, light load on run
+xbufn    buf_en hold   vss    vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ as xdriven, the buffer's switch gates
+xbufp    buf_en hold   vdd    vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ as xdrivep, the buffer's switch gates
+xreleasen release hold vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ taper
+xreleasep release hold vdd    vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u    $ taper
+xbufbn   buf_enb release vss  vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ as xdriven, the buffer's switch gates
+xbufbp   buf_enb release vdd  vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ as xdrivep, the buffer's switch gates
+
+* Miller plate levels
+* The divider runs only while en is high and the buffer is still held off.
+* It takes its stop from buf_enb itself, so the buffer's plate switches are
+* open before the levels fall back to vss.
+xleveln1 levelb enable lower  vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and buf_enb
+xleveln2 lower  buf_enb vss   vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and buf_enb
+xlevelp1 levelb enable vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and buf_enb
+xlevelp2 levelb buf_enb vdd   vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and buf_enb
+xdivider top    levelb vdd    vdd sg13_hv_pmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u pd=20.68u   $ about 1 kOhm on, 3 % of the divider; L = 1 um for leakage
+xrupper  top    hold_p vss        rppd         w=1u   l=78u                                                $ divider top, hold_p at 0.45 vdd with the switch
+xrmiddle hold_p hold_n vss        rppd         w=1u   l=18u                                                $ divider middle, hold_n at 0.335 vdd
+xrlower  hold_n vss    vss        rppd         w=1u   l=52u                                                $ divider bottom, holds the levels at vss while off
 
 * ibp source
 xunitp   sourcep   vbp   vdd       vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
@@ -33,4 +58,8 @@ cwen     en_i      vss   30f   $ wire load estimate, enable line to every block
 cwenb    enb_i     vss   30f   $ wire load estimate, enable line to every block
 cwibp    ibp       vss   20f   $ wire load estimate, about 200 um to the buffer
 cwibn    ibn       vss   20f   $ wire load estimate, about 200 um to the buffer
+cwbufen  buf_en    vss   30f   $ wire load estimate, about 300 um to the buffer
+cwbufenb buf_enb   vss   30f   $ wire load estimate, about 300 um to the buffer
+cwholdp  hold_p    vss   20f   $ wire load estimate, about 200 um to the buffer
+cwholdn  hold_n    vss   20f   $ wire load estimate, about 200 um to the buffer
 .ends bias

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * buffer.sp: two-stage class-AB unity-gain output buffer
 * ---------------------------------------------------------------------------
-.subckt buffer vdd vss inp inn out en enb ibp ibn
+.subckt buffer vdd vss inp inn out en enb ibp ibn hold_p hold_n bias_en bias_enb
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -90,21 +90,25 @@ xrzn   zero_n  gate_n  vss     rppd     w=2u  l=48u                             
 * Power-down
 * ---------------------------------------------------------------------------
 
-* The Miller switches open on the bus side and the free plates are held at
-* vss, so the bus sees only switch junctions. The PMOS-side capacitor then
-* holds vdd, which keeps the output PMOS off when the switches close on a
-* bus at 0 V.
+* The bias lines are released at the macro's en edge (bias_en), and every
+* other node only once the core runs (en), so that the rise of ibp and the
+* fall of ibn couple into clamped nodes and not into vab_p, vpc, vab_n and
+* vnc. The Miller switches open on the bus side, so the bus sees only switch
+* junctions. The free plates follow hold_p and hold_n, which sit at vss while
+* the macro is off and near 0.45 and 0.335 vdd from the en edge until the
+* buffer is enabled, so that closing the switches onto a charged bus kicks
+* the output gates less far past the rails.
 
 xoffgp gate_p  en      vdd     vdd     sg13_hv_pmos w=8u    l=1u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ parks gate_p at vdd during the supply ramp
 xoffgn gate_n  enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffbp ibn     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffbn ibp     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffbp ibn     bias_en vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffbn ibp     bias_enb vss    vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffm  mirror  en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffcp vpc     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffcn vnc     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffap vab_p   en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffan vab_n   enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
-xoffpp plate_p enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at vss, so gate_p stays off at enable
-xoffpn plate_n enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at vss
+xoffpp plate_p enb     hold_p  vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at hold_p, long channel for leakage
+xoffpn plate_n enb     hold_n  vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at hold_n, long channel for leakage
 
 .ends buffer

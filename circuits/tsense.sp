@@ -8,16 +8,16 @@
 .subckt tsense_open vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 vout inn
 
 * enable buffer and buffer bias
-xbias   vdd vss en en_i enb_i vbp vbpc ibp ibn                   bias
+xbias   vdd vss en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n bias
 
 * PTAT core and output branch
-xcore   vdd vss en_i enb_i vbp vbpc iout                         ptat_core
+xcore   vdd vss en_i enb_i vbp vbpc iout run                     ptat_core
 
 * 64-tap gain trim
 xstring vdd vss iout trim5 trim4 trim3 trim2 trim1 trim0 vtap    trim_string
 
 * output buffer
-xbuf    vdd vss vtap inn vout en_i enb_i ibp ibn                 buffer
+xbuf    vdd vss vtap inn vout buf_en buf_enb ibp ibn hold_p hold_n en_i enb_i buffer
 
 * wire load estimates
 cw_vtap vtap vss 30f

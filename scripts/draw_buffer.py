@@ -93,7 +93,7 @@ ROWS = [
     ("output_p",  "pmos",    [("interdigit", ["xoutp"])]),
 ]
 
-PORTS = ["vdd", "vss", "inp", "inn", "out", "en", "enb", "ibp", "ibn"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "en", "enb", "ibp", "ibn", "hold_p", "hold_n", "bias_en", "bias_enb"]
 
 
 # ---------------------------------------------------------------------------
