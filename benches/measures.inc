@@ -20,10 +20,17 @@ define off_line(final, tdie) abs(final - 4m * (tdie + 273.15)) gt 0.4m * (tdie +
 * ---------------------------------------------------------------------------
 * Peaks
 * ---------------------------------------------------------------------------
-* The highest value of x from t0 on, and the depth in mV of its lowest value
-* from t0 on below final. The points before t0 are moved 1000 V out of reach.
+* The highest value of x from t0 on, the depth in mV of its lowest value
+* from t0 on below final, and that lowest value. The points before t0 are
+* moved 1000 V out of reach.
 define peak_after(t, x, t0) vecmax(x - 1000 * (t lt t0))
 define dip_below_mv(t, x, final, t0) (final - vecmin(x + 1000 * (t lt t0))) * 1e3
+define low_after(t, x, t0) vecmin(x + 1000 * (t lt t0))
+
+* How far in V a node x rises above the supply top, and falls below 0 V,
+* at its worst from t0 on. Negative while it stays inside.
+define above_after(t, x, top, t0) vecmax(x - top - 1000 * (t lt t0))
+define below_after(t, x, t0) vecmax(-x - 1000 * (t lt t0))
 
 * ---------------------------------------------------------------------------
 * Operating state
@@ -65,6 +72,11 @@ define reached(t, average, to) checked(average, (vecmax(t) lt to), 1e99)
 * core. A negative time becomes 0 only for a part that passes.
 define settle_fails(final, tdie, across, tap) (off_line(final, tdie) + part_fails(across, tdie, final, tap)) gt 0
 define checked_settle_us(t, x, final, band, t0, tdie, across, tap) checked(settle_time_us(t, x, final, band, t0) * (settle_time_us(t, x, final, band, t0) gt 0), settle_fails(final, tdie, across, tap), 1000)
+
+* A checked settling time onto a charged bus, 1000 us when a node went more
+* than 0.3 V beyond a rail or the output left 0.8 to 1.75 V on the way.
+define charged_fails(above, below, low, high) ((above gt 0.3) + (below gt 0.3) + (low lt 0.8) + (high gt 1.75)) gt 0
+define charged_settle_us(settle, above, below, low, high) checked(settle, charged_fails(above, below, low, high), 1000)
 
 * ---------------------------------------------------------------------------
 * Offsets

@@ -231,3 +231,43 @@ def test_dip_is_the_depth_below_the_final_value_after_the_edge():
     assert figures["deep_dip_0us_mv"] == pytest.approx(500, abs=1e-3), log
     assert figures["shallow_dip_2us_mv"] == pytest.approx(500, abs=1e-3), log
     assert figures["over_dip_2us_mv"] == pytest.approx(0, abs=1e-6), log
+
+
+# charged wake-up
+
+def test_rail_excursions_after_the_edge_in_both_orders():
+    figures, log = run("charged_excursions.sp")
+    assert figures["first_above_v"] == pytest.approx(0.2, abs=1e-6), log
+    assert figures["later_above_v"] == pytest.approx(0.5, abs=1e-6), log
+    assert figures["first_all_v"] == pytest.approx(0.5, abs=1e-6), log
+    assert figures["deep_below_v"] == pytest.approx(0.2, abs=1e-6), log
+    assert figures["shal_below_v"] == pytest.approx(0.5, abs=1e-6), log
+    assert figures["deep_low_v"] == pytest.approx(-0.2, abs=1e-6), log
+    assert figures["shal_low_v"] == pytest.approx(-0.5, abs=1e-6), log
+
+
+def test_rail_excursions_are_negative_inside_the_rails():
+    figures, log = run("charged_excursions.sp")
+    assert figures["mid_above_v"] == pytest.approx(1.2 - 3.3, abs=1e-6), log
+    assert figures["mid_below_v"] == pytest.approx(-1.2, abs=1e-6), log
+
+
+def test_worst_excursion_over_nodes_in_both_orders():
+    figures, log = run("charged_excursions.sp")
+    assert figures["worst_fl_v"] == pytest.approx(0.5, abs=1e-6), log
+    assert figures["worst_lf_v"] == pytest.approx(0.5, abs=1e-6), log
+
+
+def test_charged_settle_keeps_the_time_only_inside_every_bound():
+    figures, log = run("charged_settle.sp")
+    assert figures["inside_us"] == pytest.approx(1.5, abs=1e-9), log
+    assert figures["rails_in_us"] == pytest.approx(1.5, abs=1e-9), log
+    for name in ("above_us", "below_us", "low_us", "high_us", "failed_us"):
+        assert figures[name] == pytest.approx(1000, abs=1e-9), (name, log)
+
+
+@pytest.mark.parametrize("figure", ["missing_above_v", "missing_below_v", "missing_low_v"])
+def test_charged_excursion_of_a_missing_node_fails(figure):
+    figures, log = run("charged_missing_vector.sp")
+    assert figure not in figures, log
+    assert "Error" in log
