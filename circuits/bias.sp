@@ -30,15 +30,17 @@ xbufbp   buf_enb release vdd  vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p 
 * Miller plate levels
 * The divider runs only while en is high and the buffer is still held off.
 * It takes its stop from buf_enb itself, so the buffer's plate switches are
-* open before the levels fall back to vss.
+* open before the levels fall back to vss. About 100 kOhm in all holds the
+* plates' charging current, which flows through the nulling resistors, to
+* about 30 uA, so zero_p stays within 0.3 V of vdd at the en edge.
 xleveln1 levelb enable lower  vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and buf_enb
 xleveln2 lower  buf_enb vss   vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and buf_enb
 xlevelp1 levelb enable vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and buf_enb
 xlevelp2 levelb buf_enb vdd   vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and buf_enb
-xdivider top    levelb vdd    vdd sg13_hv_pmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u pd=20.68u   $ about 1 kOhm on, 3 % of the divider; L = 1 um for leakage
-xrupper  top    hold_p vss        rppd         w=1u   l=78u                                                $ divider top, hold_p at 0.45 vdd with the switch
-xrmiddle hold_p hold_n vss        rppd         w=1u   l=18u                                                $ divider middle, hold_n at 0.335 vdd
-xrlower  hold_n vss    vss        rppd         w=1u   l=52u                                                $ divider bottom, holds the levels at vss while off
+xdivider top    levelb vdd    vdd sg13_hv_pmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u pd=20.68u   $ about 1 kOhm on, 1 % of the divider; L = 1 um for leakage
+xrupper  top    hold_p vss        rppd         w=1u   l=200u                                               $ divider top, hold_p at 0.45 vdd
+xrmiddle hold_p hold_n vss        rppd         w=1u   l=45u                                                $ divider middle, hold_n at 0.335 vdd
+xrlower  hold_n vss    vss        rppd         w=1u   l=130u                                               $ divider bottom, holds the levels at vss while off
 
 * ibp source
 xunitp   sourcep   vbp   vdd       vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
