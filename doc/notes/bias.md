@@ -22,6 +22,10 @@ The enable buffer is a chain of five static inverters. The input stage presents 
 
 Each bias line starts from a copy of the core's cascoded mirror unit, with both lengths kept (8 µm and 2 µm) and the width scaled from 28 µm to 12 µm, so each copy carries 12/28 of I_PTAT (5.0 µA at 27 °C). The copy for ibp sources its current straight into the buffer's diode-connected NMOS. The copy for ibn feeds a 1:1 NMOS mirror (4 µm / 4 µm, gm/ID about 6), whose output sinks ibn out of the buffer's diode-connected PMOS.
 
+The buffer's own enable lines (buf_en, buf_enb) are the NAND of the enable and the core's run flag, driven through the same long-channel output stages as en_i and enb_i, so the buffer is enabled only once the core runs. Until then its output stays high impedance, and a charged shared bus is not pulled toward the tap, which is still near 0 V while the core starts. The bias lines are released at the en edge as before, and the buffer holds its other nodes clamped until buf_en rises (buffer notes, section 4).
+
+From the en edge until buf_enb falls, a resistor divider sets the levels hold_p and hold_n, at which the buffer holds the free plates of its Miller capacitors. Its PMOS switch (10 µm / 1 µm) is driven by the NAND of the enable and buf_enb, so the divider stops only after the buffer's plate switches have opened, and draws no current while the macro is disabled or running. The three rppd sections (W = 1 µm, L = 200, 45 and 130 µm, about 100 kΩ) give about 0.45 and 0.335 of the supply. A divider of a quarter of that resistance settled the plates faster, but their charging current flowed through the buffer's 6.2 kΩ nulling resistors and lifted zero_p 0.47 V above vdd at the en edge. While the divider is off, hold_p and hold_n rest at vss through the lower sections.
+
 In power-down a PMOS power switch (2 µm / 1 µm) in the drain of each copy is held off with its gate at vdd by enb_i, and an NMOS clamp pulls the sink gate to vss. Every path from vdd is then cut by an off device with its gate at a rail. The switches sit in the drain rather than the source, so the copies see the same source voltage as the core's unit.
 
 ## 3 Ports
@@ -37,6 +41,9 @@ The ports are listed below.
 | vbp, vbpc | input     | gate and cascode-gate voltages of the core's PMOS mirror  |
 | ibp       | output    | about 5 µA PTAT sourced into the buffer                   |
 | ibn       | output    | about 5 µA PTAT sunk out of the buffer                    |
+| run       | input     | high once the core runs, low while en is low              |
+| buf_en, buf_enb | output | buffer enable, en and run both high, and its inverse   |
+| hold_p, hold_n  | output | levels of the buffer's free Miller plates, vss while off |
 
 ## 4 Results
 
@@ -108,3 +115,7 @@ The buffer's sinks are three times wider than in the first cut, so ibp now carri
 ### 5.7 Enable drivers too fast at ff and −40 °C
 
 At the fast corner and −40 °C the enable drivers (L = 0.6 µm) switched the enable lines fast enough that ngspice stopped with a timestep too small at the en edge in most mismatch samples of the trim bench. The drivers now have L = 2 µm, which slows the edges on en_i and enb_i and the current that charges them (integration notes, section 2.15).
+
+### 5.8 Enable gating and plate divider run in the macro only
+
+The run-flag gating and the plate divider were run only in the whole macro (the charged_wakeup, wakeup, kick, loop, supply, disabled and margin benches), not in a block testbench. The divider draws about 33 µA at 3.3 V while it runs, between the en edge and the run flag, and nothing in power-down or once the buffer is enabled: the active current at tt is 153.35 µA and the power-down current at fast_hot 21.37 nA (supply bench, `signoff sim signoff/tsense.toml supply --corner tt,slow_cold,fast_hot`).

@@ -39,10 +39,16 @@ The subcircuit ports are listed below.
 | en, enb | input | enable, full rail, en high is active |
 | ibp | input | 5 µA sunk to vss through the NMOS reference diode |
 | ibn | input | 5 µA sourced from vdd through the PMOS reference diode |
+| hold_p, hold_n | input | levels of the free Miller plates while en is low, from the bias block |
+| bias_en, bias_enb | input | release of ibp and ibn, the macro's enable, ahead of en |
 
 ## 4 Power-Down
 
-While en is low, every bias line is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held at vss by a small NMOS. The PMOS-side capacitor then holds the supply, so the output PMOS stays off when the switches close on a bus at 0 V, as in the first cut. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
+In the macro, en and enb are the bias block's buf_en and buf_enb, which follow the macro's enable and the core's run flag together, so the buffer is enabled only once the core runs. The bias lines ibp and ibn are released earlier, at the macro's en edge, by bias_en and bias_enb.
+
+While en is low, every internal bias node is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held by a small NMOS at hold_p or hold_n. These sit at vss while the macro is disabled and rise to about 0.45 and 0.335 of the supply from the en edge until the buffer is enabled (bias notes, section 2). When the switches close onto a bus at Vbus, each gate steps by about Vbus minus its plate's level, so a bus anywhere in the line range leaves gate_p near vdd and gate_n near vss instead of kicking them by the whole bus voltage. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
+
+The bias lines come up between the en edge and the run flag, while vab_p, vpc, vab_n, vnc and the mirror node are still clamped. When all of them were released together, the 0.7 V rise of ibp on the large gates of the L = 8 µm sinks coupled into vab_p and vpc and lifted them 0.4 to 0.6 V above vdd at every wake-up, with the bus at 0 V as well as charged.
 
 A switch on the gate side would leave the free plate at the bus with its stored voltage, and a bus driven to vdd or 0 V by another driver would push it past the rails. On the bus side, no node of the buffer follows the bus.
 
@@ -82,7 +88,7 @@ The largest leakage flows at fast_hot, −5.2 nA with the bus at 0 V and +4.7 nA
 
 ## 6 Wake-Up
 
-The wake-up records below come from the margin bench, which enables the macro at 2 µs with the bus of 10 pF and 2 pF discharged. The supply peak is drawn about 11 ns after the en edge, while the enable lines and the switch gates charge, and the current stays above 0.5 mA for 1.3 ns (fast_hot, 3.6 V, from the wakeup bench's deck with the supply current saved). With the free plates held at vss, neither output device turns on before the bias exists when the bus starts at 0 V.
+The wake-up records below come from the margin bench, which enables the macro at 2 µs with the bus of 10 pF and 2 pF discharged. The supply peak is drawn about 11 ns after the en edge, while the enable lines and the switch gates charge, and the current stays above 0.5 mA for 1.3 ns (fast_hot, 3.6 V, from the wakeup bench's deck with the supply current saved). The table holds the figures of the schematic before the buffer was held off until the core runs (section 7.9).
 
 | Record, 3.0 / 3.6 V | tt | slow_cold | fast_hot |
 |---------------------|----|-----------|----------|
@@ -90,6 +96,15 @@ The wake-up records below come from the margin bench, which enables the macro at
 | Core mirror current, peak over final | 2.83 / 3.77 | 3.92 / 5.78 | 1.83 / 2.21 |
 | vtap peak | 2.42 / 2.92 V | 2.48 / 3.01 V | 2.31 / 2.71 V |
 | vout peak | 1.227 / 1.218 V | 0.938 / 0.945 V | 1.643 / 1.635 V |
+
+The same records after the change of section 7.9, with the buffer extracted (`signoff sim signoff/tsense.toml margin --corner tt,slow_cold,fast_hot --at vdd=3.0,3.6`), are listed below. The buffer is now enabled by the run flag while the tap still overshoots, and its bias lines are already up, so the output follows the tap further than before.
+
+| Record, 3.0 / 3.6 V | tt | slow_cold | fast_hot |
+|---------------------|----|-----------|----------|
+| Supply peak after en | 0.85 / 1.18 mA | 0.92 / 1.27 mA | 0.72 / 1.01 mA |
+| Core mirror current, peak over final | 2.76 / 3.70 | 3.80 / 5.56 | 1.81 / 2.21 |
+| vtap peak | 2.47 / 2.97 V | 2.48 / 3.06 V | 2.37 / 2.80 V |
+| vout peak | 1.642 / 1.777 V | 1.388 / 1.513 V | 1.907 / 2.016 V |
 
 The disabled bench records the largest supply current from 50 ns to 2 µs after the en edge, which leaves out the charging of the enable lines. It is 258 µA at tt, 205 µA at slow_cold and 286 µA at fast_hot with the bus at 0 V. With the bus left floating at 1.2 V before power-up (`--at vbus0=1.2`, fast_hot), the bus has fallen to 0.74 V by the end of the supply ramp and the peak is 295 µA. Neither case shows the milliampere current through both output devices that floating Miller plates gave (section 7.4).
 
@@ -128,3 +143,7 @@ At slow_cold the margin bench stopped with a time step too small in a Q1 unit at
 ### 7.8 Names read as constants
 
 The first disabled-bench functions used parameters named c and i, which the ngspice control language reads as the speed of light and the imaginary unit, and the leakage read 3·10⁸ nA. The parameters were renamed, and the known-answer cases of tests/test_disabled.py catch it.
+
+### 7.9 Enable onto a charged bus
+
+With the plates held at vss, closing the Miller switches onto a bus still at 1.2 V kicked gate_p 0.67 V above vdd at tt, and the buffer, enabled with the macro, pulled the bus down to 0.079 V while it followed a tap still near 0 V. The buffer is now enabled by the core's run flag, the plates are held at divider levels from the en edge, and the bias lines come up before the other nodes are released (section 4). The figures at both ends of the line range, and the cases that still fail the charged_wakeup row, are in the integration notes (section 2.23).

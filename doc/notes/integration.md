@@ -95,3 +95,24 @@ In the first 42 seeds of the trim bench at tt with mismatch, seed 28 stopped at 
 ### 2.22 Start-up branch fires again at −40 °C and 3.6 V
 
 In the 100-seed record of the trim bench at tt (`make record-mismatch`), seeds 63 and 71 failed their reading at −40 °C after the supply moved from 3.0 to 3.6 V: the output moved 754 and 539 mV in the 0.5 µs before the reading. The transient of each, rerun by hand with the bench's own functions and the start-up nodes saved, shows why. At 3.3 V and 3.0 V node s rests at 0.78 to 0.87 V, 20 to 100 mV above ns, held down by the detector xmsd. Once the supply reaches 3.6 V the two long PMOS of the pull-up carry more current than xmsd sinks at −40 °C with its gate at x (0.82 V above ns), so s rises to 1.5 to 2.3 V. Then xmsx and xmsc turn on, the core current surges (the voltage across R1 rises from 40 mV to 70 mV and the tap to 2.2 V), x rises, xmsd pulls s down again, and the cycle repeats about every 2.1 µs. Seed 28 (section 2.21) starts the same way. The trim bench now reports such a part as failing (1000 °C), not as a failed run. None of the 20 seeds of the sign-off rows at tt, slow_cold or fast_hot meets it. The start-up branch has not been changed: its detector must win against the pull-up with margin at −40 °C and 3.6 V, at every corner and sample, and the case must be kept as a row. It stands in signoff/pending.
+
+### 2.23 Wake-up onto a charged bus
+
+An enable onto a bus that still held its last output drove the output gates past the rails and pulled the bus toward ground. A copy of the charged_wakeup deck with every buffer node reported, run on the design before this change with the bus at 1.2 V (`--at vbus=1.2`, tt and fast_hot), gave gate_p 0.67 V above vdd at tt and the bus down to 0.079 V at tt and 0.018 V at fast_hot. Two causes acted together. The free Miller plates sat at vss, so closing the bus-side switches stepped each plate, and with it its gate, by the whole bus voltage. The buffer was enabled with the macro and followed a tap still near 0 V while the core started. The same deck at a bus of 0 V also showed vab_p and vpc 0.42 to 0.63 V above vdd at every wake-up, because the rise of ibp on the sinks' large gates coupled into those nodes as soon as they were released.
+
+The buffer is now enabled only once the core's run flag is high, the plates are held from the en edge at about 0.45 and 0.335 of the supply by a divider in the bias block, and the bias lines come up while the buffer's other nodes are still clamped (bias notes, section 2, and buffer notes, section 4). The run flag comes from a stand-in latch on the start-up node s until the restored detector of the start-up hold drives it. A first stand-in, a NOR of enb and s, let run rise for about 150 ns at the en edge, before s had crossed its trip point, and a latch with minimum-length gates stopped the kick bench at tt with a timestep too small in xq1_1, 0.2 µs after the en edge. The latch now has L = 2 and 4 µm gates.
+
+The charged_wakeup row holds the case at both ends of the line range. Its figures on this change are listed below (`signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot -j 2`, buffer extracted). The excursions are the worst over every net that the buffer's extraction keeps by name, and the row prints 1000 µs when one of them passes 0.3 V or the output leaves 0.8 to 1.75 V.
+
+| Corner, bus | Above vdd | Below vss | vout lowest | vout highest | Settled to 0.5 °C |
+|-------------|-----------|-----------|-------------|--------------|-------------------|
+| tt, 0.93 V | 0.248 V | 0.155 V | 0.929 V | 1.723 V | 1.817 µs |
+| tt, 1.59 V | 0.288 V | 0.155 V | 1.199 V | 1.719 V | 1.812 µs |
+| slow_cold, 0.93 V | 0.242 V | 0.138 V | 0.918 V | 1.393 V | 2.007 µs |
+| slow_cold, 1.59 V | 0.355 V | 0.138 V | 0.918 V | 1.614 V | 1000 µs |
+| fast_hot, 0.93 V | 0.286 V | 0.292 V | 0.929 V | 2.038 V | 1000 µs |
+| fast_hot, 1.59 V | 0.345 V | 0.181 V | 1.373 V | 2.064 V | 1000 µs |
+
+The bus is no longer pulled down, and the gates stay within 0.31 V of the rails. Three cases still fail the row, and it stands in signoff/pending. At slow_cold with the bus at 1.59 V, vab_p rises 0.355 V and gate_p 0.305 V above vdd after the enable, because the plate level of 0.45 of 3.0 V lies 0.24 V below the bus. At fast_hot, stack_p rises 0.345 V above vdd at 1.59 V, and the output follows the tap's overshoot (Design Review of the tsense Plan, section 3, FC9) to 2.04 and 2.06 V, since run rises while the core current is still at its peak and the buffer's bias lines are already settled. The same overshoot appears from a bus at 0 V. The wakeup row stays met at 1.814, 2.011 and 2.112 µs at tt, slow_cold and fast_hot (`signoff sim signoff/tsense.toml wakeup --corner tt,slow_cold,fast_hot -j 2`), against 1.654, 1.849 and 1.796 µs before, but its stretch goal of 2 µs is missed at slow_cold and fast_hot, and the output now overshoots its final value by 523, 470 and 400 mV (peaks of 1.723, 1.388 and 2.015 V), against 50, 33 and 54 mV before. A run flag that rises only once the core current has come back from its peak, or a core that does not overshoot, is needed for the output window.
+
+A fixed plate level also costs the wake-up from a discharged bus. With the bus at 0 V the plates step down by their levels when the switches close, and the same deck at `--at vbus=0` gives gate_n 0.53 V below vss at slow_cold and 0.39 V at fast_hot. No row holds that case.

@@ -75,6 +75,21 @@ The phase margin of the extracted buffer in the buffer_loop testbench is listed 
 
 The planted fault tests/faults/vdd_ties.patch wires the substrate ties to vdd. The sign-off run's faults check catches it by LVS, which reports 22 NMOS bodies on vdd instead of vss.
 
+### 4.1 Plate levels and bias release
+
+The buffer gained four ports for the wake-up onto a charged bus (buffer notes, section 4): hold_p and hold_n on the sources of the plate clamps xoffpp and xoffpn, and bias_en and bias_enb on the gates of the bias-line clamps xoffbp and xoffbn. No device was added or resized, so the placement table is unchanged, and the script gives the new nets their tracks and trunks from the netlist. The four ports are labelled on their Metal4 trunks. The figures of the changed cell are listed below, from `signoff run signoff/buffer.toml` and `make rules` on this change. The run ends SIGNOFF PASS, and its faults check catches tests/faults/vdd_ties.patch by LVS.
+
+| Check | Result |
+|-------|--------|
+| KLayout DRC | 0 violations |
+| LVS | match |
+| Extracted wiring capacitance | 2473 fF (2404 fF before) |
+| Cell size | 171.8 × 322.3 µm (55367 µm²) |
+| lu_b_worst_um | 11.27 µm |
+| wide_spacing_margin_um | 6.40 µm |
+
+The phase margin of the extracted buffer in the same run is 80.5° and 68.3° at tt, 88.2° and 75.6° at slow_cold and 72.3° and 60.4° at fast_hot, with a 10 pF and a 20 pF bus.
+
 ## 5 Limitations
 
 - Every finger is its own PCell, so no diffusion is shared. The cell is larger, and the drain junctions larger, than a drawing with shared diffusion.
