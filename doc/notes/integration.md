@@ -113,6 +113,6 @@ The charged_wakeup row holds the case at both ends of the line range. Its figure
 | fast_hot, 0.93 V | 0.286 V | 0.292 V | 0.929 V | 2.038 V | 1000 µs |
 | fast_hot, 1.59 V | 0.345 V | 0.181 V | 1.373 V | 2.064 V | 1000 µs |
 
-The bus is no longer pulled down, and the gates stay within 0.31 V of the rails. Three cases still fail the row, and it stands in signoff/pending. At slow_cold with the bus at 1.59 V, vab_p rises 0.355 V and gate_p 0.305 V above vdd after the enable, because the plate level of 0.45 of 3.0 V lies 0.24 V below the bus. At fast_hot, stack_p rises 0.345 V above vdd at 1.59 V, and the output follows the tap's overshoot (Design Review of the tsense Plan, section 3, FC9) to 2.04 and 2.06 V, since run rises while the core current is still at its peak and the buffer's bias lines are already settled. The same overshoot appears from a bus at 0 V. The wakeup row stays met at 1.814, 2.011 and 2.112 µs at tt, slow_cold and fast_hot (`signoff sim signoff/tsense.toml wakeup --corner tt,slow_cold,fast_hot -j 2`), against 1.654, 1.849 and 1.796 µs before, but its stretch goal of 2 µs is missed at slow_cold and fast_hot, and the output now overshoots its final value by 523, 470 and 400 mV (peaks of 1.723, 1.388 and 2.015 V), against 50, 33 and 54 mV before. A run flag that rises only once the core current has come back from its peak, or a core that does not overshoot, is needed for the output window.
+The bus is no longer pulled down, and the gates stay within 0.31 V of the rails. Three cases still fail the row, and it stands in signoff/pending. At slow_cold with the bus at 1.59 V, vab_p rises 0.355 V and gate_p 0.305 V above vdd after the enable, because the plate level of 0.45 of 3.0 V lies 0.24 V below the bus. At fast_hot, stack_p rises 0.345 V above vdd at 1.59 V, and the output follows the tap's overshoot (Design Review of the tsense Plan, section 3, FC9) to 2.04 and 2.06 V, since run rises while the core current is still at its peak and the buffer's bias lines are already settled. The same overshoot appears from a bus at 0 V. The wakeup row stays met at 1.814, 2.011 and 2.112 µs at tt, slow_cold and fast_hot (`signoff sim signoff/tsense.toml wakeup --corner tt,slow_cold,fast_hot -j 2`), against 1.654, 1.849 and 1.796 µs before, but its stretch goal of 2 µs is missed at slow_cold and fast_hot, and the output now overshoots its final value by 523, 470 and 400 mV (peaks of 1.723, 1.388 and 2.015 V), against 50, 33 and 54 mV before. A run flag that rises only once the core current has come back from its peak, or a core that does not overshoot, is needed for the output window. A design run tried this with the stand-in's output passed through 100 kΩ and 10 pF to a behavioural comparator at 1.5 V, about 0.55 µs of delay (a copy of the charged_wakeup deck and of the blocks, not kept). The output then stayed within 0.914 to 1.719 V in all six cases and settled in 1.82 to 2.26 µs, and five cases met the row. At fast_hot with the bus at 0.93 V, stack_n still fell 0.398 V below vss.
 
 A fixed plate level also costs the wake-up from a discharged bus. With the bus at 0 V the plates step down by their levels when the switches close, and the same deck at `--at vbus=0` gives gate_n 0.53 V below vss at slow_cold and 0.39 V at fast_hot. No row holds that case.
