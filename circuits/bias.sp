@@ -15,11 +15,27 @@ xthirdp  second enable vdd vdd sg13_hv_pmos w=2.5u l=0.5u as=0.85p  ad=0.85p  ps
 xdrivebn en_i   second vss vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ long channel for leakage, slows the 1 pF edge at ff and -40 C
 xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ long channel for leakage, slows the 1 pF edge at ff and -40 C
 
-* buffer enable, en and run
-xholdn1  hold   enable middle vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and run, stacked pair at twice the taper width
-xholdn2  middle run    vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and run
-xholdp1  hold   enable vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and run, light load on run
-xholdp2  hold   run    vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and run, light load on run
+* run delay
+* run rises at the start-up branch's first release, while the core current
+* and the tap still overshoot (the tap reaches about 2.6 V at tt), and a
+* buffer enabled then, with its input above its common-mode range, pulls a
+* charged bus down. The buffer therefore waits until a copy of the core
+* current has charged xdelayc, about 1 us from run.
+xrunbn   runb   run    vss    vss sg13_hv_nmos w=0.5u l=2u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ light load on run
+xrunbp   runb   run    vdd    vdd sg13_hv_pmos w=1u   l=2u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ light load on run
+xdelayp  late   vbp    vdd    vdd sg13_hv_pmos w=1u   l=8u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ core unit scaled 1/28, 0.42 uA at 27 C
+xdelayr  late   runb   vss    vss sg13_hv_nmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ holds late at vss until run, discharges it at en low
+xdelayc  late   vss    cap_cmim   w=20u  l=20u                                                      $ 0.6 pF, about 1.2 us to vdd/2 at 0.55 uA in the heat
+xlaten   lateb  late   vss    vss sg13_hv_nmos w=0.5u l=4u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ long channel, little shoot-through on the slow ramp
+xlatep   lateb  late   vdd    vdd sg13_hv_pmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ long channel, little shoot-through on the slow ramp
+xreadyn  ready  lateb  vss    vss sg13_hv_nmos w=0.5u l=1u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ restores the edge
+xreadyp  ready  lateb  vdd    vdd sg13_hv_pmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ restores the edge
+
+* buffer enable, en and the delayed run
+xholdn1  hold   enable middle vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and ready, stacked pair at twice the taper width
+xholdn2  middle ready  vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and ready
+xholdp1  hold   enable vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and ready
+xholdp2  hold   ready  vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and ready
 xbufn    buf_en hold   vss    vss sg13_hv_nmos w=3u   l=2u   as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u    $ as xdriven, the buffer's switch gates
 xbufp    buf_en hold   vdd    vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps=14.68u pd=14.68u   $ as xdrivep, the buffer's switch gates
 xreleasen release hold vss    vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ taper
@@ -38,9 +54,9 @@ xleveln2 lower  buf_enb vss   vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p 
 xlevelp1 levelb enable vdd    vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and buf_enb
 xlevelp2 levelb buf_enb vdd   vdd sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u  pd=3.08u    $ NAND of en and buf_enb
 xdivider top    levelb vdd    vdd sg13_hv_pmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u pd=20.68u   $ about 1 kOhm on, 1 % of the divider; L = 1 um for leakage
-xrupper  top    hold_p vss        rppd         w=1u   l=200u                                               $ divider top, hold_p at 0.45 vdd
-xrmiddle hold_p hold_n vss        rppd         w=1u   l=45u                                                $ divider middle, hold_n at 0.335 vdd
-xrlower  hold_n vss    vss        rppd         w=1u   l=130u                                               $ divider bottom, holds the levels at vss while off
+xrupper  top    hold_p vss        rppd         w=0.5u l=188u                                               $ divider top, hold_p at 0.5 vdd, 1.5 to 1.8 V
+xrmiddle hold_p hold_n vss        rppd         w=0.5u l=75u                                                $ divider middle, hold_n at 0.3 vdd, 0.9 to 1.08 V
+xrlower  hold_n vss    vss        rppd         w=0.5u l=112u                                               $ divider bottom, holds the levels at vss while off
 
 * ibp source
 xunitp   sourcep   vbp   vdd       vdd sg13_hv_pmos w=12u l=8u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ core unit scaled 12/28, 5.0 uA at 27 C
