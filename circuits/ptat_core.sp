@@ -171,13 +171,11 @@ xmsnp2 s     running snor vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=
 xmsnn1 s     running vss  vss   sg13_hv_nmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ releases the branch in about 3 ns
 xmsnn2 s     enb   vss   vss   sg13_hv_nmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds s low in power-down
 
-* run = NOR(not running, enb). Taken from running rather than from s, so
-* that run cannot pulse high in the few ns after the en edge before s rises.
-xmrip  runb  running vdd  vdd   sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ light load on running, whose edge xcr sets
-xmrin  runb  running vss  vss   sg13_hv_nmos w=0.5u l=2u   as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ light load on running
-xmrnp1 rnor  runb  vdd   vdd   sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one gate and 30 fF of wire
+* run = NOR(s, enb). It can pulse high for a few ns at the en edge before s
+* rises, which the bias block's run delay ignores.
+xmrnp1 rnor  s     vdd   vdd   sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one gate and 30 fF of wire
 xmrnp2 run   enb   rnor  vdd   sg13_hv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one gate and 30 fF of wire
-xmrnn1 run   runb  vss   vss   sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ one gate and 30 fF of wire
+xmrnn1 run   s     vss   vss   sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ one gate and 30 fF of wire
 xmrnn2 run   enb   vss   vss   sg13_hv_nmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds run low in power-down
 
 * ---------------------------------------------------------------------------
