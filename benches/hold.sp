@@ -26,7 +26,7 @@ btemp  tdie   0     v = temper
 * ---------------------------------------------------------------------------
 * Blocks, wired as in tsense_open
 * ---------------------------------------------------------------------------
-xbias  vdd 0 en en_i enb_i vbp vbpc ibp ibn       bias
+xbias  vdd 0 en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n bias
 xcore  vdd 0 en_i enb_i vbp vbpc iout run          ptat_core
 cw_en  en_i   0     40f
 cw_enb enb_i  0     40f
@@ -35,6 +35,12 @@ cw_run run    0     30f
 * the buffer's enable gates, which slow the enable edges as in the macro
 cl_en  en_i   0     1p
 cl_enb enb_i  0     1p
+cl_ben buf_en 0     1p
+cl_bnb buf_enb 0    1p
+
+* the Miller capacitors behind the plate clamps
+cl_hp  hold_p 0     5p
+cl_hn  hold_n 0     5p
 
 * the string as one rppd of its 477 units, about 109 kOhm
 xload  iout   0     0     rppd  w=2u l=840u
