@@ -108,6 +108,7 @@ xoffcp vpc     en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p
 xoffcn vnc     enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffap vab_p   en      vdd     vdd     sg13_hv_pmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
 xoffan vab_n   enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long channel for leakage
+xoffsn stack_n enb     vss     vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds stack_n while enb falls, long channel for leakage
 xoffpp plate_p enb     hold_p  vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at hold_p, long channel for leakage
 xoffpn plate_n enb     hold_n  vss     sg13_hv_nmos w=2u    l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ holds the free plate at hold_n, long channel for leakage
 

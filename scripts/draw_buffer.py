@@ -84,7 +84,7 @@ ROWS = [
                               ("plain", ["xswpn", "xswnn"])]),
     ("bias_n",    "nmos",    [("plain", ["xnref", "xnpc", "xsabp", "xnc", "xnrs"])]),
     ("stack_n",   "nmos",    [("plain", ["xd1n", "xd2n", "xabn", "xrabn"]),
-                              ("plain", ["xoffgn", "xoffbn", "xoffcn", "xoffan", "xoffpp", "xoffpn"])]),
+                              ("plain", ["xoffgn", "xoffbn", "xoffcn", "xoffan", "xoffsn", "xoffpp", "xoffpn"])]),
     ("passives",  "passive", [("plain", ["xccp", "xrzp", "xrzn", "xccn"])]),
     ("floating",  "pmos",    [("plain", ["xd2p"]), ("plain", ["xabp"]), ("plain", ["xrabp"]),
                               ("plain", ["xswpp", "xswnp"])]),
@@ -98,6 +98,14 @@ ROWS = [
 ]
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "en", "enb", "ibp", "ibn", "hold_p", "hold_n", "bias_en", "bias_enb"]
+
+# Nets that are high-impedance when the buffer is enabled are moved, in this
+# order, to the outer edge of every channel that holds them, each with the
+# first of its listed nets that the channel holds as its inner neighbour.
+# Beside the enb and plate_p tracks, stack_n took 23 fF of coupling to two nets
+# that swing at the enable and fell 0.36 V below vss. Beside enb, vab_n fell 0.22 V.
+EDGE_TRACKS = {"vab_n":   ["bias_enb"],
+               "stack_n": ["vss", "vab_n"]}
 
 
 # ---------------------------------------------------------------------------
@@ -458,6 +466,22 @@ def build_rows(devices):
     return rows
 
 
+def channel_order(nets):
+    """Track order of one channel, from the row outward."""
+    order = sorted(nets)
+    for net, neighbours in EDGE_TRACKS.items():
+        if net not in order:
+            continue
+        order.remove(net)
+        for neighbour in neighbours:
+            if neighbour in order:
+                order.remove(neighbour)
+                order.append(neighbour)
+                break
+        order.append(net)
+    return order
+
+
 def terminals(unit):
     if unit.kind in ("nmos", "pmos"):
         return mos_terminals(unit)
@@ -506,8 +530,8 @@ def draw(netlist, cell_name, out):
     floor = 0.0
     for row in rows:
         ends = [t for _, units in row.groups for unit in units for t in terminals(unit)]
-        below = sorted({t.net for t in ends if t.side == "bottom"})
-        above = sorted({t.net for t in ends if t.side == "top"})
+        below = channel_order({t.net for t in ends if t.side == "bottom"})
+        above = channel_order({t.net for t in ends if t.side == "top"})
         low = min(t.y for t in ends if t.side == "bottom")
         high = max(t.y for t in ends if t.side == "top")
         row.y = snap(floor - low + CLEAR + len(below) * PITCH)
