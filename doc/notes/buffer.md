@@ -46,7 +46,7 @@ The subcircuit ports are listed below.
 
 In the macro, en and enb are the bias block's buf_en and buf_enb, which follow the macro's enable and the core's run flag together, so the buffer is enabled only once the core runs. The bias lines ibp and ibn are released earlier, at the macro's en edge, by bias_en and bias_enb.
 
-While en is low, every internal bias node is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held by a small NMOS at hold_p or hold_n. These sit at vss while the macro is disabled and rise to about 0.45 and 0.335 of the supply from the en edge until the buffer is enabled (bias notes, section 2). When the switches close onto a bus at Vbus, each gate steps by about Vbus minus its plate's level, so a bus anywhere in the line range leaves gate_p near vdd and gate_n near vss instead of kicking them by the whole bus voltage. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
+While en is low, every internal bias node is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. Node stack_n, which has no DC path while xd1n is off and vab_n is clamped, is held at vss by xoffsn (W = 2 µm, L = 1 µm, gate on enb) until enb has fallen to the clamp's threshold. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held by a small NMOS at hold_p or hold_n. These sit at vss while the macro is disabled and rise to about 0.45 and 0.335 of the supply from the en edge until the buffer is enabled (bias notes, section 2). When the switches close onto a bus at Vbus, each gate steps by about Vbus minus its plate's level, so a bus anywhere in the line range leaves gate_p near vdd and gate_n near vss instead of kicking them by the whole bus voltage. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
 
 The bias lines come up between the en edge and the run flag, while vab_p, vpc, vab_n, vnc and the mirror node are still clamped. When all of them were released together, the 0.7 V rise of ibp on the large gates of the L = 8 µm sinks coupled into vab_p and vpc and lifted them 0.4 to 0.6 V above vdd at every wake-up, with the bus at 0 V as well as charged.
 
@@ -85,6 +85,21 @@ The figures of the disabled output are listed below (disabled bench). The bus dr
 | Floating bus after the 1 µs supply ramp | 15.7 mV | 15.9 mV | 18.2 mV | record |
 
 The largest leakage flows at fast_hot, −5.2 nA with the bus at 0 V and +4.7 nA at vdd. The first cut loaded the bus with 10 to 11 pF, coupled the supply ramp onto it (up to 0.99 V) and kicked it by −40 to −56 mV at disable.
+
+### 5.1 Enable onto a charged bus
+
+The charged_wakeup figures with the stack_n clamp and the new channel order are listed below (`signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot -j 2 --out build/clamp/cw`, buffer extracted). The excursions are the worst over every net that the bench checks, and the row allows 0.3 V.
+
+| Corner, bus | Above vdd | Below vss | vout lowest | vout highest | Settled to 0.5 °C |
+|-------------|-----------|-----------|-------------|--------------|-------------------|
+| tt, 0.93 V | 0.196 V | 0.190 V | 0.929 V | 1.382 V | 2.234 µs |
+| tt, 1.59 V | 0.196 V | 0.190 V | 1.138 V | 1.611 V | 2.224 µs |
+| slow_cold, 0.93 V | 0.193 V | 0.177 V | 0.917 V | 1.128 V | 3.149 µs |
+| slow_cold, 1.59 V | 0.192 V | 0.177 V | 0.882 V | 1.606 V | 3.343 µs |
+| fast_hot, 0.93 V | 0.197 V | 0.209 V | 0.929 V | 1.696 V | 1.493 µs |
+| fast_hot, 1.59 V | 0.197 V | 0.209 V | 1.523 V | 1.621 V | 1.480 µs |
+
+The same command on the commit before the clamp gave stack_n 0.407 V and 0.313 V below vss at fast_hot, failing the row, and 0.238 V at tt with the bus at 0.93 V. Every other figure moved by less than 3 mV, and every settling time that met the row by less than 0.01 µs. Every worst figure below vss now belongs to en_i, the macro's internal enable, at the en edge 1.2 to 2.7 µs before the buffer is enabled. The copy of the deck that reports every net on its own gave stack_n 0.055 to 0.089 V below vss, vab_n at most 0.053 V and zero_n at most 0.122 V (fast_hot, 0.93 V). The wakeup row gave 2.167, 3.213 and 1.507 µs at tt, slow_cold and fast_hot against 2.172, 3.201 and 1.511 µs before (`signoff sim signoff/tsense.toml wakeup --corner tt,slow_cold,fast_hot -j 2`), and the disabled bench at fast_hot gave 4.50 nA of leakage and 0.387 and 0.399 pF of capacitance and charge per volt, all within 1 pA and 1 fF of the figures before (`signoff sim signoff/tsense.toml disabled --corner fast_hot`).
 
 ## 6 Wake-Up
 
@@ -147,3 +162,7 @@ The first disabled-bench functions used parameters named c and i, which the ngsp
 ### 7.9 Enable onto a charged bus
 
 With the plates held at vss, closing the Miller switches onto a bus still at 1.2 V kicked gate_p 0.67 V above vdd at tt, and the buffer, enabled with the macro, pulled the bus down to 0.079 V while it followed a tap still near 0 V. The buffer is now enabled by the core's run flag, the plates are held at divider levels from the en edge, and the bias lines come up before the other nodes are released (section 4). The figures at both ends of the line range, and the cases that still fail the charged_wakeup row, are in the integration notes (section 2.23).
+
+### 7.10 stack_n pushed below vss at the enable
+
+With the buffer extracted, stack_n fell 0.41 V below vss at fast_hot with the bus at 0.93 V and 0.31 V at 1.59 V, which failed the charged_wakeup row (`signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot -j 2`). The node carried 11.4 fF to enb and 11.6 fF to plate_p in its routing channels, and had no DC path when enb fell and plate_p stepped from its hold level to the bus. The clamp xoffsn alone was not enough, because enb falls in about 2 ns and its last 0.8 V and the step of plate_p both arrive after the clamp has turned off. Without the clamp, stack_n waited at 0.37 V above vss at tt and 0.19 V at fast_hot before the edge, from earlier coupling. With the clamp alone it started from vss, and the same command gave 0.36 V below vss at tt, 0.34 V at slow_cold and 0.31 V at fast_hot, all with the bus at 0.93 V. The tracks of stack_n and vab_n are now drawn at the outer edge of their channels with quiet neighbours (layout notes, section 4.2), which cuts both couplings below 1 fF. With the clamp and the new tracks, every buffer net stays within 0.13 V of vss at the enable (section 5.1). The waiting levels and per-net figures come from a copy of the charged_wakeup deck that reports every checked net on its own, run on the extraction of each layout and not kept.

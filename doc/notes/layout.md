@@ -4,7 +4,7 @@
 
 The output buffer is drawn by scripts/draw_buffer.py (`make layout`) as build/gds/buffer.gds. The script reads every device size (w, l, ng) from circuits/buffer.sp by instance name, so a size change there reaches the layout on the next run. Each MOS finger is one nmosHV or pmosHV PCell of the kit with ng = 1, made one at a time in $PYTHON_EXE and kept in build/gds/cells. netgen merges the fingers of an instance as parallel devices. The rppd resistors and cmim capacitors are PCells as well, and the substrate and NWell ties are drawn by the script.
 
-The devices stand in rows, and each row has a routing channel below it for the gates and one above it for sources and drains. A terminal is brought up on Metal1, through Via1 to a vertical Metal2 stub, and down to one horizontal Metal3 track of its net in the channel. The capacitor plates reach their channels by Metal4 stubs (the top plate through a TopMetal1 tab and TopVia1). Every track runs right to a vertical Metal4 trunk of its net, and the trunks of all nets stand side by side at the right edge of the cell. Every port is labelled on its trunk in Metal4, in the top cell.
+The devices stand in rows, and each row has a routing channel below it for the gates and one above it for sources and drains. A terminal is brought up on Metal1, through Via1 to a vertical Metal2 stub, and down to one horizontal Metal3 track of its net in the channel. The capacitor plates reach their channels by Metal4 stubs (the top plate through a TopMetal1 tab and TopVia1). The tracks of a channel are placed in alphabetical order of their nets from the row outward, except the nets of the EDGE_TRACKS table, which are moved to the outer edge (section 4.2). Every track runs right to a vertical Metal4 trunk of its net, and the trunks of all nets stand side by side at the right edge of the cell. Every port is labelled on its trunk in Metal4, in the top cell.
 
 The placement styles are listed below.
 
@@ -90,6 +90,21 @@ The buffer gained four ports for the wake-up onto a charged bus (buffer notes, s
 
 The phase margin of the extracted buffer in the same run is 80.5° and 68.3° at tt, 88.2° and 75.6° at slow_cold and 72.3° and 60.4° at fast_hot, with a 10 pF and a 20 pF bus.
 
+### 4.2 stack_n clamp and edge tracks
+
+The power-down clamp xoffsn (stack_n to vss, gate on enb) was added to the second group of the stack_n row, between xoffan and xoffpp, and is drawn like the other clamps. In the same change, stack_n and vab_n are drawn as the outermost tracks of every channel that holds them. In the gate channel of the stack_n row the order from the row outward is enb, bias_enb, vab_n, stack_n, and in its source and drain channel it ends with vab_n, vss, stack_n. Of the extracted couplings, stack_n to enb fell from 11.4 fF to below 1 fF and stack_n to plate_p from 11.6 fF to 0.67 fF, while stack_n to vss rose from 5.5 fF to 22.4 fF. The effect on the charged_wakeup row is given in the buffer notes (sections 5.1 and 7.10). The figures of the changed cell are listed below, from `signoff run signoff/buffer.toml` and `make rules` on this change. The run ends SIGNOFF PASS, and its faults check catches tests/faults/vdd_ties.patch by LVS (23 NMOS bodies on vdd).
+
+| Check | Result |
+|-------|--------|
+| KLayout DRC | 0 violations |
+| LVS | match, 51 devices and 13 ports |
+| Extracted wiring capacitance | 2477 fF (2473 fF before) |
+| Cell size | 171.8 × 322.3 µm (55367 µm²) |
+| lu_b_worst_um | 11.27 µm |
+| wide_spacing_margin_um | 6.40 µm |
+
+The phase margin of the extracted buffer in the same run is 80.4° and 68.2° at tt, 88.1° and 75.5° at slow_cold and 72.2° and 60.4° at fast_hot, with a 10 pF and a 20 pF bus.
+
 ## 5 Limitations
 
 - Every finger is its own PCell, so no diffusion is shared. The cell is larger, and the drain junctions larger, than a drawing with shared diffusion.
@@ -110,3 +125,7 @@ The Via4 of the top-plate tab was placed relative to the row instead of the cell
 ### 6.3 NWell ties only at the ends of a group
 
 With one NWell tie at each end of a group, P+ Activ in the middle of long PMOS rows lay more than 20 µm from a tie, and DRC reported 20 LU.a violations. NWell ties are now spaced like the substrate ties, every 24 µm of devices.
+
+### 6.4 stack_n beside swinging tracks
+
+In alphabetical order, the stack_n track of the stack_n row's gate channel lay beside enb, and its track in the source and drain channel beside plate_p, each over the whole run to the trunk. Both nets swing when the buffer is enabled, and stack_n has no DC path at that moment, so it was pushed 0.31 to 0.41 V below vss at fast_hot. A clamp on enb alone did not cure it (buffer notes, section 7.10). With stack_n moved to the outer edge, the gate channel put vab_n beside enb, and vab_n fell 0.22 V below vss at tt, so vab_n was moved out as well, with bias_enb, which is static at the enable, as its inner neighbour.
