@@ -99,11 +99,10 @@ ROWS = [
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "en", "enb", "ibp", "ibn", "hold_p", "hold_n", "bias_en", "bias_enb"]
 
-# Nets that are high-impedance when the buffer is enabled are moved, in this
-# order, to the outer edge of every channel that holds them, each with the
-# first of its listed nets that the channel holds as its inner neighbour.
-# Beside the enb and plate_p tracks, stack_n took 23 fF of coupling to two nets
-# that swing at the enable and fell 0.36 V below vss. Beside enb, vab_n fell 0.22 V.
+# Nets of high impedance at the enable are moved, in this order, to the outer edge
+# of every channel that holds them, each with the first of its listed nets that
+# the channel holds as its inner neighbour. Beside the enb and plate_p tracks,
+# which swing at the enable, stack_n fell up to 0.41 V below vss.
 EDGE_TRACKS = {"vab_n":   ["bias_enb"],
                "stack_n": ["vss", "vab_n"]}
 
