@@ -34,7 +34,7 @@ btemp  tdie  0    v = temper
 .control
 * Newton iteration from zero does not find the enabled operating point, since
 * the core has a zero-current state. Take it from a pseudo-transient start-up.
-optran 0 0 0 40n 15u 0
+optran 0 0 0 40n 15u 1u
 op
 let tdie        = v(tdie)
 let across      = v(xdut.xcore.ra) - v(xdut.xcore.q8)
