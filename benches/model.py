@@ -35,6 +35,9 @@ _SPEC.loader.exec_module(trim_bench)
 
 TON_US       = 2.0
 READ_US      = 9.0
+# The buffer is enabled about 1 to 2 us after the core runs, in an otherwise
+# settled stretch, and a 100 ns step limit stalled the simulator there.
+STEP_NS      = 20
 SMALL_STEP_V = 10e-3
 LARGE_STEP_V = -0.3
 SMALL_US     = 10.0
@@ -154,7 +157,7 @@ def block_point(session, temp_c):
     session.command(f"alter vin dc = {trim.line_volts(temp_c):.6f}")
     session.command(f"alter @vin[pwl] = [ 0 {trim.line_volts(temp_c):.6f} 1 {trim.line_volts(temp_c):.6f} ]")
     session.command(f"option temp={temp_c:g}")
-    session.command(f"tran 10n {READ_US}u 0 100n")
+    session.command(f"tran 10n {READ_US}u 0 {STEP_NS}n")
     times = session.vector("time")
     end = READ_US * 1e-6
     where = f"block run at {temp_c:g} degC"
@@ -253,7 +256,7 @@ def macro_sweep(session, vdd, temps_c):
     Each transient ramps the supply up on the harness's ramp, as the trim
     bench's start-up does."""
     session.command(f"option temp={model.TRIM_TEMP_C:g}")
-    session.command(f"tran 10n {READ_US}u 0 100n")
+    session.command(f"tran 10n {READ_US}u 0 {STEP_NS}n")
     first, reason = macro_reading(session, model.TRIM_TEMP_C)
     if reason is not None:
         return None, [], reason
@@ -265,7 +268,7 @@ def macro_sweep(session, vdd, temps_c):
     readings = []
     for temp_c in temps_c:
         session.command(f"option temp={temp_c:g}")
-        session.command(f"tran 10n {READ_US}u 0 100n")
+        session.command(f"tran 10n {READ_US}u 0 {STEP_NS}n")
         reading, reason = macro_reading(session, temp_c)
         if reason is not None:
             return chosen, readings, reason
