@@ -102,19 +102,30 @@ The fix replaced the detector (core notes, section 3.1). A copy of the core curr
 
 An enable onto a bus that still held its last output drove the output gates past the rails and pulled the bus toward ground. A copy of the charged_wakeup deck with every buffer node reported, run on the design before this change with the bus at 1.2 V (`--at vbus=1.2`, tt and fast_hot), gave gate_p 0.67 V above vdd at tt and the bus down to 0.079 V at tt and 0.018 V at fast_hot. Two causes acted together. The free Miller plates sat at vss, so closing the bus-side switches stepped each plate, and with it its gate, by the whole bus voltage. The buffer was enabled with the macro and followed a tap still near 0 V while the core started. The same deck at a bus of 0 V also showed vab_p and vpc 0.42 to 0.63 V above vdd at every wake-up, because the rise of ibp on the sinks' large gates coupled into those nodes as soon as they were released.
 
-The buffer is now enabled only once the core's run flag is high, the plates are held from the en edge at about 0.45 and 0.335 of the supply by a divider in the bias block, and the bias lines come up while the buffer's other nodes are still clamped (bias notes, section 2, and buffer notes, section 4). The run flag comes from a stand-in latch on the start-up node s until the restored detector of the start-up hold drives it. A first stand-in, a NOR of enb and s, let run rise for about 150 ns at the en edge, before s had crossed its trip point, and a latch with minimum-length gates stopped the kick bench at tt with a timestep too small in xq1_1, 0.2 µs after the en edge. The latch now has L = 2 and 4 µm gates.
+The fix took four steps, each run with `signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot` on the extracted buffer.
 
-The charged_wakeup row holds the case at both ends of the line range. Its figures on this change are listed below (`signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot -j 2`, buffer extracted). The excursions are the worst over every net that the buffer's extraction keeps by name, and the row prints 1000 µs when one of them passes 0.3 V or the output leaves 0.8 to 1.75 V.
+1. The buffer is enabled only once the core's run flag is high, the plates are held from the en edge at fixed fractions of the supply by a divider in the bias block, and the bias lines come up while the buffer's other nodes are still clamped (bias notes, section 2, and buffer notes, section 4). With a stand-in run flag the row failed in three of six cases, and with the restored detector in all six: run rises about 0.1 µs after the en edge, at the start-up branch's first release, while the tap overshoots to about 2.6 V at tt. The buffer, with its input above its common-mode range, then pulled the bus to 0.22 to 0.42 V, and gate_p rose 0.6 to 1.3 V above vdd because the plates had not yet reached their levels.
+2. A delay in the bias block now holds the buffer off until a copy of the core current (1/28 of a mirror unit) has charged 0.6 pF to an inverter's threshold, about 1.7 µs after run at tt. The divider moved to 0.5 and 0.3 of the supply at twice the resistance. Tt and slow_cold then met the row, and fast_hot failed with stack_n 0.31 to 0.41 V below vss at the buffer enable.
+3. stack_n had no DC path at the enable and coupled 11.4 fF to enb and 11.6 fF to plate_p in the extraction, because the tracks of each routing channel were in alphabetical order. A clamp xoffsn alone made the node start from vss, but the last part of the enb edge still took it 0.32 to 0.36 V below vss at every corner.
+4. The layout script now puts stack_n and vab_n at the edge of their channels beside vss (layout notes, section 4.2). stack_n then couples 0.11 fF to enb and 0.67 fF to plate_p, and the row is met in all six cases.
+
+The figures of the final step are listed below (run `signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot -j 2`, buffer extracted). The excursions are the worst over every net that the buffer's extraction keeps by name and the bias lines, and en_i, the macro's driven enable line, gives the below-vss figure at the macro's en edge.
 
 | Corner, bus | Above vdd | Below vss | vout lowest | vout highest | Settled to 0.5 °C |
 |-------------|-----------|-----------|-------------|--------------|-------------------|
-| tt, 0.93 V | 0.248 V | 0.155 V | 0.929 V | 1.723 V | 1.817 µs |
-| tt, 1.59 V | 0.288 V | 0.155 V | 1.199 V | 1.719 V | 1.812 µs |
-| slow_cold, 0.93 V | 0.242 V | 0.138 V | 0.918 V | 1.393 V | 2.007 µs |
-| slow_cold, 1.59 V | 0.355 V | 0.138 V | 0.918 V | 1.614 V | 1000 µs |
-| fast_hot, 0.93 V | 0.286 V | 0.292 V | 0.929 V | 2.038 V | 1000 µs |
-| fast_hot, 1.59 V | 0.345 V | 0.181 V | 1.373 V | 2.064 V | 1000 µs |
+| tt, 0.93 V | 0.196 V | 0.190 V | 0.929 V | 1.382 V | 2.234 µs |
+| tt, 1.59 V | 0.197 V | 0.191 V | 1.138 V | 1.611 V | 2.224 µs |
+| slow_cold, 0.93 V | 0.193 V | 0.177 V | 0.917 V | 1.128 V | 3.149 µs |
+| slow_cold, 1.59 V | 0.192 V | 0.177 V | 0.882 V | 1.606 V | 3.343 µs |
+| fast_hot, 0.93 V | 0.197 V | 0.209 V | 0.929 V | 1.696 V | 1.493 µs |
+| fast_hot, 1.59 V | 0.197 V | 0.209 V | 1.523 V | 1.621 V | 1.480 µs |
 
-The bus is no longer pulled down, and the gates stay within 0.31 V of the rails. Three cases still fail the row, and it stands in signoff/pending. At slow_cold with the bus at 1.59 V, vab_p rises 0.355 V and gate_p 0.305 V above vdd after the enable, because the plate level of 0.45 of 3.0 V lies 0.24 V below the bus. At fast_hot, stack_p rises 0.345 V above vdd at 1.59 V, and the output follows the tap's overshoot (Design Review of the tsense Plan, section 3, FC9) to 2.04 and 2.06 V, since run rises while the core current is still at its peak and the buffer's bias lines are already settled. The same overshoot appears from a bus at 0 V. The wakeup row stays met at 1.814, 2.011 and 2.112 µs at tt, slow_cold and fast_hot (`signoff sim signoff/tsense.toml wakeup --corner tt,slow_cold,fast_hot -j 2`), against 1.654, 1.849 and 1.796 µs before, but its stretch goal of 2 µs is missed at slow_cold and fast_hot, and the output now overshoots its final value by 523, 470 and 400 mV (peaks of 1.723, 1.388 and 2.015 V), against 50, 33 and 54 mV before. A run flag that rises only once the core current has come back from its peak, or a core that does not overshoot, is needed for the output window. A design run tried this with the stand-in's output passed through 100 kΩ and 10 pF to a behavioural comparator at 1.5 V, about 0.55 µs of delay (a copy of the charged_wakeup deck and of the blocks, not kept). The output then stayed within 0.914 to 1.719 V in all six cases and settled in 1.82 to 2.26 µs, and five cases met the row. At fast_hot with the bus at 0.93 V, stack_n still fell 0.398 V below vss.
+The delay costs wake-up time. The wakeup row stays met at 2.17, 3.21 and 1.51 µs at tt, slow_cold and fast_hot (5 µs limit), against 1.65, 1.85 and 1.80 µs before, and its stretch goal of 2 µs is now missed at tt and slow_cold (signoff/pending). From a bus at 0 V the plates step down by their levels when the switches close, so gate_p turns the output PMOS hard on and the output overshoots its final value by 160 to 263 mV before it settles, and gate_n goes up to about 0.5 V below vss for a moment at slow_cold. No row holds that case, and the datasheet shows the waveform.
 
-A fixed plate level also costs the wake-up from a discharged bus. With the bus at 0 V the plates step down by their levels when the switches close, and the same deck at `--at vbus=0` gives gate_n 0.53 V below vss at slow_cold and 0.39 V at fast_hot. No row holds that case.
+### 2.24 Loop bench's pseudo-transient with the restored detector
+
+With the restored detector the loop bench's pseudo-transient (optran from all nodes at 0 V) stopped with a timestep too small in xq1_1 at every corner and every step tried from 10 to 80 ns, and with a 1 µs source ramp it passed at tt and fast_hot and failed at slow_cold. The operating point is now taken as every other bench takes its start: benches/loop.py runs a transient that ramps the supply and enables the macro, writes its final node voltages with wrnodev, loads the circuit again with those voltages as nodesets, and runs the operating point and the ac analysis there. The core and follower checks apply to that point. The phase margin is 61.7° at fast_hot with 20 pF, against 61.8° from the pseudo-transient of run S.
+
+### 2.25 Timestep too small at the delayed buffer enable
+
+The buffer now enables 1 to 2 µs after the core runs, in a stretch where the benches with a 100 ns step limit take long steps. core_offset, buffer_offset and the model bench's transients stopped there with a timestep too small in xq1_1 at tt and fast_hot. With a 20 ns limit they pass, and a run at tt takes 20 s against 16 s with 50 ns. Every transient that crosses the buffer enable now steps at most 20 ns.
