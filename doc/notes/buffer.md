@@ -46,7 +46,7 @@ The subcircuit ports are listed below.
 
 In the macro, en and enb are the bias block's buf_en and buf_enb, which follow the macro's enable and the core's run flag together, so the buffer is enabled only once the core runs. The bias lines ibp and ibn are released earlier, at the macro's en edge, by bias_en and bias_enb.
 
-While en is low, every internal bias node is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. Node stack_n, which has no DC path while xd1n is off and vab_n is clamped, is held at vss by xoffsn (W = 2 µm, L = 1 µm, gate on enb) until enb has fallen to the clamp's threshold. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held by a small NMOS at hold_p or hold_n. These sit at vss while the macro is disabled and rise to about 0.45 and 0.335 of the supply from the en edge until the buffer is enabled (bias notes, section 2). When the switches close onto a bus at Vbus, each gate steps by about Vbus minus its plate's level, so a bus anywhere in the line range leaves gate_p near vdd and gate_n near vss instead of kicking them by the whole bus voltage. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
+While en is low, every internal bias node is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. Node stack_n, which has no DC path while xd1n is off and vab_n is clamped, is held at vss by xoffsn (W = 2 µm, L = 1 µm, gate on enb) until enb has fallen to the clamp's threshold. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held by a small NMOS at hold_p or hold_n. These sit at vss while the macro is disabled and rise to 0.5 and 0.3 of the supply from the en edge until the buffer is enabled (bias notes, section 2). When the switches close onto a bus at Vbus, each gate steps by about Vbus minus its plate's level, so a bus anywhere in the line range leaves gate_p near vdd and gate_n near vss instead of kicking them by the whole bus voltage. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
 
 The bias lines come up between the en edge and the run flag, while vab_p, vpc, vab_n, vnc and the mirror node are still clamped. When all of them were released together, the 0.7 V rise of ibp on the large gates of the L = 8 µm sinks coupled into vab_p and vpc and lifted them 0.4 to 0.6 V above vdd at every wake-up, with the bus at 0 V as well as charged.
 
