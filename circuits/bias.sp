@@ -30,6 +30,11 @@ xlaten   lateb  late   vss    vss sg13_hv_nmos w=0.5u l=4u   as=0.17p  ad=0.17p 
 xlatep   lateb  late   vdd    vdd sg13_hv_pmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ long channel, little shoot-through on the slow ramp
 xreadyn  ready  lateb  vss    vss sg13_hv_nmos w=0.5u l=1u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ restores the edge
 xreadyp  ready  lateb  vdd    vdd sg13_hv_pmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ restores the edge
+* The two inverter outputs carry 55 fF each. Edges of under a nanosecond
+* there, in an otherwise settled stretch, stopped 4 of 100 cold mismatch
+* samples with a timestep too small.
+xlatec   lateb  vss    cap_cmim   w=6u   l=6u                                                        $ about 55 fF, edge of a few ns
+xreadyc  ready  vss    cap_cmim   w=6u   l=6u                                                        $ about 55 fF, edge of a few ns
 
 * buffer enable, en and the delayed run
 xholdn1  hold   enable middle vss sg13_hv_nmos w=1u   l=0.5u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ NAND of en and ready, stacked pair at twice the taper width
