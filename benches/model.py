@@ -97,10 +97,10 @@ def top_volts(temp_c):
 # ---------------------------------------------------------------------------
 def spread_ok(times, values, end, span, bound, what):
     """The last value of a waveform at end, after checking that it moved less than bound over the span before it."""
-    window = trim_bench.window(times, values, end - span, end)
-    if max(window) - min(window) > bound:
-        raise SimulationError(f"{what} moved {(max(window) - min(window)):.3g} in the last {span * 1e6:g} us")
-    return window[-1]
+    moved, last = trim_bench.spread(times, values, end, span)
+    if moved > bound:
+        raise SimulationError(f"{what} moved {moved:.3g} in the last {span * 1e6:g} us")
+    return last
 
 
 def crossing(times, values, level, start, rising=True):

@@ -284,3 +284,78 @@ def test_figures_failing_to_follow_only_at_another_supply():
 def test_figures_without_readings_raises():
     with pytest.raises(SimulationError):
         bench.figures([], LINE(60.0), 3.3, CODE)
+
+
+# the window check shared with the model bench
+
+@pytest.mark.parametrize("values", [[9.0, 3.0, 1.0, 0.5, 2.0], [9.0, 0.5, 1.0, 3.0, 2.0]])
+def test_spread_is_max_minus_min_in_both_orders(values):
+    # the 9.0 before the window must not count
+    moved, last = bench.spread([0.0, 1.0, 2.0, 3.0, 4.0], values, 4.0, 3.0)
+    assert moved == pytest.approx(2.5)
+    assert last == pytest.approx(2.0)
+
+
+def test_spread_interpolates_the_window_start():
+    moved, last = bench.spread([0.0, 2.0, 4.0], [0.0, 2.0, 2.0], 4.0, 3.0)
+    assert moved == pytest.approx(1.0) and last == pytest.approx(2.0)
+
+
+# carried operating points
+
+CASES = Path(__file__).resolve().parent / "cases" / "trim_state"
+
+
+def test_chain_goes_outwards_from_the_trim_temperature():
+    order = bench.chain(bench.TEMPS_C, 60.0)
+    assert [temp for temp, _ in order] == [60.0, 35.0, 10.0, -15.0, -40.0, 85.0, 110.0, 125.0]
+    sources = dict(order)
+    assert sources[60.0] == () and sources[35.0] == (60.0,)
+    assert sources[-40.0] == (-15.0, 10.0)
+    assert sources[85.0] == (60.0, 35.0)
+    assert sources[125.0] == (110.0, 85.0)
+
+
+def test_read_state_keeps_the_macro_nodes():
+    state = bench.read_state(CASES / "state_60.ic")
+    assert state == {"xdut.xopen.xcore.ra": 0.0711, "xdut.xopen.xcore.xq1_1.t": 0.0,
+                     "xdut.xopen.xstring.xr1.dt": 2.3e-07, "xdut.xopen.vtap": 1.33166, "vout": 1.33165}
+
+
+@pytest.mark.parametrize("case, message", [("state_garbled.ic", "not a number"), ("state_no_macro.ic", "no state"),
+                                           ("state_missing.ic", "no state to")])
+def test_read_state_of_a_bad_file_fails(case, message):
+    with pytest.raises(SimulationError, match=message):
+        bench.read_state(CASES / case)
+
+
+def test_nodesets_from_one_state_leave_out_nodes_near_ground():
+    lines = bench.nodesets(35.0, [(60.0, bench.read_state(CASES / "state_60.ic"))])
+    assert lines == [".nodeset v(xdut.xopen.xcore.ra)=0.0711", ".nodeset v(xdut.xopen.vtap)=1.33166",
+                     ".nodeset v(vout)=1.33165"]
+
+
+@pytest.mark.parametrize("temp_c, vout", [(10.0, 1.13165), (85.0, 1.43165), (110.0, 1.53165)])
+def test_nodesets_move_along_the_line_through_two_states(temp_c, vout):
+    near, far = (35.0, bench.read_state(CASES / "state_35.ic")), (60.0, bench.read_state(CASES / "state_60.ic"))
+    if temp_c > 60.0:
+        near, far = far, near
+    lines = dict(line.split("=", 1) for line in bench.nodesets(temp_c, [near, far]))
+    assert float(lines[".nodeset v(vout)"]) == pytest.approx(vout, abs=1e-6)
+    assert float(lines[".nodeset v(xdut.xopen.xcore.ra)"]) == pytest.approx(0.0711 + (temp_c - 60.0) / 25.0 * 0.005, abs=1e-7)
+
+
+def test_held_supply_starts_at_its_level_and_steps():
+    text = bench.held_pwl([3.3, 3.0, 3.6])
+    held, step, edge = bench.HELD_US, bench.STEP_US, bench.EDGE_US
+    assert text == f"[ 0 3.3 {held}u 3.3 {held + edge}u 3.0 {held + step}u 3.0 {held + step + edge}u 3.6 ]"
+    assert bench.held_pwl([3.0]) == "[ 0 3.0 ]"
+
+
+@pytest.mark.parametrize("text", ["ngspice failed at tran: doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+                                  "tran simulation(s) aborted", "Error: The operating point could not be simulated successfully."])
+def test_quiet_rewords_a_handled_complaint(text):
+    said = bench.quiet(text)
+    assert "Timestep too small" not in said and "simulation(s) aborted" not in said
+    assert not said.lstrip().startswith(("Error", "ERROR"))
+    assert said.replace("simulations aborted", "simulation(s) aborted") == text.lower()
