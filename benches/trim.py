@@ -19,8 +19,9 @@ carried from one temperature to the next, outwards from 60 degC. Each is a
 transient at the corner's supply and with en high from the operating point
 at its temperature, found from nodesets on the macro's nodes. The nodesets
 are the state of the nearest point already read, moved along the line
-through the two nearest, which ngspice wrote with wrnodev. The supply then
-moves to the other ends of its range in 1 us each.
+through the two nearest, which ngspice wrote with wrnodev. The first
+reading is taken 1 us after the start, and the supply then moves to the
+other ends of its range in 1 us each.
 
 The same checks hold at every reading, because a carried operating point
 could land on the zero-current state: the output must have settled, the
@@ -64,9 +65,9 @@ EDGE_US        = 1.0
 HELD_US        = 1.0
 STATE_US       = 0.5
 FLOOR_V        = 1e-3
-OP_ITERATIONS  = 40
-OP_OPTIONS     = [["nodedamping"], ["nodedamping", "copynodesets"]]
-START_OPTIONS  = [[], ["nodedamping"]]
+OP_ITERATIONS  = 30
+OP_OPTIONS     = [["nodedamping", "copynodesets"]]
+START_OPTIONS  = [[], ["nodedamping", "copynodesets"]]
 FAILED_C       = 1000.0
 BITS           = ["vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)", "v(xdut.xopen.vtap)"]
@@ -314,12 +315,12 @@ def sweep(session, load, folder, vdd, code, start):
         state = folder / f"state_{temp_c:g}.ic"
         near = [(source, states[source]) for source in sources] or [(TRIM_TEMP_C, start)]
 
-        # Node damping lets the operating point converge at 110 and 125 degC
-        # at tt, and the npn units' internal nodes taking their terminals'
-        # nodesets at 110 degC at slow_cold. The first point's nodesets are
-        # the start-up's, at the nominal code, and there damping stopped the
-        # taps short of the chosen code's at fast_hot, so it is tried first
-        # without.
+        # Node damping, and the npn units' internal nodes taking their
+        # terminals' nodesets, let the operating point converge at 110 and
+        # 125 degC at tt and at 110 degC at slow_cold. The first point's
+        # nodesets are the start-up's, at the nominal code, and there the two
+        # options stopped the operating point at fast_hot, so that point is
+        # tried first without them.
         tries = OP_OPTIONS if sources else START_OPTIONS
         try:
             found[temp_c] = carried(session, load, temp_c, vdd, code, nodesets(temp_c, near), state, tries)
