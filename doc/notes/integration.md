@@ -95,3 +95,22 @@ In the first 42 seeds of the trim bench at tt with mismatch, seed 28 stopped at 
 ### 2.22 Start-up branch fires again at −40 °C and 3.6 V
 
 In the 100-seed record of the trim bench at tt (`make record-mismatch`), seeds 63 and 71 failed their reading at −40 °C after the supply moved from 3.0 to 3.6 V: the output moved 754 and 539 mV in the 0.5 µs before the reading. The transient of each, rerun by hand with the bench's own functions and the start-up nodes saved, shows why. At 3.3 V and 3.0 V node s rests at 0.78 to 0.87 V, 20 to 100 mV above ns, held down by the detector xmsd. Once the supply reaches 3.6 V the two long PMOS of the pull-up carry more current than xmsd sinks at −40 °C with its gate at x (0.82 V above ns), so s rises to 1.5 to 2.3 V. Then xmsx and xmsc turn on, the core current surges (the voltage across R1 rises from 40 mV to 70 mV and the tap to 2.2 V), x rises, xmsd pulls s down again, and the cycle repeats about every 2.1 µs. Seed 28 (section 2.21) starts the same way. The trim bench now reports such a part as failing (1000 °C), not as a failed run. None of the 20 seeds of the sign-off rows at tt, slow_cold or fast_hot meets it. The start-up branch has not been changed: its detector must win against the pull-up with margin at −40 °C and 3.6 V, at every corner and sample, and the case must be kept as a row. It stands in signoff/pending.
+
+### 2.23 Trim bench carried from one temperature to the next
+
+The trim bench still took most of the CI simulation time, about 110 to 145 s a run on this machine. One run of that bench at tt and one at slow_cold, rerun by hand in a copy of the project with each transient timed and its time points counted (`signoff sim signoff/tsense.toml trim --corner tt --samples 0`, and the same at slow_cold), showed where the time went. Each temperature's transient took 12 to 15 s and 720 to 860 points. At slow_cold 650 to 710 of them fell before the first reading: 150 to 180 in the supply ramp, about 40 before the en edge, 300 to 375 in the microsecond after it and about 125 in the 6 µs after that. The supply move and the reading after it took about 70.
+
+The bench now powers the macro up once, at 60 °C and the nominal code as before, and carries the trimmed points from one temperature to the next, outwards from 60 °C (60, 35, 10, −15 and −40 °C, then 85, 110 and 125 °C). Each point is a transient with en high and the supply at the corner's level from the start, from the operating point at its temperature. ngspice finds that operating point from nodesets on the macro's nodes, which are the state of the nearest point already read (written by ngspice's wrnodev 0.5 µs into its transient) moved along the line through the two nearest points. The first reading is taken 1 µs after the start, and the supply moves, the 4 µs waits after them and the 0.5 µs window at every reading are those of the old bench. The core and follower checks hold at every reading, because a carried operating point could land on the zero-current state. A point whose operating point fails, or whose reading fails a check, is taken again from a power-up with the chosen code, read as the start-up is, and its readings stand.
+
+The following was met on the way. Nodesets on all 1236 nodes of the macro made each iteration of the operating point take about 115 ms instead of about 4 ms, so that one operating point took 1.5 s. Nodes within 1 mV of ground, which are mostly the thermal nodes of the resistors and npn units, now get no nodeset, which leaves about 600 and 0.8 s. From the state of the previous point alone, 25 °C away, the operating point at −40 °C failed at tt, and the line through two points mended it. At tt the operating point at 110 and 125 °C did not converge by Newton iteration even from the point's own transient state, while gmin stepping found it in 15 to 25 s with the output within 4 µV of that state. Node damping (option nodedamping) together with copynodesets, which gives the npn units' internal nodes the nodesets of their terminals, made both converge in about 15 iterations, and node damping alone took 26 at 125 °C. At slow_cold 110 °C node damping alone failed and the two together converged. At slow_cold 125 °C the operating point converged with neither, and that point is taken from a power-up. The two options made the first point fail at fast_hot, whose nodesets are the start-up's at the nominal code, so that point is tried without options first. Gmin and source stepping and the transient operating point are switched off for a carried point, since they start again from 0 V and took longer than a power-up. Three other starts were tried and dropped, and their causes were not looked into: a transient from .ic values with uic stopped at 0.1 ns with a timestep too small in an npn unit, .ic values without uic made the output jump from 0.93 to 0.45 V within 1 ns, and nodesets from a DC sweep of the temperature (`dc temp` in 5 °C steps) led the operating point at −40 °C to the zero-current state.
+
+The old and new benches were each run over the rows' 63 runs on this machine in one sitting, with 4 runs at a time (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4`, into build/timing/old and then build/timing/new), and their run times and figures were compared by `python3 scripts/run_times.py build/timing/old --compare build/timing/new`. A run's time is taken from its log, from the write of command.log.cmd to the last write of command.log. The sums are given below for each corner.
+
+| Corner    | Old bench (s) | New bench (s) | New/old |
+|-----------|---------------|---------------|---------|
+| tt        | 2315.0        | 1305.6        | 0.564   |
+| slow_cold | 2673.4        | 1590.8        | 0.595   |
+| fast_hot  | 2751.4        | 1026.3        | 0.373   |
+| all       | 7739.8        | 3922.7        | 0.507   |
+
+The new bench took 3922.7 s of run time against 7739.8 s for the old, 50.7 % of it, and chose the same code in 63 of 63 runs. Its points were carried at every temperature except 61 of the 504 trimmed points (38 at 125 °C, 17 at 110 °C, 3 at 85 °C and 3 at 60 °C), which were taken from a power-up. A first version that tried node damping alone before adding copynodesets, with 40 iterations, took 4124.5 s (53.3 %, build/timing/new_first of the same sitting). The largest difference of a printed error was 0.024 °C (fast_hot seed 1, the reading at −40 °C and 3.6 V), and 25 of the 63 runs differ by more than 0.01 °C, each in a reading at the corner's supply or a figure taken from one. Those readings of the old bench were not settled. Two such points, fast_hot seed 1 and tt seed 10 at −40 °C, rerun by hand as the old bench's power-up from the same netlists with a 40 µs transient, read 0.932486 V and 0.928945 V 7 µs after the en edge, as the old bench printed, and settle to 0.932579 V and 0.929032 V within about 16 µs. The new bench read 0.93258 V and 0.92903 V. The output creeps by about 90 µV (0.023 °C) after the old reading, too slowly for the 0.2 mV window to see, so the 7 µs wait after the en edge of a power-up, which the start-up and the points taken from a power-up keep, can leave up to about 0.025 °C in a reading. The run time is thus 0.7 % above half of the old bench's, because the points taken from a power-up, about 13 to 15 s each after a failed try, remain, and 25 runs differ from the old by more than 0.01 °C, because the old readings were not settled. A single run at the corner without mismatch now takes 38 to 52 s against 105 to 110 s. Other simulations ran on the machine during the last 6 minutes of the new run.
