@@ -66,7 +66,6 @@ HELD_US        = 1.0
 STATE_US       = 0.5
 FLOOR_V        = 1e-3
 OP_ITERATIONS  = 30
-WALK_STEPS_C   = [5.0, 1.0]
 OP_OPTIONS     = [["nodedamping", "copynodesets"]]
 START_OPTIONS  = [[], ["nodedamping", "copynodesets"]]
 FAILED_C       = 1000.0
@@ -232,42 +231,6 @@ def readings_from(session, temp_c, code, supplies, first_us):
     return trimmed, shifted
 
 
-def walked(session, load, near_c, near, temp_c, vdd, code, state):
-    """The macro's state at temp_c, walked from its state near at near_c by operating points only, written to state.
-
-    One DC sweep of the temperature from near_c to temp_c with the chosen
-    code, the corner's supply and en high, starting from nodesets on near.
-    Each step of the sweep starts Newton iteration from the step before it,
-    so it stays on the branch of near. A sweep that fails is tried again in
-    each smaller step of WALK_STEPS_C. Raises NotCarried when every step
-    fails, with ngspice's lines held back as in carried."""
-    held, log, failed = [], session.log, []
-    session.log = held.append
-    try:
-        for step in WALK_STEPS_C:
-            load(nodesets(near_c, [(near_c, near)]))
-            session.command(" ".join(["option", f"itl1={OP_ITERATIONS}", *OP_OPTIONS[0]]))
-            session.command("optran 1 0 0 0 1u 0")
-            set_code(session, vdd, code)
-            session.command(f"alter @ven[pwl] = [ 0 {vdd} 1 {vdd} ]")
-            session.command(f"alter @vsup[pwl] = [ 0 {vdd} 1 {vdd} ]")
-            session.command("delete all")
-            try:
-                session.command(f"dc temp {near_c:g} {temp_c:g} {math.copysign(step, temp_c - near_c):g}")
-            except SimulationError as error:
-                failed.append(f"{step:g} degC steps: {quiet(str(error))}")
-                continue
-            session.command(f"wrnodev {state}")
-            for line in held:
-                log(line)
-            return read_state(state)
-        raise NotCarried("; ".join(failed))
-    except SimulationError as error:
-        raise NotCarried(quiet(str(error))) from None
-    finally:
-        session.log = log
-
-
 def carried(session, load, temp_c, vdd, code, lines, state, tries):
     """One point from the operating point at temp_c with the given nodesets, its state written to state.
 
@@ -362,30 +325,10 @@ def sweep(session, load, folder, vdd, code, start):
         try:
             found[temp_c] = carried(session, load, temp_c, vdd, code, nodesets(temp_c, near), state, tries)
         except NotCarried as reason:
-            found[temp_c] = walked_or_powered(session, load, temp_c, vdd, code, state, sources[:1], states, reason)
+            print(f"trim: {temp_c:g} degC from a power-up, since the carried point failed: {reason}", flush=True)
+            found[temp_c] = powered_up(session, load, temp_c, vdd, code, state)
         states[temp_c] = read_state(state)
     return [(temp_c, *found[temp_c]) for temp_c in TEMPS_C]
-
-
-def walked_or_powered(session, load, temp_c, vdd, code, state, sources, states, reason):
-    """A point whose carried operating point failed, from the walked state of the nearest point, else from a power-up.
-
-    The transient starts from .ic values on every node of the walked state.
-    ngspice holds them through the operating point, which is then found at
-    125 degC where Newton iteration from the same values as nodesets fails,
-    and releases them at the first time step."""
-    try:
-        if not sources:
-            raise NotCarried(reason)
-        reached = walked(session, load, sources[0], states[sources[0]], temp_c, vdd, code, state)
-        held = [f".ic v({node})={volts:.6g}" for node, volts in reached.items()]
-        readings = carried(session, load, temp_c, vdd, code, held, state, [[]])
-        print(f"trim: {temp_c:g} degC walked from {sources[0]:g} degC, since the carried point failed: {reason}", flush=True)
-        return readings
-    except NotCarried as walk:
-        print(f"trim: {temp_c:g} degC from a power-up, since the carried point failed: {reason}; "
-              f"the walk failed: {walk}", flush=True)
-        return powered_up(session, load, temp_c, vdd, code, state)
 
 
 def figures(readings, measured, vdd, code):
