@@ -114,3 +114,16 @@ The old and new benches were each run over the rows' 63 runs on this machine in 
 | all       | 7739.8        | 3922.7        | 0.507   |
 
 The new bench took 3922.7 s of run time against 7739.8 s for the old, 50.7 % of it, and chose the same code in 63 of 63 runs. Its points were carried at every temperature except 61 of the 504 trimmed points (38 at 125 °C, 17 at 110 °C, 3 at 85 °C and 3 at 60 °C), which were taken from a power-up. A first version that tried node damping alone before adding copynodesets, with 40 iterations, took 4124.5 s (53.3 %, build/timing/new_first of the same sitting). The largest difference of a printed error was 0.024 °C (fast_hot seed 1, the reading at −40 °C and 3.6 V), and 25 of the 63 runs differ by more than 0.01 °C, each in a reading at the corner's supply or a figure taken from one. Those readings of the old bench were not settled. Two such points, fast_hot seed 1 and tt seed 10 at −40 °C, rerun by hand as the old bench's power-up from the same netlists with a 40 µs transient, read 0.932486 V and 0.928945 V 7 µs after the en edge, as the old bench printed, and settle to 0.932579 V and 0.929032 V within about 16 µs. The new bench read 0.93258 V and 0.92903 V. The output creeps by about 90 µV (0.023 °C) after the old reading, too slowly for the 0.2 mV window to see, so the 7 µs wait after the en edge of a power-up, which the start-up and the points taken from a power-up keep, can leave up to about 0.025 °C in a reading. The run time is thus 0.7 % above half of the old bench's, because the points taken from a power-up, about 13 to 15 s each after a failed try, remain, and 25 runs differ from the old by more than 0.01 °C, because the old readings were not settled. A single run at the corner without mismatch now takes 38 to 52 s against 105 to 110 s. Other simulations ran on the machine during the last 6 minutes of the new run.
+
+A third attempt tried to take the failing points without a power-up, by continuation in temperature. A point whose carried operating point failed was walked from the nearest point already read by one DC sweep of the temperature (`dc temp`, in 5 °C steps, and in 1 °C steps where that failed), with the chosen code, the corner's supply and en high, from nodesets on that point's state. Each step of such a sweep starts Newton iteration from the step before it. At slow_cold 125 °C the sweep from 110 °C converged in about 2.9 s, the reload of the deck included, but the operating point of the transient still failed from nodesets on the walked state, both without options and with node damping and copynodesets (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j 3`). Rerun by hand with the bench's own functions on the netlist of that run, the operating point at 125 °C also failed within 100 iterations with the nodesets given to 10 digits, so Newton iteration from nodesets fails there even from the solution itself. A transient from .ic values on every node of the walked state, which ngspice holds through the operating point and releases at the first time step, did start. Its output rose from 1.59374 V to 1.5938055 V within about 1.4 µs and then held, against 1.5938055 V read after a power-up. The walked state lay about 65 µV below the settled transient, and the cause of that difference was not looked into.
+
+The bench was then run with the walk and the .ic start as a second try of a failed point, before the power-up, over the 63 runs in one sitting with 4 runs at a time (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4` into build/timing/new3, compared by `python3 scripts/run_times.py build/timing/old --compare build/timing/new3`). The sums of each corner are given below beside those of the bench above.
+
+| Corner    | Old bench (s) | Carried (s) | Carried and walked (s) | Walked/old |
+|-----------|---------------|-------------|------------------------|------------|
+| tt        | 2315.0        | 1305.6      | 1379.0                 | 0.596      |
+| slow_cold | 2673.4        | 1590.8      | 2425.9                 | 0.907      |
+| fast_hot  | 2751.4        | 1026.3      | 959.6                  | 0.349      |
+| all       | 7739.8        | 3922.7      | 4764.5                 | 0.616      |
+
+The walked bench took 4764.5 s, 61.6 % of the old bench, and chose the same code in 63 of 63 runs, with the same largest difference of 0.024 °C (fast_hot seed 1, −40 °C and 3.6 V). The carried operating point failed at 60 points. The 3 at 60 °C have no earlier point and went to a power-up. Of the other 57, 9 were walked and read (7 at 125 °C, 6 of them at tt, and one each at 85 and 110 °C), and their readings lie within 33 µV (0.008 °C) of the carried bench's readings of the same points from a power-up. The other 48 were taken from a power-up: at 17 the sweep failed, each from the state of a point that had itself been taken from a power-up, at 30 the operating point of the .ic start failed, and at one the .ic start stopped with a timestep too small after its operating point. A failed .ic start took 8 to 15 s when rerun by hand, so a failed walk added about the time of a power-up to a point that was then powered up anyway. In that rerun, of slow_cold seed 1 at 125 °C, the .ic start also failed with 100 iterations, with pivrel=1e-2, with dynamic gmin stepping, and with .ic values only on the nodes above 1 mV. In the last of these the node voltages of the last two iterations differed by at most 35 pV, at the npn units' s1 nodes, which points at a device's own convergence test rather than the node voltages. This was not followed further. The walk was dropped, and the bench is the carried bench above, at 50.7 % of the old one. A point at 110 or 125 °C at slow_cold can be carried only if the transient starts without an operating point of its own at that temperature, or with one that converges, and neither was found.
