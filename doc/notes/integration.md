@@ -129,3 +129,35 @@ With the restored detector the loop bench's pseudo-transient (optran from all no
 ### 2.25 Timestep too small at the delayed buffer enable
 
 The buffer now enables 1 to 2 µs after the core runs, in a stretch where the benches with a 100 ns step limit take long steps. core_offset, buffer_offset and the model bench's transients stopped there with a timestep too small in xq1_1 at tt and fast_hot. With a 20 ns limit they pass, and a run at tt takes 20 s against 16 s with 50 ns. Every transient that crosses the buffer enable now steps at most 20 ns.
+
+### 2.26 Trim bench carried from one temperature to the next
+
+The trim bench still took most of the CI simulation time, about 110 to 145 s a run on this machine. One run of that bench at tt and one at slow_cold, rerun by hand in a copy of the project with each transient timed and its time points counted (`signoff sim signoff/tsense.toml trim --corner tt --samples 0`, and the same at slow_cold), showed where the time went. Each temperature's transient took 12 to 15 s and 720 to 860 points. At slow_cold 650 to 710 of them fell before the first reading: 150 to 180 in the supply ramp, about 40 before the en edge, 300 to 375 in the microsecond after it and about 125 in the 6 µs after that. The supply move and the reading after it took about 70.
+
+The bench now powers the macro up once, at 60 °C and the nominal code as before, and carries the trimmed points from one temperature to the next, outwards from 60 °C (60, 35, 10, −15 and −40 °C, then 85, 110 and 125 °C). Each point is a transient with en high and the supply at the corner's level from the start, from the operating point at its temperature. ngspice finds that operating point from nodesets on the macro's nodes, which are the state of the nearest point already read (written by ngspice's wrnodev 0.5 µs into its transient) moved along the line through the two nearest points. The first reading is taken 1 µs after the start, and the supply moves, the 4 µs waits after them and the 0.5 µs window at every reading are those of the old bench. The core and follower checks hold at every reading, because a carried operating point could land on the zero-current state. A point whose operating point fails, or whose reading fails a check, is taken again from a power-up with the chosen code, read as the start-up is, and its readings stand.
+
+The following was met on the way. Nodesets on all 1236 nodes of the macro made each iteration of the operating point take about 115 ms instead of about 4 ms, so that one operating point took 1.5 s. Nodes within 1 mV of ground, which are mostly the thermal nodes of the resistors and npn units, now get no nodeset, which leaves about 600 and 0.8 s. From the state of the previous point alone, 25 °C away, the operating point at −40 °C failed at tt, and the line through two points mended it. At tt the operating point at 110 and 125 °C did not converge by Newton iteration even from the point's own transient state, while gmin stepping found it in 15 to 25 s with the output within 4 µV of that state. Node damping (option nodedamping) together with copynodesets, which gives the npn units' internal nodes the nodesets of their terminals, made both converge in about 15 iterations, and node damping alone took 26 at 125 °C. At slow_cold 110 °C node damping alone failed and the two together converged. At slow_cold 125 °C the operating point converged with neither, and that point is taken from a power-up. The two options made the first point fail at fast_hot, whose nodesets are the start-up's at the nominal code, so that point is tried without options first. Gmin and source stepping and the transient operating point are switched off for a carried point, since they start again from 0 V and took longer than a power-up. Three other starts were tried and dropped, and their causes were not looked into: a transient from .ic values with uic stopped at 0.1 ns with a timestep too small in an npn unit, .ic values without uic made the output jump from 0.93 to 0.45 V within 1 ns, and nodesets from a DC sweep of the temperature (`dc temp` in 5 °C steps) led the operating point at −40 °C to the zero-current state.
+
+The old and new benches were each run over the rows' 63 runs on this machine in one sitting, with 4 runs at a time (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4`, into build/timing/old and then build/timing/new), and their run times and figures were compared by `python3 scripts/run_times.py build/timing/old --compare build/timing/new`. A run's time is taken from its log, from the write of command.log.cmd to the last write of command.log. The sums are given below for each corner.
+
+| Corner    | Old bench (s) | New bench (s) | New/old |
+|-----------|---------------|---------------|---------|
+| tt        | 2315.0        | 1305.6        | 0.564   |
+| slow_cold | 2673.4        | 1590.8        | 0.595   |
+| fast_hot  | 2751.4        | 1026.3        | 0.373   |
+| all       | 7739.8        | 3922.7        | 0.507   |
+
+The new bench took 3922.7 s of run time against 7739.8 s for the old, 50.7 % of it, and chose the same code in 63 of 63 runs. Its points were carried at every temperature except 61 of the 504 trimmed points (38 at 125 °C, 17 at 110 °C, 3 at 85 °C and 3 at 60 °C), which were taken from a power-up. A first version that tried node damping alone before adding copynodesets, with 40 iterations, took 4124.5 s (53.3 %, build/timing/new_first of the same sitting). The largest difference of a printed error was 0.024 °C (fast_hot seed 1, the reading at −40 °C and 3.6 V), and 25 of the 63 runs differ by more than 0.01 °C, each in a reading at the corner's supply or a figure taken from one. Those readings of the old bench were not settled. Two such points, fast_hot seed 1 and tt seed 10 at −40 °C, rerun by hand as the old bench's power-up from the same netlists with a 40 µs transient, read 0.932486 V and 0.928945 V 7 µs after the en edge, as the old bench printed, and settle to 0.932579 V and 0.929032 V within about 16 µs. The new bench read 0.93258 V and 0.92903 V. The output creeps by about 90 µV (0.023 °C) after the old reading, too slowly for the 0.2 mV window to see, so the 7 µs wait after the en edge of a power-up, which the start-up and the points taken from a power-up keep, can leave up to about 0.025 °C in a reading. The run time is thus 0.7 % above half of the old bench's, because the points taken from a power-up, about 13 to 15 s each after a failed try, remain, and 25 runs differ from the old by more than 0.01 °C, because the old readings were not settled. A single run at the corner without mismatch now takes 38 to 52 s against 105 to 110 s. Other simulations ran on the machine during the last 6 minutes of the new run.
+
+A third attempt tried to take the failing points without a power-up, by continuation in temperature. A point whose carried operating point failed was walked from the nearest point already read by one DC sweep of the temperature (`dc temp`, in 5 °C steps, and in 1 °C steps where that failed), with the chosen code, the corner's supply and en high, from nodesets on that point's state. Each step of such a sweep starts Newton iteration from the step before it. At slow_cold 125 °C the sweep from 110 °C converged in about 2.9 s, the reload of the deck included, but the operating point of the transient still failed from nodesets on the walked state, both without options and with node damping and copynodesets (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 0 -j 3`). Rerun by hand with the bench's own functions on the netlist of that run, the operating point at 125 °C also failed within 100 iterations with the nodesets given to 10 digits, so Newton iteration from nodesets fails there even from the solution itself. A transient from .ic values on every node of the walked state, which ngspice holds through the operating point and releases at the first time step, did start. Its output rose from 1.59374 V to 1.5938055 V within about 1.4 µs and then held, against 1.5938055 V read after a power-up. The walked state lay about 65 µV below the settled transient, and the cause of that difference was not looked into.
+
+The bench was then run with the walk and the .ic start as a second try of a failed point, before the power-up, over the 63 runs in one sitting with 4 runs at a time (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4` into build/timing/new3, compared by `python3 scripts/run_times.py build/timing/old --compare build/timing/new3`). The sums of each corner are given below beside those of the bench above.
+
+| Corner    | Old bench (s) | Carried (s) | Carried and walked (s) | Walked/old |
+|-----------|---------------|-------------|------------------------|------------|
+| tt        | 2315.0        | 1305.6      | 1379.0                 | 0.596      |
+| slow_cold | 2673.4        | 1590.8      | 2425.9                 | 0.907      |
+| fast_hot  | 2751.4        | 1026.3      | 959.6                  | 0.349      |
+| all       | 7739.8        | 3922.7      | 4764.5                 | 0.616      |
+
+The walked bench took 4764.5 s, 61.6 % of the old bench, and chose the same code in 63 of 63 runs, with the same largest difference of 0.024 °C (fast_hot seed 1, −40 °C and 3.6 V). The carried operating point failed at 60 points. The 3 at 60 °C have no earlier point and went to a power-up. Of the other 57, 9 were walked and read (7 at 125 °C, 6 of them at tt, and one each at 85 and 110 °C), and their readings lie within 33 µV (0.008 °C) of the carried bench's readings of the same points from a power-up. The other 48 were taken from a power-up: at 17 the sweep failed, each from the state of a point that had itself been taken from a power-up, at 30 the operating point of the .ic start failed, and at one the .ic start stopped with a timestep too small after its operating point. A failed .ic start took 8 to 15 s when rerun by hand, so a failed walk added about the time of a power-up to a point that was then powered up anyway. In that rerun, of slow_cold seed 1 at 125 °C, the .ic start also failed with 100 iterations, with pivrel=1e-2, with dynamic gmin stepping, and with .ic values only on the nodes above 1 mV. In the last of these the node voltages of the last two iterations differed by at most 35 pV, at the npn units' s1 nodes, which points at a device's own convergence test rather than the node voltages. This was not followed further. The walk was dropped, and the bench is the carried bench above, at 50.7 % of the old one. A point at 110 or 125 °C at slow_cold can be carried only if the transient starts without an operating point of its own at that temperature, or with one that converges, and neither was found.
