@@ -15,7 +15,7 @@ csamp  vout  0    2p
 
 .save v(vout) v(tdie) v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap)
 .control
-tran 10n 10u 0 20n
+tran 10n 10u 0 50n
 let last      = length(time) - 1
 let tdie      = v(tdie)[0]
 let out       = v(vout)[last]

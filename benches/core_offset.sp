@@ -16,7 +16,7 @@ csamp  vout  0    2p
 .save v(xdut.xopen.xcore.ra) v(xdut.xopen.xcore.q1) v(xdut.xopen.xcore.q8) v(xdut.xopen.vtap) v(vout) v(tdie)
 .save @n.xdut.xopen.xcore.xmna.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xmnb.nsg13_hv_nmos[ids]
 .control
-tran 10n 10u 0 20n
+tran 10n 10u 0 50n
 let last      = length(time) - 1
 let tdie      = v(tdie)[0]
 let sources   = v(xdut.xopen.xcore.ra)[last] - v(xdut.xopen.xcore.q1)[last]

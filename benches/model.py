@@ -37,7 +37,7 @@ TON_US       = 2.0
 READ_US      = 9.0
 # The buffer is enabled about 1 to 2 us after the core runs, in an otherwise
 # settled stretch, and a 100 ns step limit stalled the simulator there.
-STEP_NS      = 20
+STEP_NS      = 50
 SMALL_STEP_V = 10e-3
 LARGE_STEP_V = -0.3
 SMALL_US     = 10.0

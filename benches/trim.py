@@ -60,7 +60,7 @@ START_US       = 9.0
 STEP_US        = 5.0
 # A power-up crosses the buffer's delayed enable in a settled stretch, where
 # a 100 ns step limit stalled the simulator.
-START_STEP_NS  = 20
+START_STEP_NS  = 50
 SETTLE_US      = 0.5
 SETTLED_MV     = 0.2
 MOVING_MV      = 10.0

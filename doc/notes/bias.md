@@ -22,7 +22,7 @@ The enable buffer is a chain of five static inverters. The input stage presents 
 
 Each bias line starts from a copy of the core's cascoded mirror unit, with both lengths kept (8 µm and 2 µm) and the width scaled from 28 µm to 12 µm, so each copy carries 12/28 of I_PTAT (5.0 µA at 27 °C). The copy for ibp sources its current straight into the buffer's diode-connected NMOS. The copy for ibn feeds a 1:1 NMOS mirror (4 µm / 4 µm, gm/ID about 6), whose output sinks ibn out of the buffer's diode-connected PMOS.
 
-The buffer's own enable lines (buf_en, buf_enb) are the NAND of the enable and a delayed copy of the core's run flag, driven through the same long-channel output stages as en_i and enb_i. Until they rise the buffer's output stays high impedance, so a charged shared bus is not pulled toward the tap while the core starts. The run flag rises at the start-up branch's first release, about 0.1 µs after the en edge, while the core current and the tap still overshoot (the tap reaches about 2.6 V at tt, above the buffer's input range). The delay therefore waits until a PMOS copy of the core's mirror unit (1 µm / 8 µm, 1/28 of a unit, 0.42 µA at 27 °C) has charged a 0.6 pF cap_cmim to the threshold of a long-channel inverter. An NMOS holds the capacitor at vss while run is low and empties it when en falls. The buffer is enabled about 1.7 µs after run at tt (integration notes, section 2.23). Because the copy is PTAT, the delay is longest in the cold, where the core also settles slowest. A pulse of a few nanoseconds on run at the en edge, before the start-up node rises, charges the capacitor by less than 1 mV and is ignored. The bias lines are released at the en edge as before, and the buffer holds its other nodes clamped until buf_en rises (buffer notes, section 4).
+The buffer's own enable lines (buf_en, buf_enb) are the NAND of the enable and a delayed copy of the core's run flag, driven through the same long-channel output stages as en_i and enb_i. Until they rise the buffer's output stays high impedance, so a charged shared bus is not pulled toward the tap while the core starts. The run flag rises at the start-up branch's first release, about 0.1 µs after the en edge, while the core current and the tap still overshoot (the tap reaches about 2.6 V at tt, above the buffer's input range). The delay therefore waits until a PMOS copy of the core's mirror unit (1 µm / 8 µm, 1/28 of a unit, 0.42 µA at 27 °C) has charged a 0.6 pF cap_cmim to the threshold of a long-channel inverter. An NMOS holds the capacitor at vss while run is low and empties it when en falls. The buffer is enabled about 1.7 µs after run at tt (integration notes, section 2.23). Because the copy is PTAT, the delay is longest in the cold, where the core also settles slowest. A pulse of a few nanoseconds on run at the en edge, before the start-up node rises, charges the capacitor by less than 1 mV and is ignored. The two inverters that follow the capacitor carry about 55 fF each, which keeps their edges at a few nanoseconds (integration notes, section 2.25). The bias lines are released at the en edge as before, and the buffer holds its other nodes clamped until buf_en rises (buffer notes, section 4).
 
 From the en edge until buf_enb falls, a resistor divider sets the levels hold_p and hold_n, at which the buffer holds the free plates of its Miller capacitors. Its PMOS switch (10 µm / 1 µm) is driven by the NAND of the enable and buf_enb, so the divider stops only after the buffer's plate switches have opened, and draws no current while the macro is disabled or running. The three rppd sections (W = 0.5 µm, L = 188, 75 and 112 µm, about 200 kΩ) give 0.5 and 0.3 of the supply, 1.5 to 1.8 V and 0.9 to 1.08 V. With the bus anywhere from 0.93 to 1.59 V, closing the plate switches then moves gate_p by at most about 0.3 V above vdd and gate_n by at most about 0.2 V below vss, and leaves the output devices near off. A divider of a quarter of that resistance settled the plates faster, but their charging current flowed through the buffer's 6.2 kΩ nulling resistors and lifted zero_p 0.47 V above vdd at the en edge. While the divider is off, hold_p and hold_n rest at vss through the lower sections.
 

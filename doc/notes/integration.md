@@ -128,7 +128,7 @@ With the restored detector the loop bench's pseudo-transient (optran from all no
 
 ### 2.25 Timestep too small at the delayed buffer enable
 
-The buffer now enables 1 to 2 µs after the core runs, in a stretch where the benches with a 100 ns step limit take long steps. core_offset, buffer_offset and the model bench's transients stopped there with a timestep too small in xq1_1 at tt and fast_hot. With a 20 ns limit they pass, and a run at tt takes 20 s against 16 s with 50 ns. Every transient that crosses the buffer enable now steps at most 20 ns.
+The buffer now enables 1 to 2 µs after the core runs, in a stretch where the benches with a 100 ns step limit take long steps. core_offset, buffer_offset and the model bench's transients stopped there with a timestep too small in xq1_1 at tt and fast_hot, and with a 20 ns limit 4 of 100 samples of the start-up hold record at tt and −40 °C still stopped in the same way, 4.2 µs into the run, as the delay's inverters switched. A rerun of one of them (seed 27) passed with 50 fF on the two inverter outputs, and with a 10 ns limit. The edges there had been well under a nanosecond in an otherwise settled circuit. The bias block now carries about 55 fF of cap_cmim on each of the two outputs (bias notes, section 2). With them, core_offset passes with a 100 ns limit at tt, slow_cold and fast_hot and over 12 samples at tt. The transients that cross the buffer enable step at most 50 ns (core_offset, buffer_offset, the trim bench's power-ups and the model bench's block and macro runs) or 20 ns (the loop bench's start-up), and a run at tt takes 16 to 17 s with 50 ns, against 20 s with 20 ns.
 
 ### 2.26 Trim bench carried from one temperature to the next
 
