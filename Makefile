@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
 .PHONY: all setup main test unit signoff layout rules buffer picture area plots gmid strings dr1 dr8 crossings \
-        record-model-linearity record-model-corners record-mismatch record-startup-hold
+        record-model-linearity record-model-corners record-mismatch record-startup-hold times
 
 all: test
 
@@ -66,6 +66,13 @@ area: layout
 # ---------------------------------------------------------------------------
 plots: setup
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/tsense --out doc/plots
+
+# ---------------------------------------------------------------------------
+# Run time of the sign-off runs, summed over each bench's run folders
+# ---------------------------------------------------------------------------
+times: setup
+	$(PYTHON) scripts/run_times.py build/signoff/tsense
+	$(PYTHON) scripts/run_times.py build/signoff/buffer
 
 # ---------------------------------------------------------------------------
 # Generated sources

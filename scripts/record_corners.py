@@ -92,11 +92,7 @@ def main(argv=None):
     except (records.RecordError, OSError) as error:
         print(f"record_corners: {error}", file=sys.stderr)
         return 2
-    failed = [run for run in runs if run.failure]
-    if failed:
-        print(f"record_corners: {len(failed)} of {len(runs)} runs failed to run", file=sys.stderr)
-        return 1
-    return 0
+    return records.exit_status("record_corners", [run for run in runs if run.failure], len(runs))
 
 
 if __name__ == "__main__":

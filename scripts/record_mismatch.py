@@ -108,10 +108,7 @@ def main(argv=None):
     except (records.RecordError, OSError) as error:
         print(f"record_mismatch: {error}", file=sys.stderr)
         return 2
-    if result["failed"]:
-        print(f"record_mismatch: {len(result['failed'])} of {result['read']} samples failed to run", file=sys.stderr)
-        return 1
-    return 0
+    return records.exit_status("record_mismatch", result["failed"], result["read"], "sample")
 
 
 if __name__ == "__main__":

@@ -272,6 +272,14 @@ def judged_rows(rows, what):
     return ["", f"`signoff sim` judged {what} as follows.", "", *[f"- {row}" for row in rows]]
 
 
+def exit_status(script, failed, total, noun="run"):
+    """1, with a line on standard error, where runs failed to run, else 0."""
+    if not failed:
+        return 0
+    print(f"{script}: {len(failed)} of {count(total, noun)} failed to run", file=sys.stderr)
+    return 1
+
+
 def failed_runs(failed, total, noun="run", label=lambda run: run.label):
     """The sentence that lists the runs that failed to run with their first error lines, or says that all finished."""
     if not failed:

@@ -4,28 +4,28 @@
 
 tsense is a temperature sensor macro for a processor's thermal loop, built on the IHP SG13G2 PDK. It wakes on an enable pin and drives 4.000 mV/K, referred to absolute zero (0.9326 V at −40 °C to 1.5926 V at 125 °C), onto a shared analog monitor bus that an on-die SAR ADC samples. The bus carries 10 pF of wire and a 2 pF sampling capacitor. While the macro is disabled its output is high impedance. One gain trim at 60 °C sets it to ±3 °C from −40 to 125 °C.
 
-A 1:8 pair of diode-connected npn13G2 transistors (8 units against 64, each a separate instance) gives ΔVbe, which an NMOS pair with cascoded drains forces across R1. A cascoded PMOS mirror copies the resulting PTAT current into a string of 477 short rppd units, and a 6-level tree of transmission gates hands one of 64 taps to a unity-gain class-AB buffer. The buffer's folded cascodes are biased from replicas that track temperature, and each Miller capacitor reaches the output through a transmission gate that opens while the macro is disabled, so a disabled macro shows the shared bus only switch and drain junctions. The buffer is drawn by a script (build/gds/buffer.gds, shown in doc/buffer_layout.png), and every row of the macro simulates its Magic extraction. The npn13G2 emission coefficient rises with temperature, so ΔVbe/T rises 2.8 % from −40 to 125 °C (design run `make dr1`, doc/design_runs.md). R1 is one long rppd unit and the string is made of short units, whose head resistance has a different temperature coefficient, so the string-to-R1 ratio falls by about as much and the output at a fixed code stays within 0.05 °C of a straight line.
+A 1:8 pair of diode-connected npn13G2 transistors (8 units against 64, each a separate instance) gives ΔVbe, which an NMOS pair with cascoded drains forces across R1. A cascoded PMOS mirror copies the resulting PTAT current into a string of 477 short rppd units, and a 6-level tree of transmission gates hands one of 64 taps to a unity-gain class-AB buffer. The buffer's folded cascodes are biased from replicas that track temperature, and each Miller capacitor reaches the output through a transmission gate that opens while the macro is disabled, so a disabled macro shows the shared bus only switch and drain junctions. The core's start-up branch is governed by a detector that holds a copy of the core current against a pull-up current at least seven times smaller, through a Schmitt trigger, and whose run flag tells the bias block that the core runs. The buffer is enabled about 1.7 µs (tt) after the run flag, once the tap has come back from its start-up overshoot, with its free Miller plates held until then at 0.5 and 0.3 of the supply, so an enable onto a bus still charged by another sensor keeps every node within 0.3 V of the rails and does not pull the bus down. The buffer is drawn by a script (build/gds/buffer.gds, shown in doc/buffer_layout.png), and every row of the macro simulates its Magic extraction. The npn13G2 emission coefficient rises with temperature, so ΔVbe/T rises 2.8 % from −40 to 125 °C (design run `make dr1`, doc/design_runs.md). R1 is one long rppd unit and the string is made of short units, whose head resistance has a different temperature coefficient, so the string-to-R1 ratio falls by about as much and the output at a fixed code stays within 0.05 °C of a straight line.
 
 The block diagram is shown below.
 
 ```
- en ──► bias ─────────────── en_i/enb_i, ibp, ibn ─────────────┐
-         ▲ vbp, vbpc                                           ▼
+ en ──► bias ──── en_i/enb_i, ibp, ibn, buf_en/buf_enb (en and run, delayed), hold_p/hold_n ──┐
+         ▲ vbp, vbpc   ▲ run                                                                  ▼
      ptat_core ── iout ──► trim_string ── vtap ──► buffer (+) ──► vout ── bus: 10 pF wire + 2 pF sampler
      Q1 8 units, Q8 64 units  477 rppd units       PMOS pair, folded   │
      NMOS pair with cascodes  64-tap gate tree     cascode, class-AB   │
      PMOS cascode mirror, R1     ▲ trim[5:0]       (−) ◄───────────────┘ feedback wire in tsense
-     start-up branch
+     start-up branch, current detector, run flag
 ```
 
 The blocks are listed below.
 
 | Block       | File                    | Contents |
 |-------------|-------------------------|----------|
-| ptat_core   | circuits/ptat_core.sp   | npn pair, NMOS pair with cascodes, R1, PMOS cascode mirror and its bias, output branch, start-up branch, power-down switches |
+| ptat_core   | circuits/ptat_core.sp   | npn pair, NMOS pair with cascodes, R1, PMOS cascode mirror and its bias, output branch, start-up branch with its current detector, Schmitt trigger and run flag, power-down switches |
 | trim_string | circuits/trim_string.sp | rppd string, transmission-gate tree, trim inverters (typed out by scripts/gen_trim_string.py) |
-| bias        | circuits/bias.sp        | enable buffer, PTAT bias currents for the buffer, power-down switches |
-| buffer      | circuits/buffer.sp      | PMOS input pair, folded cascode with replica cascode bias, floating class-AB control, push-pull output, Miller compensation with nulling resistors and bus-side transmission gates, disable switches (drawn by scripts/draw_buffer.py) |
+| bias        | circuits/bias.sp        | enable buffer, PTAT bias currents for the buffer, run delay and buffer enable, Miller plate divider, power-down switches |
+| buffer      | circuits/buffer.sp      | PMOS input pair, folded cascode with replica cascode bias, floating class-AB control, push-pull output, Miller compensation with nulling resistors and bus-side transmission gates, plate holds at hold_p and hold_n, disable switches (drawn by scripts/draw_buffer.py) |
 | tsense_open | circuits/tsense.sp      | the four blocks with their wire load estimates, the buffer's inn a pin |
 | tsense      | circuits/tsense.sp      | top level, tsense_open with the unity feedback wire from vout to inn |
 
@@ -116,7 +116,8 @@ The main job prints a table of the output and its error at eight temperatures an
 
 | Target         | What it does |
 |----------------|--------------|
-| make layout    | draws the buffer as build/gds/buffer.gds (scripts/draw_buffer.py, kit PCells made in $PYTHON_EXE) |
+| make layout    | draws the buffer as build/gds/buffer.gds (scripts/draw_buffer.py, kit PCells made in $PYTHON_EXE; stops with an error when $PYTHON_EXE is unset or has no klayout module) |
+| make times     | the run time of each bench summed over its run folders, faults included, for the last sign-off runs in build/signoff (scripts/run_times.py) |
 | make rules     | measures rule LU.b and the wide-metal spacing rules on the drawn buffer (scripts/check_rules.py) |
 | make buffer    | signoff run signoff/buffer.toml alone |
 | make picture   | redraws doc/buffer_layout.png from the layout (scripts/plot_layout.py) |
@@ -142,7 +143,7 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 |------|---------------|
 | tests/test_trim.py | the production trim module: the nominal line, readings whole steps high and low in both orders, clamping at 0 and 63, garbled readings that must raise |
 | tests/test_trim_bench.py | the trim bench's own measurements: interpolation, the max − min settling window, the core and follower checks, the worst error and supply shift picked in both orders, garbled readings |
-| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases, among them the floating outputs of a dead core at −40 and 125 °C |
+| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases, among them the floating outputs of a dead core at −40 and 125 °C, the hold ratio (the smallest in every position, missing readings) and the charged wake-up's rail excursions, output window and settling (both orders, each bound, a missing node) |
 | tests/test_margin.py | the margin bench's matching of devices to roles by their nets (schematic and extracted netlists), the smallest margin and its device in both orders, garbled netlists |
 | tests/test_disabled.py | the disabled bench's leakage, capacitance and charge measurements on a resistor and a capacitor with known answers, garbled input |
 | tests/test_rules.py | the rule script on small GDS cases that the test writes: each rule met and missed by a small amount, the worst picked in both orders, missing and garbled files |
@@ -150,7 +151,10 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 | tests/test_model.py | the model's fits through three points (known answers, either order, bad points), the compiled model against its own equations at several temperatures and at each trim pin, a broken model source that must fail, the model bench's crossing, settling, slope, average and worst-difference readings with known answers in both orders |
 | tests/test_estimate_area.py | the area estimate on small netlists and GDS cells with known device areas and packing factors, the kit's MOS and rppd extensions and the npn13G2 footprint read from its PCells, unknown devices and garbled netlists that must fail |
 | tests/test_plot_datasheet.py | the plot script's readers: run folder names, the trim sweep, the waveform files (one written by ngspice) with known edges, dips and gains, missing and garbled inputs that must fail before any plot is drawn |
-| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers, the start-up hold record's smallest ratio and fired samples |
+| tests/test_run_times.py | the run-time sums of a sign-off output by bench (known times set on small run folders, faults' folders, the largest picked in both orders) and the run-by-run comparison of two trim outputs, missing, garbled and unreadable logs that must fail |
+| tests/test_pcell_python.py | the check of $PYTHON_EXE before the layout is drawn: unset, missing, without the klayout module, and with it |
+| tests/test_draw_buffer.py | the layout script's track order, which puts stack_n and vab_n at the edge of their channels beside vss |
+| tests/test_records.py | the record summaries: figures read from run logs, failed runs told from failed parts, missing, repeated and garbled figures, missing or extra samples, mean, sigma and the worst picked in both orders, the line fit and its deviation on known answers, the start-up hold record's smallest ratio and fired samples, the options and sentences the record scripts share |
 
 The planted faults are listed below. Each is a patch whose first lines say that it is a deliberate test bug, and the sign-off run applies it to a copy of the project.
 
@@ -167,7 +171,7 @@ The module tsense/trim.py turns one output reading at a known die temperature in
 
 ## 8 Simulation Conditions
 
-Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The trim bench does so once, at 60 °C, and starts each trimmed point from the operating point at its temperature, which ngspice finds from nodesets that carry the state of the neighbouring points (integration notes, section 2.26). The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads its start-up 7 µs after the en edge and each carried point 1 µs after its start, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. A carried point whose operating point fails, or whose reading fails a check, is taken again from a power-up and read as the start-up is. The trim and model benches ramp the supply in ten straight pieces of 100 ns and limit the step to 100 ns, which crosses the ramp in short steps and the settled stretches in long ones (integration notes, section 2.18). The loop benches take their operating point from a pseudo-transient. The reasons are given in doc/notes/integration.md.
+Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The trim bench does so once, at 60 °C, and starts each trimmed point from the operating point at its temperature, which ngspice finds from nodesets that carry the state of the neighbouring points (integration notes, section 2.26). The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads its start-up 7 µs after the en edge and each carried point 1 µs after its start, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. A carried point whose operating point fails, or whose reading fails a check, is taken again from a power-up and read as the start-up is. The trim and model benches ramp the supply in ten straight pieces of 100 ns, which crosses the ramp in short steps (integration notes, section 2.18). A transient that crosses the buffer's delayed enable steps at most 50 ns (20 ns in the loop bench's start-up), and the carried points of the trim bench at most 100 ns (integration notes, section 2.25). The loop bench takes its operating point from nodesets that ngspice writes at the end of a start-up transient (integration notes, section 2.24). The charged_wakeup bench holds the bus at 0.93 or 1.59 V through a kit switch that opens at the en edge, and checks every net that the buffer's extraction keeps by name, the bias lines and the enable lines against the rails from the en edge on. The reasons are given in doc/notes/integration.md.
 
 The wakeup, kick and loop benches also write their waveforms into their run folders for the datasheet plots, and print the peaks of the transients as figures that no row judges. The files and figures are listed below. The waveforms are interpolated onto an even time grid to keep the files small, and the peaks are measured on the simulator's own time points.
 
@@ -182,17 +186,18 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - Gates driven to 3.6 V exceed the 3.3 V maximum of the process specification.
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
-- Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`).
-- In 3 of 100 mismatch samples at tt (`make record-mismatch`, doc/records.md) the first start-up detector let the branch fire again at −40 °C once the supply reached 3.6 V (integration notes, section 2.22). The detector has been replaced and the rows startup_hold and startup_hold_samples hold its margin, but the 100-seed record of the macro (`make record-startup-hold`) has been tried over 3 seeds only and stands in signoff/pending.
-- The loop benches' pseudo-transient from all nodes at 0 V is fragile in the cold, and its step was chosen by runs (integration notes, section 2.17).
+- Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`). The redraw of the buffer for the layout findings LR1 to LR5 is not done (signoff/pending).
+- The buffer waits about 1.7 µs at tt (up to about 2.4 µs at slow_cold) after the core's run flag before it drives the bus, so the wake-up stretch goal of 2 µs is missed at tt and slow_cold (signoff/pending). From a bus at 0 V the plate levels turn the output PMOS on hard at the enable, and the output overshoots its final value by up to about 260 mV (slow_cold) before it settles, while gate_n goes about 0.5 V below vss for a moment (integration notes, section 2.23). No row holds that node for a bus at 0 V.
+- The start-up branch now drives the core with a full logic level, so the core current peaks at up to about 8 times its final value during start-up (core notes).
+- The Verilog-A model has no state for the buffer-enable delay, so its wake-up is shorter than the transistors' (signoff/pending).
 
 ## 10 Documents
 
 | Document | Contents |
 |----------|----------|
-| doc/design_review.rst | findings of the plan reviews and of the first-cut review, with the test or run that covers each |
+| doc/design_review.rst | findings of the plan reviews, of the first-cut review, of the start-up record and of the later reviews, with the test or run that covers each |
 | doc/crossings.md | the block benches at the corner crossings, with their commands |
-| doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds), with their commands |
+| doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds of the trim bench, 100 seeds of the macro's start-up hold), with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
 | doc/datasheet.md | the datasheet: characteristics over corners, transfer line and trim, accuracy, dynamics, currents, the disabled output, area, the model, limitations |
 | doc/notes/*.md | block notes (each opening with its governing equation and the model against the macro), the model notes, the layout notes and the design failures met, with cause and fix |
