@@ -461,9 +461,11 @@ stands in signoff/pending until the part is built.
        voltage when the bus-side switches close. The buffer then follows a
        tap still at 0 V and pulls the bus to 0.09 V before it recovers.
      - serious
-     - The free plates are held while disabled at levels that keep every
-       node inside the rails when the switches close, and the buffer stays
-       disabled until the restored start-up node says that the core runs.
+     - The free plates are held from the en edge at 0.5 and 0.3 of the
+       supply, the buffer stays disabled until about 1.7 us (tt) after the
+       core's run flag, once the tap is back from its start-up overshoot,
+       and stack_n gets a clamp and a track beside vss (integration notes,
+       section 2.23).
      - row charged_wakeup (bus charged to 0.93 and 1.59 V, every corner)
    * - RM1
      - A channel change while enabled reads the new channel with the old
