@@ -84,7 +84,7 @@ def section(result, corner, samples, number, stamp_text, rows):
 
 
 def main(argv=None):
-    parser = records.parser("the macro's start-up hold over many mismatch seeds", "5")
+    parser = records.parser("the macro's start-up hold over many mismatch seeds", "4")
     parser.add_argument("spec", help="the bench's folder, spec/hold_macro")
     parser.add_argument("--corner", required=True, help="run folder name of the corner, such as tt_temp_-40")
     parser.add_argument("--samples", required=True, type=int, help="mismatch samples asked for")

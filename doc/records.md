@@ -1,6 +1,6 @@
 # tsense Records Outside CI
 
-The records below hold runs that take too long for CI: the Verilog-A model's line at every trim code, the model's own trim over the corners and a few mismatch samples, and the trim bench on transistors over 100 mismatch seeds at tt. Each record is a Make target that writes a stamp (the commit, whether tracked files differed from it, and the UTC start time), runs `signoff sim` into its own folder under build/records, and prints its section with a summary script. The paragraphs and tables that open sections 1 and 2, and the figures and tables of section 3, are the summary scripts' output for the runs named in them. The findings that close each section were read from the same run folders.
+The records below hold runs that take too long for CI: the Verilog-A model's line at every trim code, the model's own trim over the corners and a few mismatch samples, the trim bench on transistors over 100 mismatch seeds at tt, and the macro's start-up hold over 100 mismatch seeds at tt and −40 °C. Each record is a Make target that writes a stamp (the commit, whether tracked files differed from it, and the UTC start time), runs `signoff sim` into its own folder under build/records, and prints its section with a summary script. The paragraphs and tables that open sections 1 and 2, and the figures and tables of section 3, are the summary scripts' output for the runs named in them. The findings that close each section were read from the same run folders.
 
 Every transistor figure comes from the schematics of the core, the string and the bias with the buffer extracted from its layout (Magic, capacitance only). Every model figure comes from models/tsense.va with the parameters that the model bench fitted in the same run.
 
@@ -115,7 +115,33 @@ The chosen codes range from 4 to 50, and none was clamped. Their distribution is
 The three samples that failed did so in the same place. Each stopped at −40 °C after the supply had moved from 3.0 to 3.6 V, and in each, a rerun of that transient by hand with the bench's own functions shows the start-up node s rising to 1.5 to 2.3 V and the start-up branch firing again about every 2.1 µs (integration notes, sections 2.21 and 2.22). The part fails there, and 3 failing parts in 100 are not acceptable for a production sensor. The trim bench of this record stopped the run for seeds 63 and 71, since their output moved at the reading. The trim bench now reports such a part as failing with 1000 °C: run by hand from the record's own netlists, seeds 63 and 71 print error_c = 1000 and supply_shift_c = 1000 with exit status 0, and seed 28 still stops with a timestep too small. The start-up branch is not yet repaired, and the failure stands in signoff/pending. None of the 20 seeds a corner of the sign-off rows meets it.
 
 
-## 4 Targets and Summary Scripts
+## 4 Start-Up Hold of the Macro Over 100 Mismatch Seeds
+
+The hold_macro bench ran on transistors at tt and −40 °C with 100 mismatch samples (seeds 1 to 100), with the buffer extracted from its layout. The command `make record-startup-hold` was started on 2026-12-26 00:25 UTC at commit 6c0314baaec0, and `signoff sim` ended with exit status 0. Each sample is enabled at 3.0 V, and the supply moves to 3.6 V and back in 1 µs each.
+
+Of the 100 samples, 100 finished and 0 failed to run. The start-up branch fired again in 0 samples, and the detector's ratio lay below 4 in 0 samples.
+
+The extremes of the samples that finished are listed below.
+
+| Figure | Extreme | Seed |
+|--------|---------|------|
+| Smallest ratio of copy to pull-up current | 7.479 | 19 |
+| Largest move of the voltage across R1 (%) | 0.838 | 19 |
+| Highest start-up node after the first reading (V) | 0.000 | 21 |
+
+Every one of the 100 samples finished.
+
+`signoff sim` judged the rows of the bench as follows.
+
+- row macro_hold, met on the schematic: 7.479076 (at least 4) at tt temp=-40.0 sample 19; 100 values from 7.4791 to 8.422
+- row macro_hold_fired, met on the schematic: 0 (at most 0) at tt temp=-40.0 sample 1; 100 values from 0 to 0
+
+The sample with the smallest ratio (seed 19, 7.48) is also the one whose voltage across R1 moved most after its first reading, 0.84 % when the supply stepped to 3.6 V, against the 2 % at which the bench counts the branch as fired. The start-up node stayed at 0 V after the first reading in every sample.
+
+A first run of the same target on the circuit before the bias block's delay inverters carried their 55 fF (started on 2026-12-25 23:58 UTC at commit 142ff631eb85) gave 96 samples that finished, with the same result of no part firing again (smallest ratio 7.525, seed 19), and 4 samples that failed to run (seeds 27, 58, 77 and 95), each with a timestep too small in xq1_1 about 4.2 µs into the run, as the delay's inverters switched (integration notes, section 2.25). That run's netlist differs from this one's, so its seeds are other dies.
+
+
+## 5 Targets and Summary Scripts
 
 The targets and the commands that they run are listed below. Each target first runs `make setup` and `make layout`, and writes its files to build/records.
 
@@ -124,7 +150,8 @@ The targets and the commands that they run are listed below. Each target first r
 | make record-model-linearity | `signoff sim signoff/tsense.toml model --corner tt --out build/records/linearity` | `build/venv/bin/python scripts/record_linearity.py build/records/linearity/spec/model/tt --work build/records/linearity_sweeps --stamp build/records/linearity.stamp --command "make record-model-linearity" --status STATUS` |
 | make record-model-corners | `signoff sim signoff/tsense.toml model --corner tt,slow_cold,fast_hot --samples 5 -j JOBS --out build/records/corners` | `build/venv/bin/python scripts/record_corners.py build/records/corners/spec/model --corners tt,slow_cold,fast_hot --samples 5 --stamp build/records/corners.stamp --sim-log build/records/corners.log --command "make record-model-corners" --status STATUS` |
 | make record-mismatch | `signoff sim signoff/tsense.toml trim --corner tt --samples 100 -j JOBS --out build/records/mismatch` | `build/venv/bin/python scripts/record_mismatch.py build/records/mismatch/spec/trim --corner tt --samples 100 --stamp build/records/mismatch.stamp --sim-log build/records/mismatch.log --command "make record-mismatch" --status STATUS` |
+| make record-startup-hold | `signoff sim records/startup_hold.toml hold_macro --corner tt --at temp=-40 --samples 100 -j JOBS --out build/records/startup_hold` | `build/venv/bin/python scripts/record_startup_hold.py build/records/startup_hold/spec/hold_macro --corner tt_temp_-40.0 --samples 100 --stamp build/records/startup_hold.stamp --sim-log build/records/startup_hold.log --command "make record-startup-hold" --status STATUS` |
 
-STATUS is the exit status of `signoff sim`, and JOBS the make variable of that name (3 unless given, 8 in the runs of sections 2 and 3). The simulation's output goes to build/records/NAME.log and the section to build/records/NAME.md, where NAME is linearity, corners or mismatch. The linearity script also writes linearity.csv with the figures of all 64 codes and one deck a code in its work folder.
+STATUS is the exit status of `signoff sim`, and JOBS the make variable of that name (3 unless given, 8 in the runs of sections 2 and 3). The simulation's output goes to build/records/NAME.log and the section to build/records/NAME.md, where NAME is linearity, corners, mismatch or startup_hold. The linearity script also writes linearity.csv with the figures of all 64 codes and one deck a code in its work folder.
 
-The scripts read each run's figures from the command.log of its run folder (spec/BENCH/CORNER, or spec/BENCH/CORNER_sample_SEED for a mismatch sample). The file spec/values.csv holds only the figures that a row judges, so it lacks the codes, the error before trim and the samples of the model bench. A run whose log holds an error line is reported as failed to run, with that line. A part that fails its core or follower check prints 1000 °C and is reported as such. A script ends with status 2 and no section when a run folder, its log, a stamp or the simulation's log is missing, when a figure is missing, repeated or not a finite number in a run without an error line, or when fewer or more samples or codes are found than were asked for. It ends with status 1 after printing its section when any run failed to run. The tests of tests/test_records.py cover these cases with the logs in tests/cases/records.
+The scripts read each run's figures from the command.log of its run folder (run.log for the deck bench hold_macro) (spec/BENCH/CORNER, or spec/BENCH/CORNER_sample_SEED for a mismatch sample). The file spec/values.csv holds only the figures that a row judges, so it lacks the codes, the error before trim and the samples of the model bench. A run whose log holds an error line is reported as failed to run, with that line. A part that fails its core or follower check prints 1000 °C and is reported as such. A script ends with status 2 and no section when a run folder, its log, a stamp or the simulation's log is missing, when a figure is missing, repeated or not a finite number in a run without an error line, or when fewer or more samples or codes are found than were asked for. It ends with status 1 after printing its section when any run failed to run. The tests of tests/test_records.py cover these cases with the logs in tests/cases/records.
