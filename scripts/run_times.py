@@ -32,15 +32,15 @@ class TimingError(RuntimeError):
 # Run folders and their times
 # ---------------------------------------------------------------------------
 def run_seconds(folder):
-    """The run time of one run folder, summed over its tool logs."""
+    """The run time of one run folder, summed over its tool logs.
+
+    A tool log is one that signoff started with a command file beside it. A
+    command bench's own logs inside its run (the model bench writes several)
+    lie within that time and are not counted again."""
     folder = Path(folder)
     commands = sorted(folder.glob("*.log.cmd"))
-    logs = sorted(folder.glob("*.log"))
     if not commands:
         raise TimingError(f"{folder}: no tool command (*.log.cmd), so the run has no time")
-    unpaired = [log.name for log in logs if not log.with_name(log.name + ".cmd").is_file()]
-    if unpaired:
-        raise TimingError(f"{folder}: {', '.join(unpaired)} has no command file")
     total = 0.0
     for command in commands:
         log = command.with_name(command.name[:-len(".cmd")])

@@ -59,11 +59,10 @@ def test_command_without_its_log_fails(tmp_path):
         run_times.run_seconds(folder)
 
 
-def test_log_without_its_command_fails(tmp_path):
+def test_a_benchs_own_log_is_not_counted_again(tmp_path):
     folder = make_run(tmp_path / "tt", {"command.log": ("code = 25\n", 10.0)})
-    (folder / "run.log").write_text("x = 1\n")
-    with pytest.raises(run_times.TimingError, match="run.log has no command file"):
-        run_times.run_seconds(folder)
+    (folder / "model_sweep.log").write_text("x = 1\n")
+    assert run_times.run_seconds(folder) == pytest.approx(10.0)
 
 
 def test_garbled_command_file_fails(tmp_path):
