@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 0ccd22c on 2026-12-25 (run S of the datasheet), which ends SIGNOFF PASS. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module.
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 65c5f47 with an empty HOME on 2026-12-26 (run T of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The commits after 65c5f47 change only documents, the record and run-time scripts and their tests.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
@@ -51,36 +51,57 @@ The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold 
 |-----|-------|-------|-------|---------|--------|--------|
 | function_typical: trimmed error, no mismatch | ≤ 3 °C | 0.32 °C | tt | tt | extracted buffer | met |
 | function_corners: trimmed error, no mismatch | ≤ 3 °C | 0.83 °C | fast_hot | all three | extracted buffer | met |
-| temperature_error: trimmed error with mismatch | ≤ 3 °C | 1.36 °C | slow_cold, seed 9 | all three, 20 seeds | extracted buffer | met |
-| temperature_error_stretch | ≤ 1.5 °C | 1.36 °C | slow_cold, seed 9 | all three, 20 seeds | extracted buffer | met (stretch) |
-| core_offset_sigma: core offset referred to ΔVbe | σ ≤ 0.3 mV | σ = 0.217 mV | tt | tt, 30 seeds | extracted buffer | met |
-| buffer_offset_sigma: vout − vtap in the macro | σ ≤ 2 mV | σ = 1.52 mV | tt | tt, 30 seeds | extracted buffer | met |
-| wakeup: en to within 0.5 °C, bus from 0 V | ≤ 5 µs | 1.85 µs | slow_cold | all three | extracted buffer | met |
-| wakeup_stretch | ≤ 2 µs | 1.85 µs | slow_cold | all three | extracted buffer | met (stretch) |
+| temperature_error: trimmed error with mismatch | ≤ 3 °C | 1.13 °C | slow_cold, seed 5 | all three, 20 seeds | extracted buffer | met |
+| temperature_error_stretch | ≤ 1.5 °C | 1.13 °C | slow_cold, seed 5 | all three, 20 seeds | extracted buffer | met (stretch) |
+| core_offset_sigma: core offset referred to ΔVbe | σ ≤ 0.3 mV | σ = 0.160 mV | tt | tt, 30 seeds | extracted buffer | met |
+| buffer_offset_sigma: vout − vtap in the macro | σ ≤ 2 mV | σ = 1.46 mV | tt | tt, 30 seeds | extracted buffer | met |
+| wakeup: en to within 0.5 °C, bus from 0 V | ≤ 5 µs | 3.33 µs | slow_cold | all three | extracted buffer | met |
+| wakeup_stretch | ≤ 2 µs | 3.33 µs | slow_cold | all three | extracted buffer | missed (stretch), 2.26 µs at tt, 1.59 µs at fast_hot |
 | kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.26 µs | slow_cold | all three | extracted buffer | met |
-| phase_margin: buffer loop in the macro, 10 and 20 pF bus | ≥ 55° | 61.8° | fast_hot, 20 pF | all three | extracted buffer | met |
-| startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 1.57 µs | slow_cold | all three | extracted buffer | met |
-| active_current | ≤ 180 µA | 153.2 µA | tt | tt | extracted buffer | met |
-| powerdown_current: bus held at 0 V | ≤ 200 nA | 19.8 nA | fast_hot | fast_hot | extracted buffer | met |
-| model_agreement: Verilog-A model against transistors, eight temperatures | ≤ 0.5 °C | 0.033 °C | tt, 110 °C | tt | model | met |
-| buffer_phase_margin: the buffer alone, 10 and 20 pF bus (signoff/buffer.toml, SIGNOFF PASS) | ≥ 55° | 60.5° | fast_hot, 20 pF | all three | extracted buffer | met |
+| phase_margin: buffer loop in the macro, 10 and 20 pF bus | ≥ 55° | 61.7° | fast_hot, 20 pF | all three | extracted buffer | met |
+| startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 3.66 µs | slow_cold | all three | extracted buffer | met |
+| active_current | ≤ 180 µA | 155.2 µA | tt | tt | extracted buffer | met |
+| powerdown_current: bus held at 0 V | ≤ 200 nA | 22.0 nA | fast_hot | fast_hot | extracted buffer | met |
+| model_agreement: Verilog-A model against transistors, eight temperatures | ≤ 0.5 °C | 0.033 °C | tt | tt | model | met |
+| buffer_phase_margin: the buffer alone, 10 and 20 pF bus (signoff/buffer.toml, SIGNOFF PASS) | ≥ 55° | 60.4° | fast_hot, 20 pF | all three | extracted buffer | met |
 
 The project's own rows, held in signoff/tsense.toml, are listed below with the same sources.
 
 | Row | Limit | Worst | Where | Corners | Status |
 |-----|-------|-------|-------|---------|--------|
-| supply_shift: output shift when the supply moves to 3.0 or 3.6 V after trim | ≤ 0.25 °C | 0.248 °C | slow_cold, seed 10 | all three, 20 seeds | met |
-| model_trimmed_error: the model trimmed on its own, −40 to 125 °C in 1 °C steps | ≤ 3 °C | 0.298 °C | tt | tt | met (model) |
+| supply_shift: output shift when the supply moves to 3.0 or 3.6 V after trim | ≤ 0.25 °C | 0.054 °C | fast_hot, seed 11 | all three, 20 seeds | met |
+| model_trimmed_error: the model trimmed on its own, −40 to 125 °C in 1 °C steps | ≤ 3 °C | 0.299 °C | tt | tt | met (model) |
 | saturation_margin: smallest Vds − Vdsat of the devices that must saturate | ≥ 100 mV | 109.6 mV | slow_cold, 3.0 V, core NMOS pair | all three, at 3.0 and 3.6 V | met |
-| disabled_leakage: DC current into vout with the bus at 0 V, 1.6 V and vdd | ≤ 10 nA | 4.51 nA | fast_hot | all three | met |
-| disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.386 pF | fast_hot | all three | met |
-| disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.398 pF | fast_hot | all three | met |
+| disabled_leakage: DC current into vout with the bus at 0 V, 1.6 V and vdd | ≤ 10 nA | 4.50 nA | fast_hot | all three | met |
+| disabled_capacitance: vout at 1 MHz | ≤ 1 pF | 0.387 pF | fast_hot | all three | met |
+| disabled_charge: charge per volt while the bus swings 0 V to vdd and back | ≤ 1 pF | 0.399 pF | fast_hot | all three | met |
+| startup_hold: start-up detector's copy current over its pull-up current, core and bias, 3.0 → 3.6 → 3.0 V | ≥ 4 | 7.75 | slow_cold, −40 °C | all three, at −40 and 125 °C | met |
+| startup_hold_samples: the same over mismatch | ≥ 4 | 7.48 | tt, −40 °C, seed 19 | tt at −40 °C, 20 seeds | met |
+| charged_wakeup: en onto a bus charged to 0.93 and 1.59 V, no buffer node 0.3 V past a rail, vout within 0.8 to 1.75 V, settled to 0.5 °C | ≤ 5 µs | 3.47 µs | slow_cold, 1.59 V | all three | met |
 
-The rows startup_hold (ratio of the start-up detector's copy current to its pull-up current, at least 4, at each corner at −40 and 125 °C) and startup_hold_samples (the same at tt and −40 °C over 20 seeds), and the planted fault hold_copy_narrow, were added after run S and have not been through a sign-off run. Runs of `signoff sim signoff/tsense.toml hold` on schematics of the core and the bias gave a smallest ratio of 7.75 on the nominal die (slow_cold, −40 °C, 3.6 V) and 7.66 over the 20 seeds (seed 10), and 1.09 to 2.95 with the fault applied to a copy of the project. The hold bench takes about 2.4 s a run (14.3 s for its six nominal runs on one core), so the two rows and the fault add about 80 s of run time to CI.
+In charged_wakeup the worst excursions were 0.18 V above vdd and 0.21 V below vss (fast_hot), and the output stayed within 0.88 to 1.70 V. Over the 63 trim runs the code chosen at 60 °C ranged from 13 to 59, and the error before trim reached 22.2 °C (slow_cold, seed 19). The wake-up from a bus at 0 V overshoots its final value by 64, 162 and 264 mV at fast_hot, tt and slow_cold (peak_v of the wakeup bench). The seven planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
-The supply_shift row is met with 1 % to spare, in the same slow_cold sample whose output settles slowest after a supply move (integration notes, section 2.9). Over the 63 trim runs the code chosen at 60 °C ranged from 11 to 50, and the error before trim reached 18.8 °C (fast_hot, seed 2). The six planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
+The whole CI run (.ci/run on a clean clone of commit 65c5f47 with an empty HOME: set-up, layout, rule check, 402 unit tests and both sign-off runs) took 31.6 minutes (1898 s) on 8 cores, 1.6 minutes above the 30 minutes aimed at. The spec check of signoff/tsense.toml took 25.4 minutes (1526 s) and its seven planted faults 5.5 minutes (328 s). The run time of every run of both configurations, summed over their run folders with `make times` (scripts/run_times.py, which takes each run's log's last write less its command file's), is listed below. The sum, 12,634 s, is above the 10,000 s aimed at for a machine with 2 cores, and it stands in signoff/pending.
 
-The whole CI run (.ci/run on a clean clone of commit 0ccd22c with an empty HOME: set-up, layout, rule check, 324 unit tests and both sign-off runs) took 26.7 minutes (1604 s) on 8 cores, within the 30 minutes aimed at. The spec check of signoff/tsense.toml took 22.1 minutes (1326 s), most of it the 63 trim runs, and its six planted faults 3.5 minutes (210 s).
+| Bench | Runs | Run time (s) | Per run (s) |
+|-------|------|--------------|-------------|
+| trim | 64 | 8279 | 129 |
+| buffer_offset (30 seeds and the no_startup fault's 30) | 60 | 1263 | 21 |
+| core_offset | 30 | 614 | 20 |
+| model (with the r1_short_units fault) | 2 | 538 | 269 |
+| startup (with the no_startup fault) | 6 | 335 | 56 |
+| loop | 6 | 328 | 55 |
+| disabled | 3 | 307 | 102 |
+| wakeup (with the no_startup fault) | 6 | 185 | 31 |
+| margin | 6 | 169 | 28 |
+| charged_wakeup | 6 | 167 | 28 |
+| supply (with the no_startup fault) | 3 | 164 | 55 |
+| kick | 3 | 130 | 43 |
+| hold (with the hold_copy_narrow fault) | 32 | 128 | 4 |
+| buffer_loop (signoff/buffer.toml) | 6 | 28 | 5 |
+| total | 233 | 12634 | |
+
+The runs ran 8 at a time, which makes each of them slower than alone: a trim run at tt took 81 s with 3 runs at once on the same machine, and 129 s on average here. The trim bench carries each temperature's operating point from its neighbours instead of a new power-up (integration notes, section 2.26). On the circuit before the start-up repair it took 50.7 % of the old bench's run time over the same 63 runs, measured in one sitting, against the 50 % aimed at, with the same code in every run and every printed error within 0.024 °C of the old bench's, whose first reading was shown not to be settled by that much. Three recorded attempts did not reach 50 %, and the trim bench is still two thirds of CI's run time.
 
 ## 4 Layout
 
