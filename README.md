@@ -208,7 +208,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`). The redraw of the buffer for the layout findings LR1 to LR5 is not done (signoff/pending).
-- The buffer waits about 1.7 µs at tt (up to about 2.4 µs at slow_cold) after the core's run flag before it drives the bus, so the wake-up stretch goal of 2 µs is missed at tt and slow_cold (signoff/pending). From a bus at 0 V the plate levels turn the output PMOS on hard at the enable, and the output overshoots its final value by up to about 260 mV (slow_cold) before it settles, while gate_n goes about 0.5 V below vss for a moment (integration notes, section 2.23). No row holds that node for a bus at 0 V.
+- The buffer waits about 1.7 µs at tt (longer in the cold) after the core's run flag before it drives the bus, so the wake-up stretch goal of 2 µs is missed at tt and slow_cold (signoff/pending). From a bus at 0 V the plate levels turn the output PMOS on hard at the enable, and the output overshoots its final value by up to about 260 mV (slow_cold) before it settles, while gate_n goes about 0.5 V below vss for a moment (integration notes, section 2.23). No row holds that node for a bus at 0 V.
 - The start-up branch now drives the core with a full logic level, so the core current peaks at up to about 8 times its final value during start-up (core notes).
 - The Verilog-A model has no state for the buffer-enable delay, so its wake-up is shorter than the transistors' (signoff/pending).
 
