@@ -120,7 +120,7 @@ The figures of the final step are listed below (run `signoff sim signoff/tsense.
 | fast_hot, 0.93 V | 0.197 V | 0.209 V | 0.929 V | 1.696 V | 1.493 µs |
 | fast_hot, 1.59 V | 0.197 V | 0.209 V | 1.523 V | 1.621 V | 1.480 µs |
 
-The delay costs wake-up time. The wakeup row stays met at 2.17, 3.21 and 1.51 µs at tt, slow_cold and fast_hot (5 µs limit), against 1.65, 1.85 and 1.80 µs before, and its stretch goal of 2 µs is now missed at tt and slow_cold (signoff/pending). From a bus at 0 V the plates step down by their levels when the switches close, so gate_p turns the output PMOS hard on and the output overshoots its final value by 160 to 263 mV before it settles, and gate_n goes up to about 0.5 V below vss for a moment at slow_cold. No row holds that case, and the datasheet shows the waveform.
+With the 55 fF on the delay's inverters (section 2.25), the sign-off run of the clean clone of commit 65c5f47 gives the row 1.57 to 3.47 µs (slow_cold with the bus at 1.59 V worst), at most 0.18 V above vdd and 0.21 V below vss, and an output within 0.88 to 1.70 V. The delay costs wake-up time. In the same run the wakeup row is met at 2.26, 3.33 and 1.59 µs at tt, slow_cold and fast_hot (5 µs limit), against 1.65, 1.85 and 1.80 µs before, and its stretch goal of 2 µs is now missed at tt and slow_cold (signoff/pending). From a bus at 0 V the plates step down by their levels when the switches close, so gate_p turns the output PMOS hard on and the output overshoots its final value by 64 to 264 mV before it settles (same run), and gate_n goes up to about 0.5 V below vss for a moment at slow_cold. No row holds that case, and the datasheet shows the waveform.
 
 ### 2.24 Loop bench's pseudo-transient with the restored detector
 
