@@ -105,14 +105,14 @@ The runs ran 8 at a time, which makes each of them slower than alone: a trim run
 
 ## 4 Layout
 
-The buffer is drawn by scripts/draw_buffer.py with the kit's PCells, one finger a cell, in rows with a routing channel on each side: the input pair as a common-centroid array with dummies, the sinks, cascodes, mirrors and output devices interdigitated with dummies, the Miller capacitors and nulling resistors mirrored about the centre, and substrate and NWell ties every 24 µm. The placement, wiring and design failures of the layout are described in doc/notes/layout.md. The figures below come from the sign-off run of signoff/buffer.toml in the CI run of this change (SIGNOFF PASS), and from `make rules` in the same run.
+The buffer is drawn by scripts/draw_buffer.py with the kit's PCells, one finger a cell, in rows with a routing channel on each side: the input pair as a common-centroid array with dummies, the sinks, cascodes, mirrors and output devices interdigitated with dummies, the Miller capacitors and nulling resistors mirrored about the centre, and substrate and NWell ties every 24 µm. In each routing channel stack_n and vab_n run at the edge beside vss, away from enb and plate_p, since the enable edge coupled into them when the tracks were in alphabetical order (layout notes, section 4.2). The placement, wiring and design failures of the layout are described in doc/notes/layout.md. The figures below come from the sign-off run of signoff/buffer.toml in the clean-clone CI run of commit 65c5f47 (SIGNOFF PASS), and from `make rules` in the same run.
 
 | Figure | Value |
 |--------|-------|
-| Cell | 169.4 × 319.9 µm (54187 µm²) |
+| Cell | 171.8 × 322.3 µm (55371 µm²) |
 | KLayout DRC, kit deck | 0 violations (density and antenna rules not run) |
 | netgen LVS against circuits/buffer.sp | match |
-| Extracted wiring capacitance (Magic, capacitance only) | 2404 fF |
+| Extracted wiring capacitance (Magic, capacitance only) | 2477 fF |
 | LU.b, worst distance from N+ to a substrate tie | 11.27 µm (limit 20 µm) |
 | Wide-metal spacing, smallest margin | 6.40 µm (M5.f, between the capacitor plates) |
 
@@ -120,9 +120,9 @@ The row buffer_phase_margin of the extracted buffer alone (bench buffer_loop, bi
 
 | Corner | 10 pF bus | 20 pF bus | Unity-gain frequency, 20 pF |
 |--------|-----------|-----------|-----------------------------|
-| tt | 80.5° | 68.3° | 2.40 MHz |
-| slow_cold | 88.2° | 75.6° | 2.61 MHz |
-| fast_hot | 72.4° | 60.5° | 2.11 MHz |
+| tt | 80.4° | 68.2° | 2.39 MHz |
+| slow_cold | 88.1° | 75.5° | 2.61 MHz |
+| fast_hot | 72.2° | 60.4° | 2.11 MHz |
 
 ## 5 Use
 
