@@ -14,6 +14,7 @@ ngspice writes with wrnodev, are the nodesets of an operating point at full
 supply with en high, and the ac analysis runs from that point. The core and
 follower checks apply to that point, and a part that fails prints 0 deg."""
 
+import importlib.util
 import os
 import re
 import sys
@@ -24,10 +25,12 @@ sys.path.insert(0, str(ROOT))
 
 from tsense.session import Session, SimulationError  # noqa: E402
 
+_SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(trim_bench)
+
 TON_US     = 2.0
 TSTOP_US   = 10.0
-FLOOR_V    = 1e-3
-STATE_LINE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
 
 CIRCUIT = """
 * supply and en: ramped and stepped for the start-up, held for the operating point
@@ -83,27 +86,6 @@ def deck(header, netlist, vdd, cbus, nodesets=()):
     ])
 
 
-def state_nodesets(path):
-    """.nodeset lines of the macro's nodes from a file that wrnodev wrote, nodes within FLOOR_V of ground left free."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"ngspice wrote no state to {path}")
-    lines = []
-    for line in path.read_text().split("\n"):
-        match = STATE_LINE.match(line.strip())
-        if not match or not (match[1] == "vout" or match[1].startswith("xdut.")):
-            continue
-        try:
-            volts = float(match[2])
-        except ValueError:
-            raise SimulationError(f"{path}: the state of {match[1]} is not a number: {match[2]!r}") from None
-        if abs(volts) > FLOOR_V:
-            lines.append(f".nodeset v({match[1]})={volts:.6g}")
-    if not any(line.startswith(".nodeset v(vout)=") for line in lines):
-        raise SimulationError(f"{path} holds no state of the macro's output")
-    return lines
-
-
 def control_lines(path):
     """The commands of an include file's .control block, without comments."""
     text = Path(path).read_text()
@@ -131,7 +113,8 @@ def main():
     session.command(f"wrnodev {state}")
 
     # operating point from that state, then the broken loop
-    session.load(deck(header, netlist, vdd, cbus, state_nodesets(state)))
+    nodesets = trim_bench.nodesets(0.0, [(0.0, trim_bench.read_state(state))])
+    session.load(deck(header, netlist, vdd, cbus, nodesets))
     session.command("option copynodesets")
     session.command("op")
     run(session, [line for line in CHECKS.split("\n") if line.strip()])
