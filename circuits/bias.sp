@@ -20,12 +20,12 @@ xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps
 * and the tap still overshoot (the tap reaches about 2.6 V at tt), and a
 * buffer enabled then, with its input above its common-mode range, pulls a
 * charged bus down. The buffer therefore waits until a copy of the core
-* current has charged xdelayc, about 1 us from run.
+* current has charged xdelayc, about 1.7 us from run at tt.
 xrunbn   runb   run    vss    vss sg13_hv_nmos w=0.5u l=2u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ light load on run
 xrunbp   runb   run    vdd    vdd sg13_hv_pmos w=1u   l=2u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ light load on run
 xdelayp  late   vbp    vdd    vdd sg13_hv_pmos w=1u   l=8u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ core unit scaled 1/28, 0.42 uA at 27 C
 xdelayr  late   runb   vss    vss sg13_hv_nmos w=1u   l=1u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ holds late at vss until run, discharges it at en low
-xdelayc  late   vss    cap_cmim   w=20u  l=20u                                                      $ 0.6 pF, about 1.2 us to vdd/2 at 0.55 uA in the heat
+xdelayc  late   vss    cap_cmim   w=20u  l=20u                                                      $ 0.6 pF, to the inverter threshold in about 1.7 us at tt
 xlaten   lateb  late   vss    vss sg13_hv_nmos w=0.5u l=4u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ long channel, little shoot-through on the slow ramp
 xlatep   lateb  late   vdd    vdd sg13_hv_pmos w=1u   l=4u   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    $ long channel, little shoot-through on the slow ramp
 xreadyn  ready  lateb  vss    vss sg13_hv_nmos w=0.5u l=1u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u    $ restores the edge
