@@ -196,7 +196,7 @@ The unity-gain frequencies and phase margins are listed below, with the buffer a
 | slow_cold | 1.97 MHz | 78.6° | 1.86 MHz | 67.6° | 88.1° / 75.5° |
 | fast_hot | 2.88 MHz | 74.1° | 2.65 MHz | 61.7° | 72.2° / 60.4° |
 
-In run U the operating point of the buffer_loop bench converged only by ngspice's transient fallback.
+The buffer_loop bench of run U takes its operating point from a pseudo-transient (optran), which finished at every corner, and the macro's loop bench of run T takes it from nodesets written at the end of a start-up transient (README, section 8).
 
 ## 9 Supply Current
 
