@@ -147,8 +147,8 @@ The main job prints a table of the output and its error at eight temperatures an
 | make crossings | the block benches at the corner crossings outside CI (crossings/crossings.toml, recorded in doc/crossings.md) |
 | make record-model-linearity | the model bench at tt, then the model's line at every code from −40 to 125 °C in 1 °C steps (recorded in doc/records.md) |
 | make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
-| make record-mismatch | the trim bench at tt with 100 mismatch samples, about 80 minutes with 3 runs at once (`JOBS=8` runs 8, recorded in doc/records.md) |
-| make record-startup-hold | the hold_macro bench (the whole macro enabled at 3.0 V, then moved to 3.6 V and back) at tt and −40 °C with 100 mismatch samples, through records/startup_hold.toml (`HOLD_SAMPLES=3` for a short trial) |
+| make record-mismatch | the trim bench at tt with 100 mismatch samples, 34 minutes with 7 runs at once (`JOBS=7`; 3 unless given; recorded in doc/records.md) |
+| make record-startup-hold | the hold_macro bench (the whole macro enabled at 3.0 V, then moved to 3.6 V and back) at tt and −40 °C with 100 mismatch samples, through records/startup_hold.toml, about 14 minutes with 3 runs at once (`HOLD_SAMPLES=3` for a short trial; recorded in doc/records.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |

@@ -127,7 +127,7 @@ The largest errors are listed below for each corner (run T, trim bench).
 | slow_cold | 38 | 25 to 59 | 4.99 °C | 22.23 °C (seed 19) | 0.48 °C | 1.13 °C (seed 5) | 0.046 °C (seed 8) |
 | fast_hot | 25 | 13 to 46 | 5.54 °C | 17.47 °C (seed 3) | 0.83 °C | 0.97 °C (seed 6) | 0.054 °C (seed 11) |
 
-The model's trimmed error in 1 °C steps, its linearity at every code and a 100-seed mismatch run of the trim bench at tt are in the records (Records Outside CI, sections 1 to 3). The 100-seed run of the trim bench was made on the circuit before the start-up detector was replaced (commit a34651a). In it 97 of the 100 samples gave a trimmed error with a mean of 0.545 °C, a sigma of 0.280 °C and a worst of 1.625 °C (seed 85), and 3 samples failed at −40 °C and 3.6 V, where the start-up branch fired again. The records hold no run of the trim bench over 100 seeds on the present circuit. The start-up hold of the present macro over 100 seeds at tt and −40 °C (Records Outside CI, section 4, commit 6c0314b) found no sample in which the branch fired again, with a smallest ratio of copy to pull-up current of 7.48 (seed 19).
+The model's trimmed error in 1 °C steps, its linearity at every code and a 100-seed mismatch run of the trim bench at tt are in the records (Records Outside CI, sections 1 to 3). The 100-seed run of the trim bench on the present circuit (Records Outside CI, section 3, commit 4c2f6f0, whose circuits are those of run T) gave all 100 samples, with a trimmed error of mean 0.526 °C, sigma 0.263 °C and worst 1.484 °C (seed 47), codes from 2 to 53, and no part that fired the start-up branch again, where the same record on the first detector had 3 samples fail at −40 °C and 3.6 V. The start-up hold of the present macro over 100 seeds at tt and −40 °C (Records Outside CI, section 4, commit 6c0314b) found no sample in which the branch fired again, with a smallest ratio of copy to pull-up current of 7.48 (seed 19).
 
 ## 7 Wake-Up, Start-Up and Kick
 

@@ -77,43 +77,46 @@ The block runs of this bench hold the four blocks in the order of tsense_open, s
 
 ## 3 Trim Bench Over 100 Mismatch Seeds
 
-The trim bench ran on transistors at tt with 100 mismatch samples (seeds 1 to 100), with the buffer extracted from its layout. The command `make record-mismatch` was started on 2026-12-25 16:26 UTC at commit a34651a66140 with uncommitted changes (documents only), and `signoff sim` ended with exit status 1. Each sample is trimmed once at 60 °C and read from −40 to 125 °C at its corner's supply and at 3.0 and 3.6 V.
+The trim bench ran on transistors at tt with 100 mismatch samples (seeds 1 to 100), with the buffer extracted from its layout. The command `make record-mismatch` was started on 2026-12-26 01:16 UTC at commit 4c2f6f028c4d, and `signoff sim` ended with exit status 0. Each sample is trimmed once at 60 °C and read from −40 to 125 °C at its corner's supply and at 3.0 and 3.6 V.
 
-Of the 100 samples, 97 gave figures, 0 failed their core or follower check, and 3 failed to run. The trimmed error has a mean of 0.545 °C and a sigma of 0.280 °C, and its worst is 1.625 °C (seed 85). The mean plus three sigma is 1.384 °C. The trimmed error exceeds 3 °C in 0 samples and 1.5 °C in 1 sample. The run without mismatch in the same command gave 0.319 °C at code 32.
+Of the 100 samples, 100 gave figures, 0 failed their core or follower check, and 0 failed to run. The trimmed error has a mean of 0.526 °C and a sigma of 0.263 °C, and its worst is 1.484 °C (seed 47). The mean plus three sigma is 1.316 °C. The trimmed error exceeds 3 °C in 0 samples and 1.5 °C in 0 samples. The run without mismatch in the same command gave 0.319 °C at code 32.
 
 The statistics of the samples that gave figures are listed below.
 
 | Figure | Mean | Sigma | Worst | Seed of the worst |
 |--------|------|-------|-------|-------------------|
-| Trimmed error, −40 to 125 °C, 3.0 to 3.6 V (°C) | 0.545 | 0.280 | 1.625 | 85 |
-| Error before trim (°C) | 6.373 | 4.858 | 25.755 | 54 |
-| Supply shift after trim (°C) | 0.027 | 0.008 | 0.043 | 10 |
+| Trimmed error, −40 to 125 °C, 3.0 to 3.6 V (°C) | 0.526 | 0.263 | 1.484 | 47 |
+| Error before trim (°C) | 5.780 | 4.910 | 28.409 | 32 |
+| Supply shift after trim (°C) | 0.021 | 0.001 | 0.025 | 11 |
 
-The chosen codes range from 4 to 50, and none was clamped. Their distribution is listed below.
+The chosen codes range from 2 to 53, and none was clamped. Their distribution is listed below.
 
 | Codes | Samples |
 |-------|---------|
 | 0 to 7 | 1 |
-| 8 to 15 | 4 |
+| 8 to 15 | 3 |
 | 16 to 23 | 20 |
-| 24 to 31 | 36 |
-| 32 to 39 | 26 |
-| 40 to 47 | 9 |
-| 48 to 55 | 1 |
+| 24 to 31 | 41 |
+| 32 to 39 | 27 |
+| 40 to 47 | 6 |
+| 48 to 55 | 2 |
 | 56 to 63 | 0 |
 
-3 samples failed to run, with these first error lines: seed 28 (doAnalyses: TRAN:  Timestep too small; time = 1.61564e-05, timestep = 1.25e-19: trouble with xdut.xopen.xcore.xq1_1:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.xq1_1.qnpn13g2); seed 63 (Error: trim bench: code 49 at -40 degC, 3.6 V: the output moved 753.789 mV in the last 0.5 us); seed 71 (Error: trim bench: code 31 at -40 degC, 3.6 V: the output moved 538.968 mV in the last 0.5 us).
+Every one of the 100 samples finished.
 
 `signoff sim` judged the rows of the trim bench as follows.
 
-- row function_typical, met on the schematic: 0.3191 degC (at most 3) at tt
-- row function_corners, met on the schematic: 0.3191 degC (at most 3) at tt
-- row temperature_error, not measured: 3 of 100 runs gave no value: at tt sample 28, the command of bench trim exited with 1: Error: trim bench: ngspice failed at tran 10n 19.0u 0 100n: doAnalyses: TRAN:  Timestep too small; time = 1.61564e-05, timestep = 1.25e-19: trouble with xdut.xopen.xcore.xq1_1:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.xq1_1.qnpn13g2; see build/records/mismatch/spec/trim/tt_sample_28/command.log
-- row temperature_error_stretch, not measured: 3 of 100 runs gave no value: at tt sample 28, the command of bench trim exited with 1: Error: trim bench: ngspice failed at tran 10n 19.0u 0 100n: doAnalyses: TRAN:  Timestep too small; time = 1.61564e-05, timestep = 1.25e-19: trouble with xdut.xopen.xcore.xq1_1:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.xq1_1.qnpn13g2; see build/records/mismatch/spec/trim/tt_sample_28/command.log
-- row supply_shift, not measured: 3 of 100 runs gave no value: at tt sample 28, the command of bench trim exited with 1: Error: trim bench: ngspice failed at tran 10n 19.0u 0 100n: doAnalyses: TRAN:  Timestep too small; time = 1.61564e-05, timestep = 1.25e-19: trouble with xdut.xopen.xcore.xq1_1:npn13g2_nx_vbic-instance q.xdut.xopen.xcore.xq1_1.qnpn13g2; see build/records/mismatch/spec/trim/tt_sample_28/command.log
+- row function_typical, met on the schematic: 0.3188 degC (at most 3) at tt
+- row function_corners, met on the schematic: 0.3188 degC (at most 3) at tt
+- row temperature_error, met on the schematic: 1.4841 degC (at most 3) at tt sample 47; 100 values from 0.0919 to 1.4841
+- row temperature_error_stretch, met on the schematic: 1.4841 degC (at most 1.5) at tt sample 47; 100 values from 0.0919 to 1.4841
+- row supply_shift, met on the schematic: 0.0255 degC (at most 0.25) at tt sample 11; 100 values from 0.018 to 0.0255
 
-The three samples that failed did so in the same place. Each stopped at −40 °C after the supply had moved from 3.0 to 3.6 V, and in each, a rerun of that transient by hand with the bench's own functions shows the start-up node s rising to 1.5 to 2.3 V and the start-up branch firing again about every 2.1 µs (integration notes, sections 2.21 and 2.22). The part fails there, and 3 failing parts in 100 are not acceptable for a production sensor. The trim bench of this record stopped the run for seeds 63 and 71, since their output moved at the reading. The trim bench now reports such a part as failing with 1000 °C: run by hand from the record's own netlists, seeds 63 and 71 print error_c = 1000 and supply_shift_c = 1000 with exit status 0, and seed 28 still stops with a timestep too small. The start-up branch is not yet repaired, and the failure stands in signoff/pending. None of the 20 seeds a corner of the sign-off rows meets it.
+No sample fired the start-up branch again: each of the 100 finished, and every reading passed the bench's core, follower and window checks, including the readings at −40 °C after the supply moves to 3.6 V. The run took 34 minutes with 7 runs at once.
 
+### 3.1 The Same Record on the First Detector
+
+The same target on the circuit with the first start-up detector (started on 2026-12-25 16:26 UTC at commit a34651a66140 with uncommitted changes, documents only) gave 97 samples with figures and 3 that failed to run (seeds 28, 63 and 71), with a trimmed error of mean 0.545 °C, sigma 0.280 °C and worst 1.625 °C (seed 85). The three samples that failed stopped at −40 °C after the supply had moved from 3.0 to 3.6 V, where the start-up node s rose to 1.5 to 2.3 V and the start-up branch fired again about every 2.1 µs (integration notes, sections 2.21 and 2.22). That failure led to the detector that compares currents. The two runs hold different netlists, so their seeds are different dies.
 
 ## 4 Start-Up Hold of the Macro Over 100 Mismatch Seeds
 

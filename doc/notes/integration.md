@@ -96,7 +96,7 @@ In the first 42 seeds of the trim bench at tt with mismatch, seed 28 stopped at 
 
 In the 100-seed record of the trim bench at tt (`make record-mismatch`), seeds 63 and 71 failed their reading at −40 °C after the supply moved from 3.0 to 3.6 V: the output moved 754 and 539 mV in the 0.5 µs before the reading. The transient of each, rerun by hand with the bench's own functions and the start-up nodes saved, shows why. At 3.3 V and 3.0 V node s rests at 0.78 to 0.87 V, 20 to 100 mV above ns, held down by the detector xmsd. Once the supply reaches 3.6 V the two long PMOS of the pull-up carry more current than xmsd sinks at −40 °C with its gate at x (0.82 V above ns), so s rises to 1.5 to 2.3 V. Then xmsx and xmsc turn on, the core current surges (the voltage across R1 rises from 40 mV to 70 mV and the tap to 2.2 V), x rises, xmsd pulls s down again, and the cycle repeats about every 2.1 µs. Seed 28 (section 2.21) starts the same way. The trim bench now reports such a part as failing (1000 °C), not as a failed run. None of the 20 seeds of the sign-off rows at tt, slow_cold or fast_hot meets it. The start-up branch has not been changed: its detector must win against the pull-up with margin at −40 °C and 3.6 V, at every corner and sample, and the case must be kept as a row. It stands in signoff/pending.
 
-The fix replaced the detector (core notes, section 3.1). A copy of the core current, a quarter of a mirror unit taken from vbp and vbpc, is held against a pull-up current of six long PMOS in series, and a Schmitt trigger turns the comparison into the logic levels s and run. The hold bench of the core and the bias (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot -j 2 --samples 0`, schematics) enables them at 3.0 V, moves the supply to 3.6 V and back, and gives a smallest ratio of copy to pull-up current of 7.75 (slow_cold, −40 °C, 3.6 V) and at least 21.0 at 125 °C, with the voltage across R1 moving by at most 0.81 % after its settled value. The rows startup_hold and startup_hold_samples hold the ratio at 4 or more. The 100-seed record of the whole macro at tt and −40 °C (`make record-startup-hold`, records, section 4) found no sample in which the branch fired again, with a smallest ratio of 7.48 (seed 19), and the 100-seed record of the trim bench at tt is in records, section 3.
+The fix replaced the detector (core notes, section 3.1). A copy of the core current, a quarter of a mirror unit taken from vbp and vbpc, is held against a pull-up current of six long PMOS in series, and a Schmitt trigger turns the comparison into the logic levels s and run. The hold bench of the core and the bias (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot -j 2 --samples 0`, schematics) enables them at 3.0 V, moves the supply to 3.6 V and back, and gives a smallest ratio of copy to pull-up current of 7.75 (slow_cold, −40 °C, 3.6 V) and at least 21.0 at 125 °C, with the voltage across R1 moving by at most 0.81 % after its settled value. The rows startup_hold and startup_hold_samples hold the ratio at 4 or more. The 100-seed record of the whole macro at tt and −40 °C (`make record-startup-hold`, records, section 4) found no sample in which the branch fired again, with a smallest ratio of 7.48 (seed 19), and the 100-seed record of the trim bench at tt (records, section 3) gave all 100 samples, worst 1.484 °C, with no part firing again.
 
 ### 2.23 Wake-up onto a charged bus
 
