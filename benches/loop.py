@@ -14,7 +14,6 @@ ngspice writes with wrnodev, are the nodesets of an operating point at full
 supply with en high, and the ac analysis runs from that point. The core and
 follower checks apply to that point, and a part that fails prints 0 deg."""
 
-import importlib.util
 import os
 import re
 import sys
@@ -23,11 +22,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tsense import harness                            # noqa: E402
 from tsense.session import Session, SimulationError  # noqa: E402
 
-_SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-trim_bench = importlib.util.module_from_spec(_SPEC)
-_SPEC.loader.exec_module(trim_bench)
+trim_bench = harness.trim_bench()
 
 TON_US     = 2.0
 TSTOP_US   = 10.0

@@ -14,7 +14,6 @@ devices in the deck, so that under mismatch the block runs see the same
 die as the macro."""
 
 import csv
-import importlib.util
 import json
 import math
 import os
@@ -24,14 +23,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tsense import model, trim                               # noqa: E402
+from tsense import harness, model, trim                      # noqa: E402
 from tsense.checks import off_follow, off_ptat               # noqa: E402
 from tsense.harness import macro_deck                        # noqa: E402
 from tsense.session import Session, SimulationError          # noqa: E402
 
-_SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-trim_bench = importlib.util.module_from_spec(_SPEC)
-_SPEC.loader.exec_module(trim_bench)
+trim_bench = harness.trim_bench()
 
 TON_US       = 2.0
 READ_US      = 9.0

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # harness.py: the macro's deck for command benches
 # ---------------------------------------------------------------------------
+import importlib.util
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,3 +24,11 @@ def macro_deck(title, header, netlist, vdd, ton_us, saves, extra=()):
         *saves,
         ".end",
     ])
+
+
+def trim_bench():
+    """benches/trim.py as a module, for the benches that share its window check and carried state."""
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
