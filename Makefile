@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
 .PHONY: all setup main test unit signoff layout rules buffer picture area plots gmid strings dr1 dr8 crossings \
-        record-model-linearity record-model-corners record-mismatch record-startup-hold times
+        record-model-linearity record-model-corners record-mismatch record-startup-hold record-acquisition times
 
 all: test
 
@@ -163,3 +163,17 @@ record-startup-hold: setup layout
 	    --stamp $(RECORDS)/startup_hold.stamp --sim-log $(RECORDS)/startup_hold.log --command "make $@" --status $$status \
 	    > $(RECORDS)/startup_hold.md; \
 	summary=$$?; cat $(RECORDS)/startup_hold.md; exit $$summary
+
+# The acquisition bench has no CI row, so records/acquisition.toml gives it
+# two stretch rows, which leave out 1000 ns at 1 MS/s. A combination that
+# misses 1 mV is printed as missed, and a run that fails ends the recipe
+# with an error.
+ACQUIRE := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim records/acquisition.toml
+
+record-acquisition: setup layout
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m tsense.records stamp $(RECORDS)/acquisition.stamp
+	status=0; $(ACQUIRE) acquisition --corner tt,slow_cold,fast_hot -j 2 --out $(RECORDS)/acquisition \
+	    > $(RECORDS)/acquisition.log 2>&1 || status=$$?; \
+	cat $(RECORDS)/acquisition.stamp $(RECORDS)/acquisition.log $(RECORDS)/acquisition/spec/table.md; \
+	exit $$status

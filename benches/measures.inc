@@ -135,4 +135,21 @@ define hold_fails(settled, moved_pct, tdie) (missed(settled) + off_ptat(settled,
 * branch's pull-downs on vbp and vbpc begin to conduct.
 define branch_fired(ratio, s_peak) ((ratio le 0) + (s_peak gt 0.5)) gt 0
 define checked_hold_ratio(cl, pl, ch, ph, cb, pb, settled, moved_pct, tdie) checked(least_ratio(cl, pl, ch, ph, cb, pb), ((readings_missed(cl, pl, ch, ph, cb, pb) + hold_fails(settled, moved_pct, tdie)) gt 0), 0)
+* ---------------------------------------------------------------------------
+* Sampling
+* ---------------------------------------------------------------------------
+* The max - min of x from t0 to t1. The points outside are moved 1000 V out
+* of reach.
+define spread_within(t, x, t0, t1) vecmax(x - 1000 * ((t lt t0) + (t gt t1))) - vecmin(x + 1000 * ((t lt t0) + (t gt t1)))
+
+* The largest distance in mV of a vector of sampled values from the settled
+* bus.
+define worst_sample_mv(samples, settled) vecmax(abs(samples - settled)) * 1e3
+
+* The worst sampling error, or 1000 mV where a sample or a reading is
+* missing, the settled bus is off the line or the part fails there, or the
+* bus still moved by more than 0.1 mV max - min in the window before the
+* first conversion, which makes it no settled reference.
+define sample_fails(settled, spread, tdie, across, tap) (settle_fails(settled, tdie, across, tap) + missed(settled) + missed(across) + missed(tap) + (spread gt 0.1m)) gt 0
+define checked_sample_mv(worst, settled, spread, tdie, across, tap) checked(worst, ((sample_fails(settled, spread, tdie, across, tap) + missed(worst)) gt 0), 1000)
 .endc

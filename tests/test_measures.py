@@ -315,3 +315,42 @@ def test_charged_excursion_of_a_missing_node_fails(figure):
     figures, log = run("charged_missing_vector.sp")
     assert figure not in figures, log
     assert "Error" in log
+
+
+# sampling by the ADC
+
+def test_worst_sample_is_picked_in_both_orders_above_and_below():
+    figures, log = run("sample_error.sp")
+    for name in ("low_first_mv", "low_last_mv", "high_first_mv", "high_last_mv"):
+        assert figures[name] == pytest.approx(1.4, abs=1e-6), (name, log)
+
+
+def test_spread_known_answer_leaves_out_the_points_outside_the_window():
+    figures, log = run("sample_error.sp")
+    assert figures["flat_mv"] == pytest.approx(0, abs=1e-6), log
+    assert figures["rising_mv"] == pytest.approx(0.5, abs=1e-6), log
+    assert figures["whole_mv"] == pytest.approx(1.0, abs=1e-6), log
+
+
+def test_checked_sample_keeps_the_figure_of_a_working_part_on_a_settled_bus():
+    figures, log = run("sample_error.sp")
+    assert figures["good_mv"] == pytest.approx(0.35, abs=1e-9), log
+
+
+def test_checked_sample_of_a_failing_part_or_a_moving_bus_is_1000_mv():
+    figures, log = run("sample_error.sp")
+    for name in ("dead_core_mv", "apart_mv", "off_line_mv", "moving_mv"):
+        assert figures[name] == 1000, (name, log)
+
+
+def test_checked_sample_with_a_missing_sample_or_reading_is_1000_mv():
+    figures, log = run("sample_error.sp")
+    for name in ("unsampled_mv", "unsettled_mv", "unread_r1_mv", "unread_tap_mv"):
+        assert figures[name] == 1000, (name, log)
+
+
+@pytest.mark.parametrize("figure", ["missing_spread_mv", "missing_worst_mv"])
+def test_sampling_figures_of_a_missing_node_fail(figure):
+    figures, log = run("sample_missing_vector.sp")
+    assert figure not in figures, log
+    assert "Error" in log

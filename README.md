@@ -149,12 +149,15 @@ The main job prints a table of the output and its error at eight temperatures an
 | make record-model-corners | the model bench at tt, slow_cold and fast_hot, each without mismatch and with 5 samples (recorded in doc/records.md) |
 | make record-mismatch | the trim bench at tt with 100 mismatch samples, 34 minutes with 7 runs at once (`JOBS=7`; 3 unless given; recorded in doc/records.md) |
 | make record-startup-hold | the hold_macro bench (the whole macro enabled at 3.0 V, then moved to 3.6 V and back) at tt and −40 °C with 100 mismatch samples, through records/startup_hold.toml, about 14 minutes with 3 runs at once (`HOLD_SAMPLES=3` for a short trial; recorded in doc/records.md) |
+| make record-acquisition | the acquisition bench (a discharged 2 pF sampler on the bus for 200, 400 or 1000 ns of every period at 250 kS/s, 500 kS/s and 1 MS/s, ten conversions, 1000 ns at 1 MS/s left out) at tt, slow_cold and fast_hot, through records/acquisition.toml, about 17 minutes with 2 runs at once (recorded in doc/records.md) |
 | make gmid      | rebuilds the gm/ID tables of sg13_hv (doc/gmid_tables.md) |
 | make strings   | types out circuits/trim_string.sp again |
 | make dr1       | design run: npn pair ΔVbe/T in the macro at −40, 60 and 125 °C |
 | make dr8       | design run: NMOS pair drains and source difference at −40, 60 and 125 °C, 3.0 and 3.6 V, at each corner |
 
 The plot script reads the trim sweeps and the waveform files of the wakeup, kick and loop benches (section 8), and fails without drawing anything when a file is missing or garbled or a corner of the specification has no nominal run. Each plot names its run folder and which cells were simulated as extracted. For trial runs, `--trim`, `--wakeup`, `--kick` and `--loop` each take another run folder, such as build/signoff/tsense.sim.wakeup of `signoff sim`, and `--corners tt` narrows the corners that must be present.
+
+The SAR ADC that samples the bus must give it at least 400 ns of acquisition, which keeps the sampled value within 1 mV (0.25 °C) of the settled bus at every corner and at 250 kS/s to 1 MS/s, while 200 ns leaves it 1.86 mV off at tt and 3.57 mV off at slow_cold (record run of `make record-acquisition` at commit 839b6db with uncommitted changes, Records Outside CI, section 5, extracted buffer). The datasheet gives the shortest acquisition time for each corner (section 7).
 
 ## 6 Tests
 
@@ -164,7 +167,7 @@ The unit tests (`make unit`, part of `make test`) are listed below.
 |------|---------------|
 | tests/test_trim.py | the production trim module: the nominal line, readings whole steps high and low in both orders, clamping at 0 and 63, garbled readings that must raise |
 | tests/test_trim_bench.py | the trim bench's own measurements: interpolation, the max − min settling window, the core and follower checks, the worst error and supply shift picked in both orders, garbled readings |
-| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases, among them the floating outputs of a dead core at −40 and 125 °C, the hold ratio (the smallest in every position, missing readings) and the charged wake-up's rail excursions, output window and settling (both orders, each bound, a missing node) |
+| tests/test_measures.py | the measurement functions of benches/measures.inc and benches/loop_margin.inc, run in ngspice on the known-answer decks of tests/cases, among them the floating outputs of a dead core at −40 and 125 °C, the hold ratio (the smallest in every position, missing readings), the charged wake-up's rail excursions, output window and settling (both orders, each bound, a missing node), and the acquisition bench's worst sample (both orders, above and below), its window spread and its checks (a failing part, a moving bus, missing readings and nodes) |
 | tests/test_margin.py | the margin bench's matching of devices to roles by their nets (schematic and extracted netlists), the smallest margin and its device in both orders, garbled netlists |
 | tests/test_disabled.py | the disabled bench's leakage, capacitance and charge measurements on a resistor and a capacitor with known answers, garbled input |
 | tests/test_rules.py | the rule script on small GDS cases that the test writes: each rule met and missed by a small amount, the worst picked in both orders, missing and garbled files |
@@ -218,7 +221,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 |----------|----------|
 | doc/design_review.rst | findings of the plan reviews, of the first-cut review, of the start-up record and of the later reviews, with the test or run that covers each |
 | doc/crossings.md | the block benches at the corner crossings, with their commands |
-| doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds of the trim bench, 100 seeds of the macro's start-up hold), with their commands |
+| doc/records.md | the records too long for CI (model linearity, model trim over corners, 100 mismatch seeds of the trim bench, 100 seeds of the macro's start-up hold, the ADC's acquisition time), with their commands |
 | doc/design_runs.md | results of the design runs make dr1 and make dr8 |
 | doc/datasheet.md | the datasheet: characteristics over corners, transfer line and trim, accuracy, dynamics, currents, the disabled output, area, the model, limitations |
 | doc/notes/*.md | block notes (each opening with its governing equation and the model against the macro), the model notes, the layout notes and the design failures met, with cause and fix |

@@ -182,6 +182,16 @@ The dip and the recovery to within 1 mV are listed below (run T, kick bench).
 | slow_cold | 149.4 mV | 0.256 µs |
 | fast_hot | 221.2 mV | 0.183 µs |
 
+The SAR ADC that samples the bus must leave its sampler on the bus until the buffer has recovered from the kick. In the acquisition bench the same discharged 2 pF sampler joins the settled bus at the start of every conversion period for the acquisition time, ten conversions at 250 kS/s, 500 kS/s and 1 MS/s, and is discharged to vss while it is off the bus. The sampled value is read as the switch starts to open, so the charge that the ADC's own switch injects is left out. The shortest acquisition time of those tried (200, 400 and 1000 ns) that keeps the sampled value within 1 mV (0.25 °C) of the settled bus is listed below for each corner (record run of `make record-acquisition` at commit 839b6db with uncommitted changes, Records Outside CI, section 5, extracted buffer). It is the same at every rate.
+
+| Corner | Shortest acquisition time within 1 mV | Error at that time | Error at 200 ns |
+|--------|---------------------------------------|--------------------|-----------------|
+| tt | 400 ns | 0.143 mV | 1.857 mV |
+| slow_cold | 400 ns | 0.161 mV | 3.568 mV |
+| fast_hot | 200 ns | 0.045 mV | 0.045 mV |
+
+An ADC must therefore give the bus at least 400 ns of acquisition, which leaves 600 ns to convert at 1 MS/s. At 1000 ns the error is within the readings' 1 µV at every corner. An acquisition of 1000 ns at 1 MS/s leaves no time to convert and was not run. At slow_cold the output also dips by 0.72 mV about 6 µs after the en edge, when the run delay's node nears the supply, and it is back within 0.01 mV about 8 µs after the edge, so a conversion earlier than that can carry this error as well (first run of the same record at slow_cold, rerun by hand with more nodes saved).
+
 ## 8 Loop Gain and Phase
 
 The buffer's loop gain −v(vout)/v(inn) is read in the macro, with the loop broken at the inverting input of tsense_open and the operating point taken from nodesets that ngspice writes at the end of a start-up transient (run T, loop bench). The plot below shows it at 10 and 20 pF.

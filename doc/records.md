@@ -1,6 +1,6 @@
 # tsense Records Outside CI
 
-The records below hold runs that take too long for CI: the Verilog-A model's line at every trim code, the model's own trim over the corners and a few mismatch samples, the trim bench on transistors over 100 mismatch seeds at tt, and the macro's start-up hold over 100 mismatch seeds at tt and −40 °C. Each record is a Make target that writes a stamp (the commit, whether tracked files differed from it, and the UTC start time), runs `signoff sim` into its own folder under build/records, and prints its section with a summary script. The paragraphs and tables that open sections 1 and 2, and the figures and tables of section 3, are the summary scripts' output for the runs named in them. The findings that close each section were read from the same run folders.
+The records below hold runs that take too long for CI: the Verilog-A model's line at every trim code, the model's own trim over the corners and a few mismatch samples, the trim bench on transistors over 100 mismatch seeds at tt, the macro's start-up hold over 100 mismatch seeds at tt and −40 °C, and the acquisition time that the SAR ADC on the bus needs. Each record is a Make target that writes a stamp (the commit, whether tracked files differed from it, and the UTC start time), runs `signoff sim` into its own folder under build/records, and prints its section with a summary script. The paragraphs and tables that open sections 1 and 2, and the figures and tables of section 3, are the summary scripts' output for the runs named in them. Section 5 has no summary script, and its table was read from the run's spec/values.csv. The findings that close each section were read from the same run folders.
 
 Every transistor figure comes from the schematics of the core, the string and the bias with the buffer extracted from its layout (Magic, capacitance only). Every model figure comes from models/tsense.va with the parameters that the model bench fitted in the same run.
 
@@ -144,7 +144,39 @@ The sample with the smallest ratio (seed 19, 7.48) is also the one whose voltage
 A first run of the same target on the circuit before the bias block's delay inverters carried their 55 fF (started on 2026-12-25 23:58 UTC at commit 142ff631eb85) gave 96 samples that finished, with the same result of no part firing again (smallest ratio 7.525, seed 19), and 4 samples that failed to run (seeds 27, 58, 77 and 95), each with a timestep too small in xq1_1 about 4.2 µs into the run, as the delay's inverters switched (integration notes, section 2.25). That run's netlist differs from this one's, so its seeds are other dies.
 
 
-## 5 Targets and Summary Scripts
+## 5 ADC Acquisition Time
+
+The SAR ADC that samples the bus is the macro's one client, and the time it must give the bus to charge its sampler is set by the buffer's recovery from each kick. The acquisition bench places the kick bench's sampler (2 pF cap_cmim behind a kit transmission gate, 2 ns gate edges) on the bus with its 10 pF wire. The gate closes for the acquisition time at the start of every conversion period, and a kit NMOS switch holds the capacitor at vss from 10 ns after the gate opens until 10 ns before it closes again, so every acquisition starts from a discharged sampler. Ten conversions follow, the first 12 µs after the en edge. The sampled value is v(samp) as the gate starts to fall. The figure is the worst distance of the ten sampled values from the bus at the first conversion, in mV, where 1 mV is 0.25 °C.
+
+Before the first conversion the bench checks that the voltage across R1 lies within 20 % of ΔVbe, that the output lies within 10 mV of the tap and within 10 % of the line, and that the bus moved by at most 0.1 mV max − min in the microsecond before. A part that fails any check, or a missing reading, prints 1000 mV. The readings are taken with ngspice's measure, whose results carry 1 µV of resolution.
+
+The combinations run are 250 kS/s, 500 kS/s and 1 MS/s with acquisition times of 200, 400 and 1000 ns, at tt, slow_cold and fast_hot. An acquisition of 1000 ns at 1 MS/s fills the whole period and leaves no time to convert, so it cannot exist in a SAR and was not run. The rows of records/acquisition.toml leave it out, and the bench stops with an error for a period less than 100 ns longer than the acquisition time. The rows are stretch rows with a limit of 1 mV and are not part of CI.
+
+The command `make record-acquisition` was started on 2026-12-26 04:37 UTC at commit 839b6db with uncommitted changes (the acquisition bench, its configuration, the target, the sampling functions and their tests), and `signoff sim` ended with exit status 0. Every one of the 24 runs finished and every part passed its checks. The sources are the schematics of the core, the string and the bias with the buffer extracted from its layout.
+
+The worst error of the sampled value in mV is listed below.
+
+| Rate | Acquisition time | tt | slow_cold | fast_hot |
+|------|------------------|----|-----------|----------|
+| 250 kS/s | 200 ns | 1.857 | 3.568 | 0.045 |
+| 250 kS/s | 400 ns | 0.143 | 0.161 | 0.062 |
+| 250 kS/s | 1000 ns | 0.000 | 0.000 | 0.000 |
+| 500 kS/s | 200 ns | 1.857 | 3.566 | 0.045 |
+| 500 kS/s | 400 ns | 0.143 | 0.161 | 0.062 |
+| 500 kS/s | 1000 ns | 0.000 | 0.000 | 0.000 |
+| 1 MS/s | 200 ns | 1.857 | 3.568 | 0.045 |
+| 1 MS/s | 400 ns | 0.143 | 0.161 | 0.062 |
+| 1 MS/s | 1000 ns | not run | not run | not run |
+
+The shortest acquisition time tried that keeps the sampled value within 1 mV is 400 ns at tt and slow_cold and 200 ns at fast_hot, at every rate. At 200 ns the sample lies 1.86 mV (tt) and 3.57 mV (slow_cold) above the settled bus, on the overshoot of the buffer's recovery, and the ten samples of a run agree within 5 µV. The error does not depend on the rate, because the bus recovers within each conversion at 1 MS/s as at 250 kS/s.
+
+The charge that the gate injects as it opens is the ADC's own. The value held 10 ns after the gate starts to fall lies 6.6 to 8.6 mV (tt), 3.7 to 7.4 mV (slow_cold) and 4.2 to 4.3 mV (fast_hot) below the settled bus, and the reset switch leaves the sampler 3.7 to 6.1 mV below vss before the next acquisition. Both are printed as held_mv and residue_mv in each run's log.
+
+The 24 runs took 2047 s in all (68 to 101 s each, 91 s on average at 250 kS/s, 83 s at 500 kS/s and 79 s at 1 MS/s), and the target 17.2 minutes with 2 runs at once. In a trial at tt, 1 MS/s and 400 ns, a step limit of 5 ns in place of the bench's 20 ns moved the figure by 0.016 mV, inside what reltol resolves on the bus, and took 25 % longer.
+
+The first run of the target (started at 04:17 UTC on the same commit with uncommitted changes, the bench then placing the first conversion 8 µs after the en edge) printed 1000 mV for all 8 runs at slow_cold, because the bus moved by 0.185 mV max − min in the microsecond before the first conversion. The same transient, rerun by hand with more nodes saved, shows the run delay's node late (bias block) leaving its ramp as it nears vdd, about 6 µs after the en edge. The line vbp then rises by 0.16 mV and the output dips by 0.72 mV, and it is back within 0.01 mV about 8 µs after the en edge. The first conversion was moved to 12 µs after the en edge. The figures of that run at tt and fast_hot were the same as those above within 0.001 mV.
+
+## 6 Targets and Summary Scripts
 
 The targets and the commands that they run are listed below. Each target first runs `make setup` and `make layout`, and writes its files to build/records.
 
@@ -154,7 +186,8 @@ The targets and the commands that they run are listed below. Each target first r
 | make record-model-corners | `signoff sim signoff/tsense.toml model --corner tt,slow_cold,fast_hot --samples 5 -j JOBS --out build/records/corners` | `build/venv/bin/python scripts/record_corners.py build/records/corners/spec/model --corners tt,slow_cold,fast_hot --samples 5 --stamp build/records/corners.stamp --sim-log build/records/corners.log --command "make record-model-corners" --status STATUS` |
 | make record-mismatch | `signoff sim signoff/tsense.toml trim --corner tt --samples 100 -j JOBS --out build/records/mismatch` | `build/venv/bin/python scripts/record_mismatch.py build/records/mismatch/spec/trim --corner tt --samples 100 --stamp build/records/mismatch.stamp --sim-log build/records/mismatch.log --command "make record-mismatch" --status STATUS` |
 | make record-startup-hold | `signoff sim records/startup_hold.toml hold_macro --corner tt --at temp=-40 --samples 100 -j JOBS --out build/records/startup_hold` | `build/venv/bin/python scripts/record_startup_hold.py build/records/startup_hold/spec/hold_macro --corner tt_temp_-40.0 --samples 100 --stamp build/records/startup_hold.stamp --sim-log build/records/startup_hold.log --command "make record-startup-hold" --status STATUS` |
+| make record-acquisition | `signoff sim records/acquisition.toml acquisition --corner tt,slow_cold,fast_hot -j 2 --out build/records/acquisition` | none, the target prints build/records/acquisition/spec/table.md |
 
-STATUS is the exit status of `signoff sim`, and JOBS the make variable of that name (3 unless given, 8 in the runs of sections 2 and 3). The simulation's output goes to build/records/NAME.log and the section to build/records/NAME.md, where NAME is linearity, corners, mismatch or startup_hold. The linearity script also writes linearity.csv with the figures of all 64 codes and one deck a code in its work folder.
+STATUS is the exit status of `signoff sim`, and JOBS the make variable of that name (3 unless given, 8 in the runs of sections 2 and 3). The simulation's output goes to build/records/NAME.log and the section to build/records/NAME.md, where NAME is linearity, corners, mismatch or startup_hold. The acquisition target runs 2 at a time, writes its simulation's output to build/records/acquisition.log, and ends with the exit status of `signoff sim`, which is 0 when a combination misses 1 mV and not 0 when a run fails. The linearity script also writes linearity.csv with the figures of all 64 codes and one deck a code in its work folder.
 
 The scripts read each run's figures from the command.log of its run folder (run.log for the deck bench hold_macro) (spec/BENCH/CORNER, or spec/BENCH/CORNER_sample_SEED for a mismatch sample). The file spec/values.csv holds only the figures that a row judges, so it lacks the codes, the error before trim and the samples of the model bench. A run whose log holds an error line is reported as failed to run, with that line. A part that fails its core or follower check prints 1000 °C and is reported as such. A script ends with status 2 and no section when a run folder, its log, a stamp or the simulation's log is missing, when a figure is missing, repeated or not a finite number in a run without an error line, or when fewer or more samples or codes are found than were asked for. It ends with status 1 after printing its section when any run failed to run. The tests of tests/test_records.py cover these cases with the logs in tests/cases/records.
