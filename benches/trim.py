@@ -75,6 +75,7 @@ FAILED_C       = 1000.0
 BITS           = ["vtrim5", "vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 PROBES         = ["v(vout)", "v(xdut.xopen.xcore.ra)", "v(xdut.xopen.xcore.q8)", "v(xdut.xopen.vtap)"]
 STATE_LINE     = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
+STRING_CHAIN   = re.compile(r"\.xstring\.n\d+$")
 
 
 class PartFails(Exception):
@@ -209,15 +210,19 @@ def nodesets(temp_c, sources):
 
     With two points, each node is moved along the line through them. Nodes
     within FLOOR_V of ground get none: the operating point starts every free
-    node at 0 V, and each nodeset costs a pass over the matrix in every
-    iteration of the operating point."""
+    node at 0 V, and each nodeset costs a pass over every node of the matrix
+    in every iteration while the nodesets hold. The string's unit chain gets
+    none either, because the string current alone sets it in one solve, and
+    its 413 nodes were two thirds of the nodesets and about a quarter of the
+    bench's run time (integration notes, section 2.27)."""
     (near_c, near), *rest = sources
     guess = dict(near)
     if rest:
         far_c, far = rest[0]
         share = (temp_c - near_c) / (near_c - far_c)
         guess = {node: volts + share * (volts - far[node]) for node, volts in near.items() if node in far}
-    return [f".nodeset v({node})={volts:.6g}" for node, volts in guess.items() if abs(volts) > FLOOR_V]
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in guess.items()
+            if abs(volts) > FLOOR_V and not STRING_CHAIN.search(node)]
 
 
 def set_code(session, vdd, code):

@@ -554,3 +554,124 @@ stands in signoff/pending until the part is built.
      - Fill-exclusion markers over the matched devices, density judged on
        the finished cell, wire resistance counted where it matters.
      - planned: the redrawn blocks
+
+5 Findings of the Review of the Repaired Start-Up and Wake-Up
+==============================================================
+
+The landed design of the start-up hold and the charged-bus wake-up was read
+(core, bias, buffer, integration notes 2.22 to 2.26) and run on a clean
+clone with the sign-off runs, and the changed plan sections on wake-up and
+CI time were read by a reviewer who had no part in them. Each finding is
+listed below with the case that fails, its severity, the fix and the row
+or run that covers it. A finding whose part is not built yet is marked
+planned, and its part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR1
+     - The wake-up stretch goal of 2 us, met before the start-up repair, is
+       missed at tt (2.26 us) and slow_cold (3.33 us). The start-up branch
+       drives the core to about twice its final current, and the buffer
+       waits that out behind a fixed delay of about 1.7 us at tt that
+       grows at the slow corner.
+     - serious
+     - A start-up limited in voltage, so that the core never exceeds its
+       final current by more than 10 %, and a buffer enable that is a
+       condition on the core's state.
+     - planned: the locked row wakeup_stretch at every corner and a project
+       row start_overshoot on the voltage across R1 (signoff/pending,
+       wakeup_stretch)
+   * - WR2
+     - From a bus at 0 V the plates step down by their hold levels when the
+       bus-side switches close, gate_n goes about 0.5 V below vss at
+       slow_cold and the output overshoots its final value by 64 to
+       264 mV. charged_wakeup holds only charged buses.
+     - moderate
+     - The wakeup bench applies the rail and 1.75 V checks of
+       charged_wakeup.
+     - planned: the wakeup row with those checks (signoff/pending,
+       wakeup_stretch)
+   * - WR3
+     - The Verilog-A model's enable-to-settle no longer follows the macro
+       (1.32 us against 2.26 us at tt).
+     - serious
+     - The model gains the enable sequence in continuous time, its timing
+       from block runs of the core and the bias.
+     - planned: a project row model_wakeup at tt (signoff/pending,
+       model_enable_delay)
+   * - WR4
+     - The trim bench's transient readings take about two thirds of CI's
+       summed run time, and three attempts to carry its transients reached
+       50.7 % of the old bench.
+     - serious
+     - Static readings continued in temperature and supply were built and
+       run on the macro, and dropped: the start of every DC sweep and every
+       operating point from nodesets costs more than the transient it
+       would replace (integration notes, section 2.27). The nodesets of the
+       carried points leave out the string's unit chain, which cut a run
+       by about a quarter with the same figures.
+     - the trim bench's run-time comparison in integration notes, section
+       2.27, and the README's run-time table (signoff/pending, ci_time)
+   * - R1
+     - A start-up limited in current must stay below the detector's release
+       threshold, about a quarter of the final current, and would take
+       about 3 us to charge the pair's gates at slow_cold.
+     - serious
+     - The start-up is limited in voltage, driving x through a follower
+       toward a replica level a few tens of millivolts below its operating
+       value.
+     - planned: row start_overshoot and the locked row wakeup_stretch
+   * - R2
+     - A release of the start-up at a fixed fraction of the final current
+       conflicts with the hold rows and has no reference that follows the
+       PTAT current's factor of 1.7 over temperature.
+     - serious
+     - The detector stays as it is, with no second threshold.
+     - rows startup_hold and startup_hold_samples
+   * - R3
+     - A buffer enable on the run flag and a window on the copy current is
+       met after every release of a core that fires again, so a cycling or
+       dead core drives plausible values onto the shared bus.
+     - serious
+     - The condition holds only while the branch stays released, lasts
+       longer than a dead core's copy takes to fall, is reset by a re-fire,
+       is latched until en falls and is overridden by the fault state.
+     - planned: a recorded run with R1 open onto a bus charged to 1.2 V
+   * - R4
+     - A window of 20 % for the buffer's start lies outside the
+       charged_wakeup row's output window at both ends and outside the
+       input pair's range at 125 degC and 3.0 V.
+     - serious
+     - The window follows the row: at least 86 % of final at -40 degC, at
+       most 110 % at 125 degC, no overshoot at high codes at 125 degC and
+       3.0 V.
+     - planned: row charged_wakeup on the new enable
+   * - R5
+     - A static reading on a wrong state passes a core-current check of
+       20 %, since a start-up branch left on by 1 % of the core current
+       shifts dVbe by about 0.2 mV, and a DC solution need not be stable.
+     - serious
+     - No static reading is used. Had it been, every reading would have
+       checked the start-up node, the trigger, the start-up devices, the
+       hold ratio, R1 against the started reading and the follower. The DC
+       sweeps that were run did land on other states (integration notes,
+       section 2.27).
+     - the transient readings of the trim bench with their core and
+       follower checks
+   * - OS1
+     - Every logic gate, transmission gate, power-down switch and the
+       detector's pull-up stack sees the full supply of up to 3.6 V across
+       its gate oxide, against 3.3 V in the process specification
+       (sections HV-NMOS and HV-PMOS).
+     - moderate
+     - A design run that lists every device over 3.3 V, enabled and
+       disabled, and either gate drives from a rail limited to 3.3 V or a
+       stated derating of the oxide's lifetime.
+     - planned (README, limitations)

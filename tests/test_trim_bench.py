@@ -335,6 +335,13 @@ def test_nodesets_from_one_state_leave_out_nodes_near_ground():
                      ".nodeset v(vout)=1.33165"]
 
 
+def test_nodesets_leave_out_the_string_chain_and_keep_its_taps():
+    lines = bench.nodesets(60.0, [(60.0, bench.read_state(CASES / "state_string.ic"))])
+    assert lines == [".nodeset v(xdut.xopen.xstring.t7)=1.17576", ".nodeset v(xdut.xopen.xstring.l1_3)=1.17576",
+                     ".nodeset v(xdut.xopen.xstring.bit0_n)=3.29981", ".nodeset v(xdut.xopen.iout)=1.41415",
+                     ".nodeset v(vout)=1.33165"]
+
+
 @pytest.mark.parametrize("temp_c, vout", [(10.0, 1.13165), (85.0, 1.43165), (110.0, 1.53165)])
 def test_nodesets_move_along_the_line_through_two_states(temp_c, vout):
     near, far = (35.0, bench.read_state(CASES / "state_35.ic")), (60.0, bench.read_state(CASES / "state_60.ic"))

@@ -195,7 +195,7 @@ The module tsense/trim.py turns one output reading at a known die temperature in
 
 ## 8 Simulation Conditions
 
-Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The trim bench does so once, at 60 °C, and starts each trimmed point from the operating point at its temperature, which ngspice finds from nodesets that carry the state of the neighbouring points (integration notes, section 2.26). The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads its start-up 7 µs after the en edge and each carried point 1 µs after its start, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. A carried point whose operating point fails, or whose reading fails a check, is taken again from a power-up and read as the start-up is. The trim and model benches ramp the supply in ten straight pieces of 100 ns, which crosses the ramp in short steps (integration notes, section 2.18). A transient that crosses the buffer's delayed enable steps at most 50 ns (20 ns in the loop bench's start-up), and the carried points of the trim bench at most 100 ns (integration notes, section 2.25). The loop bench takes its operating point from nodesets that ngspice writes at the end of a start-up transient (integration notes, section 2.24). The charged_wakeup bench holds the bus at 0.93 or 1.59 V through a kit switch that opens at the en edge, and checks every net that the buffer's extraction keeps by name, the bias lines and the enable lines against the rails from the en edge on. The reasons are given in doc/notes/integration.md.
+Every run uses method=gear, reltol=1e-4 and rshunt=1e12 (1 TΩ from each node to ground, at most about 4 nA in all). The npn13G2 units run with self-heating off, which changes their temperature by about 11 mK. Every bench powers the macro up from 0 V in 1 µs with en low and then enables it, because the operating point of the powered, disabled macro does not converge in some mismatch samples. The trim bench does so once, at 60 °C, and starts each trimmed point from the operating point at its temperature, which ngspice finds from nodesets that carry the state of the neighbouring points (integration notes, section 2.26). The nodesets leave out the string's unit chain, which the string current sets, because every nodeset costs a pass over all nodes in each iteration (integration notes, section 2.27). Static readings from DC sweeps and operating points were tried for the trim rows and dropped, because the start of each costs more than the transient it would replace (same section). The wakeup bench holds the bus at 0 V through a kit switch until the en edge. Settling times are counted from the en edge, or from the end of the supply ramp in the startup bench. Every bench that enables the macro checks, at its final time, that the voltage across R1 lies within 20 % of ΔVbe and the output within 10 mV of the tap, and a part that fails prints a figure that fails its row (1000 in the figure's unit, 0° of phase margin, −1000 mV of saturation margin, or a seeded draw of 500 to 1500 mV for a sigma row). The trim bench reads its start-up 7 µs after the en edge and each carried point 1 µs after its start, moves the supply to the other ends of its range in 1 µs and reads it 4 µs later, each reading after a 0.5 µs window of at most 0.2 mV max − min. A carried point whose operating point fails, or whose reading fails a check, is taken again from a power-up and read as the start-up is. The trim and model benches ramp the supply in ten straight pieces of 100 ns, which crosses the ramp in short steps (integration notes, section 2.18). A transient that crosses the buffer's delayed enable steps at most 50 ns (20 ns in the loop bench's start-up), and the carried points of the trim bench at most 100 ns (integration notes, section 2.25). The loop bench takes its operating point from nodesets that ngspice writes at the end of a start-up transient (integration notes, section 2.24). The charged_wakeup bench holds the bus at 0.93 or 1.59 V through a kit switch that opens at the en edge, and checks every net that the buffer's extraction keeps by name, the bias lines and the enable lines against the rails from the en edge on. The reasons are given in doc/notes/integration.md.
 
 The wakeup, kick and loop benches also write their waveforms into their run folders for the datasheet plots, and print the peaks of the transients as figures that no row judges. The files and figures are listed below. The waveforms are interpolated onto an even time grid to keep the files small, and the peaks are measured on the simulator's own time points.
 

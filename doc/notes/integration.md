@@ -161,3 +161,15 @@ The bench was then run with the walk and the .ic start as a second try of a fail
 | all       | 7739.8        | 3922.7      | 4764.5                 | 0.616      |
 
 The walked bench took 4764.5 s, 61.6 % of the old bench, and chose the same code in 63 of 63 runs, with the same largest difference of 0.024 °C (fast_hot seed 1, −40 °C and 3.6 V). The carried operating point failed at 60 points. The 3 at 60 °C have no earlier point and went to a power-up. Of the other 57, 9 were walked and read (7 at 125 °C, 6 of them at tt, and one each at 85 and 110 °C), and their readings lie within 33 µV (0.008 °C) of the carried bench's readings of the same points from a power-up. The other 48 were taken from a power-up: at 17 the sweep failed, each from the state of a point that had itself been taken from a power-up, at 30 the operating point of the .ic start failed, and at one the .ic start stopped with a timestep too small after its operating point. A failed .ic start took 8 to 15 s when rerun by hand, so a failed walk added about the time of a power-up to a point that was then powered up anyway. In that rerun, of slow_cold seed 1 at 125 °C, the .ic start also failed with 100 iterations, with pivrel=1e-2, with dynamic gmin stepping, and with .ic values only on the nodes above 1 mV. In the last of these the node voltages of the last two iterations differed by at most 35 pV, at the npn units' s1 nodes, which points at a device's own convergence test rather than the node voltages. This was not followed further. The walk was dropped, and the bench is the carried bench above, at 50.7 % of the old one. A point at 110 or 125 °C at slow_cold can be carried only if the transient starts without an operating point of its own at that temperature, or with one that converges, and neither was found.
+
+### 2.27 Static trim readings
+
+The trim rows judge settled outputs, so static readings continued in temperature and supply from the power-up's state were built and run at tt on the nominal die with the buffer extracted, in scratch command benches of the same configuration that loaded the trim bench's deck and functions. Three ways were tried, and all three were dropped.
+
+1. DC sweeps of the temperature (`dc temp`, 2.5 and 5 °C steps) from nodesets on the power-up's state at 60 °C (output 1.331654 V). The first point of the sweep left the running state, either for the zero-current state (0.0796 V out, 2 µV across R1) or for 1.4394 V with 66.5 mV across R1 instead of 61.5 mV, after up to 10,800 Newton iterations. With nodesets taken from the operating point itself, a 50 ns transient at constant supply run first, and gmin and source stepping off (itl2=500), the sweep converged to 1.331654 V at 60 °C and then took 40 steps of 2.5 °C down to −40 °C in about 120 iterations in all. Its first point alone took 1896 iterations and 71 s, and every sweep, and every restart of a nested sweep's inner variable, begins with such a point. With 204 nodesets instead of 617 the first point took 38 s, and the continuation then lay 14 mV above the operating point at 57.5 °C. Straight after the power-up in the same circuit and without nodesets, the first point did not converge within 500 iterations.
+2. Operating points (`op` with option nodedamping) from nodesets on the power-up's state. They converged in 36 iterations at 60, 57.5, 55, 35 and 10 °C, but each took 2.0 to 3.4 s, because an iteration costs 55 to 100 ms while the nodesets are held, against about 9 ms without them. The 24 readings of a tt run would then take 50 to 80 s besides the power-up, more than the whole carried bench. A supply move to 3.6 V from the nodesets at 3.3 V fell to the zero-current state.
+3. Fewer nodesets for the operating point (73, on the core, the bias and the block pins only) made it take 2022 iterations and 11.6 s.
+
+The cause was read in ngspice's source. Every DC sweep starts its first point from a new junction initialisation with the nodesets held until no device limits its step, and ngspice damps Newton's steps only in the operating points of op and tran, so the first point leaves the nodesets by steps of many volts on nodes that carry almost no DC current. The start-up emitter node ns is one of them: it sits at 0.23 V 7 µs after the en edge and at 0.011 V at DC. In a circuit loaded anew the sweep's second point also fails, because the devices' predictor divides by the time steps of a transient that has not been run, and a transient before the sweep mends that. At 57.5 °C the sweep (reltol 1e-4) read 1.322244 V and the operating point 1.321650 V, with ns at 0.141 V and 0.011 V. The sweep at reltol 1e-7 read 1.322167 V, and the operating point was not rerun at that tolerance, so which of the two is off was not settled. The comparison with long transients at reltol 1e-7 was therefore not made.
+
+The trim bench stays the carried transient of section 2.26. Its nodesets now leave out the string's unit chain (413 of 617), which the string current sets in one solve, because each nodeset is a pass over every node of the matrix in every iteration while it is held. A tt run took 77 s against 102 s, both with three other runs on the machine, with the same code and the same figures to the fourth decimal. The old and new benches were then run over the rows' 63 runs in one sitting, side by side with 4 runs at a time each (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4` from a checkout of commit 839b6db and from the changed tree, into build/cmp/old_mc and build/cmp/new_mc), and compared by `python3 scripts/run_times.py build/cmp/old_mc --compare build/cmp/new_mc`. The new bench chose the same code in 63 of 63 runs, every printed error was the same to 0.0001 °C, and the run time summed to 7795.4 s against 9055.2 s (86.1 %): 3003.7 s against 3457.0 s at tt, 1793.9 against 2060.6 s at slow_cold and 2997.9 against 3537.7 s at fast_hot. Both benches took the same 126 of the 504 trimmed points from a power-up after the carried operating point failed, 37 at 60 °C, 3 at 85 °C, 34 at 110 °C and 52 at 125 °C, about twice as many as on the circuit of section 2.26. The first carried point, at 60 °C, starts from the power-up's nodesets at the nominal code with the chosen code on the pins, and its operating point failed in 25 of the 30 runs whose chosen code lies below 30 and in 12 of the 33 others. Those power-ups, about 20 s each with the failed tries before them, are now the largest part of the bench after its own power-up.
