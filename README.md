@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 65c5f47 with an empty HOME on 2026-12-26 (run T of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The commits after 65c5f47 change only documents, two size comments of circuits/bias.sp, the record and run-time scripts and their tests, and the loop and model benches, which now read their start-up state with the trim bench's functions and load that bench through one function of tsense/harness.py (the same figures at tt, `signoff sim signoff/tsense.toml loop --corner tt` and `... model --corner tt`).
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 65c5f47 with an empty HOME on 2026-12-26 (run T of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run. A second clean-clone run of .ci/run on commit e14475c (run U, 2026-12-26, empty HOME, with no shared folder beside the clone, so the lock comparison was not applicable) ended SIGNOFF PASS for both configurations and gave every figure of the table below again, to the digits shown. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The commits from 65c5f47 to 839b6db change only documents, two size comments of circuits/bias.sp, the record and run-time scripts and their tests, and the loop and model benches, which now read their start-up state with the trim bench's functions and load that bench through one function of tsense/harness.py (the same figures at tt, `signoff sim signoff/tsense.toml loop --corner tt` and `... model --corner tt`). The commits from 839b6db to e14475c add the acquisition design run and its sampling functions, and leave the string's unit chain out of the trim and loop benches' nodesets (the loop bench's phase margins at tt are the same to 0.0001°), and the commits after e14475c change only documents.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
@@ -81,27 +81,27 @@ The project's own rows, held in signoff/tsense.toml, are listed below with the s
 
 In charged_wakeup the worst excursions were 0.18 V above vdd and 0.21 V below vss (fast_hot), and the output stayed within 0.88 to 1.70 V. Over the 63 trim runs the code chosen at 60 °C ranged from 13 to 59, and the error before trim reached 22.2 °C (slow_cold, seed 19). The wake-up from a bus at 0 V overshoots its final value by 64, 162 and 264 mV at fast_hot, tt and slow_cold (peak_v of the wakeup bench). The seven planted faults are each caught (section 6). The datasheet (doc/datasheet.md) gives every characteristic of the same run with its minimum, typical and maximum over the corners, the waveforms, the loop gain, the currents, the disabled output, the area and the model's parameters, and the records too long for CI are in doc/records.md.
 
-The whole CI run (.ci/run on a clean clone of commit 65c5f47 with an empty HOME: set-up, layout, rule check, 402 unit tests and both sign-off runs) took 31.6 minutes (1898 s) on 8 cores, 1.6 minutes above the 30 minutes aimed at. The spec check of signoff/tsense.toml took 25.4 minutes (1526 s) and its seven planted faults 5.5 minutes (328 s). The run time of every run of both configurations, summed over their run folders with `make times` (scripts/run_times.py, which takes each run's log's last write less its command file's), is listed below. The sum, 12,634 s, is above the 10,000 s aimed at for a machine with 2 cores, and it stands in signoff/pending.
+The whole CI run U (.ci/run on a clean clone of commit e14475c with an empty HOME: set-up, layout, rule check, 410 unit tests and both sign-off runs) took 34.5 minutes (2070 s) on 8 cores, 4.5 minutes above the 30 minutes aimed at. The spec check of signoff/tsense.toml took 27.1 minutes (1625 s) and its seven planted faults 6.7 minutes (404 s). The run time of every run of both configurations, summed over their run folders with `make times` (scripts/run_times.py, which takes each run's log's last write less its command file's), is listed below. The sum, 13,526 s, is above the 10,000 s aimed at for a machine with 2 cores, and it stands in signoff/pending.
 
 | Bench | Runs | Run time (s) | Per run (s) |
 |-------|------|--------------|-------------|
-| trim | 64 | 8279 | 129 |
-| buffer_offset (30 seeds and the no_startup fault's 30) | 60 | 1263 | 21 |
-| core_offset | 30 | 614 | 20 |
-| model (with the r1_short_units fault) | 2 | 538 | 269 |
-| startup (with the no_startup fault) | 6 | 335 | 56 |
-| loop | 6 | 328 | 55 |
-| disabled | 3 | 307 | 102 |
-| wakeup (with the no_startup fault) | 6 | 185 | 31 |
-| margin | 6 | 169 | 28 |
-| charged_wakeup | 6 | 167 | 28 |
-| supply (with the no_startup fault) | 3 | 164 | 55 |
-| kick | 3 | 130 | 43 |
-| hold (with the hold_copy_narrow fault) | 32 | 128 | 4 |
-| buffer_loop (signoff/buffer.toml) | 6 | 28 | 5 |
-| total | 233 | 12634 | |
+| trim | 64 | 8110 | 127 |
+| buffer_offset (30 seeds and the no_startup fault's 30) | 60 | 1656 | 28 |
+| core_offset | 30 | 769 | 26 |
+| model (with the r1_short_units fault) | 2 | 657 | 328 |
+| startup (with the no_startup fault) | 6 | 411 | 69 |
+| disabled | 3 | 351 | 117 |
+| loop | 6 | 349 | 58 |
+| wakeup (with the no_startup fault) | 6 | 252 | 42 |
+| supply (with the no_startup fault) | 3 | 215 | 72 |
+| kick | 3 | 200 | 67 |
+| margin | 6 | 198 | 33 |
+| charged_wakeup | 6 | 190 | 32 |
+| hold (with the hold_copy_narrow fault) | 32 | 139 | 4 |
+| buffer_loop (signoff/buffer.toml) | 6 | 27 | 5 |
+| total | 233 | 13526 | |
 
-The runs ran 8 at a time, which makes each of them slower than alone: a trim run at tt took 81 s with 3 runs at once on the same machine, and 129 s on average here. The trim bench carries each temperature's operating point from its neighbours instead of a new power-up (integration notes, section 2.26). On the circuit before the start-up repair it took 50.7 % of the old bench's run time over the same 63 runs, measured in one sitting, against the 50 % aimed at, with the same code in every run and every printed error within 0.024 °C of the old bench's, whose first reading was shown not to be settled by that much. Three recorded attempts did not reach 50 %, and the trim bench is still two thirds of CI's run time.
+The runs ran 8 at a time, which makes each of them slower than alone. The macro's benches that did not change took 9 to 54 % longer than in run T on the same netlists, so the machine ran slower in run U. The trim bench carries each temperature's operating point from its neighbours instead of a new power-up (integration notes, section 2.26), and its nodesets now leave out the string's unit chain. Over the rows' 63 runs, old and new side by side in one sitting, that took 86.1 % of the old bench's run time with the same code and the same printed errors in every run (integration notes, section 2.27). Static readings of the trim rows from DC sweeps and operating points were tried and dropped, because each sweep or operating point from nodesets costs more at its start than the transient it would replace (same section). The trim bench is still 60 % of CI's run time, and about a quarter of its trimmed points fall back to a power-up.
 
 ## 4 Layout
 
