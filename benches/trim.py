@@ -212,9 +212,10 @@ def nodesets(temp_c, sources):
     within FLOOR_V of ground get none: the operating point starts every free
     node at 0 V, and each nodeset costs a pass over every node of the matrix
     in every iteration while the nodesets hold. The string's unit chain gets
-    none either, because the string current alone sets it in one solve, and
-    its 413 nodes were two thirds of the nodesets and about a quarter of the
-    bench's run time (integration notes, section 2.27)."""
+    none either, because the string current alone sets it in one solve. Its
+    413 nodes were two thirds of the nodesets, and leaving them out took 14 %
+    off the bench's run time over the rows' 63 runs (integration notes,
+    section 2.27)."""
     (near_c, near), *rest = sources
     guess = dict(near)
     if rest:

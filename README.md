@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 65c5f47 with an empty HOME on 2026-12-26 (run T of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run. A second clean-clone run of .ci/run on commit e14475c (run U, 2026-12-26, empty HOME, with no shared folder beside the clone, so the lock comparison was not applicable) ended SIGNOFF PASS for both configurations and gave every figure of the table below again, to the digits shown. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The commits from 65c5f47 to 839b6db change only documents, two size comments of circuits/bias.sp, the record and run-time scripts and their tests, and the loop and model benches, which now read their start-up state with the trim bench's functions and load that bench through one function of tsense/harness.py (the same figures at tt, `signoff sim signoff/tsense.toml loop --corner tt` and `... model --corner tt`). The commits from 839b6db to e14475c add the acquisition design run and its sampling functions, and leave the string's unit chain out of the trim and loop benches' nodesets (the loop bench's phase margins at tt are the same to 0.0001°), and the commits after e14475c change only documents.
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 65c5f47 with an empty HOME on 2026-12-26 (run T of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run. A second clean-clone run of .ci/run on commit e14475c (run U, 2026-12-26, empty HOME, with no shared folder beside the clone, so the lock comparison was not applicable) ended SIGNOFF PASS for both configurations and gave every figure of the table below again, to the digits shown. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The commits from 65c5f47 to 839b6db change only documents, two size comments of circuits/bias.sp, the record and run-time scripts and their tests, and the loop and model benches, which now read their start-up state with the trim bench's functions and load that bench through one function of tsense/harness.py (the same figures at tt, `signoff sim signoff/tsense.toml loop --corner tt` and `... model --corner tt`). The commits from 839b6db to e14475c add the acquisition design run and its sampling functions, and leave the string's unit chain out of the trim and loop benches' nodesets (the loop bench's phase margins at tt are the same to 0.0001°), and the commits after e14475c change only documents and one docstring of benches/trim.py.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
