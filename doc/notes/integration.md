@@ -172,4 +172,4 @@ The trim rows judge settled outputs, so static readings continued in temperature
 
 The cause was read in ngspice's source. Every DC sweep starts its first point from a new junction initialisation with the nodesets held until no device limits its step, and ngspice damps Newton's steps only in the operating points of op and tran, so the first point leaves the nodesets by steps of many volts on nodes that carry almost no DC current. The start-up emitter node ns is one of them: it sits at 0.23 V 7 µs after the en edge and at 0.011 V at DC. In a circuit loaded anew the sweep's second point also fails, because the devices' predictor divides by the time steps of a transient that has not been run, and a transient before the sweep mends that. At 57.5 °C the sweep (reltol 1e-4) read 1.322244 V and the operating point 1.321650 V, with ns at 0.141 V and 0.011 V. The sweep at reltol 1e-7 read 1.322167 V, and the operating point was not rerun at that tolerance, so which of the two is off was not settled. The comparison with long transients at reltol 1e-7 was therefore not made.
 
-The trim bench stays the carried transient of section 2.26. Its nodesets now leave out the string's unit chain (413 of 617), which the string current sets in one solve, because each nodeset is a pass over every node of the matrix in every iteration while it is held. A tt run took 77 s against 102 s, both with three other runs on the machine, with the same code and the same figures to the fourth decimal. The old and new benches were then run over the rows' 63 runs in one sitting, side by side with 4 runs at a time each (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4` from a checkout of commit 839b6db and from the changed tree, into build/cmp/old_mc and build/cmp/new_mc), and compared by `python3 scripts/run_times.py build/cmp/old_mc --compare build/cmp/new_mc`. The new bench chose the same code in 63 of 63 runs, every printed error was the same to 0.0001 °C, and the run time summed to 7795.4 s against 9055.2 s (86.1 %): 3003.7 s against 3457.0 s at tt, 1793.9 against 2060.6 s at slow_cold and 2997.9 against 3537.7 s at fast_hot. Both benches took the same 126 of the 504 trimmed points from a power-up after the carried operating point failed, 37 at 60 °C, 3 at 85 °C, 34 at 110 °C and 52 at 125 °C, about twice as many as on the circuit of section 2.26. The first carried point, at 60 °C, starts from the power-up's nodesets at the nominal code with the chosen code on the pins, and its operating point failed in 25 of the 30 runs whose chosen code lies below 30 and in 12 of the 33 others. Those power-ups, about 20 s each with the failed tries before them, are now the largest part of the bench after its own power-up. Two tries to keep them carried were run on the three runs without mismatch (`signoff sim` of a scratch copy of the bench, `--corner tt,slow_cold,fast_hot`) and dropped. With 100 iterations in place of 30 and node damping alone as a second try, the same points failed (60 and 110 °C at fast_hot, where the run was stopped before 125 °C, and 125 °C at slow_cold). With the first point's nodesets left off the tap, the output, the tree and the buffer, which follow the code, the 60 °C point failed at all three corners, tt included.
+The trim bench stays the carried transient of section 2.26. Its nodesets now leave out the string's unit chain (413 of 617), which the string current sets in one solve, because each nodeset is a pass over every node of the matrix in every iteration while it is held. A tt run took 77 s against 102 s, both with three other runs on the machine, with the same code and the same figures to the fourth decimal. The old and new benches were then run over the rows' 63 runs in one sitting, side by side with 4 runs at a time each (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4` from a checkout of commit 839b6db and from the changed tree, into build/cmp/old_mc and build/cmp/new_mc), and compared by `python3 scripts/run_times.py build/cmp/old_mc --compare build/cmp/new_mc`. The new bench chose the same code in 63 of 63 runs, every printed error was the same to 0.0001 °C, and the run time summed to 7795.4 s against 9055.2 s (86.1 %): 3003.7 s against 3457.0 s at tt, 1793.9 against 2060.6 s at slow_cold and 2997.9 against 3537.7 s at fast_hot. Both benches took the same 126 of the 504 trimmed points from a power-up after the carried operating point failed, 37 at 60 °C, 3 at 85 °C, 34 at 110 °C and 52 at 125 °C, or 44 over the 21 runs at tt, 21 at slow_cold (all at 125 °C) and 61 at fast_hot, about twice as many as on the circuit of section 2.26. The first carried point, at 60 °C, starts from the power-up's nodesets at the nominal code with the chosen code on the pins, and its operating point failed in 25 of the 30 runs whose chosen code lies below 30 and in 12 of the 33 others. Those power-ups, about 20 s each with the failed tries before them, are now the largest part of the bench after its own power-up. Two tries to keep them carried were run on the three runs without mismatch (`signoff sim` of a scratch copy of the bench, `--corner tt,slow_cold,fast_hot`) and dropped. With 100 iterations in place of 30 and node damping alone as a second try, the same points failed (60 and 110 °C at fast_hot, where the run was stopped before 125 °C, and 125 °C at slow_cold). With the first point's nodesets left off the tap, the output, the tree and the buffer, which follow the code, the 60 °C point failed at all three corners, tt included.
