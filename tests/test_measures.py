@@ -209,7 +209,14 @@ def test_worse_of_in_both_orders():
                                           ("loop_unchecked.sp", "phase_margin_deg"),
                                           ("core_offset_no_current.sp", "dead"),
                                           ("peaks_missing_vector.sp", "missing_v"),
-                                          ("peaks_missing_vector.sp", "missing_mv")])
+                                          ("peaks_missing_vector.sp", "missing_mv"),
+                                          ("hold_no_pull.sp", "dead"),
+                                          ("hold_missing_vector.sp", "missing_pct"),
+                                          ("charged_missing_vector.sp", "missing_above_v"),
+                                          ("charged_missing_vector.sp", "missing_below_v"),
+                                          ("charged_missing_vector.sp", "missing_low_v"),
+                                          ("sample_missing_vector.sp", "missing_spread_mv"),
+                                          ("sample_missing_vector.sp", "missing_worst_mv")])
 def test_garbled_input_fails(case, figure):
     figures, log = run(case)
     assert figure not in figures, log
@@ -263,14 +270,6 @@ def test_r1_excursion_known_answer_after_the_start():
     assert figures["from_0_pct"] == pytest.approx(20.0, abs=1e-3), log
 
 
-@pytest.mark.parametrize("case, figure", [("hold_no_pull.sp", "dead"),
-                                          ("hold_missing_vector.sp", "missing_pct")])
-def test_hold_garbled_input_fails(case, figure):
-    figures, log = run(case)
-    assert figure not in figures, log
-    assert "Error" in log
-
-
 def test_branch_fired_by_a_moved_r1_or_a_rising_start_up_node():
     figures, log = run("hold_ratio.sp")
     assert figures["quiet"] == 0 and figures["s_just_below"] == 0, log
@@ -310,13 +309,6 @@ def test_charged_settle_keeps_the_time_only_inside_every_bound():
         assert figures[name] == pytest.approx(1000, abs=1e-9), (name, log)
 
 
-@pytest.mark.parametrize("figure", ["missing_above_v", "missing_below_v", "missing_low_v"])
-def test_charged_excursion_of_a_missing_node_fails(figure):
-    figures, log = run("charged_missing_vector.sp")
-    assert figure not in figures, log
-    assert "Error" in log
-
-
 # sampling by the ADC
 
 def test_worst_sample_is_picked_in_both_orders_above_and_below():
@@ -347,10 +339,3 @@ def test_checked_sample_with_a_missing_sample_or_reading_is_1000_mv():
     figures, log = run("sample_error.sp")
     for name in ("unsampled_mv", "unsettled_mv", "unread_r1_mv", "unread_tap_mv"):
         assert figures[name] == 1000, (name, log)
-
-
-@pytest.mark.parametrize("figure", ["missing_spread_mv", "missing_worst_mv"])
-def test_sampling_figures_of_a_missing_node_fail(figure):
-    figures, log = run("sample_missing_vector.sp")
-    assert figure not in figures, log
-    assert "Error" in log
