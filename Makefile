@@ -8,7 +8,7 @@ SIM     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all setup main test unit signoff layout rules buffer picture area plots gmid strings dr1 dr8 crossings \
+.PHONY: all setup main test unit signoff layout rules buffer picture area plots gmid strings dr1 dr8 r1-open crossings \
         record-model-linearity record-model-corners record-mismatch record-startup-hold record-acquisition times
 
 all: test
@@ -91,6 +91,15 @@ dr1: setup
 
 dr8: setup
 	$(SIM) core_state --corner tt,slow_cold,fast_hot --at temp=-40,60,125 --at vdd=3.0,3.6
+
+# R1 left open on a copy of the circuits: the core cannot hold, and an enable
+# onto a bus charged to 1.2 V must leave the bus undriven.
+r1-open: setup layout
+	rm -rf build/r1_open
+	mkdir -p build/r1_open
+	cp -r circuits build/r1_open/
+	cd build/r1_open && patch -p1 -s < ../../tests/faults/r1_open.patch
+	$(SIM) undriven --corner tt -D blocks=build/r1_open/circuits
 
 # ---------------------------------------------------------------------------
 # Corner crossings, recorded in doc/crossings.md

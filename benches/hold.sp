@@ -26,7 +26,7 @@ btemp  tdie   0     v = temper
 * ---------------------------------------------------------------------------
 * Blocks, wired as in tsense_open
 * ---------------------------------------------------------------------------
-xbias  vdd 0 en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n bias
+xbias  vdd 0 en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n 0 bias
 xcore  vdd 0 en_i enb_i vbp vbpc iout run          ptat_core
 cw_en  en_i   0     40f
 cw_enb enb_i  0     40f
@@ -51,8 +51,7 @@ rbn    ibn    vdd   100k
 
 .save v(tdie) v(xcore.ra) v(xcore.q8) v(xcore.s) v(run)
 .save @n.xcore.xmhc.nsg13_hv_pmos[ids] @n.xcore.xmhu6.nsg13_hv_pmos[ids]
-.save @n.xcore.xmsx.nsg13_hv_nmos[ids] @n.xcore.xmsc.nsg13_hv_nmos[ids]
-.save @n.xcore.xmsp.nsg13_hv_nmos[ids] @n.xcore.xmsv.nsg13_hv_nmos[ids]
+.save @n.xcore.xmsx.nsg13_hv_nmos[ids] @n.xcore.xmsc.nsg13_hv_nmos[ids] @n.xcore.xmsp.nsg13_hv_pmos[ids]
 .control
 tran 10n 18u 0 20n
 let tdie     = v(tdie)[0]
@@ -80,7 +79,7 @@ print settled copy_low pull_low copy_high pull_high copy_back pull_back
 * R1 after the first reading, and the start-up residual at the end
 let moved_pct   = excursion_pct(time, r1_volts, settled, 8u)
 let last        = length(time) - 1
-let residual_na = (abs(@n.xcore.xmsx.nsg13_hv_nmos[ids][last]) + abs(@n.xcore.xmsc.nsg13_hv_nmos[ids][last]) + abs(@n.xcore.xmsp.nsg13_hv_nmos[ids][last]) + abs(@n.xcore.xmsv.nsg13_hv_nmos[ids][last])) * 1e9
+let residual_na = (abs(@n.xcore.xmsx.nsg13_hv_nmos[ids][last]) + abs(@n.xcore.xmsc.nsg13_hv_nmos[ids][last]) + abs(@n.xcore.xmsp.nsg13_hv_pmos[ids][last])) * 1e9
 let run_v       = v(run)[last]
 print moved_pct residual_na run_v
 let ratio = checked_hold_ratio(copy_low, pull_low, copy_high, pull_high, copy_back, pull_back, settled, moved_pct, tdie)

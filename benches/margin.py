@@ -48,7 +48,7 @@ ROLES = [
     ("buffer",    "output PMOS",            "pmos", {"out"},                    {"gate_p"},    {"vdd"}),
     ("buffer",    "output NMOS",            "nmos", {"out"},                    {"gate_n"},    {"vss"}),
     ("ptat_core", "NMOS pair",              "nmos", {"da", "db"},               {"x"},         {"q1", "ra"}),
-    ("ptat_core", "NMOS cascode",           "nmos", {"x", "vbp"},               {"vbnc"},      {"da", "db"}),
+    ("ptat_core", "NMOS cascode",           "nmos", {"x", "vbpc"},              {"vbnc"},      {"da", "db"}),
     ("ptat_core", "PMOS mirror",            "pmos", {"pa", "pb", "po"},         {"vbp"},       {"vdd"}),
     ("ptat_core", "PMOS cascode",           "pmos", {"x", "vbp", "iout"},       {"vbpc"},      {"pa", "pb", "po"}),
     ("bias",      "PMOS copy",              "pmos", {"sourcep", "sourcen"},     {"vbp"},       {"vdd"}),
@@ -57,7 +57,7 @@ ROLES = [
 
 # devices read for records only
 STARTUP_ROLES = [
-    ("ptat_core", "start-up source",        "nmos", {"vdd"},                    {"s"},         {"x"}),
+    ("ptat_core", "start-up source",        "nmos", {"vdd"},                    {"gx"},        {"x"}),
 ]
 
 

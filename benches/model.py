@@ -3,10 +3,12 @@
 # model.py: Verilog-A model parameters and agreement with the transistors
 # ---------------------------------------------------------------------------
 """Command bench. Block runs of the core, bias, string and buffer give the
-model's parameters at -40, 60 and 125 degC, and its dynamics at the corner's
-temperature. The macro on transistors is then trimmed once at 60 degC and
-read over the trim bench's temperatures at the chosen code, and the model,
-compiled in the run folder, is read at the same code and temperatures.
+model's parameters at -40, 60 and 125 degC, and its dynamics and enable
+sequence at the corner's temperature. The macro on transistors then wakes up
+onto a bus held at 0 V, as in the wakeup bench, is trimmed once at 60 degC
+and is read over the trim bench's temperatures at the chosen code. The
+model, compiled in the run folder, is read at the same code and
+temperatures and wakes up on the same bus.
 
 The block deck holds the blocks in the order in which tsense_open holds
 them, because ngspice draws each device's mismatch in the order of the
@@ -42,15 +44,23 @@ LARGE_US     = 14.0
 RETURN_US    = 18.0
 DYNAMIC_US   = 22.0
 OFF_US       = 60.0
+WAKE_US      = 12.0
 BUS_F        = 12e-12
 BAND_C       = 0.5
+BAND_V       = BAND_C * trim.SLOPE_V_PER_K
+LINE_WINDOW  = 0.1
+# The model's buffer switches over 5 ns about its delay, so its output leaves
+# the band some 10 ns before the sum of its delays.
+TURN_ON_S    = 25e-9
 FAILED_C     = 1000.0
+FAILED_US    = 1000.0
 TOP_CODE     = 63
 STRING_A     = 10e-6
 CORE         = "xcore"
 MACRO        = "xdut.xopen"
-MACRO_PROBES = ["v(vout)", f"v({MACRO}.xcore.ra)", f"v({MACRO}.xcore.q8)", f"v({MACRO}.xcore.q1)",
+MACRO_PROBES = ["v(vout)", "v(en)", f"v({MACRO}.xcore.ra)", f"v({MACRO}.xcore.q8)", f"v({MACRO}.xcore.q1)",
                 f"v({MACRO}.vtap)", "i(vsup)"]
+SEQUENCE     = ["v(en)", "i(vstring)", "v(run)", "v(buf_en)", "v(out)"]
 
 
 # ---------------------------------------------------------------------------
@@ -71,7 +81,7 @@ def blocks_deck(header, netlist, vdd):
         "rsup  vsrc  vdd   1",
         f"ven   enh   0     pwl(0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd})",
         "ren   enh   en    1k",
-        "xbias vdd 0 en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n bias",
+        "xbias vdd 0 en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n out bias",
         "xcore vdd 0 en_i enb_i vbp vbpc iout run ptat_core",
         "vstring iout 0 dc 1.3",
         f"istring 0 top {STRING_A}",
@@ -82,9 +92,19 @@ def blocks_deck(header, netlist, vdd):
         "xbuf  vdd 0 inp out out buf_en buf_enb ibp ibn hold_p hold_n en_i enb_i buffer",
         "cwire out   0     10p",
         "csamp out   0     2p",
-        ".save v(out) v(inp) v(xcore.q1) v(xcore.q8) v(xcore.ra) i(vstring) i(vsup) v(top) v(xstring.t0)",
+        ".save v(out) v(inp) v(xcore.q1) v(xcore.q8) v(xcore.ra) i(vstring) i(vsup) v(top) v(xstring.t0) "
+        "v(en) v(run) v(buf_en)",
         ".end",
     ])
+
+
+def hold_lines(vdd):
+    """The wakeup bench's switch that holds the bus at 0 V until the en edge."""
+    return [
+        "xhold vout hold 0 0 sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u "
+        "$ bus within 1 uV of 0 V at the edge at every corner",
+        f"vhold hold 0 pwl(0 {vdd} {TON_US}u {vdd} {TON_US + 0.02}u 0)",
+    ]
 
 
 def top_volts(temp_c):
@@ -113,6 +133,23 @@ def crossing(times, values, level, start, rising=True):
             share = (level - before) / (after - before)
             return times[index - 1] + share * (times[index] - times[index - 1])
     raise SimulationError(f"the waveform never crosses {level:.4g} after {start * 1e6:g} us")
+
+
+def settled_rise(times, values, level, start, end, what):
+    """The last time between start and end at which a waveform rises through level, after which it stays above it.
+
+    A flag that pulses or fires again before it holds is timed at its last
+    rise."""
+    window = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if len(window) < 2:
+        raise SimulationError(f"{what}: no points from {start * 1e6:g} to {end * 1e6:g} us")
+    if window[-1][1] < level:
+        raise SimulationError(f"{what} is not above {level:.3g} at {end * 1e6:g} us")
+    below = [index for index, (_, value) in enumerate(window) if value < level]
+    if not below:
+        raise SimulationError(f"{what} does not rise after {start * 1e6:g} us, it is above {level:.3g} already")
+    (time0, value0), (time1, value1) = window[below[-1]], window[below[-1] + 1]
+    return time0 + (level - value0) / (value1 - value0) * (time1 - time0)
 
 
 def settle_time(times, values, final, band, start):
@@ -177,8 +214,62 @@ def block_point(session, temp_c):
     return point, None
 
 
+def sequence(times, waves, vdd, temp_c, end):
+    """The enable sequence of the blocks from one run with an en edge, as the model's timing parameters.
+
+    waves holds the vectors named in SEQUENCE. Every event is timed on the
+    simulator's points up to end, where the blocks must have settled."""
+    en, current, out = waves["v(en)"], waves["i(vstring)"], waves["v(out)"]
+    edge = crossing(times, en, vdd / 2, 0.0)
+    early = [index for index, time in enumerate(times) if time <= end]
+    early_times = [times[index] for index in early]
+
+    # start-up: the string current at half its final value
+    final = trim_bench.at(times, current, end)
+    if not final > 0:
+        raise SimulationError(f"the string current is {final * 1e6:.3f} uA at {end * 1e6:g} us, the core does not run")
+    startup_delay = crossing(times, current, final / 2, edge) - edge
+
+    # The core's time constant is the one that, from the start-up, reaches
+    # the 0.5 degC band when the string current does, since its overshoot
+    # and tail are not those of one pole.
+    band = BAND_C / (temp_c + model.KELVIN)
+    core_settle = settle_time(early_times, [current[index] for index in early], final, band * final, edge)
+    if core_settle <= startup_delay:
+        raise SimulationError(f"the string current is within its band {core_settle * 1e6:.3f} us after the en edge, "
+                              f"before it reaches half its final value at {startup_delay * 1e6:.3f} us")
+    core_tau = (core_settle - startup_delay) / math.log(1 / band)
+
+    # run flag and the bias block's buffer enable
+    run = settled_rise(times, waves["v(run)"], vdd / 2, edge, end, "the core's run flag")
+    buffer_on = settled_rise(times, waves["v(buf_en)"], vdd / 2, edge, end, "the bias block's buf_en")
+    if buffer_on <= run:
+        raise SimulationError(f"buf_en rises {(run - buffer_on) * 1e9:.1f} ns before the core's run flag, "
+                              "which the model's enable sequence cannot follow")
+
+    # The buffer's first drive onto the bus is the pole that reaches the
+    # 0.5 degC band when the buffer's output does, since the Miller switches
+    # close onto the bus and the output moves faster than its small-signal
+    # pole and overshoots.
+    settled = trim_bench.at(times, out, end)
+    step = abs(settled - trim_bench.at(times, out, buffer_on))
+    if step <= BAND_V:
+        raise SimulationError(f"the buffer's output is within {BAND_V * 1e3:g} mV of its final value when buf_en rises")
+    wake_time = settle_time(early_times, [out[index] for index in early], settled, BAND_V, buffer_on)
+    if wake_time <= 0:
+        raise SimulationError("the buffer's output never left its band after buf_en rose")
+    return {
+        "startup_delay": startup_delay,
+        "core_tau":      core_tau,
+        "run_delay":     run - edge,
+        "buffer_delay":  buffer_on - run,
+        "wake_gm":       BUS_F * math.log(step / BAND_V) / wake_time,
+        "wake_time":     wake_time,
+    }
+
+
 def dynamics(session, temp_c, vdd):
-    """Core time constant, buffer gm and slew currents, and the off supply current, at the corner's temperature."""
+    """Enable sequence, buffer gm and slew currents, and the off supply current, at the corner's temperature."""
     line = trim.line_volts(temp_c)
     session.command(f"alter vstring dc = {top_volts(temp_c):.6f}")
     session.command(f"alter vin dc = {line:.6f}")
@@ -188,20 +279,8 @@ def dynamics(session, temp_c, vdd):
     session.command(f"option temp={temp_c:g}")
     session.command(f"tran 5n {DYNAMIC_US}u 0 10n")
     times = session.vector("time")
-    current = session.vector("i(vstring)")
     out = session.vector("v(out)")
-    ton = (TON_US + 0.01) * 1e-6
-
-    # The core's time constant is the one that reaches the 0.5 degC band
-    # when the string current does, since its overshoot and tail are not
-    # those of one pole.
-    final = trim_bench.at(times, current, SMALL_US * 1e-6)
-    band = BAND_C / (temp_c + model.KELVIN)
-    early = [(time, value) for time, value in zip(times, current) if time <= SMALL_US * 1e-6]
-    core_settle = settle_time([time for time, _ in early], [value for _, value in early], final, band * final, ton)
-    if core_settle <= 0:
-        raise SimulationError("the string current never left its final band after the en edge")
-    core_tau = core_settle / math.log(1 / band)
+    timing = sequence(times, {name: session.vector(name) for name in SEQUENCE}, vdd, temp_c, SMALL_US * 1e-6)
 
     before = trim_bench.at(times, out, SMALL_US * 1e-6)
     after = trim_bench.at(times, out, LARGE_US * 1e-6)
@@ -219,7 +298,7 @@ def dynamics(session, temp_c, vdd):
     off = mean(times, session.vector("i(vsup)"), (OFF_US - 10) * 1e-6, OFF_US * 1e-6)
     session.command(f"alter @ven[pwl] = [ 0 0 {TON_US}u 0 {TON_US + 0.02}u {vdd} ]")
     return {
-        "core_tau":       core_tau,
+        **timing,
         "buffer_gm":      BUS_F / small_tau,
         "source_current": BUS_F * rising,
         "sink_current":   BUS_F * falling,
@@ -274,11 +353,39 @@ def macro_sweep(session, vdd, temps_c):
     return chosen, readings, None
 
 
+def wakeup_reading(times, waves, vdd, temp_c):
+    """The settling time from the en edge into the band about the final output, or why the part fails.
+
+    As the wakeup bench's checked settling time, the final output must lie
+    within 10 % of the nominal line, the core at its PTAT point and the
+    output on the tap, because an unbiased output can float into the band."""
+    volts = waves["v(vout)"]
+    final = volts[-1]
+    across = waves[f"v({MACRO}.xcore.ra)"][-1] - waves[f"v({MACRO}.xcore.q8)"][-1]
+    reason = trim_bench.failure(final, across, waves[f"v({MACRO}.vtap)"][-1], temp_c)
+    line = trim.line_volts(temp_c)
+    if reason is None and abs(final - line) > LINE_WINDOW * line:
+        reason = f"the final output {final:.4f} V lies more than {LINE_WINDOW:.0%} from the line's {line:.4f} V"
+    if reason is not None:
+        return None, reason
+    edge = crossing(times, waves["v(en)"], vdd / 2, 0.0)
+    return settle_time(times, volts, final, BAND_V, edge), None
+
+
+def macro_wakeup(session, vdd, temp_c):
+    """The macro's wake-up at the nominal code onto a bus held at 0 V until the en edge, as in the wakeup bench."""
+    session.command(f"option temp={temp_c:g}")
+    session.command(f"tran 5n {WAKE_US}u 0 10n")
+    times = session.vector("time")
+    names = ["v(vout)", "v(en)", f"v({MACRO}.xcore.ra)", f"v({MACRO}.xcore.q8)", f"v({MACRO}.vtap)"]
+    return wakeup_reading(times, {name: session.vector(name) for name in names}, vdd, temp_c)
+
+
 # ---------------------------------------------------------------------------
 # Model
 # ---------------------------------------------------------------------------
 def model_wakeup(osdi, parameters, vdd, code, temp_c, folder):
-    """The model's enable-to-settle time into the loaded bus, from 0 V."""
+    """The model's enable-to-settle time into the loaded bus from 0 V, and the time at which its output leaves 0 V."""
     bits = [vdd * (code >> (5 - index) & 1) for index in range(6)]
     text = "\n".join([
         "* tsense model, wake-up",
@@ -297,14 +404,16 @@ def model_wakeup(osdi, parameters, vdd, code, temp_c, folder):
         ".control",
         "set num_threads=1",
         f"option temp={temp_c:g}",
-        f"tran 5n {READ_US}u 0 10n uic",
-        "wrdata model_wakeup.txt v(vout)",
+        f"tran 5n {WAKE_US}u 0 10n uic",
+        "wrdata model_wakeup.txt v(vout) v(en)",
         ".endc",
         ".end",
     ])
     model.run_deck(text, folder, "model_wakeup")
-    times, volts = model.read_columns(Path(folder) / "model_wakeup.txt", 1)
-    return settle_time(times, volts, volts[-1], BAND_C * trim.SLOPE_V_PER_K, (TON_US + 0.01) * 1e-6)
+    times, volts, en = model.read_columns(Path(folder) / "model_wakeup.txt", 2)
+    edge = crossing(times, en, vdd / 2, 0.0)
+    turn_on = crossing(times, volts, BAND_V, edge) - edge
+    return settle_time(times, volts, volts[-1], BAND_V, edge), turn_on
 
 
 def compare(readings, volts):
@@ -325,6 +434,7 @@ def fail(reason):
     print(f"model: the part fails, {reason}")
     print(f"error_c = {FAILED_C:.4f}")
     print(f"trimmed_error_c = {FAILED_C:.4f}")
+    print(f"wakeup_difference_us = {FAILED_US:.4f}")
 
 
 def main():
@@ -347,8 +457,16 @@ def main():
     figures = dynamics(session, corner_temp, vdd)
     parameters = model.fit(points, figures)
 
-    # transistors
-    session.load(macro_deck("tsense model bench, macro", header, netlist, vdd, TON_US, [".save " + " ".join(MACRO_PROBES)]))
+    # transistors: wake-up at the nominal code, then trim and sweep with the bus switch open
+    session.load(macro_deck("tsense model bench, macro", header, netlist, vdd, TON_US, [".save " + " ".join(MACRO_PROBES)],
+                            hold_lines(vdd)))
+    transistor_wake, wake_failure = macro_wakeup(session, vdd, corner_temp)
+    if wake_failure is not None:
+        print(f"model: the part fails at its wake-up, {wake_failure}")
+
+    # The sweep's bus starts where the disabled macro leaves it, as in the
+    # trim bench, so the switch stays open from here on.
+    session.command("alter @vhold[pwl] = [ 0 0 1 0 ]")
     temps_c = trim_bench.TEMPS_C
     chosen, readings, reason = macro_sweep(session, vdd, temps_c)
     if reason is not None:
@@ -365,7 +483,11 @@ def main():
     own_trim, _ = model.self_trim(osdi, parameters, vdd, folder)
     fine_c = [float(temp) for temp in range(-40, 126)]
     fine = model.sweep(osdi, parameters, vdd, own_trim.code, fine_c, folder, "model_linearity")
-    model_wake = model_wakeup(osdi, parameters, vdd, chosen.code, corner_temp, folder)
+    model_wake, turn_on = model_wakeup(osdi, parameters, vdd, trim.NOMINAL_CODE, corner_temp, folder)
+    sequence_s = parameters["run_delay"] + parameters["buffer_delay"]
+    if abs(turn_on - sequence_s) > TURN_ON_S:
+        raise SimulationError(f"the compiled model's output leaves 0 V {turn_on * 1e6:.4f} us after the en edge, "
+                              f"its run and buffer delays add up to {sequence_s * 1e6:.4f} us")
 
     # records of the run
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
@@ -394,7 +516,12 @@ def main():
     print(f"unit_tc1_ppm = {parameters['unit_tc1'] * 1e6:.2f}")
     print(f"fixed_units = {parameters['fixed_units']:.3f}")
     print(f"offset_mv = {parameters['offset_volts'] * 1e3:.3f}")
+    print(f"startup_delay_us = {parameters['startup_delay'] * 1e6:.4f}")
     print(f"core_tau_us = {parameters['core_tau'] * 1e6:.4f}")
+    print(f"run_delay_us = {parameters['run_delay'] * 1e6:.4f}")
+    print(f"buffer_delay_us = {parameters['buffer_delay'] * 1e6:.4f}")
+    print(f"wake_gm_ms = {parameters['wake_gm'] * 1e3:.4f}")
+    print(f"wake_time_us = {parameters['wake_time'] * 1e6:.4f}")
     print(f"buffer_gm_ms = {parameters['buffer_gm'] * 1e3:.4f}")
     print(f"source_current_ua = {parameters['source_current'] * 1e6:.2f}")
     print(f"sink_current_ua = {parameters['sink_current'] * 1e6:.2f}")
@@ -402,6 +529,12 @@ def main():
     print(f"active_tc1_ppm = {parameters['active_tc1'] * 1e6:.1f}")
     print(f"off_na = {parameters['off_current'] * 1e9:.3f}")
     print(f"wakeup_us = {model_wake * 1e6:.4f}")
+    if wake_failure is None:
+        print(f"transistor_wakeup_us = {transistor_wake * 1e6:.4f}")
+        print(f"wakeup_difference_us = {abs(model_wake - transistor_wake) * 1e6:.4f}")
+    else:
+        print(f"transistor_wakeup_us = {FAILED_US:.4f}")
+        print(f"wakeup_difference_us = {FAILED_US:.4f}")
     print(f"transistor_code = {chosen.code}")
     print(f"code = {own_trim.code}")
     print(f"trimmed_error_c = {trimmed_error(fine, fine_c):.4f}")

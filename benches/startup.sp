@@ -29,9 +29,12 @@ print vfinal line across tap fast_us
 set fast_keep = "$&fast_us"
 
 * 100 us ramp
+* Below about 2 V the start-up branch fires again and again, and with a 50 ns
+* step limit the run stopped at slow_cold where the trigger switched (55 us,
+* vdd 1.66 V), at a point that moved with femtofarads of wire load.
 alterparam tramp = 100u
 reset
-tran 20n 110u 0 50n
+tran 20n 110u 0 20n
 let fast_us = $fast_keep
 let last    = length(time) - 1
 let tdie    = v(tdie)[0]

@@ -93,50 +93,81 @@ xr1    ra    q8    vss   rppd         w=2u   l=36u                              
 xmna   da    x     q1    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ 2000 um2 for 0.2 mV at the sources, gm/ID 20
 xmnb   db    x     ra    vss   sg13_hv_nmos w=400u l=5u  ng=20 as=74.8p ad=68p   ps=447.5u pd=406.8u $ matches xmna
 xmnca  x     vbnc  da    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ 0.16 uA/um, Vdsat 0.10 to 0.18 V, leaves the pair 0.2 V
-xmncb  vbp   vbnc  db    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ matches xmnca, equal drains da and db
+xmncb  vbpc  vbnc  db    vss   sg13_hv_nmos w=72u   l=2u   ng=6 as=16.32p ad=12.24p ps=98.72u pd=74.04u  $ matches xmnca, equal drains da and db
 
 * ---------------------------------------------------------------------------
 * PMOS cascode mirror and output branch
 * ---------------------------------------------------------------------------
+* xrc in the diode branch sets the cascode gate vbpc below vbp, so the PMOS
+* cascodes need no bias branch of their own and follow the mirror at once. A
+* separate replica branch of 2.5 uA recovered from the start-up over about
+* 1 us, which held the core 10 % low well after the branch released.
 xmpa   pa    vbp   vdd   vdd   sg13_hv_pmos w=28u  l=8u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ gm/ID 4 at 0.41 uA/um, 0.12 % sigma
 xmpca  x     vbpc  pa    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ gm/ID 8, low-voltage cascode
 xmpb   pb    vbp   vdd   vdd   sg13_hv_pmos w=28u  l=8u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ matches xmpa
+xrc    vbp   vbpc  vss   rppd         w=1u   l=150u                                                 $ 39 kOhm, vbpc 0.35 to 0.62 V below vbp from -40 to 125 C, mirror Vds 0.38 to 0.5 V
 xmpcb  vbp   vbpc  pb    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ matches xmpca
 
 xmpo   po    vbp   vdd   vdd   sg13_hv_pmos w=28u  l=8u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ 1:1 copy into the string
 xmpco  iout  vbpc  po    vdd   sg13_hv_pmos w=28u  l=2u  ng=4  as=7.14p ad=4.76p ps=44.0u  pd=29.4u  $ matches xmpca
 
 * ---------------------------------------------------------------------------
-* Cascode bias
+* NMOS cascode bias
 * ---------------------------------------------------------------------------
 xmpn   vbnc  vbp   vdd   vdd   sg13_hv_pmos w=6u   l=8u  ng=1  as=2.04p ad=2.04p ps=12.7u  pd=12.7u  $ 2.5 uA, 6/28 of a unit
-xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ sets da 0.20 V (slow_cold) to 0.33 V (fast_hot) above q1
-xmnv   vbpc  vbnc  nbe   vss   sg13_hv_nmos w=4.3u  l=8u   ng=1 as=1.462p ad=1.462p ps=9.28u  pd=9.28u   $ matches xmnd, 2.5 uA into the vbpc stack at tt
-xmpv1  pv    vbp   vdd   vdd   sg13_hv_pmos w=7u   l=8u  ng=1  as=2.38p ad=2.38p ps=14.7u  pd=14.7u  $ mirror replica at 6/7 of its saturation current, sets the mirror's Vds
-xmpv2  vbpc  vbpc  pv    vdd   sg13_hv_pmos w=0.8u  l=2u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ cascode replica at 7.5 times the density, mirror Vds 0.37 to 0.72 V
+xmnd   vbnc  vbnc  nbe   vss   sg13_hv_nmos w=3.6u  l=8u   ng=1 as=1.22p  ad=1.22p  ps=7.88u  pd=7.88u    $ sets da so that the pair keeps 120 mV of margin at slow_cold and the cascodes 100 mV at fast_hot
 xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                                       $ Vbe tracks q1
 
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
-* s is a logic level: high while en is high and the detector sees no core
-* current. xmsp and xmsv return to the npn xqs, which limits their pull on
-* vbp and vbpc while s is high and leaves them at zero gate-source voltage
-* once s is low.
-xmsx   vdd   s     x     vss   sg13_hv_nmos w=2u   l=2u  ng=1  as=0.68p ad=0.68p ps=4.7u   pd=4.7u   $ charges x and the pair gates
-xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates
-xmsp   vbp   s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the mirror on
-xmsv   vbpc  s     ns    vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ pulls the PMOS cascodes on
-xqs    ns    ns    vss   vss   npn13G2 selft=0                                                       $ one Vbe under xmsp and xmsv
+* While s is high, xmsx drives x toward nf, the level of a replica of the Q1
+* side about 15 mV below x's operating value, and xmsp pulls vbp down to the
+* level of a PMOS diode at a few per cent of the mirror's density, where the
+* mirror starts to conduct. Both are followers that stop once the core's own
+* current carries their node past the level, so the start-up never drives the
+* core far above its operating current. The replica current is the difference
+* of two resistor branches, about a Vgs over R, and moves little with vdd.
+xmsx   vdd   gx    x     vss   sg13_hv_nmos w=18u  l=1u  ng=2  as=3.06p ad=3.06p ps=20.04u pd=20.04u $ 1.5 times xmrf, charges the pair gates in about 50 ns and injects under 4 % of the core current near the level
+xmsc   vdd   s     vbnc  vss   sg13_hv_nmos w=1u   l=2u  ng=1  as=0.34p ad=0.34p ps=2.7u   pd=2.7u   $ lifts the NMOS cascode gates ahead of x, so xmsx sees its load at once
+xmsp   vss   gp    vbp   vbp   sg13_hv_pmos w=8u   l=1u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 times xmsf, takes vbp from vdd to the edge of conduction in about 50 ns
+
+* replica current, only while s is high
+xrs    vdd   rm    vss   rhigh w=0.5u l=23u                                                          $ 62 kOhm, with xrt about -1500 ppm/K so the replica keeps pace with the PTAT core
+xrt    rm    rd    vss   rppd  w=0.5u l=54u                                                          $ 28 kOhm, 27 uA at tt with xrs
+xru    vdd   rn    vss   rhigh w=0.5u l=23u                                                          $ matches xrs
+xrv    rn    re    vss   rppd  w=0.5u l=54u                                                          $ matches xrt, 17 uA at tt with xru
+xmsw   re    re    rf    vss   sg13_hv_nmos w=20u  l=1u  ng=2  as=3.4p  ad=3.4p  ps=21.36u pd=21.36u $ upper diode, matches xmsn
+xmsy   rf    rf    rs    vss   sg13_hv_nmos w=20u  l=1u  ng=2  as=3.4p  ad=3.4p  ps=21.36u pd=21.36u $ lower diode, matches xmsn
+xmsj   rd    rf    rs    vss   sg13_hv_nmos w=20u  l=1u  ng=2  as=3.4p  ad=3.4p  ps=21.36u pd=21.36u $ removes the second branch's current, so xmsn keeps 10 uA, about a Vgs over R
+xmsn   rd    rd    rs    vss   sg13_hv_nmos w=20u  l=1u  ng=2  as=3.4p  ad=3.4p  ps=21.36u pd=21.36u $ diode of the difference current
+xmsk   gp    rd    rs    vss   sg13_hv_nmos w=4u   l=1u  ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ 1:5, 2 uA through the vbp replica
+xmsb   rs    s     vss   vss   sg13_hv_nmos w=8u   l=1u  ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u $ common source switch, every replica branch off while s is low
+
+* vbp replica
+xmsd   srcg  srcg  vdd   vdd   sg13_hv_pmos w=4u   l=1u  ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u  $ mirror replica at 4 to 8 % of the mirror's density, 0.25 to 0.5 V above vbp's operating value
+xmsf   gp    gp    srcg  srcg  sg13_hv_pmos w=2u   l=1u  ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ replica of xmsp, own well
+xmsu   srcg  s     vdd   vdd   sg13_hv_pmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ holds the replica at vdd while s is low
+xmsv   gp    s     vdd   vdd   sg13_hv_pmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ turns xmsp off while s is low
+
+* x replica
+xmsm   gx    srcg  vdd   vdd   sg13_hv_pmos w=6u   l=1u  ng=1  as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA into the x replica, charges gx in about 50 ns
+xmrf   gx    gx    nf    vss   sg13_hv_nmos w=12u  l=1u  ng=2  as=2.04p ad=2.04p ps=14.04u pd=14.04u $ replica of xmsx
+xmrp   nf    nf    nr    vss   sg13_hv_nmos w=40u  l=1u  ng=4  as=6.8p  ad=5.1p  ps=43.4u  pd=32.55u $ pair replica, short channel for speed, width sets nf 15 mV below x at the corners
+xqr1   nr    nr    vss   vss   npn13G2 selft=0                                                       $ Q1 unit replica, 1 uA
+xqr2   nr    nr    vss   vss   npn13G2 selft=0                                                       $ Q1 unit replica, 1 uA
+xqr3   nr    nr    vss   vss   npn13G2 selft=0                                                       $ Q1 unit replica, 1 uA
+xmgr   gx    running vss vss   sg13_hv_nmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ turns xmsx off once the detector holds
+xmge   gx    enb   vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ holds xmsx off in power-down
 
 * ---------------------------------------------------------------------------
 * Start-up detector
 * ---------------------------------------------------------------------------
 * The copy of the core current holds detect low against the pull-up. While
 * the core carries no current the pull-up wins, detect rises and the trigger
-* turns the branch on. The copy also reads the branch's own pull on vbp, so
-* the branch releases early and fires again until the core holds. The
-* pull-up gates sit at vss, and in power-down xmdd holds detect at vdd, so
+* turns the branch on. The branch pulls vbp only to the edge of conduction,
+* below the detector's threshold, so the copy reads the core's own current
+* and the branch releases once the core carries it. The pull-up gates sit at vss, and in power-down xmdd holds detect at vdd, so
 * the pull-up then carries no current. With enb on the pull-up gates and on
 * the NOR device next to s, the enable edge pulled s 36 mV below vss and the
 * simulator stalled in the npn units at -40 C.

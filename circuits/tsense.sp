@@ -8,7 +8,7 @@
 .subckt tsense_open vdd vss en trim5 trim4 trim3 trim2 trim1 trim0 vout inn
 
 * enable buffer and buffer bias
-xbias   vdd vss en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n bias
+xbias   vdd vss en en_i enb_i vbp vbpc ibp ibn run buf_en buf_enb hold_p hold_n vout bias
 
 * PTAT core and output branch
 xcore   vdd vss en_i enb_i vbp vbpc iout run                     ptat_core

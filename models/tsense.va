@@ -7,7 +7,7 @@
 module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout);
     inout vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout;
     electrical vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout;
-    electrical core, tap;
+    electrical core, tap, wake, ready;
 
     // PTAT pair
     parameter real area_ratio           = 8.0;
@@ -36,8 +36,18 @@ module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout
     parameter real output_capacitance   = 0.4e-12;
     parameter real off_conductance      = 1.0e-12;     // S, disabled output
 
-    // wake-up and supply
+    // enable sequence
+    parameter real startup_delay        = 50.0e-9;     // s, en to the core current
     parameter real core_tau             = 0.5e-6;
+    parameter real run_delay            = 0.1e-6;      // s, en to the core's run flag
+    parameter real buffer_delay         = 1.0e-6;      // s, run to the buffer's enable
+    parameter real wake_gm              = 0.2e-3;      // S, the buffer's drive just after its enable
+    parameter real wake_time            = 0.3e-6;      // s, how long that drive lasts
+    parameter real timer_tau            = 10.0e-6;
+    parameter real timer_reset          = 10.0e-9;
+    parameter real timer_width          = 5.0e-9;      // s, softness of a timer's threshold
+
+    // supply
     parameter real active_current       = 150.0e-6;
     parameter real active_tc1           = 0.0;
     parameter real active_tc2           = 0.0;
@@ -49,12 +59,22 @@ module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout
 
     real kelvin, delta, thermal_volts, emission, delta_vbe, r1, unit, string_current;
     real supply, enabled, code, offset, target, error, limit, drive;
+    real started, running, buffered, waking;
 
     // a static CMOS input as 0 to 1, continuous so that the model has no events
     analog function real level;
         input pin, supply, width;
         real pin, supply, width;
         level = 0.5 * (1.0 + tanh((pin - 0.5 * supply) / width));
+    endfunction
+
+    // A timer charged from 0 as 1 - exp(-t / tau) has run for delay once it
+    // passes 1 - exp(-delay / tau). The threshold is softened over width in
+    // time, so the timer switches without an event.
+    analog function real after;
+        input charge, delay, tau, width;
+        real charge, delay, tau, width;
+        after = 0.5 * (1.0 + tanh((charge - 1.0 + exp(-delay / tau)) * tau * exp(delay / tau) / width));
     endfunction
 
     analog begin
@@ -80,15 +100,26 @@ module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout
                 +  2.0 * level(V(trim1, vss), supply, logic_width)
                 +  1.0 * level(V(trim0, vss), supply, logic_width);
 
+        // enable sequence: en starts the wake timer, the core's run flag the ready timer
+        I(wake, vss)  <+ timer_tau * ddt(V(wake, vss));
+        I(wake, vss)  <+ -enabled * (1.0 - V(wake, vss)) + (1.0 - enabled) * V(wake, vss) * timer_tau / timer_reset;
+        started  = after(V(wake, vss), startup_delay, timer_tau, timer_width);
+        running  = after(V(wake, vss), run_delay, timer_tau, timer_width);
+        I(ready, vss) <+ timer_tau * ddt(V(ready, vss));
+        I(ready, vss) <+ -running * (1.0 - V(ready, vss)) + (1.0 - running) * V(ready, vss) * timer_tau / timer_reset;
+        buffered = after(V(ready, vss), buffer_delay, timer_tau, timer_width);
+        waking   = buffered - after(V(ready, vss), buffer_delay + wake_time, timer_tau, timer_width);
+
         // core start-up: the share of the PTAT current that flows, 0 to 1
-        I(core, vss) <+ V(core, vss) - enabled;
+        I(core, vss) <+ V(core, vss) - started;
         I(core, vss) <+ core_tau * ddt(V(core, vss));
 
         // tap voltage, V = I_PTAT * R_unit * (fixed units + code)
         unit = unit_ohm * (1.0 + unit_tc1 * delta + unit_tc2 * delta * delta);
         I(tap, vss) <+ V(tap, vss) - V(core, vss) * string_current * unit * (fixed_units + code);
 
-        // buffer: transconductor with a slew limit, railed off while disabled
+        // buffer: high impedance until enabled, then a linear drive for
+        // wake_time, then a transconductor with a slew limit
         offset = offset_volts + offset_tc1 * delta + offset_tc2 * delta * delta;
         target = V(tap, vss) + offset;
         error  = target - V(vout, vss);
@@ -96,7 +127,7 @@ module tsense_model(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vout
             limit = source_current;
         else
             limit = sink_current;
-        drive  = enabled * limit * tanh(buffer_gm * error / limit);
+        drive  = waking * wake_gm * error + (buffered - waking) * limit * tanh(buffer_gm * error / limit);
         I(vout, vss) <+ -drive;
         I(vout, vss) <+ off_conductance * V(vout, vss);
         I(vout, vss) <+ output_capacitance * ddt(V(vout, vss));

@@ -28,6 +28,8 @@ REFERENCE_C = 60.0
 TRIM_TEMP_C = 60.0
 AREA_RATIO  = 8.0
 BITS        = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+DYNAMICS    = ("startup_delay", "core_tau", "run_delay", "buffer_delay", "wake_gm", "wake_time",
+               "buffer_gm", "source_current", "sink_current", "off_current")
 
 
 class ModelError(RuntimeError):
@@ -116,7 +118,10 @@ def fit(points, dynamics):
         "active_tc2":           supply[2],
         "reference_kelvin":     REFERENCE_C + KELVIN,
     }
-    for name in ("core_tau", "buffer_gm", "source_current", "sink_current", "off_current"):
+    missing = [name for name in DYNAMICS if name not in dynamics]
+    if missing:
+        raise ModelError(f"the dynamic figures lack {', '.join(missing)}")
+    for name in DYNAMICS:
         parameters[name] = _finite(dynamics[name], name)
     return parameters
 

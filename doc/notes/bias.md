@@ -22,7 +22,7 @@ The enable buffer is a chain of five static inverters. The input stage presents 
 
 Each bias line starts from a copy of the core's cascoded mirror unit, with both lengths kept (8 µm and 2 µm) and the width scaled from 28 µm to 12 µm, so each copy carries 12/28 of I_PTAT (5.0 µA at 27 °C). The copy for ibp sources its current straight into the buffer's diode-connected NMOS. The copy for ibn feeds a 1:1 NMOS mirror (4 µm / 4 µm, gm/ID about 6), whose output sinks ibn out of the buffer's diode-connected PMOS.
 
-The buffer's own enable lines (buf_en, buf_enb) are the NAND of the enable and a delayed copy of the core's run flag, driven through the same long-channel output stages as en_i and enb_i. Until they rise the buffer's output stays high impedance, so a charged shared bus is not pulled toward the tap while the core starts. The run flag rises at the start-up branch's first release, about 0.1 µs after the en edge, while the core current and the tap still overshoot (the tap reaches about 2.6 V at tt, above the buffer's input range). The delay therefore waits until a PMOS copy of the core's mirror unit (1 µm / 8 µm, 1/28 of a unit, 0.42 µA at 27 °C) has charged a 0.6 pF cap_cmim to the threshold of a long-channel inverter. An NMOS holds the capacitor at vss while run is low and empties it when en falls. The buffer is enabled about 1.7 µs after run at tt (integration notes, section 2.23). Because the copy is PTAT, the delay is longest in the cold, where the core also settles slowest. A pulse of a few nanoseconds on run at the en edge, before the start-up node rises, charges the capacitor by less than 1 mV and is ignored. The two inverters that follow the capacitor carry about 55 fF each, which keeps their edges at a few nanoseconds (integration notes, section 2.25). The bias lines are released at the en edge as before, and the buffer holds its other nodes clamped until buf_en rises (buffer notes, section 4).
+The buffer's own enable lines (buf_en, buf_enb) are the NAND of the enable and a latched condition on the core's state, driven through the same long-channel output stages as en_i and enb_i. Until they rise the buffer's output stays high impedance, so a charged shared bus is not pulled toward a tap that is still low. The condition is a count of charge. A PMOS copy of the core's mirror unit (4 µm / 8 µm, 1/7 of a unit, 1.7 µA at 27 °C) charges the node late, while six long NMOS in series (0.5 µm / 40 µm, gates on en_i) sink a threshold current of 0.3 to 0.5 times the copy at its final value (about 0.6 µA), so late rises only while the core carries more than half its current. An NMOS holds late at vss while run is low, so the count runs only while the start-up branch stays released and starts again at any re-fire. A dead or cycling core, whose copy stays below the threshold or whose run flag falls, never brings late to the inverter. When late crosses the threshold of a long-channel inverter (15 fF on late, 0.15 to 0.4 µs after run at the three corners), a latch of two NAND gates sets and holds the buffer enabled until en falls, and a PMOS switch in the copy's drain opens so that vbp sees no slow drift (section 5.10). The tap is then at least 95 % of its final value at −40 °C and has no overshoot at 125 °C, inside the window of the charged_wakeup row. A pulse of a few nanoseconds on run at the en edge, before the start-up node rises, charges late by a few millivolts and is ignored. The inverter's output and the latch's output carry about 55 fF each, which keeps their edges at a few nanoseconds (integration notes, section 2.25). The bias lines are released at the en edge as before, and the buffer holds its other nodes clamped until buf_en rises (buffer notes, section 4).
 
 From the en edge until buf_enb falls, a resistor divider sets the levels hold_p and hold_n, at which the buffer holds the free plates of its Miller capacitors. Its PMOS switch (10 µm / 1 µm) is driven by the NAND of the enable and buf_enb, so the divider stops only after the buffer's plate switches have opened, and draws no current while the macro is disabled or running. The three rppd sections (W = 0.5 µm, L = 188, 75 and 112 µm, about 200 kΩ) give 0.5 and 0.3 of the supply, 1.5 to 1.8 V and 0.9 to 1.08 V. With the bus anywhere from 0.93 to 1.59 V, closing the plate switches then moves gate_p by at most about 0.3 V above vdd and gate_n by at most about 0.2 V below vss, and leaves the output devices near off. A divider of a quarter of that resistance settled the plates faster, but their charging current flowed through the buffer's 6.2 kΩ nulling resistors and lifted zero_p 0.47 V above vdd at the en edge. While the divider is off, hold_p and hold_n rest at vss through the lower sections.
 
@@ -42,7 +42,7 @@ The ports are listed below.
 | ibp       | output    | about 5 µA PTAT sourced into the buffer                   |
 | ibn       | output    | about 5 µA PTAT sunk out of the buffer                    |
 | run       | input     | high once the core runs, low while en is low              |
-| buf_en, buf_enb | output | buffer enable, en high and run high for about 1.7 µs (tt), and its inverse |
+| buf_en, buf_enb | output | buffer enable, latched once the core has carried its current for 0.15 to 0.4 µs after run, cleared while en is low, and its inverse |
 | hold_p, hold_n  | output | levels of the buffer's free Miller plates, vss while off |
 
 ## 4 Results
@@ -119,3 +119,11 @@ At the fast corner and −40 °C the enable drivers (L = 0.6 µm) switched the e
 ### 5.8 Enable gating and plate divider run in the macro only
 
 The run-flag gating and the plate divider were run only in the whole macro (the charged_wakeup, wakeup, kick, loop, supply, disabled and margin benches), not in a block testbench. The divider draws about 33 µA at 3.3 V while it runs, between the en edge and the run flag, and nothing in power-down or once the buffer is enabled: the active current at tt is 153.35 µA and the power-down current at fast_hot 21.37 nA (supply bench, `signoff sim signoff/tsense.toml supply --corner tt,slow_cold,fast_hot`).
+
+### 5.9 Threshold sink on the enable node
+
+With the gates of the threshold sink (six 0.5 µm / 40 µm NMOS, about 120 µm² of gate) on the internal node enable, a probe deck of the macro stopped with a timestep too small at the en edge at tt and fast_hot, with the trouble reported at enable. The sink's gates now hang on en_i, the driven enable line.
+
+### 5.10 Drift of vbp after the buffer enable
+
+The delay node of the first cut kept charging towards vdd after the buffer was enabled, its copy of the core current left saturation, and vbp moved by 0.16 mV about 7 µs after the en edge at slow_cold, which stopped the model bench's −40 °C block run on its stability check (model notes, section 5.7). Once the latch is set, xdelays now opens and the copy stops, and the model bench finishes at slow_cold.

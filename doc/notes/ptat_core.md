@@ -18,7 +18,7 @@ The emission coefficient n rises with temperature, so ΔVbe/T rises too, and the
 
 The core forces the tops of Q1 (8 npn13G2 units) and of R1 over Q8 (64 units) to the same voltage through the NMOS pair xmna and xmnb, whose gates are tied at node x. The pair runs at gm/ID 20 with 2000 µm² a device. NMOS cascodes xmnca and xmncb share one gate (vbnc), so the pair drains da and db sit at the same voltage. A cascoded PMOS mirror (W = 28 µm, L = 8 µm units at gm/ID 4 with W = 28 µm, L = 2 µm cascodes) closes the loop. Its diode-connected side faces xmncb on the R1 side, and the diode-connected NMOS side on Q1 faces the high-impedance PMOS side. A third mirror unit with its cascode sources I_PTAT out of iout.
 
-The cascode bias draws about 5 µA from two copies of the mirror. Node vbnc is one npn13G2 Vbe plus one NMOS diode (xmnd), so it tracks q1 over temperature, and it places the pair drains 0.20 V above q1 at slow_cold and 0.33 V at fast_hot. Node vbpc comes from a stack of a mirror replica (xmpv1) and a cascode replica (xmpv2) fed by xmnv, a copy of xmnd. The mirror replica runs in triode at 6/7 of its saturation current and the cascode replica at 7.5 times the cascode density, so the mirror's Vds follows its own overdrive across corners (0.37 V at slow_cold, 0.72 V at fast_hot). The NMOS cascodes are 72 µm wide, so their Vdsat (0.10 to 0.18 V) leaves the pair room under x at every corner.
+The NMOS cascode bias draws 2.5 µA from a copy of the mirror. Node vbnc is one npn13G2 Vbe plus one NMOS diode (xmnd), so it tracks q1 over temperature, and it leaves the pair at least 120 mV of saturation margin at slow_cold and the cascodes 100 mV at fast_hot. The PMOS cascode gate vbpc is taken from the diode branch itself: a resistor xrc (rppd, 39 kΩ) between the drain of the diode-side cascode (vbp) and the drain of the NMOS cascode xmncb (vbpc) drops I·R, 0.35 V at −40 °C and 0.62 V at 125 °C, so the mirror's Vds follows the PTAT current (0.38 V at slow_cold, 0.5 V at tt). Because vbpc needs no bias branch of its own, it follows the mirror at once during the start-up (section 6.15). The NMOS cascodes are 72 µm wide, so their Vdsat (0.10 to 0.18 V) leaves the pair room under x at every corner.
 
 The main sizes and operating currents are listed below (currents at tt, 3.3 V, 27 °C, from a block testbench of the first cut that is not kept in the repository).
 
@@ -28,13 +28,21 @@ The main sizes and operating currents are listed below (currents at tt, 3.3 V, 2
 | xmnca, xmncb    | 72/2, 6 fingers     | 11.75 µA | NMOS cascodes              |
 | mirror units    | 28/8                | 11.75 µA | gm/ID 4                    |
 | PMOS cascodes   | 28/2                | 11.75 µA | low-voltage cascode        |
-| xmpn, xmnd, xmnv | 6/8, 4.3/8, 4.3/8  | 2.5 µA each | cascode bias            |
-| xmpv1, xmpv2    | 7/8, 0.8/2          | 2.5 µA   | mirror and cascode replicas |
+| xmpn, xmnd      | 6/8, 3.6/8          | 2.5 µA   | NMOS cascode bias          |
+| xrc             | rppd 1/150          | 11.75 µA | PMOS cascode gate, 39 kΩ   |
 | xr1             | rppd 2/36           | 11.75 µA | R1                         |
 
 ## 3 Start-up
 
-The start-up branch is driven by node s, a logic level. While s is high, xmsx sources current into x, xmsc lifts vbnc, and xmsp and xmsv pull vbp and vbpc down into the npn unit xqs. Once s is low, xmsx and xmsc see a negative gate-source voltage and xmsp and xmsv about none.
+The start-up is limited in voltage, not in current. Node s, a logic level, is high while en is high and the detector sees no core current. While it is high, three followers act:
+
+- xmsx, an NMOS follower, drives x toward nf, the level of a replica of the Q1 side: three npn13G2 units and a short-channel copy of the pair (xmrp) at 1 µA a unit, below a replica of the follower (xmrf). nf lies 6 to 10 mV below x's operating value at the three sign-off corners.
+- xmsp, a PMOS follower in its own well, pulls vbp down to srcg, the gate of a PMOS diode (xmsd) at 4 to 8 % of the mirror's density, where the mirror starts to conduct. The rest of vbp's fall comes from the core's own current, so the copy that the detector reads is the core's.
+- xmsc lifts vbnc, so the NMOS cascodes carry the pair's current as soon as x rises.
+
+The replica current is the difference of two resistor branches (xrs and xrt, xru and xrv), one above one NMOS diode and one above two, so it is about a Vgs over R and moves little with vdd, and the resistors' mix of rhigh and rppd (about −1500 ppm/K) keeps it in step with the PTAT core. All replica branches share one source switch (xmsb), so they draw nothing while s is low. The branch then holds 30 to 45 µA for the 0.2 to 0.4 µs that s stays high.
+
+A follower stops by itself once the core's own current carries its node past the level, so the start-up never drives the core much above its final current. It still injects current into x near the level, and the core's loop gain of about 0.5 magnifies that, so xmsx is 1.5 times its replica's width (section 6.14). Once the detector releases the branch, xmgr pulls gx to vss and xmsu and xmsv pull the PMOS replica and gp to vdd, and the three followers see a gate-source voltage of zero or below.
 
 ### 3.1 Detector
 
@@ -44,20 +52,20 @@ The detector compares currents. A quarter of a mirror unit with its cascode (xmh
 
 and the design holds the hold ratio I_copy / I_pull at 4 or more at every corner, at −40 and 125 °C and from 3.0 to 3.6 V. The copy follows the PTAT current and is smallest in the cold, while the pull-up current rises with the supply and in the cold, so the worst case is −40 °C and 3.6 V.
 
-A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis keeps a step of detect smaller than the threshold gap from toggling it, and the capacitor xcr on running slows its edges (section 6.11). Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The copy reads vbp and vbpc, which the branch pulls itself, so the branch releases early and fires again until the core holds. Below about 2 V of supply, where the core cannot run, it fires again and again.
+A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis keeps a step of detect smaller than the threshold gap from toggling it, and the capacitor xcr on running slows its edges (section 6.11). Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The branch pulls vbp only to where the mirror starts to conduct, so the copy reads the core's own current, and the branch releases once the core carries it, at 85 to 95 % of its final current in the wakeup bench. Below about 2 V of supply, where the core cannot run, it fires again and again.
 
-The detector's currents are listed below. They come from the hold bench (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot -j 2 --samples 0`, schematics of the core and the bias), read at the end of the first 3.0 V level and of the 3.6 V level.
+The detector's currents are listed below. They come from the hold bench (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot --at temp=-40,125 -j 6 --samples 0`, schematics of the core and the bias, on the design with the start-up limited in voltage), read at the end of the first 3.0 V level and of the 3.6 V level.
 
 | Corner | T (°C) | I_copy (µA) | I_pull, 3.0 V (µA) | I_pull, 3.6 V (µA) | Hold ratio | R1 move (%) |
 |--------|--------|-------------|--------------------|--------------------|------------|-------------|
-| tt | −40 | 2.28 | 0.192 | 0.287 | 7.94 | 0.75 |
-| tt | 125 | 3.89 | 0.121 | 0.181 | 21.5 | 0.41 |
-| slow_cold | −40 | 2.07 | 0.177 | 0.267 | 7.75 | 0.81 |
-| slow_cold | 125 | 3.54 | 0.112 | 0.168 | 21.0 | 0.45 |
-| fast_hot | −40 | 2.53 | 0.206 | 0.306 | 8.28 | 0.68 |
-| fast_hot | 125 | 4.31 | 0.130 | 0.193 | 22.4 | 0.37 |
+| tt | −40 | 2.28 | 0.192 | 0.287 | 7.94 | 1.43 |
+| tt | 125 | 3.89 | 0.121 | 0.181 | 21.5 | 0.80 |
+| slow_cold | −40 | 2.07 | 0.177 | 0.267 | 7.75 | 1.55 |
+| slow_cold | 125 | 3.54 | 0.112 | 0.168 | 21.0 | 0.86 |
+| fast_hot | −40 | 2.53 | 0.206 | 0.306 | 8.27 | 1.31 |
+| fast_hot | 125 | 4.31 | 0.131 | 0.193 | 22.4 | 0.73 |
 
-The ratio is smallest at 3.6 V everywhere. Over 20 mismatch samples at tt and −40 °C (`signoff sim signoff/tsense.toml hold --corner tt --samples 20 --at temp=-40 -j 2`) it ranged from 7.66 (seed 10) to 8.19. The residual current of xmsx, xmsc, xmsp and xmsv together at the end of the same runs is at most 0.02 nA (fast_hot, 125 °C).
+The ratio is smallest at 3.6 V everywhere. The R1 move is the largest excursion of the voltage across R1 while the supply moves to 3.6 V and back at 0.6 V/µs, against 0.68 to 0.81 % with the former replica bias of vbpc, since vbpc now follows vbp through xrc, and the row prints 0 above 2 %. Its DC shift from 3.0 to 3.6 V is 98 to 196 ppm, against 67 to 574 ppm before (same bench with the voltage at 13 µs read as well). The residual current of xmsx, xmsc and xmsp together at the end of the same runs is below 0.001 nA.
 
 ## 4 Results
 
@@ -126,7 +134,7 @@ The NMOS cascode bias is fed from the mirror, so at zero current vbnc stayed at 
 
 ### 6.2 Slow cascode gate at start-up
 
-Node vbpc was discharged by the 2.5 µA bias alone, so the PMOS cascodes stayed off for about 0.6 µs after x had risen. The start-up now pulls vbpc and vbp down through xmsv and xmsp.
+Node vbpc was discharged by the 2.5 µA bias alone, so the PMOS cascodes stayed off for about 0.6 µs after x had risen. The start-up of that cut then pulled vbpc and vbp down through xmsv and xmsp. vbpc now comes from xrc in the diode branch and follows vbp (section 6.15).
 
 ### 6.3 Late rise of s
 
@@ -164,3 +172,19 @@ With minimum-length NOR devices s moved by 3 V in 0.3 ns when the branch release
 
 During the 100 µs supply ramp of the startup bench the branch fires again and again below about 2 V, where the core cannot run. Each time the trigger switched, the run stopped with a timestep too small (slow_cold at 64.6 µs and tt at 50.3 µs of the ramp). The trigger devices are now 2 µm long and a 5 × 5 µm cap_cmim (xcr) on running slows its edges, and the startup bench finishes at tt, slow_cold and fast_hot.
 
+
+### 6.12 Replica level spread over the corners
+
+A first replica of x, fed by a long PMOS with its gate at vss, sat from 84 mV above x (fast, −40 °C, 3.6 V) to 65 mV below it (slow, 125 °C, 3.0 V) in a probe deck that reads the replica level against x at −40, 27 and 125 °C and 3.0 and 3.6 V at each sign-off corner (schematic), because its current falls with temperature while the core's rises. A replica above x drives the core past its final current, 2.1 times at fast_hot in the wakeup probe. The replica current now comes from the difference of two resistor branches in rhigh and rppd (about −1500 ppm/K), about a Vgs over R, which halved its supply dependence. The level now lies 6 to 10 mV below x at the three sign-off corners and spans 45 mV over the 18 points, from 35 mV below x (slow, 125 °C, 3.0 V) to 10 mV above it (fast, −40 °C, 3.6 V).
+
+### 6.13 Replica too slow at the pair's length
+
+With the pair replica at L = 5 µm and the pair's current density, gx took 0.5 µs to rise from its 0.5 µA, and the core reached 90 % of its current 1.8 µs after the en edge at tt (wakeup probe, schematic). The replica now has L = 1 µm and 1 µA a unit, and gx rises in about 50 ns.
+
+### 6.14 Follower strength against overshoot
+
+Near its level the follower xmsx still injects current into x, and the core's loop gain of about 0.5 turns a small injection into a large shift of x. With xmsx at twice the width of its replica the voltage across R1 peaked at 1.12 times its final value at fast_hot, and with the replica's own width the wake-up took 2.09 µs at slow_cold (wakeup probe, schematic, before the plate levels followed the bus). At 1.5 times the peak stays below 1.04 at the three corners.
+
+### 6.15 Slow recovery of the PMOS cascode bias
+
+The start-up's lift of vbnc drove xmnv, the vbpc bias branch, hard enough to pull vbpc to 0.7 V, and the 2.5 µA branch then brought it back at about 1.2 V/µs, which held the core 5 to 15 % low for about 1 µs after the branch released (wakeup probe at tt, schematic). Four times the branch current made it worse, because the lift then pulled vbpc down harder. The PMOS cascodes now take their gate from xrc in the diode branch, and the branch xmnv, xmpv1 and xmpv2 is gone. With xqb then carrying 2.5 µA in place of 5 µA, the pair's margin fell to 94.6 mV at slow_cold (margin bench), and xmnd went from 4.3 to 3.6 µm, which leaves 101.5 mV on the NMOS cascodes at fast_hot.
