@@ -107,13 +107,13 @@ r1-open: setup layout
 CROSS   := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/crossings.toml
 CORNERS := slow_cold,fast_hot_3v0,tt_wcs,tt_bcs,slow_cold_bcs,fast_hot_wcs
 
+# Every bench runs even when an earlier one misses a row.
 crossings: setup layout
-	$(CROSS) core_state --corner $(CORNERS) -j 6
-	$(CROSS) wakeup     --corner $(CORNERS) -j 6
-	$(CROSS) kick       --corner $(CORNERS) -j 6
-	$(CROSS) loop       --corner $(CORNERS) -j 6
-	$(CROSS) margin     --corner $(CORNERS) -j 6
-	$(CROSS) disabled   --corner $(CORNERS) -j 6
+	status=0; \
+	for bench in core_state wakeup kick loop margin disabled; do \
+	    $(CROSS) $$bench --corner $(CORNERS) -j 6 || status=1; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Records too long for CI, recorded in doc/records.md

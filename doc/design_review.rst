@@ -585,9 +585,9 @@ planned, and its part stands in signoff/pending.
      - A start-up limited in voltage, so that the core never exceeds its
        final current by more than 10 %, and a buffer enable that is a
        condition on the core's state.
-     - planned: the locked row wakeup_stretch at every corner and a project
-       row start_overshoot on the voltage across R1 (signoff/pending,
-       wakeup_stretch)
+     - the locked row wakeup_stretch at every corner, the project row
+       start_overshoot on the voltage across R1 with the planted fault
+       replica_narrow, and the rows wakeup and charged_wakeup
    * - WR2
      - From a bus at 0 V the plates step down by their hold levels when the
        bus-side switches close, gate_n goes about 0.5 V below vss at
@@ -596,16 +596,16 @@ planned, and its part stands in signoff/pending.
      - moderate
      - The wakeup bench applies the rail and 1.75 V checks of
        charged_wakeup.
-     - planned: the wakeup row with those checks (signoff/pending,
-       wakeup_stretch)
+     - the rows wakeup and wakeup_stretch, whose bench now applies those
+       checks; the plate levels follow the bus, so the wake-up from 0 V
+       keeps every checked net within 0.3 V of the rails
    * - WR3
      - The Verilog-A model's enable-to-settle no longer follows the macro
        (1.32 us against 2.26 us at tt).
      - serious
      - The model gains the enable sequence in continuous time, its timing
        from block runs of the core and the bias.
-     - planned: a project row model_wakeup at tt (signoff/pending,
-       model_enable_delay)
+     - the project row model_wakeup at tt
    * - WR4
      - The trim bench's transient readings take about two thirds of CI's
        summed run time, and three attempts to carry its transients reached
@@ -627,7 +627,7 @@ planned, and its part stands in signoff/pending.
      - The start-up is limited in voltage, driving x through a follower
        toward a replica level a few tens of millivolts below its operating
        value.
-     - planned: row start_overshoot and the locked row wakeup_stretch
+     - row start_overshoot and the locked row wakeup_stretch
    * - R2
      - A release of the start-up at a fixed fraction of the final current
        conflicts with the hold rows and has no reference that follows the
@@ -643,7 +643,9 @@ planned, and its part stands in signoff/pending.
      - The condition holds only while the branch stays released, lasts
        longer than a dead core's copy takes to fall, is reset by a re-fire,
        is latched until en falls and is overridden by the fault state.
-     - planned: a recorded run with R1 open onto a bus charged to 1.2 V
+     - the recorded run with R1 open onto a bus charged to 1.2 V (make
+       r1-open, integration notes, section 2.28); no fault state is built
+       yet (remote-diode mode)
    * - R4
      - A window of 20 % for the buffer's start lies outside the
        charged_wakeup row's output window at both ends and outside the
@@ -652,7 +654,7 @@ planned, and its part stands in signoff/pending.
      - The window follows the row: at least 86 % of final at -40 degC, at
        most 110 % at 125 degC, no overshoot at high codes at 125 degC and
        3.0 V.
-     - planned: row charged_wakeup on the new enable
+     - row charged_wakeup on the new enable
    * - R5
      - A static reading on a wrong state passes a core-current check of
        20 %, since a start-up branch left on by 1 % of the core current

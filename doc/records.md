@@ -120,7 +120,7 @@ The same target on the circuit with the first start-up detector (started on 2026
 
 ## 4 Start-Up Hold of the Macro Over 100 Mismatch Seeds
 
-The hold_macro bench ran on transistors at tt and −40 °C with 100 mismatch samples (seeds 1 to 100), with the buffer extracted from its layout. The command `make record-startup-hold` was started on 2026-12-26 00:25 UTC at commit 6c0314baaec0, and `signoff sim` ended with exit status 0. Each sample is enabled at 3.0 V, and the supply moves to 3.6 V and back in 1 µs each.
+The hold_macro bench ran on transistors at tt and −40 °C with 100 mismatch samples (seeds 1 to 100), with the buffer extracted from its layout. The command `make record-startup-hold` was started on 2026-12-26 10:05 UTC at commit 3be671512943, and `signoff sim` ended with exit status 0. Each sample is enabled at 3.0 V, and the supply moves to 3.6 V and back in 1 µs each.
 
 Of the 100 samples, 100 finished and 0 failed to run. The start-up branch fired again in 0 samples, and the detector's ratio lay below 4 in 0 samples.
 
@@ -128,21 +128,20 @@ The extremes of the samples that finished are listed below.
 
 | Figure | Extreme | Seed |
 |--------|---------|------|
-| Smallest ratio of copy to pull-up current | 7.479 | 19 |
-| Largest move of the voltage across R1 (%) | 0.838 | 19 |
-| Highest start-up node after the first reading (V) | 0.000 | 21 |
+| Smallest ratio of copy to pull-up current | 7.421 | 41 |
+| Largest move of the voltage across R1 (%) | 1.606 | 41 |
+| Highest start-up node after the first reading (V) | 0.000 | 27 |
 
 Every one of the 100 samples finished.
 
 `signoff sim` judged the rows of the bench as follows.
 
-- row macro_hold, met on the schematic: 7.479076 (at least 4) at tt temp=-40.0 sample 19; 100 values from 7.4791 to 8.422
+- row macro_hold, met on the schematic: 7.420626 (at least 4) at tt temp=-40.0 sample 41; 100 values from 7.4206 to 8.3542
 - row macro_hold_fired, met on the schematic: 0 (at most 0) at tt temp=-40.0 sample 1; 100 values from 0 to 0
 
-The sample with the smallest ratio (seed 19, 7.48) is also the one whose voltage across R1 moved most after its first reading, 0.84 % when the supply stepped to 3.6 V, against the 2 % at which the bench counts the branch as fired. The start-up node stayed at 0 V after the first reading in every sample.
+The sample with the smallest ratio (seed 41, 7.42) is also the one whose voltage across R1 moved most after its first reading, 1.61 % when the supply stepped to 3.6 V, against the 2 % at which the bench counts the branch as fired. The move is about twice that of the design before the start-up was limited in voltage, whose PMOS cascode gate came from a separate replica branch (core notes, section 3.1). The start-up node stayed at 0 V after the first reading in every sample.
 
-A first run of the same target on the circuit before the bias block's delay inverters carried their 55 fF (started on 2026-12-25 23:58 UTC at commit 142ff631eb85) gave 96 samples that finished, with the same result of no part firing again (smallest ratio 7.525, seed 19), and 4 samples that failed to run (seeds 27, 58, 77 and 95), each with a timestep too small in xq1_1 about 4.2 µs into the run, as the delay's inverters switched (integration notes, section 2.25). That run's netlist differs from this one's, so its seeds are other dies.
-
+The record before this design (started on 2026-12-26 00:25 UTC at commit 6c0314baaec0) gave the same result of no part firing again, with a smallest ratio of 7.479 (seed 19) and a largest move of 0.838 %. That run's netlist differs from this one's, so its seeds are other dies.
 
 ## 5 ADC Acquisition Time
 

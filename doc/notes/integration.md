@@ -173,3 +173,25 @@ The trim rows judge settled outputs, so static readings continued in temperature
 The cause was read in ngspice's source. Every DC sweep starts its first point from a new junction initialisation with the nodesets held until no device limits its step, and ngspice damps Newton's steps only in the operating points of op and tran, so the first point leaves the nodesets by steps of many volts on nodes that carry almost no DC current. The start-up emitter node ns is one of them: it sits at 0.23 V 7 µs after the en edge and at 0.011 V at DC. In a circuit loaded anew the sweep's second point also fails, because the devices' predictor divides by the time steps of a transient that has not been run, and a transient before the sweep mends that. At 57.5 °C the sweep (reltol 1e-4) read 1.322244 V and the operating point 1.321650 V, with ns at 0.141 V and 0.011 V. The sweep at reltol 1e-7 read 1.322167 V, and the operating point was not rerun at that tolerance, so which of the two is off was not settled. The comparison with long transients at reltol 1e-7 was therefore not made.
 
 The trim bench stays the carried transient of section 2.26. Its nodesets now leave out the string's unit chain (413 of 617), which the string current sets in one solve, because each nodeset is a pass over every node of the matrix in every iteration while it is held. A tt run took 77 s against 102 s, both with three other runs on the machine, with the same code and the same figures to the fourth decimal. The old and new benches were then run over the rows' 63 runs in one sitting, side by side with 4 runs at a time each (`signoff sim signoff/tsense.toml trim --corner tt,slow_cold,fast_hot --samples 20 -j 4` from a checkout of commit 839b6db and from the changed tree, into build/cmp/old_mc and build/cmp/new_mc), and compared by `python3 scripts/run_times.py build/cmp/old_mc --compare build/cmp/new_mc`. The new bench chose the same code in 63 of 63 runs, every printed error was the same to 0.0001 °C, and the run time summed to 7795.4 s against 9055.2 s (86.1 %): 3003.7 s against 3457.0 s at tt, 1793.9 against 2060.6 s at slow_cold and 2997.9 against 3537.7 s at fast_hot. Both benches took the same 126 of the 504 trimmed points from a power-up after the carried operating point failed, 37 at 60 °C, 3 at 85 °C, 34 at 110 °C and 52 at 125 °C, or 44 over the 21 runs at tt, 21 at slow_cold (all at 125 °C) and 61 at fast_hot, about twice as many as on the circuit of section 2.26. The first carried point, at 60 °C, starts from the power-up's nodesets at the nominal code with the chosen code on the pins, and its operating point failed in 25 of the 30 runs whose chosen code lies below 30 and in 12 of the 33 others. Those power-ups, about 20 s each with the failed tries before them, are now the largest part of the bench after its own power-up. Two tries to keep them carried were run on the three runs without mismatch (`signoff sim` of a scratch copy of the bench, `--corner tt,slow_cold,fast_hot`) and dropped. With 100 iterations in place of 30 and node damping alone as a second try, the same points failed (60 and 110 °C at fast_hot, where the run was stopped before 125 °C, and 125 °C at slow_cold). With the first point's nodesets left off the tap, the output, the tree and the buffer, which follow the code, the 60 °C point failed at all three corners, tt included.
+
+### 2.28 Wake-up within 2 µs again
+
+The repaired start-up of section 2.22 drove the core to about twice its final current, and the buffer waited that out behind a fixed delay, so the wake-up took 2.26 µs at tt and 3.33 µs at slow_cold (run of commit 65c5f47). The start-up is now limited in voltage (core notes, section 3), and the buffer is enabled on a latched count of the core's current (bias notes, section 2). Step by step, each run with a probe copy of the wakeup deck at tt, slow_cold and fast_hot (schematics of the core, the string and the bias, buffer extracted):
+
+1. With x driven to a replica level and vbp left to the core's own current, vbp took 0.3 µs to fall at 55 % of the final current, so a PMOS follower now takes vbp to the edge of the mirror's conduction, below the detector's threshold.
+2. The core then approached its final current from 85 % with a time constant of about 0.3 µs, and a separate slow tail came from the PMOS cascode bias branch, which the start-up had pulled to 0.7 V (core notes, section 6.15). With vbpc taken from the diode branch and the replica current made nearly independent of the supply, the core current was within 10 % 0.17 to 0.41 µs after the en edge and within 0.2 % after 1.46 to 1.54 µs.
+3. From a bus at 0 V the fixed plate levels took gate_n 0.46 to 0.56 V below vss when the buffer was enabled (design review finding WR2). The plates now follow the bus through two amplifiers in the bias block, which draw about 50 µA from the en edge until the buffer is enabled. gate_n then stays within 0.09 V of vss, and the worst excursion over every checked net is 0.21 V above vdd (buf_enb) and 0.12 V below vss (en_i). Without the plate step the output no longer overshoots, and it slews at about 1 V/µs at slow_cold after the enable.
+
+The figures of the final design are listed below (`signoff sim signoff/tsense.toml wakeup --corner tt,slow_cold,fast_hot -j 3` and `signoff sim signoff/tsense.toml charged_wakeup --corner tt,slow_cold,fast_hot --at vbus=0.93,1.59 -j 6` on commit 2aba485).
+
+| Corner | Wake-up from 0 V | Peak across R1 over final | vout overshoot from 0 V | Charged bus 0.93 / 1.59 V | Worst excursion above vdd / below vss, from 0 V |
+|--------|------------------|---------------------------|-------------------------|---------------------------|-------------------------------------------------|
+| tt | 1.846 µs | 1.039 | 17.1 mV | 1.811 / 1.787 µs | 0.202 / 0.115 V |
+| slow_cold | 1.966 µs | 1.038 | 16.2 mV | 1.843 / 2.053 µs | 0.196 / 0.106 V |
+| fast_hot | 1.867 µs | 1.029 | 29.3 mV | 1.869 / 1.856 µs | 0.206 / 0.122 V |
+
+At slow_cold the wake-up meets the stretch goal by 34 ns, and the crossings with the passives of the other corner miss it and the overshoot row (doc/crossings.md, section 3, and signoff/pending). At −40 °C and 3.6 V, outside the sign-off corners, the voltage across R1 peaks at 1.13 (tt) and 1.24 (fast MOS) times its final value (wakeup bench with `--corner tt,fast_hot --at temp=-40`), which stays inside the buffer's input range at that temperature.
+
+The startup bench's 100 µs ramp then stopped at slow_cold with a timestep too small at 55.4 µs (vdd 1.66 V), where the start-up branch fires again and again below the core's operating range and the trigger was about to switch. The same abort appeared on the former bias block when a wire estimate moved by a few femtofarads, so the slow ramp now steps at most 20 ns, and the bench finishes at every corner.
+
+The design run with R1 left open (`make r1-open`: the undriven bench at tt on a copy of the circuits with tests/faults/r1_open.patch applied, an enable onto a bus charged to 1.2 V, 20 µs) shows the condition at work. buf_en never rises (0.017 V at most), while the start-up branch fires again and again, because the copy of a core that cannot hold never exceeds the threshold sink long enough. The bus is left undriven but moves from 1.1985 to 1.2206 V, 20.6 mV above its level against the 20 mV aimed at, because the buffer's tail node follows the bias lines of the cycling core between 0.56 and 3.3 V and couples into the bus through the input pair's gate (signoff/pending, r1_open_bus). On the design before the plate levels followed the bus the same run gave 17.8 mV.

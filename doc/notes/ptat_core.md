@@ -65,7 +65,7 @@ The detector's currents are listed below. They come from the hold bench (`signof
 | fast_hot | −40 | 2.53 | 0.206 | 0.306 | 8.27 | 1.31 |
 | fast_hot | 125 | 4.31 | 0.131 | 0.193 | 22.4 | 0.73 |
 
-The ratio is smallest at 3.6 V everywhere. The R1 move is the largest excursion of the voltage across R1 while the supply moves to 3.6 V and back at 0.6 V/µs, against 0.68 to 0.81 % with the former replica bias of vbpc, since vbpc now follows vbp through xrc, and the row prints 0 above 2 %. Its DC shift from 3.0 to 3.6 V is 98 to 196 ppm, against 67 to 574 ppm before (same bench with the voltage at 13 µs read as well). The residual current of xmsx, xmsc and xmsp together at the end of the same runs is below 0.001 nA.
+The ratio is smallest at 3.6 V everywhere. The R1 move is the largest excursion of the voltage across R1 while the supply moves to 3.6 V and back at 0.6 V/µs, against 0.68 to 0.81 % on the design before the start-up was limited in voltage, whose vbpc came from a replica branch, and the row prints 0 above 2 %. Its DC shift from 3.0 to 3.6 V is 98 to 196 ppm, against 67 to 574 ppm before (same bench with the voltage at 13 µs read as well). The residual current of xmsx, xmsc and xmsp together at the end of the same runs is below 0.001 nA.
 
 ## 4 Results
 
