@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Drawn sizes of the kit's PCells (um)
 # ---------------------------------------------------------------------------
 MOS_EXTENSION = 0.34     # Activ beyond the gate on each side, nmosHV and pmosHV
-RPPD_HEAD     = 0.43     # GatPoly beyond the body at each end, rppd
+RPPD_HEAD     = 0.43     # GatPoly beyond the body at each end, rppd and rhigh
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 ELECTRICAL = {"as", "ad", "ps", "pd", "selft", "dtemp"}
@@ -177,7 +177,7 @@ def device_area(device, npn_footprint):
             raise AreaError(f"{device.where}: {device.name} has ng = {fingers}")
         # one PCell a finger, as the buffer is drawn, so W x (L + 2 extensions) for any ng
         return size["w"] * (size["l"] + 2 * MOS_EXTENSION)
-    if device.model == "rppd":
+    if device.model in ("rppd", "rhigh"):
         size = sizes(device, ("w", "l"))
         return size["w"] * (size["l"] + 2 * RPPD_HEAD)
     if device.model == "cap_cmim":
@@ -300,7 +300,7 @@ def report(gds, rows, packing, size, npn_boxes):
     lines = [f"Block areas. {drawn[0]} is drawn ({gds}, {size[0]:.1f} x {size[1]:.1f} um bounding box).",
              f"The others are ESTIMATES, not layouts: device area times the packing factor of the drawn {drawn[0]}.",
              f"Device area: sg13_hv MOS W x (L + 2 x {MOS_EXTENSION} um), one PCell a finger; "
-             f"rppd W x (L + 2 x {RPPD_HEAD} um); cap_cmim W x L; npn13G2 the kit PCell's bounding box.",
+             f"rppd and rhigh W x (L + 2 x {RPPD_HEAD} um); cap_cmim W x L; npn13G2 the kit PCell's bounding box.",
              "Ideal capacitors (wire load estimates) and the wiring between blocks are not counted."]
     for count, (width, height) in sorted(npn_boxes.items()):
         lines.append(f"npn13G2 Nx={count} footprint: {width:.3f} x {height:.3f} um = {width * height:.2f} um2 "

@@ -73,6 +73,7 @@ def test_npn_footprint_from_kit_pcell(tmp_path):
 @pytest.mark.parametrize("kind, params, layer, across, expected", [
     ("nmosHV", {"w": "4u", "l": "1u", "ng": 1}, [1, 0], "width", 1.0 + 2 * estimate_area.MOS_EXTENSION),
     ("rppd", {"w": "2u", "l": "1.5u"}, [5, 0], "height", 1.5 + 2 * estimate_area.RPPD_HEAD),
+    ("rhigh", {"w": "0.5u", "l": "20u"}, [5, 0], "height", 20.0 + 2 * estimate_area.RPPD_HEAD),
 ])
 def test_extensions_match_kit_pcells(kind, params, layer, across, expected):
     python = os.environ.get("PYTHON_EXE", "python3")
@@ -86,7 +87,7 @@ def test_extensions_match_kit_pcells(kind, params, layer, across, expected):
 # Inputs that must fail
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("case, message", [
-    ("area_unknown.sp", "model rhigh is not known"),
+    ("area_unknown.sp", "model rsil is not known"),
     ("area_garbled_value.sp", "cannot read the number '2x'"),
     ("area_garbled_parameter.sp", "unparsable parameter 'l='"),
     ("area_missing_length.sp", "missing ['l']"),
