@@ -654,7 +654,10 @@ planned, and its part stands in signoff/pending.
      - The window follows the row: at least 86 % of final at -40 degC, at
        most 110 % at 125 degC, no overshoot at high codes at 125 degC and
        3.0 V.
-     - row charged_wakeup on the new enable
+     - row charged_wakeup on the new enable; the tap does not overshoot at
+       code 63 at 125 degC and 3.0 V, but the output's slew from 0 V peaks
+       above 1.75 V there (integration notes, section 2.28,
+       signoff/pending, high_code_ceiling)
    * - R5
      - A static reading on a wrong state passes a core-current check of
        20 %, since a start-up branch left on by 1 % of the core current

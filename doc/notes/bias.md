@@ -24,7 +24,7 @@ Each bias line starts from a copy of the core's cascoded mirror unit, with both 
 
 The buffer's own enable lines (buf_en, buf_enb) are the NAND of the enable and a latched condition on the core's state, driven through the same long-channel output stages as en_i and enb_i. Until they rise the buffer's output stays high impedance, so a charged shared bus is not pulled toward a tap that is still low. The condition is a count of charge. A PMOS copy of the core's mirror unit (4 µm / 8 µm, 1/7 of a unit, 1.7 µA at 27 °C) charges the node late, while six long NMOS in series (0.5 µm / 40 µm, gates on en_i) sink a threshold current of 0.3 to 0.5 times the copy at its final value (about 0.6 µA), so late rises only while the core carries more than half its current. An NMOS holds late at vss while run is low, so the count runs only while the start-up branch stays released and starts again at any re-fire. A dead or cycling core, whose copy stays below the threshold or whose run flag falls, never brings late to the inverter. When late crosses the threshold of a long-channel inverter (15 fF on late, 0.15 to 0.4 µs after run at the three corners), a latch of two NAND gates sets and holds the buffer enabled until en falls, and a PMOS switch in the copy's drain opens so that vbp sees no slow drift (section 5.10). The tap is then at least 95 % of its final value at −40 °C and has no overshoot at 125 °C, inside the window of the charged_wakeup row. A pulse of a few nanoseconds on run at the en edge, before the start-up node rises, charges late by a few millivolts and is ignored. The inverter's output and the latch's output carry about 55 fF each, which keeps their edges at a few nanoseconds (integration notes, section 2.25). The bias lines are released at the en edge as before, and the buffer holds its other nodes clamped until buf_en rises (buffer notes, section 4).
 
-From the en edge until buf_enb falls, a resistor divider sets the levels hold_p and hold_n, at which the buffer holds the free plates of its Miller capacitors. Its PMOS switch (10 µm / 1 µm) is driven by the NAND of the enable and buf_enb, so the divider stops only after the buffer's plate switches have opened, and draws no current while the macro is disabled or running. The three rppd sections (W = 0.5 µm, L = 188, 75 and 112 µm, about 200 kΩ) give 0.5 and 0.3 of the supply, 1.5 to 1.8 V and 0.9 to 1.08 V. With the bus anywhere from 0.93 to 1.59 V, closing the plate switches then moves gate_p by at most about 0.3 V above vdd and gate_n by at most about 0.2 V below vss, and leaves the output devices near off. A divider of a quarter of that resistance settled the plates faster, but their charging current flowed through the buffer's 6.2 kΩ nulling resistors and lifted zero_p 0.47 V above vdd at the en edge. While the divider is off, hold_p and hold_n rest at vss through the lower sections.
+From the en edge until buf_enb falls, two unity-gain amplifiers copy the bus (the bias block's vout port) onto hold_p and hold_n, at which the buffer holds the free plates of its Miller capacitors, so the plates already sit near the bus when the bus-side switches close. Each is a five-transistor stage with a PMOS input pair (10 µm / 0.5 µm, 5 µm² of gate on the bus) and an NMOS mirror, and its tail of about 22 µA, three copies of a reference set by a long NMOS with its gate at vdd, is the whole charging current of its plate. That current flows through the buffer's 6.2 kΩ nulling resistor and lifts zero_p by less than 0.2 V above vdd. hold_n follows the bus. hold_p sits 0.1 to 0.3 V above a bus at 0.93 V and within 0.1 V of a bus at 1.59 V, through the body effect of its input device (body at vdd) less the drop on an 18 kΩ resistor (xoffsetp) in its feedback side, so its small step down turns the output PMOS on early and keeps the output NMOS from pulling a 0.93 V bus below 0.8 V at fast_hot. The window's stop comes from buf_enb itself, so the buffer's plate switches open first. Outside the window the tails are off and each hold node is pulled to vss through about 100 kΩ and a small switch. The amplifiers draw about 50 µA while the window is open and under 2 nA once the buffer is enabled (supply bench with the section's supply through a 0 V source, schematic).
 
 In power-down a PMOS power switch (2 µm / 1 µm) in the drain of each copy is held off with its gate at vdd by enb_i, and an NMOS clamp pulls the sink gate to vss. Every path from vdd is then cut by an off device with its gate at a rail. The switches sit in the drain rather than the source, so the copies see the same source voltage as the core's unit.
 
@@ -43,7 +43,8 @@ The ports are listed below.
 | ibn       | output    | about 5 µA PTAT sunk out of the buffer                    |
 | run       | input     | high once the core runs, low while en is low              |
 | buf_en, buf_enb | output | buffer enable, latched once the core has carried its current for 0.15 to 0.4 µs after run, cleared while en is low, and its inverse |
-| hold_p, hold_n  | output | levels of the buffer's free Miller plates, vss while off |
+| hold_p, hold_n  | output | levels of the buffer's free Miller plates, following the bus from the en edge to the buffer enable, vss while off |
+| vout      | input     | the bus, read by the plate-level amplifiers only              |
 
 ## 4 Results
 
@@ -127,3 +128,7 @@ With the gates of the threshold sink (six 0.5 µm / 40 µm NMOS, about 120 µm²
 ### 5.10 Drift of vbp after the buffer enable
 
 The delay node of the first cut kept charging towards vdd after the buffer was enabled, its copy of the core current left saturation, and vbp moved by 0.16 mV about 7 µs after the en edge at slow_cold, which stopped the model bench's −40 °C block run on its stability check (model notes, section 5.7). Once the latch is set, xdelays now opens and the copy stops, and the model bench finishes at slow_cold.
+
+### 5.11 Plate levels from a bus at 0 V
+
+A divider held the plates at 0.5 and 0.3 of the supply from the en edge, chosen for a bus charged to 0.93 to 1.59 V. From a bus at 0 V the plates then stepped down by 0.9 and 1.5 V when the switches closed, and gate_n went 0.46 to 0.56 V below vss (probe of the wakeup deck at tt, slow_cold and fast_hot). With the plates following the bus exactly, a bus charged to 0.93 V dipped to 0.797 V at fast_hot, because the divider's step had turned the output PMOS on early and nothing did so any more, so hold_p now sits a little above a low bus. A first version of the pull-down outside the window, one long switch, kicked zero_n 0.17 V below vss at the en edge through its gate, and a small switch behind a 100 kΩ resistor replaced it.

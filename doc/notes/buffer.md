@@ -39,12 +39,12 @@ The subcircuit ports are listed below.
 | en, enb | input | enable, full rail, en high is active |
 | ibp | input | 5 µA sunk to vss through the NMOS reference diode |
 | ibn | input | 5 µA sourced from vdd through the PMOS reference diode |
-| hold_p, hold_n | input | levels of the free Miller plates while en is low, from the bias block |
+| hold_p, hold_n | input | levels of the free Miller plates while en is low, from the bias block, which makes them follow the bus from the macro's en edge until the buffer is enabled |
 | bias_en, bias_enb | input | release of ibp and ibn, the macro's enable, ahead of en |
 
 ## 4 Power-Down
 
-In the macro, en and enb are the bias block's buf_en and buf_enb, which follow the macro's enable and the core's run flag together, so the buffer is enabled only once the core runs. The bias lines ibp and ibn are released earlier, at the macro's en edge, by bias_en and bias_enb.
+In the macro, en and enb are the bias block's buf_en and buf_enb, which rise once the core has carried its current for a set charge after its run flag and stay latched until the macro's enable falls, so the buffer is enabled only once the core runs (bias notes, section 2). The bias lines ibp and ibn are released earlier, at the macro's en edge, by bias_en and bias_enb.
 
 While en is low, every internal bias node is pulled to its off rail, gate_p is held at vdd by xoffgp and gate_n at vss by xoffgn. Node stack_n, which has no DC path while xd1n is off and vab_n is clamped, is held at vss by xoffsn (W = 2 µm, L = 1 µm, gate on enb) until enb has fallen to the clamp's threshold. The Miller transmission gates are open, so the bus sees only their junctions and those of the output devices. The free plate of each capacitor (plate_p, plate_n) is held by a small NMOS at hold_p or hold_n. These sit at vss while the macro is disabled and rise to 0.5 and 0.3 of the supply from the en edge until the buffer is enabled (bias notes, section 2). When the switches close onto a bus at Vbus, each gate steps by about Vbus minus its plate's level, so a bus anywhere in the line range leaves gate_p near vdd and gate_n near vss instead of kicking them by the whole bus voltage. Node gate_p carries the 5.4 pF of that capacitor to a fixed plate during the supply ramp, so xoffgp is 8 µm wide to keep the output PMOS off while vdd rises.
 
@@ -120,6 +120,15 @@ The same records after the change of section 7.9, with the buffer extracted (`si
 | Core mirror current, peak over final | 2.76 / 3.70 | 3.80 / 5.56 | 1.81 / 2.21 |
 | vtap peak | 2.47 / 2.97 V | 2.48 / 3.06 V | 2.37 / 2.80 V |
 | vout peak | 1.642 / 1.777 V | 1.388 / 1.513 V | 1.907 / 2.016 V |
+
+With the start-up limited in voltage and the buffer enabled on the core's state (integration notes, section 2.28), the same records from the margin bench of run V (`signoff run signoff/tsense.toml` in .ci/run on a clean clone of commit 3f7900c, buffer extracted) are listed below. The core's mirror current no longer rises above its final value in this bench, the tap overshoots its final value by at most 7 % (tt, 3.6 V), and the supply peak now comes when the buffer slews the bus, 0.38 to 0.97 µs after the en edge.
+
+| Record, 3.0 / 3.6 V | tt | slow_cold | fast_hot |
+|---------------------|----|-----------|----------|
+| Supply peak after en | 0.48 / 0.68 mA | 0.50 / 0.72 mA | 0.44 / 0.61 mA |
+| Core mirror current, peak over final | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| vtap peak | 1.204 / 1.289 V | 1.017 / 1.126 V | 1.622 / 1.615 V |
+| vout peak | 1.219 / 1.221 V | 0.934 / 0.936 V | 1.649 / 1.644 V |
 
 The disabled bench records the largest supply current from 50 ns to 2 µs after the en edge, which leaves out the charging of the enable lines. It is 258 µA at tt, 205 µA at slow_cold and 286 µA at fast_hot with the bus at 0 V. With the bus left floating at 1.2 V before power-up (`--at vbus0=1.2`, fast_hot), the bus has fallen to 0.74 V by the end of the supply ramp and the peak is 295 µA. Neither case shows the milliampere current through both output devices that floating Miller plates gave (section 7.4).
 

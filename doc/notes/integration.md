@@ -195,3 +195,5 @@ At slow_cold the wake-up meets the stretch goal by 34 ns, and the crossings with
 The startup bench's 100 µs ramp then stopped at slow_cold with a timestep too small at 55.4 µs (vdd 1.66 V), where the start-up branch fires again and again below the core's operating range and the trigger was about to switch. The same abort appeared on the former bias block when a wire estimate moved by a few femtofarads, so the slow ramp now steps at most 20 ns, and the bench finishes at every corner.
 
 The design run with R1 left open (`make r1-open`: the undriven bench at tt on a copy of the circuits with tests/faults/r1_open.patch applied, an enable onto a bus charged to 1.2 V, 20 µs) shows the condition at work. buf_en never rises (0.017 V at most), while the start-up branch fires again and again, because the copy of a core that cannot hold never exceeds the threshold sink long enough. The bus is left undriven but moves from 1.1985 to 1.2206 V, 20.6 mV above its level against the 20 mV aimed at, because the buffer's tail node follows the bias lines of the cycling core between 0.56 and 3.3 V and couples into the bus through the input pair's gate (signoff/pending, r1_open_bus). On the design before the plate levels followed the bus the same run gave 17.8 mV.
+
+At high codes and 125 °C with 3.0 V, where the top of the string nears the input pair's range, the tap does not overshoot: with code 63 on the nominal die at the crossing fast_hot_3v0 (`signoff sim crossings/crossings.toml wakeup --corner fast_hot_3v0 --at code=63`) the voltage across R1 peaks at its final value. The output, whose final value there is 1.727 V, 34 °C above the line, overshoots by 35 mV while it slews up from 0 V and peaks at 1.762 V, above the 1.75 V ceiling of the bench's checks, so the bench prints 1000 µs for that case (signoff/pending, high_code_ceiling). A trimmed part at 125 °C sits near 1.59 V whatever its code.

@@ -51,25 +51,25 @@ The run stops with an error when an event is not found: a flag that is not high 
 
 ngspice draws each device's mismatch in the order in which the devices stand in the deck, so the block deck holds the four blocks in the order of tsense_open, and under mismatch its blocks are the same die as the macro of the same sample. Each quadratic passes exactly through the three block readings. The output capacitance (0.4 pF), the disabled conductance (1 pS) and the timers' time constant (10 µs), reset time (10 ns) and threshold width (5 ns) are fixed values of the model and are not taken from a run.
 
-The parameters at tt are listed below (model bench run by `signoff sim signoff/tsense.toml model --corner tt` on the schematics of the core, bias and string and the extraction of the buffer, run folder build/signoff/tsense.sim.model/spec/model/tt, file model_parameters.json).
+The parameters at tt are listed below (model bench of the sign-off run of .ci/run on a clean clone of commit 3f7900c, run V of the datasheet, on the schematics of the core, bias and string and the extraction of the buffer, run folder build/signoff/tsense/spec/model/tt, file model_parameters.json).
 
 | Parameter | Value at 60 °C | tc1 | tc2 |
 |-----------|----------------|-----|-----|
 | emission_coefficient | 1.02990 | 168.0 ppm/K | 0.019 ppm/K² |
-| r1_ohm | 4713.5 Ω | 187.1 ppm/K | 0.393 ppm/K² |
+| r1_ohm | 4713.8 Ω | 186.9 ppm/K | 0.393 ppm/K² |
 | unit_ohm | 228.909 Ω | 21.6 ppm/K | 0.344 ppm/K² |
 | fixed_units | 413.978 | | |
-| offset_volts | 1.05 µV | −0.05 nV/K | −0.005 nV/K² |
-| active_current | 172.02 µA | 2942 ppm/K | −0.411 ppm/K² |
-| startup_delay | 47.9 ns (at 27 °C) | | |
-| core_tau | 0.186 µs (at 27 °C) | | |
-| run_delay | 89.8 ns (at 27 °C) | | |
-| buffer_delay | 1.832 µs (at 27 °C) | | |
-| wake_gm | 0.231 mS (at 27 °C) | | |
-| wake_time | 0.329 µs (at 27 °C) | | |
+| offset_volts | 1.05 µV | 0.40 nV/K | −0.012 nV/K² |
+| active_current | 169.21 µA | 2942 ppm/K | −0.410 ppm/K² |
+| startup_delay | 0.207 µs (at 27 °C) | | |
+| core_tau | 0.221 µs (at 27 °C) | | |
+| run_delay | 0.296 µs (at 27 °C) | | |
+| buffer_delay | 0.255 µs (at 27 °C) | | |
+| wake_gm | 0.074 mS (at 27 °C) | | |
+| wake_time | 1.031 µs (at 27 °C) | | |
 | buffer_gm | 0.182 mS (at 27 °C) | | |
-| source_current, sink_current | 21.04 µA, 21.22 µA (at 27 °C) | | |
-| off_current | 4.50 nA (at 27 °C) | | |
+| source_current, sink_current | 21.06 µA, 21.22 µA (at 27 °C) | | |
+| off_current | 4.81 nA (at 27 °C) | | |
 
 The string-to-R1 ratio therefore falls by 165 ppm/K at 60 °C, while the emission coefficient rises by 168 ppm/K, which is the curvature compensation of the design.
 
@@ -81,16 +81,16 @@ The output of the model and of the transistors at tt, code 32, is listed below (
 
 | T (°C) | Transistors (V) | Model (V) | Difference (°C) |
 |--------|-----------------|-----------|-----------------|
-| −40    | 0.931396 | 0.931403 | +0.002 |
-| −15    | 1.031529 | 1.031494 | −0.009 |
-| 10     | 1.131624 | 1.131572 | −0.013 |
-| 35     | 1.231669 | 1.231627 | −0.011 |
-| 60     | 1.331654 | 1.331656 | +0.000 |
-| 85     | 1.431574 | 1.431654 | +0.020 |
-| 110    | 1.531488 | 1.531621 | +0.033 |
-| 125    | 1.591592 | 1.591587 | −0.001 |
+| −40    | 0.931318 | 0.931319 | +0.000 |
+| −15    | 1.031438 | 1.031405 | −0.008 |
+| 10     | 1.131529 | 1.131478 | −0.013 |
+| 35     | 1.231572 | 1.231530 | −0.010 |
+| 60     | 1.331555 | 1.331556 | +0.000 |
+| 85     | 1.431472 | 1.431553 | +0.020 |
+| 110    | 1.531385 | 1.531519 | +0.034 |
+| 125    | 1.591491 | 1.591485 | −0.001 |
 
-The model agrees within 0.0332 °C (model.error_c), at 110 °C, where the quadratics through −40, 60 and 125 °C depart most from the transistors. At the three fit temperatures the block runs and the macro give the same ΔVbe within 0.7 nV, so the core, bias and buffer behave in the block run as in the macro. The model trims itself to code 32, as the transistors do. The model's trimmed error is 0.2992 °C (model.trimmed_error_c).
+The model agrees within 0.0335 °C (model.error_c), at 110 °C, where the quadratics through −40, 60 and 125 °C depart most from the transistors. The model trims itself to code 32, as the transistors do. The model's trimmed error is 0.3202 °C (model.trimmed_error_c).
 
 The wake-up is compared in the same bench. Before the trim the bench wakes the macro on transistors at the corner's temperature and code 32 for 12 µs, on the bus of 10 pF and 2 pF, which the wakeup bench's switch holds at 0 V until the en edge. The settling time runs from the en edge to the last point outside 2 mV (0.5 °C) of the output at 12 µs, as in the wakeup bench. A part whose final output lies more than 10 % from the line, whose core is off its PTAT point or whose output does not follow the tap prints 1000 µs. The switch then stays open for the trim and the sweep. The model wakes on the same bus from 0 V at the same code and temperature. The difference between the two is the figure model.wakeup_difference_us, which the row model_wakeup holds within 0.2 µs at tt. The bench also checks that the compiled model's output leaves 0 V within 25 ns of run_delay plus buffer_delay after the en edge, so that a timing parameter that does not reach the compiled model fails the run.
 
@@ -98,15 +98,15 @@ The wake-up figures at tt are listed below (same run).
 
 | Figure | Value | Source |
 |--------|-------|--------|
-| model.wakeup_us | 2.262 µs | model |
-| model.transistor_wakeup_us | 2.251 µs | extraction of the buffer, schematics of the core, bias and string |
-| model.wakeup_difference_us | 0.011 µs | |
+| model.wakeup_us | 1.761 µs | model |
+| model.transistor_wakeup_us | 1.836 µs | extraction of the buffer, schematics of the core, bias and string |
+| model.wakeup_difference_us | 0.076 µs | |
 
-The model enables its buffer 1.922 µs after the en edge (run_delay plus buffer_delay) and reaches the band 0.340 µs later, while the buffer of the block run reaches it 0.329 µs after buf_en rises (wake_time). The wake-up of the macro adds one 12 µs transient to the bench, which took 4 min 49 s at tt in all, against 4 min 28 s for the same command before the wake-up was added (wall-clock times on a machine shared with other runs).
+The model enables its buffer 0.551 µs after the en edge (run_delay plus buffer_delay), and its first drive reaches the band 1.031 µs after that (wake_time), while in the macro the buffer slews the bus with the tap still rising. The wakeup bench of the same run gives 1.846 µs at tt. The model bench took 402 s a run in run V, with the macro's wake-up and the r1_short_units fault's run (README, section 3). Before the buffer was enabled on the core's state, the same bench at tt (`signoff sim signoff/tsense.toml model --corner tt` on the circuits of commit dc9470a with this model) gave 2.262 µs for the model against 2.251 µs for the transistors.
 
 ## 4 Limits of the Model
 
-The model holds no supply dependence of the output, no mismatch and no noise. Its wake-up has no overshoot, while the core's current peaks at 1.8 to 5.8 times its final value, the tap reaches 2.3 to 3.0 V before it settles and the output overshoots its final value by 64 to 264 mV (tsense: Duty-Cycled PTAT Temperature Sensor, section 3). The buffer's first drive is one pole that reaches the band when the buffer of the block run does, but it does not follow the transistors' path there. The delays are read at the corner's temperature and do not move with the model's temperature or supply. The slew after the first drive is symmetric within 1 %, as the transistors give it. The parameters hold for one corner and one die, and the quadratics are fitted only between −40 and 125 °C.
+The model holds no supply dependence of the output, no mismatch and no noise. Its wake-up has no overshoot, while the voltage across R1 peaks at 1.03 to 1.04 times its final value and the output overshoots its final value by 16 to 29 mV (tsense Datasheet, section 7). The buffer's first drive is one pole that reaches the band when the buffer of the block run does, but it does not follow the transistors' path there. The delays are read at the corner's temperature and do not move with the model's temperature or supply. The slew after the first drive is symmetric within 1 %, as the transistors give it. The parameters hold for one corner and one die, and the quadratics are fitted only between −40 and 125 °C.
 
 ## 5 Design Failures
 
@@ -138,4 +138,4 @@ With the limited drive of buffer_gm from the buffer's enable on (wake_time set t
 
 ### 5.7 Core current still moving at slow_cold
 
-The model bench at slow_cold (`signoff sim signoff/tsense.toml model --corner slow_cold,fast_hot`) stopped in the block run at −40 °C, because the string current moved by 3.15 nA in the 0.5 µs before its reading at 9 µs, against a bound of 1 nA. The bench before the enable sequence was added stopped in the same way. A block run at the same corner and temperature with the bias block's delay node (late) and vbp saved showed the cause. The bias block enables the buffer about 3 µs after the en edge there, and its delay node keeps charging, from 2.7 V at 7.5 µs to vdd at 9.5 µs. Its copy of the core current then leaves saturation, vbp moves by 0.16 mV and the string current dips by 7 nA and recovers at about 9.6 µs. The bench keeps its bound, because a reading must not be taken while the core current moves, so the failure stays open until the bias block's run delay no longer disturbs vbp. At fast_hot the same run finished, with a model wake-up of 1.5588 µs against 1.5815 µs on transistors.
+The model bench at slow_cold (`signoff sim signoff/tsense.toml model --corner slow_cold,fast_hot`) stopped in the block run at −40 °C, because the string current moved by 3.15 nA in the 0.5 µs before its reading at 9 µs, against a bound of 1 nA. The bench before the enable sequence was added stopped in the same way. A block run at the same corner and temperature with the bias block's delay node (late) and vbp saved showed the cause. The bias block enables the buffer about 3 µs after the en edge there, and its delay node keeps charging, from 2.7 V at 7.5 µs to vdd at 9.5 µs. Its copy of the core current then leaves saturation, vbp moves by 0.16 mV and the string current dips by 7 nA and recovers at about 9.6 µs. The bench keeps its bound, because a reading must not be taken while the core current moves. At fast_hot the same run finished, with a model wake-up of 1.5588 µs against 1.5815 µs on transistors. The bias block now stops that copy once the buffer's enable is latched (Bias, section 5.10), and the model bench then finished at slow_cold (`signoff sim signoff/tsense.toml model --corner tt,slow_cold,fast_hot -j 3` on a working tree before commit 2aba485, with the latch but before the plate levels followed the bus: model wake-up differences of 0.103, 0.120 and 0.073 µs). It was not run at slow_cold on the final circuits.

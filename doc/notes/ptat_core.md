@@ -40,7 +40,7 @@ The start-up is limited in voltage, not in current. Node s, a logic level, is hi
 - xmsp, a PMOS follower in its own well, pulls vbp down to srcg, the gate of a PMOS diode (xmsd) at 4 to 8 % of the mirror's density, where the mirror starts to conduct. The rest of vbp's fall comes from the core's own current, so the copy that the detector reads is the core's.
 - xmsc lifts vbnc, so the NMOS cascodes carry the pair's current as soon as x rises.
 
-The replica current is the difference of two resistor branches (xrs and xrt, xru and xrv), one above one NMOS diode and one above two, so it is about a Vgs over R and moves little with vdd, and the resistors' mix of rhigh and rppd (about −1500 ppm/K) keeps it in step with the PTAT core. All replica branches share one source switch (xmsb), so they draw nothing while s is low. The branch then holds 30 to 45 µA for the 0.2 to 0.4 µs that s stays high.
+The replica current is the difference of two resistor branches (xrs and xrt, xru and xrv), one above one NMOS diode and one above two, so it is about a Vgs over R and moves little with vdd, and the resistors' mix of rhigh and rppd (about −1500 ppm/K) keeps it in step with the PTAT core. All replica branches share one source switch (xmsb), so they draw nothing while s is low. The replica branches then draw 30 to 80 µA (slow_cold to fast_hot, probe of the wakeup deck) for the 0.25 to 0.37 µs that s stays high.
 
 A follower stops by itself once the core's own current carries its node past the level, so the start-up never drives the core much above its final current. It still injects current into x near the level, and the core's loop gain of about 0.5 magnifies that, so xmsx is 1.5 times its replica's width (section 6.14). Once the detector releases the branch, xmgr pulls gx to vss and xmsu and xmsv pull the PMOS replica and gp to vdd, and the three followers see a gate-source voltage of zero or below.
 
@@ -52,7 +52,7 @@ The detector compares currents. A quarter of a mirror unit with its cascode (xmh
 
 and the design holds the hold ratio I_copy / I_pull at 4 or more at every corner, at −40 and 125 °C and from 3.0 to 3.6 V. The copy follows the PTAT current and is smallest in the cold, while the pull-up current rises with the supply and in the cold, so the worst case is −40 °C and 3.6 V.
 
-A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis keeps a step of detect smaller than the threshold gap from toggling it, and the capacitor xcr on running slows its edges (section 6.11). Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The branch pulls vbp only to where the mirror starts to conduct, so the copy reads the core's own current, and the branch releases once the core carries it, at 85 to 95 % of its final current in the wakeup bench. Below about 2 V of supply, where the core cannot run, it fires again and again.
+A Schmitt trigger (xmht*, L = 2 µm) turns detect into running, which is high while the copy holds detect low. Its hysteresis keeps a step of detect smaller than the threshold gap from toggling it, and the capacitor xcr on running slows its edges (section 6.11). Two NOR gates give s = NOR(running, enb) and run = NOR(s, enb), so run is a full logic level that is low while en is low and while the branch acts, and high once the detector holds the branch off. In power-down xmdd holds detect at vdd and xmdh holds the copy's diode at vss, so the branch fires at the enable edge without waiting for the pull-up. The branch pulls vbp only to where the mirror starts to conduct, so the copy reads the core's own current, and the branch releases once the core carries it, at 92 to 97 % of its final current in a probe of the wakeup deck at the three corners. Below about 2 V of supply, where the core cannot run, it fires again and again.
 
 The detector's currents are listed below. They come from the hold bench (`signoff sim signoff/tsense.toml hold --corner tt,slow_cold,fast_hot --at temp=-40,125 -j 6 --samples 0`, schematics of the core and the bias, on the design with the start-up limited in voltage), read at the end of the first 3.0 V level and of the 3.6 V level.
 
@@ -107,24 +107,24 @@ At fast_hot the 109 kΩ load puts iout at 1.88 V, above the string's 1.78 V.
 
 ### 4.1 Saturation margin in the macro
 
-The margins below come from the margin bench (`signoff sim signoff/tsense.toml margin --corner tt,slow_cold,fast_hot -j 2`, schematic of the whole macro, 3.0 and 3.6 V at each corner). They are the smallest Vds − Vdsat (the model's vdss) of each group at 3.0 V. At each corner the smallest margin of the macro at 3.6 V lies within 0.4 mV of that at 3.0 V.
+The margins below come from the margin bench of run V (`signoff run signoff/tsense.toml` in .ci/run on a clean clone of commit 3f7900c, the whole macro with the buffer extracted, 3.0 and 3.6 V at each corner). They are the smallest Vds − Vdsat (the model's vdss) of each group at 3.0 V. At each corner the smallest margin of the macro at 3.6 V lies within 6 mV of that at 3.0 V.
 
 | Devices            | tt       | slow_cold | fast_hot |
 |--------------------|----------|-----------|----------|
-| NMOS pair          | 130.0 mV | 109.6 mV  | 171.8 mV |
-| NMOS cascodes      | 389.8 mV | 573.3 mV  | 112.2 mV |
-| PMOS mirror units  | 168.2 mV | 119.2 mV  | 252.6 mV |
-| PMOS cascodes      | 449.0 mV | 624.0 mV  | 191.7 mV |
+| NMOS pair          | 137.4 mV | 115.9 mV  | 182.1 mV |
+| NMOS cascodes      | 326.3 mV | 421.0 mV  | 101.8 mV |
+| PMOS mirror units  | 168.1 mV | 129.3 mV  | 223.7 mV |
+| PMOS cascodes      | 449.1 mV | 613.7 mV  | 221.3 mV |
 
-With s at a full logic level, the start-up source xmsx delivers a peak of 163 to 239 µA into x at 3.0 V and 234 to 347 µA at 3.6 V (fast_hot to slow_cold), and the core current peaks at 2.4 to 8.4 times its final value (margin bench at tt, slow_cold and fast_hot, 3.0 and 3.6 V, figures startup_peak_ua and core_peak_ratio). The first detector's s rose slowly from its pull-up and gave 22 to 61 µA, below the wake-up budget's 50 µA at some corners.
+The start-up follower xmsx delivers a peak of 125 to 188 µA into x at 3.0 V and 148 to 207 µA at 3.6 V (slow_cold to fast_hot), and the core's mirror current does not rise above its final value at either supply (same run, figures startup_peak_ua and core_peak_ratio). With s driving xmsx at a full logic level, before the start-up was limited in voltage, the core current peaked at 2.4 to 8.4 times its final value.
 
 ## 5 Limits of This Cut
 
-Settling to 0.1 % takes 2.03 µs at slow_cold, and 2.2 to 2.6 µs at −40 °C with 3.6 V at tt and fast_hot. The tail is the closed loop with a time constant of about 0.21 to 0.26 µs, after an overshoot to about twice the final current, because the start-up releases late.
+The core approaches its final current with a time constant of about 0.3 µs at tt, measured in a probe of the core and the bias with a current pulse into x after settling (schematics): a kick that took the voltage across R1 to 27 % of its final value left it at 82, 93 and 98.3 % after 0.3, 0.6 and 1.0 µs. Halving neither the pair's nor the mirror's gate area shortened that tail much, so its node was not found. From the follower's level it takes 1.46 to 1.54 µs after the en edge to come within 0.2 % (wakeup probe at the three corners), which sets the wake-up.
 
-The time constants of x and vbp were not measured. From the device capacitances at tt (0.74 pF for each mirror unit, 3.9 pF for each pair device) and their conductances (46 µS at vbp, about 140 µS at x) both nodes are near 60 to 75 ns, so vbp is not three times faster than x. With the fixed mirror unit, vbp alone carries at least 3 units and the bias block's load, so a three-to-one ratio would need about 30 pF on x and a closed-loop time constant near 0.5 µs.
+The replica level moves against x with the passives' corner and the supply by about ±10 mV, and the wake-up moves by about 20 ns and the start-up peak by about 1 % for each millivolt (Corner Crossings, section 3). A replica current that follows the core's own PTAT current would remove the passives' term.
 
-Mismatch, the bias block's real load and the string as a load were not simulated.
+Mismatch of the replica and the follower, the bias block's real load and the string as a load in a block run were not simulated.
 
 ## 6 Design Failures
 
