@@ -17,7 +17,7 @@ xdrivebp en_i   second vdd vdd sg13_hv_pmos w=7u   l=2u   as=2.38p  ad=2.38p  ps
 
 * buffer enable on the core's state
 * late charges only while run is high and a copy of the core current exceeds
-* a threshold sink of about a third of it, so a dead or cycling core never
+* a threshold sink of 0.3 to 0.5 of it, so a dead or cycling core never
 * brings late to the inverter. A re-fire (run low) discharges late and starts
 * the count again. Once late crosses, the latch holds the buffer enabled until
 * en falls, and xdelays stops the copy so that vbp sees no slow drift.

@@ -122,7 +122,7 @@ xqb    nbe   nbe   vss   vss   npn13G2 selft=0                                  
 * Start-up
 * ---------------------------------------------------------------------------
 * While s is high, xmsx drives x toward nf, the level of a replica of the Q1
-* side about 15 mV below x's operating value, and xmsp pulls vbp down to the
+* side 6 to 10 mV below x's operating value at the corners, and xmsp pulls vbp down to the
 * level of a PMOS diode at a few per cent of the mirror's density, where the
 * mirror starts to conduct. Both are followers that stop once the core's own
 * current carries their node past the level, so the start-up never drives the
@@ -153,7 +153,7 @@ xmsv   gp    s     vdd   vdd   sg13_hv_pmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p
 * x replica
 xmsm   gx    srcg  vdd   vdd   sg13_hv_pmos w=6u   l=1u  ng=1  as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA into the x replica, charges gx in about 50 ns
 xmrf   gx    gx    nf    vss   sg13_hv_nmos w=12u  l=1u  ng=2  as=2.04p ad=2.04p ps=14.04u pd=14.04u $ replica of xmsx
-xmrp   nf    nf    nr    vss   sg13_hv_nmos w=40u  l=1u  ng=4  as=6.8p  ad=5.1p  ps=43.4u  pd=32.55u $ pair replica, short channel for speed, width sets nf 15 mV below x at the corners
+xmrp   nf    nf    nr    vss   sg13_hv_nmos w=40u  l=1u  ng=4  as=6.8p  ad=5.1p  ps=43.4u  pd=32.55u $ pair replica, short channel for speed, width sets nf 6 to 10 mV below x at the corners
 xqr1   nr    nr    vss   vss   npn13G2 selft=0                                                       $ Q1 unit replica, 1 uA
 xqr2   nr    nr    vss   vss   npn13G2 selft=0                                                       $ Q1 unit replica, 1 uA
 xqr3   nr    nr    vss   vss   npn13G2 selft=0                                                       $ Q1 unit replica, 1 uA
@@ -167,7 +167,8 @@ xmge   gx    enb   vss   vss   sg13_hv_nmos w=1u   l=1u  ng=1  as=0.34p ad=0.34p
 * the core carries no current the pull-up wins, detect rises and the trigger
 * turns the branch on. The branch pulls vbp only to the edge of conduction,
 * below the detector's threshold, so the copy reads the core's own current
-* and the branch releases once the core carries it. The pull-up gates sit at vss, and in power-down xmdd holds detect at vdd, so
+* and the branch releases once the core carries it. The pull-up gates sit at
+* vss, and in power-down xmdd holds detect at vdd, so
 * the pull-up then carries no current. With enb on the pull-up gates and on
 * the NOR device next to s, the enable edge pulled s 36 mV below vss and the
 * simulator stalled in the npn units at -40 C.
