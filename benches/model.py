@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tsense import harness, model, trim                      # noqa: E402
-from tsense.checks import off_follow, off_ptat               # noqa: E402
+from tsense.checks import off_follow, off_line, off_ptat     # noqa: E402
 from tsense.harness import macro_deck                        # noqa: E402
 from tsense.session import Session, SimulationError          # noqa: E402
 
@@ -48,7 +48,6 @@ WAKE_US      = 12.0
 BUS_F        = 12e-12
 BAND_C       = 0.5
 BAND_V       = BAND_C * trim.SLOPE_V_PER_K
-LINE_WINDOW  = 0.1
 # The model's buffer switches over 5 ns about its delay, so its output leaves
 # the band some 10 ns before the sum of its delays.
 TURN_ON_S    = 25e-9
@@ -362,10 +361,7 @@ def wakeup_reading(times, waves, vdd, temp_c):
     volts = waves["v(vout)"]
     final = volts[-1]
     across = waves[f"v({MACRO}.xcore.ra)"][-1] - waves[f"v({MACRO}.xcore.q8)"][-1]
-    reason = trim_bench.failure(final, across, waves[f"v({MACRO}.vtap)"][-1], temp_c)
-    line = trim.line_volts(temp_c)
-    if reason is None and abs(final - line) > LINE_WINDOW * line:
-        reason = f"the final output {final:.4f} V lies more than {LINE_WINDOW:.0%} from the line's {line:.4f} V"
+    reason = trim_bench.failure(final, across, waves[f"v({MACRO}.vtap)"][-1], temp_c) or off_line(final, temp_c)
     if reason is not None:
         return None, reason
     edge = crossing(times, waves["v(en)"], vdd / 2, 0.0)
