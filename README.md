@@ -43,7 +43,7 @@ The macro pins are listed below.
 
 ## 3 Results
 
-The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 3f7900c with an empty HOME and the shared folder beside the clone on 2026-12-26 (run V of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run, with the lock comparison passed. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The circuits of commit 3f7900c hold the start-up limited in voltage, the buffer enabled on the core's state and the plate levels that follow the bus (integration notes, section 2.28), so every mismatch seed is a new die against the earlier runs. The commits after 3f7900c change only the area estimate script and its test (rhigh is now sized), documents, signoff/pending, comments of circuits/ptat_core.sp and circuits/bias.sp, and the context lines of tests/faults/replica_narrow.patch, which still makes the start-up overshoot 1.27 at tt (`signoff sim` on a copy with the patch applied); `make layout rules unit` and `signoff lock` pass on a clean clone of commit df6ec82. A second run of .ci/run on a clean clone of df6ec82 (2026-12-26, empty HOME, shared folder beside it) ended SIGNOFF PASS for both configurations, with every row figure of its spec/table.md equal to run V's, in 2472 s on 8 cores and 16,351 s of summed run time (429 unit tests).
+The figures below were made by the sign-off run `signoff run signoff/tsense.toml` in .ci/run (the README's test command) on a clean clone of commit 3f7900c with an empty HOME and the shared folder beside the clone on 2026-12-26 (run V of the datasheet), which ends SIGNOFF PASS, as does signoff/buffer.toml in the same run, with the lock comparison passed. Every row of the macro simulates the buffer as extracted from its layout (Magic, capacitance only) and the core, the string and the bias as schematics with estimated wire loads, so the Source column reads "extracted buffer" for them. The model rows compare the Verilog-A model, fitted through block runs at the same corner, with the transistors. The limits are the specification's. The trimmed error is the worst over −40 to 125 °C and over 3.0, the corner's and 3.6 V supplies, with the code chosen once at 60 °C by the production trim module. The circuits of commit 3f7900c hold the start-up limited in voltage, the buffer enabled on the core's state and the plate levels that follow the bus (integration notes, section 2.28), so every mismatch seed is a new die against the earlier runs. The commits after 3f7900c change only the area estimate script and its test (rhigh is now sized), documents, signoff/pending, comments of circuits/ptat_core.sp and circuits/bias.sp, and the context lines of tests/faults/replica_narrow.patch, which still makes the start-up overshoot 1.27 at tt (`signoff sim` on a copy with the patch applied); `make layout rules unit` and `signoff lock` pass on a clean clone of commit df6ec82. A second run of .ci/run on a clean clone of df6ec82 (2026-12-26, empty HOME, shared folder beside it) ended SIGNOFF PASS for both configurations, with every row figure of its spec/table.md equal to run V's, in 2472 s on 8 cores and 16,351 s of summed run time (429 unit tests). Commit 55981cb then moves the model bench's 10 % line check of the wake-up reading into tsense/checks.py beside its twins, with the same window and message; the 429 unit tests and `make rules` pass on it, and `signoff sim signoff/tsense.toml model --corner tt` on it gives the run V figures of model_agreement (0.034 °C), model_trimmed_error (0.320 °C) and model_wakeup (0.076 µs). .ci/run was not run again on it.
 
 The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 125 °C, best-case passives and HBT) unless the Corners column says otherwise, and "20 seeds" means 20 fixed-seed mismatch samples at each of those corners.
 
