@@ -680,3 +680,10 @@ planned, and its part stands in signoff/pending.
        disabled, and either gate drives from a rail limited to 3.3 V or a
        stated derating of the oxide's lifetime.
      - planned (README, limitations)
+   * - DOC1
+     - The documents claimed both stretch goals beyond the samples and
+       corners that were run, and did not say that the model's defaults
+       are placeholders.
+     - minor
+     - The claims are narrowed.
+     - none (documents only)

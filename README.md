@@ -52,11 +52,11 @@ The results are listed below. Each row is held at tt (3.3 V, 27 °C), slow_cold 
 | function_typical: trimmed error, no mismatch | ≤ 3 °C | 0.35 °C | tt | tt | extracted buffer | met |
 | function_corners: trimmed error, no mismatch | ≤ 3 °C | 0.87 °C | fast_hot | all three | extracted buffer | met |
 | temperature_error: trimmed error with mismatch | ≤ 3 °C | 1.46 °C | slow_cold, seed 14 | all three, 20 seeds | extracted buffer | met |
-| temperature_error_stretch | ≤ 1.5 °C | 1.46 °C | slow_cold, seed 14 | all three, 20 seeds | extracted buffer | met (stretch) |
+| temperature_error_stretch | ≤ 1.5 °C | 1.46 °C | slow_cold, seed 14 | all three, 20 seeds | extracted buffer | met (stretch) on the 20 seeds a corner of run V, fails on other mismatch samples, which the trim bench does not run |
 | core_offset_sigma: core offset referred to ΔVbe | σ ≤ 0.3 mV | σ = 0.197 mV | tt | tt, 30 seeds | extracted buffer | met |
 | buffer_offset_sigma: vout − vtap in the macro | σ ≤ 2 mV | σ = 1.77 mV | tt | tt, 30 seeds | extracted buffer | met |
 | wakeup: en to within 0.5 °C, bus from 0 V, no checked net 0.3 V past a rail, vout below 1.75 V | ≤ 5 µs | 1.97 µs | slow_cold | all three | extracted buffer | met |
-| wakeup_stretch | ≤ 2 µs | 1.97 µs | slow_cold | all three | extracted buffer | met (stretch), 1.85 µs at tt, 1.87 µs at fast_hot |
+| wakeup_stretch | ≤ 2 µs | 1.97 µs | slow_cold | all three | extracted buffer | met (stretch) on the nominal die at the three sign-off corners (1.85 µs at tt, 1.87 µs at fast_hot), fails at the slow corner (ss, worst-case passives) at 125 °C and 3.0 V and on some mismatch samples at slow_cold, which the wakeup bench does not run |
 | kick_recovery: to within 1 mV after a discharged 2 pF sampler joins | ≤ 1 µs | 0.26 µs | slow_cold | all three | extracted buffer | met |
 | phase_margin: buffer loop in the macro, 10 and 20 pF bus | ≥ 55° | 61.7° | fast_hot, 20 pF | all three | extracted buffer | met |
 | startup: to within 0.5 °C after a 1 µs and a 100 µs supply ramp | ≤ 5 µs | 3.18 µs | slow_cold | all three | extracted buffer | met |
@@ -215,7 +215,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`). The redraw of the buffer for the layout findings LR1 to LR5 is not done (signoff/pending).
-- The start-up's replica level follows the core's operating point at the sign-off corners, but its current flows in rhigh and rppd while the core's is set by R1 in rppd alone. At the crossings with the passives of the other corner the wake-up misses its stretch goal of 2 µs (tt_wcs, fast_hot_wcs) and the voltage across R1 peaks above 1.10 times its final value (slow_cold_bcs), and at −40 °C and 3.6 V it peaks at up to 1.24 times (doc/crossings.md, signoff/pending).
+- The wake-up stretch goal of 2 µs is met on the nominal die at the three sign-off corners. It fails at the slow corner (ss, worst-case passives) at 125 °C and 3.0 V and on some mismatch samples at slow_cold, neither of which the wakeup bench or `make crossings` runs, and at two crossings of corner and passives. The start-up's replica level follows the core's operating point at the sign-off corners, but its current flows in rhigh and rppd while the core's is set by R1 in rppd alone. At the crossings with the passives of the other corner the wake-up misses the stretch goal (tt_wcs, fast_hot_wcs) and the voltage across R1 peaks above 1.10 times its final value (slow_cold_bcs), and at −40 °C and 3.6 V it peaks at up to 1.24 times (doc/crossings.md, signoff/pending).
 - With R1 left open the buffer is never enabled, but the charged bus moves by about 21 mV while the dead core's start-up fires again and again (integration notes, section 2.28, signoff/pending).
 
 ## 10 Documents

@@ -64,7 +64,7 @@ The characteristics are listed below. Minimum and maximum are taken over the thr
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |-----------|------------|-----|-----|-----|------|-------|--------|-----|
 | Trimmed error | −40 to 125 °C at 3.0, the corner's and 3.6 V, no mismatch | 0.35 | 0.35 | 0.87 | °C | ±3 | extraction | V |
-| Trimmed error | as above, 20 mismatch samples a corner | 0.16 | | 1.46 | °C | ±3 (stretch ±1.5) | extraction | V |
+| Trimmed error | as above, 20 mismatch samples a corner | 0.16 | | 1.46 | °C | ±3 (stretch ±1.5, met on these samples and missed on other mismatch samples) | extraction | V |
 | Error before trim | code 32, no mismatch | 0.32 | 0.32 | 5.52 | °C | | extraction | V |
 | Error before trim | code 32, 20 mismatch samples a corner | 0.44 | | 22.68 | °C | | extraction | V |
 | Trim code chosen at 60 °C | no mismatch / 20 mismatch samples a corner | 25 / 8 | 32 | 38 / 45 | | 0 to 63 | extraction | V |
@@ -113,7 +113,7 @@ The output at code k is I_PTAT · R_unit · (414 + k). One code step is one stri
 
     code = round((414 + k) · V_line(T) / V_measured − 414)
 
-clamped to 0 to 63. A clamped result is reported as such. From the command line the trim reads `python3 -m tsense.trim 1.3326 60 --code 32`. The code is set while the macro is disabled and is held from then on. Over the 63 trim runs of run V the chosen code ranged from 8 to 45, and none was clamped (section 6).
+clamped to 0 to 63. A clamped result is reported as such. From the command line the trim reads `python3 -m tsense.trim 1.3326 60 --code 32`. The code is set while the macro is disabled and is held from then on. Over the 63 trim runs of run V the chosen code ranged from 8 to 45, and none was clamped (section 6). The nominal die at slow_cold already needs code 38, which leaves 25 codes above it, so at slow_cold a die in the tail of the mismatch spread can need a code above 63. The trim then clamps, and the trimmed error of such a die comes close to the ±3 °C limit. The 20 seeds a corner of run V hold no such die.
 
 ## 6 Accuracy
 
@@ -250,7 +250,7 @@ models/tsense.va describes the macro for OpenVAF in continuous time, with the sa
 
     V_out = n(T) · (kT/q) · ln 8 / R1(T) · R_unit(T) · (N0 + code) + V_os(T)
 
-with n, R1, R_unit and the supply current each a quadratic in T − 60 °C and V_os an added quadratic. The code is read from the six trim pins. The enable sequence is held in continuous-time states: the core's current starts startup_delay after en and rises with core_tau, the run flag follows at run_delay, the buffer is enabled buffer_delay after it, drives the bus first as one pole of wake_gm for wake_time and then as a transconductor with separate source and sink current limits. While the buffer is off the output shows 0.4 pF and 1 pS. The model bench (benches/model.py) fits the parameters through block runs of the transistor netlist at −40, 60 and 125 °C and through an enable and steps at the corner's temperature, then compares the model with the whole macro on transistors at the code that the production trim chooses, and its wake-up with the macro's from the same bench. The parameters at tt are listed below (run V, model bench, model_parameters.json).
+with n, R1, R_unit and the supply current each a quadratic in T − 60 °C and V_os an added quadratic. The code is read from the six trim pins. The enable sequence is held in continuous-time states: the core's current starts startup_delay after en and rises with core_tau, the run flag follows at run_delay, the buffer is enabled buffer_delay after it, drives the bus first as one pole of wake_gm for wake_time and then as a transconductor with separate source and sink current limits. While the buffer is off the output shows 0.4 pF and 1 pS. The model bench (benches/model.py) fits the parameters through block runs of the transistor netlist at −40, 60 and 125 °C and through an enable and steps at the corner's temperature, then compares the model with the whole macro on transistors at the code that the production trim chooses, and its wake-up with the macro's from the same bench. The defaults in models/tsense.va are placeholders, not fitted values, so a simulation must pass the parameters of the table below, or those in the model bench's model_parameters.json for its corner (build/signoff/tsense/spec/model/CORNER). The parameters at tt are listed below (run V, model bench, model_parameters.json).
 
 | Parameter | Value at 60 °C | tc1 | tc2 |
 |-----------|----------------|-----|-----|
@@ -275,5 +275,6 @@ The model agrees with the transistors within 0.034 °C over the trim bench's eig
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (section 11). The redraw of the buffer for the layout findings LR1 to LR5 is not done (signoff/pending).
+- The wake-up stretch goal of 2 µs is met on the nominal die at the three sign-off corners. It fails at the slow corner (ss, worst-case passives) at 125 °C and 3.0 V and on some mismatch samples at slow_cold, neither of which the wakeup bench or the corner crossings run, and at two crossings of corner and passives (below).
 - The start-up's replica level follows the core's operating point at the sign-off corners, where the voltage across R1 peaks at 1.029 to 1.039 times its final value and the wake-up takes 1.85 to 1.97 µs. Its current flows in rhigh and rppd while the core's is set by R1 in rppd alone, so at the crossings with the passives of the other corner the peak reaches 1.125 (slow_cold with best-case passives) and the wake-up 2.27 µs (fast_hot with worst-case passives), and at −40 °C and 3.6 V the peak reaches 1.24 (fast MOS). The tap then stays inside the buffer's input range (Corner Crossings, section 3, signoff/pending).
 - With R1 left open the buffer is never enabled, but the charged bus moves by 20.6 mV while the dead core's start-up fires again and again (Integration Notes, section 2.28, signoff/pending).
