@@ -215,7 +215,7 @@ The wakeup, kick and loop benches also write their waveforms into their run fold
 - The Q8 units run at about 0.2 µA each, below the current at which the HBT model's Vbe is characterised above room temperature.
 - A supply that slews at 0.6 V/µs moves the output by about 50 mV while it slews (slow_cold, −40 °C, one mismatch sample, from the trim bench's transient rerun by hand on the first cut), and the output settles to 0.1 mV about 3 µs after the supply stops. No row of the specification covers supply transients, so an ADC should not sample during a supply move.
 - Only the buffer is drawn. The core, the string and the bias are schematics with estimated wire loads in every run, and their area is an estimate (`make area`). The redraw of the buffer for the layout findings LR1 to LR5 is not done (signoff/pending).
-- The wake-up stretch goal of 2 µs is met on the nominal die at the three sign-off corners. It fails at the slow corner (ss, worst-case passives) at 125 °C and 3.0 V and on some mismatch samples at slow_cold, neither of which the wakeup bench or `make crossings` runs, and at two crossings of corner and passives. The start-up's replica level follows the core's operating point at the sign-off corners, but its current flows in rhigh and rppd while the core's is set by R1 in rppd alone. At the crossings with the passives of the other corner the wake-up misses the stretch goal (tt_wcs, fast_hot_wcs) and the voltage across R1 peaks above 1.10 times its final value (slow_cold_bcs), and at −40 °C and 3.6 V it peaks at up to 1.24 times (doc/crossings.md, signoff/pending).
+- The wake-up stretch goal of 2 µs is met on the nominal die at the three sign-off corners. It fails at the slow corner (ss, worst-case passives) at 125 °C and 3.0 V and on some mismatch samples at slow_cold, neither of which the wakeup bench or `make crossings` runs. The start-up's replica level follows the core's operating point at the sign-off corners, but its current flows in rhigh and rppd while the core's is set by R1 in rppd alone. At the crossings with the passives of the other corner the wake-up misses the stretch goal (tt_wcs, fast_hot_wcs) and the voltage across R1 peaks above 1.10 times its final value (slow_cold_bcs), and at −40 °C and 3.6 V it peaks at up to 1.24 times (doc/crossings.md, signoff/pending).
 - With R1 left open the buffer is never enabled, but the charged bus moves by about 21 mV while the dead core's start-up fires again and again (integration notes, section 2.28, signoff/pending).
 
 ## 10 Documents
